@@ -1,0 +1,207 @@
+"""Sizing of the switched banks by the f^3 law (architecture section 2).
+
+Kvco = (f / 2C) dC/dV and step = (f / 2C) dC both go as f^3 for a fixed dC/dV
+and dC, so the tuning slope and the LSB weight that each band needs are sized
+here to that band's centre frequency, and the band units are sized so that the
+step across each band boundary is the step wanted there. The compensation is
+sized for the bands, never for the eight measured codes.
+
+Run `python -m nyatank.sizing` to rewrite spice/sizes.spice, the table of
+sizes that the SPICE files take their values from (a generated file). The
+device constants below are first-cut figures from scratch runs on the
+schematic at tt (named beside each); the C-V benches in benches/ report them
+again at every corner.
+"""
+
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+L_COIL = 1.2e-9                # H, differential coil (spice/coil.spice)
+F_LOW = 2.28e9                 # Hz, code 0 at 0.2 V: aims under 2.4 GHz with corner margin (architecture 3)
+F_HIGH = 3.14e9                # Hz, code 63 at 1.0 V: aims over 3.0 GHz with corner margin
+SPAN_STEPS = 2.5               # one code curve spans 2.5 steps over 0.2..1.0 V (design review R6)
+V_WINDOW = 0.8                 # V, 0.2 to 1.0 V
+KVCO_AT_MID = 1.05             # Kvco at 0.6 V over the window's average Kvco (scratch tt run of the svaricap pair)
+
+# Fixed tank capacitance other than the bank's fixed MIMs, at code 63 and 0.6 V: core, varactors
+# (main at 0.6 V, units parked), bank residual, wire estimates and the buffer's input. Scratch tank
+# runs at tt: code 63 at 0.6 V oscillated at 4.92 GHz with no fixed MIM (0.87 pF), and 0.10 pF less
+# once the bias resistors became short rhigh (3.207 GHz against 3.124 wanted).
+C_OTHER_FIXED = 0.83e-12
+# Switched capacitance found against the plan (scratch tank runs at tt, codes 0 and 63 at 0.6 V),
+# with the switch-node parasitics in the element's sum below: 0.98 of the planned swing.
+BANK_SCALE = 1.02
+
+# cap_cmim (kit model): 1.5 fF/um^2 plus 40 aF/um of edge.
+MIM_AREA = 1.5e-15             # F/um^2
+MIM_EDGE = 40e-18              # F/um
+MIM_MIN_SIDE = 1.2             # um, smallest MIM side used (kit rule MIM.a: 1.14 um)
+
+# Differential switched unit (MIM, sg13_lv NMOS switch, MIM): on-C is half a MIM.
+# Scratch unit run at tt, 2.28 GHz, 2 x 600 fF MIM: W = 160 um gave on-Q 62 and 36 fF off.
+SWITCH_UM_PER_FF = 0.35        # switch width per fF of differential on-C: on-Q about 45 at 2.28 GHz
+SWITCH_CJ_PER_UM = 0.51e-15    # F/um: switch-node parasitic per um of switch width (the same run:
+                               # 36 fF off with two 600 fF MIMs means 82 fF on each node)
+SWITCH_WIRE = 2e-15            # F, estimated wire load on each switch node (capbank.spice)
+SWITCH_MIN_W = 1.0             # um
+SWITCH_FINGER = 5.0            # um, widest finger of a switch
+# Switch-node bias (design review R2, R3): a resistor from each switch node to the element's xOFF
+# control. R = TAU_NODE / C_mim, so every node settles alike, but at most R_BIAS_MAX: a long resistor's
+# own capacitance (scratch AC run: rppd 0.5 x 400 um has 19 fF) would swamp a small slice's MIM.
+# rhigh (1360 Ohm/sq) rather than rppd: a fifth of the length and of the capacitance for the same R.
+# Across all elements the resistors load each tank side with about C_side_total / TAU_NODE plus the
+# capped small ones: about 0.5 mS differential at code 63, near 10% of the tank's loss.
+TAU_NODE = 4e-9                # s
+R_BIAS_MAX = 60e3              # Ohm
+RHIGH_SHEET = 1360.0           # Ohm/sq, rhigh typical
+RHIGH_W = 0.5                  # um
+RHIGH_C_PER_UM = 0.024e-15     # F per um of length at each end (scratch AC run: rhigh 0.5 x 80 um, 3.8 fF)
+
+# sg13_hv_svaricap, l = 0.8 um, gates on the tank, well on VTUNE (scratch tank runs at tt,
+# two w = 9.74 um Nx = 10 devices: Kvco 84 MHz/V at 0.6 V around 2.94 GHz -> 138 fF/V).
+VAR_SLOPE = 0.886e-15          # F/V per um^2 of one gate's area, differential, with the tank's swing
+VAR_PARK_DELTA = 0.69e-15      # F per um^2: tuning at 0.6 V less parked at VDD, differential
+VAR_L = 0.8                    # um
+VAR_W_MAX = 9.74
+VAR_W_MIN = 3.74
+VAR_NX_MAX = 10
+
+
+def cap_at(f):
+    """Differential tank capacitance that resonates with the coil at f."""
+    return 1.0 / ((2 * math.pi * f) ** 2 * L_COIL)
+
+
+@dataclass
+class Plan:
+    step: float                        # Hz, frequency step at 0.6 V
+    kvco: float                        # Hz/V at 0.6 V, the same at every band
+    f_mid: list                        # Hz, target frequency of each code at 0.6 V
+    lsb: list = field(default_factory=list)       # w_B, F, band 0..7: LSB weight per code
+    slice: dict = field(default_factory=dict)     # s_k, F, k = 1..7
+    unit: dict = field(default_factory=dict)      # U_k, F, switched part of band unit k's body
+    slope: list = field(default_factory=list)     # dC/dV, F/V, band 0..7
+    var_unit: dict = field(default_factory=dict)  # S_k, F/V, varactor unit k
+
+
+def plan():
+    """Targets: codes evenly spaced at 0.6 V between the range ends less half a span."""
+    step = (F_HIGH - F_LOW) / (63 + SPAN_STEPS)
+    kvco = SPAN_STEPS * step / V_WINDOW * KVCO_AT_MID
+    f0 = F_LOW + SPAN_STEPS / 2 * step
+    p = Plan(step, kvco, [f0 + n * step for n in range(64)])
+    centre = [f0 + (8 * band + 3.5) * step for band in range(8)]
+    # In-band LSB weight w_B = dC per code at the band's centre; slices make up the difference (w_B = w_7 + sum_{k>B} s_k).
+    p.lsb = [2 * cap_at(f) * step / f for f in centre]
+    p.slice = {k: p.lsb[k - 1] - p.lsb[k] for k in range(1, 8)}
+    # Tuning slope dC/dV = 2 C Kvco / f at each band's centre; unit k tunes at bands below k.
+    p.slope = [2 * cap_at(f) * kvco / f for f in centre]
+    p.var_unit = {k: p.slope[k - 1] - p.slope[k] for k in range(1, 8)}
+    # Band boundary k (code 8k-1 to 8k): C(8k-1) - C(8k) = U_k + dCvar_k - 7 w_k, wanted 2 C step / f there.
+    for k in range(1, 8):
+        f_edge = f0 + (8 * k - 0.5) * step
+        wanted = 2 * cap_at(f_edge) * step / f_edge
+        p.unit[k] = wanted + 7 * p.lsb[k] - var_area(p.var_unit[k]) * VAR_PARK_DELTA
+    return p
+
+
+def var_area(slope):
+    """One gate's area (um^2) of svaricap that gives this differential slope."""
+    return slope / VAR_SLOPE
+
+
+def var_shape(slope):
+    """(w, l, Nx) of one svaricap with this slope; l shortens below the smallest w at 0.8 um."""
+    area = var_area(slope)
+    nx = max(1, min(VAR_NX_MAX, math.ceil(area / (VAR_W_MAX * VAR_L))))
+    w = area / (VAR_L * nx)
+    if w >= VAR_W_MIN:
+        return round(w, 2), VAR_L, nx
+    return VAR_W_MIN, round(max(0.3, area / VAR_W_MIN), 2), 1
+
+
+def mim_side(c_diff_on):
+    """Side (um) of each of the two square MIMs whose series pair gives c_diff_on (before the switch)."""
+    c_mim = 2 * c_diff_on
+    side = (-4 * MIM_EDGE + math.sqrt(16 * MIM_EDGE ** 2 + 4 * MIM_AREA * c_mim)) / (2 * MIM_AREA)
+    return max(MIM_MIN_SIDE, round(side, 2))
+
+
+def mim_cap(side):
+    return MIM_AREA * side * side + MIM_EDGE * 4 * side
+
+
+def switched(delta):
+    """(MIM side, switch width, switch fingers, bias rppd length), um, for a differential switched
+    capacitance delta (on less off).
+
+    Each side: the MIM (C_m) in series with its switch node's parasitic C_p (the switch's junctions,
+    SWITCH_CJ_PER_UM per um, and the estimated wire load). On, the switch grounds the node for the
+    differential signal: C_m / 2. Off: C_m C_p / (C_m + C_p) / 2. So delta = C_m^2 / (2 (C_m + C_p)).
+    """
+    c_mim = 2 * BANK_SCALE * delta
+    for _ in range(50):
+        width = max(SWITCH_MIN_W, c_mim / 2 * 1e15 * SWITCH_UM_PER_FF)
+        length = bias_length(c_mim)
+        c_par = SWITCH_WIRE + SWITCH_CJ_PER_UM * width + RHIGH_C_PER_UM * length
+        got = c_mim ** 2 / (2 * (c_mim + c_par))
+        c_mim *= BANK_SCALE * delta / got
+    side = mim_side(c_mim / 2)
+    width = max(SWITCH_MIN_W, round(mim_cap(side) / 2 * 1e15 * SWITCH_UM_PER_FF, 2))
+    return side, width, math.ceil(width / SWITCH_FINGER), round(bias_length(mim_cap(side)), 1)
+
+
+def bias_length(c_mim):
+    """Length (um) of the w = 0.5 um rhigh that holds a switch node under a MIM of c_mim."""
+    r_bias = min(R_BIAS_MAX, TAU_NODE / c_mim)
+    return r_bias / RHIGH_SHEET * RHIGH_W
+
+
+def table(p):
+    """{parameter name: value} that spice/sizes.spice defines."""
+    out = {}
+    for k in range(1, 8):
+        out[f"cu{k}"], out[f"wu{k}"], out[f"nu{k}"], out[f"ru{k}"] = switched(p.unit[k])
+        for j in range(3):
+            out[f"cs{k}{j}"], out[f"ws{k}{j}"], out[f"ns{k}{j}"], out[f"rs{k}{j}"] = switched(p.slice[k] * 2 ** j)
+    for j in range(3):
+        out[f"cl{j}"], out[f"wl{j}"], out[f"nl{j}"], out[f"rl{j}"] = switched(p.lsb[7] * 2 ** j)
+    # Fixed MIMs: two anti-parallel MIMs across the tank (top plates on opposite sides, for symmetry)
+    # make up C(code 63 at 0.6 V) less all the rest.
+    c_fix = cap_at(p.f_mid[63]) - C_OTHER_FIXED
+    out["cfix"] = mim_side(c_fix / 4)          # each MIM is half of c_fix; mim_side takes a series pair's value
+    out["vmw"], out["vml"], out["vmnx"] = var_shape(p.slope[7])
+    for k in range(1, 8):
+        out[f"vuw{k}"], out[f"vul{k}"], out[f"vunx{k}"] = var_shape(p.var_unit[k])
+    return out
+
+
+def spice_text(p):
+    lines = ["* spice/sizes.spice: GENERATED by `python -m nyatank.sizing` (nyatank/sizing.py); do not edit.",
+             "* Sizes of the capacitor bank and varactor bank by the f^3 law at band centres.",
+             f"* step {p.step / 1e6:.2f} MHz and Kvco {p.kvco / 1e6:.1f} MHz/V at 0.6 V (targets).",
+             "* cuK: MIM side (um) of band unit K's two MIMs; wuK, nuK: its switch width (um) and fingers;",
+             "* ruK: length (um) of each of its two w = 0.5 um rhigh switch-node bias resistors.",
+             "* csKJ..rsKJ: gain-interval slice (K, J), weight 2^J s_K; clJ..rlJ: base LSB unit J (weight 2^J w_7).",
+             "* vmw/vml/vmnx: main svaricap; vuwK/vulK/vunxK: varactor unit K."]
+    targets = ["* band  w_B (fF)  dC/dV (fF/V)   unit U_k (fF)  s_k (fF)  S_k (fF/V)"]
+    for band in range(8):
+        extra = f"  {p.unit[band] * 1e15:9.1f}  {p.slice[band] * 1e15:7.2f}  {p.var_unit[band] * 1e15:7.2f}" if band else ""
+        targets.append(f"* {band}  {p.lsb[band] * 1e15:8.2f}  {p.slope[band] * 1e15:9.2f}{extra}")
+    lines += targets
+    for name, value in table(p).items():
+        lines.append(f".param {name}={value:g}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    out = Path(argv[0] if argv else "spice/sizes.spice")
+    out.write_text(spice_text(plan()))
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

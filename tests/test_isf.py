@@ -1,0 +1,226 @@
+"""Tests of nyatank.isf: the formula on made-up ISFs, the known-answer tank in
+ngspice against Leeson (written here, independently of isf.py), and failures
+that must raise."""
+
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from nyatank import isf, measure
+
+PH = 2 * np.pi * np.arange(12) / 12
+
+
+# ------------------------------------------------------------ pure functions
+
+def test_isf_from_shifts():
+    g = isf.isf_from_shifts(PH, 0.01 * np.cos(PH), 2e-14, 2e-12)
+    assert np.allclose(g, np.cos(PH))
+    # the sign of the charge is the sign of Gamma
+    g = isf.isf_from_shifts(PH, 0.01 * np.cos(PH), -2e-14, 2e-12)
+    assert np.allclose(g, -np.cos(PH))
+    with pytest.raises(isf.IsfError):
+        isf.isf_from_shifts(PH[:11], np.zeros(11), 1e-14, 1e-12)   # not 2 pi k/N
+    with pytest.raises(isf.IsfError):
+        isf.isf_from_shifts(PH, np.zeros(12), 0.0, 1e-12)
+
+
+def test_white_part_of_a_cosine_isf():
+    # Gamma = cos: mean Gamma^2 = 1/2, so L = S / 2 / (2 q^2 dw^2)
+    q, s, f = 2e-12, 3.3e-23, 1e6
+    expect = 10 * math.log10(0.5 * s / (2 * q * q * (2 * math.pi * f) ** 2))
+    assert isf.phase_noise_dbc(PH, np.cos(PH), s, q, f) == pytest.approx(expect, abs=1e-9)
+    # doubling the noise is +3.01 dB, doubling the offset -6.02 dB
+    assert isf.phase_noise_dbc(PH, np.cos(PH), 2 * s, q, f) - expect == pytest.approx(3.0103, abs=1e-3)
+    assert isf.phase_noise_dbc(PH, np.cos(PH), s, q, 2 * f) - expect == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_cyclostationary_white_part():
+    # noise only where Gamma is largest counts more than noise where it is 0
+    q, f = 2e-12, 1e6
+    at_peak = np.where(np.abs(np.cos(PH)) > 0.99, 1e-22, 0.0)     # phases 0, 6
+    at_zero = np.where(np.abs(np.cos(PH)) < 0.01, 1e-22, 0.0)     # phases 3, 9
+    lw_peak, _, _ = isf.phase_noise_parts(PH, np.cos(PH), at_peak, q, f)
+    lw_zero, _, _ = isf.phase_noise_parts(PH, np.cos(PH), at_zero, q, f)
+    den = 2 * q * q * (2 * math.pi * f) ** 2
+    assert lw_peak == pytest.approx(2 * 1e-22 / 12 / den)
+    assert lw_zero == pytest.approx(0.0, abs=1e-30)
+
+
+def test_flicker_through_the_dc_term():
+    q, f, sf = 2e-12, 1e6, 1e-21
+    den = 2 * q * q * (2 * math.pi * f) ** 2
+    # a symmetric ISF has no dc term: no flicker through it; the bound is
+    # (mean |cos|)^2 = (7.4641/12)^2 of the stationary density
+    lw, ldc, lb = isf.phase_noise_parts(PH, np.cos(PH), 0.0, q, f, sf)
+    assert lw == 0.0 and ldc == pytest.approx(0.0, abs=1e-40)
+    assert lb == pytest.approx((7.464101615 / 12) ** 2 * sf / den, rel=1e-8)
+    # Gamma = 0.3 + cos: c0 = 0.3, L = c0^2 S_f / (2 q^2 dw^2)
+    lw, ldc, lb = isf.phase_noise_parts(PH, 0.3 + np.cos(PH), 0.0, q, f, sf)
+    assert ldc == pytest.approx(0.09 * sf / den, rel=1e-9)
+    assert lb >= ldc
+    with pytest.raises(isf.IsfError):
+        isf.phase_noise_parts(PH, np.cos(PH), 0.0, q, f, -sf)
+    with pytest.raises(isf.IsfError):
+        isf.phase_noise_dbc(PH, np.cos(PH), 0.0, q, f)          # no noise at all
+
+
+# ------------------------------------------------------------ known answer
+
+K = 1.380649e-23
+T_KELVIN = 300.15            # ngspice's default 27 C, set in the deck too
+L_H, C_F, R_OHM, VS, V0 = 1e-9, 4e-12, 500.0, 0.1, 0.5
+R_CM = 1e6                   # noiseless common-mode references, each node
+
+
+def limiter_gain():
+    """G1 for -G1*Vs*tanh(v/Vs) to hold the amplitude at V0: its describing
+    function (fundamental current over V0) equals the tank's loss."""
+    th = np.linspace(0.0, np.pi, 40001)
+    y = VS * np.tanh(V0 * np.sin(th) / VS) * np.sin(th)
+    i1 = (2 / np.pi) * np.sum((y[1:] + y[:-1]) / 2 * np.diff(th))   # per unit G1
+    g_loss = 1 / R_OHM + 1 / (2 * R_CM)
+    return g_loss * V0 / i1
+
+
+def tank_text():
+    g1 = limiter_gain()
+    return f"""* ideal differential LC tank: the only noise is R1
+.temp 27
+* isf: resonator begin
+L1 tank_p tank_n {L_H}
+C1 tank_p tank_n {C_F}
+R1 tank_p tank_n {R_OHM}
+* isf: resonator end
+* noiseless limiting negative conductance, sized for V0 = {V0} V
+Bneg tank_p tank_n I = -{g1:.9e}*{VS}*tanh(v(tank_p,tank_n)/{VS})
+Rcp tank_p 0 {R_CM} noisy=0
+Rcn tank_n 0 {R_CM} noisy=0
+"""
+
+
+def leeson_dbc(offset):
+    """Leeson with F = 1: L = 2kT/P_sig * (w0 / (2 Q dw))^2, P_sig = V0^2/(2R),
+    Q = w0 R C; w0 cancels."""
+    w0 = 1 / math.sqrt(L_H * C_F)
+    p_sig = V0 ** 2 / (2 * R_OHM)
+    q = w0 * R_OHM * C_F
+    dw = 2 * math.pi * offset
+    return 10 * math.log10(2 * K * T_KELVIN / p_sig * (w0 / (2 * q * dw)) ** 2)
+
+
+def test_leeson_form():
+    # the same figure as kT / (R C^2 V0^2 dw^2)
+    dw = 2 * math.pi * 1e6
+    direct = 10 * math.log10(K * T_KELVIN / (R_OHM * C_F ** 2 * V0 ** 2 * dw ** 2))
+    assert leeson_dbc(1e6) == pytest.approx(direct, abs=1e-9)
+
+
+def test_known_answer_tank(tmp_path):
+    res = isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                       t_settle=30e-9)
+    expect = leeson_dbc(1e6)
+    print(f"\nISF estimate {res.dbc_hz:.3f} dBc/Hz, Leeson F=1 {expect:.3f}, "
+          f"difference {res.dbc_hz - expect:+.3f} dB, linearity "
+          f"{res.linearity:.4f}, CPU {res.cpu_s:.1f} s")
+    assert res.dbc_hz == pytest.approx(expect, abs=0.5)
+    assert res.v0 == pytest.approx(V0, rel=0.01)
+    assert res.f0_hz == pytest.approx(1 / (2 * math.pi * math.sqrt(L_H * C_F)), rel=0.01)
+    # the ISF of the tank, phase 0 at the rising zero crossing: cos(phi)
+    assert res.gamma[0] == pytest.approx(1.0, abs=0.05)
+    assert res.gamma[6] == pytest.approx(-1.0, abs=0.05)
+    assert abs(res.gamma[3]) < 0.05 and abs(res.gamma[9]) < 0.05
+    assert 0.9 <= res.linearity <= 1.1
+    # the noise is the resistor's, 4kT/R, and nothing else
+    assert res.s_resonator_f0 == pytest.approx(4 * K * T_KELVIN / R_OHM, rel=1e-3)
+    assert np.all(res.s_active_f0 < 1e-3 * res.s_resonator_f0)
+    assert res.cpu_s < 60
+    assert (tmp_path / "run" / "isf_report.txt").read_text().startswith("ISF estimate")
+
+
+def test_command_line_prints_labelled_estimate(tmp_path, capsys):
+    circ = tmp_path / "tank.cir"
+    circ.write_text(tank_text())
+    rc = isf.main(["--circuit", str(circ), "--ctank", str(C_F), "--offset",
+                   "1e6", "--dir", str(tmp_path / "run"), "--tsettle", "30e-9"])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 0
+    i = [k for k, ln in enumerate(out) if ln.startswith("dbc_hz =")]
+    assert len(i) == 1 and "ISF estimate" in out[i[0] - 1]
+    assert float(out[i[0]].split("=")[1]) == pytest.approx(leeson_dbc(1e6), abs=0.5)
+    assert any(ln.startswith("linearity_ratio =") for ln in out)
+
+
+# ------------------------------------------------------------ failures
+
+def fake_ngspice(tmp_path, body):
+    """A stand-in for ngspice: a Python script run in the run folder."""
+    p = tmp_path / "fake.py"
+    p.write_text("import sys\n" + body)
+    return [sys.executable, str(p)]
+
+
+def test_garbled_ngspice_output_raises(tmp_path):
+    cmd = fake_ngspice(tmp_path, "open('tran.txt','w').write("
+                       "'time v(tank_p) v(tank_n)\\n0 1 x\\n1 2 3\\n')\n")
+    with pytest.raises(measure.MeasureError):
+        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                     ngspice=cmd, t_settle=30e-9)
+
+
+def test_missing_ngspice_output_raises(tmp_path):
+    cmd = fake_ngspice(tmp_path, "pass\n")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                     ngspice=cmd, t_settle=30e-9)
+
+
+def test_short_ngspice_output_raises(tmp_path):
+    # a run that stopped early (a good file, but short of tstop)
+    cmd = fake_ngspice(tmp_path, "open('tran.txt','w').write("
+                       "'time v(tank_p) v(tank_n)\\n0 0 0\\n1e-9 0.1 -0.1\\n')\n")
+    with pytest.raises(isf.IsfError, match="stopped"):
+        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                     ngspice=cmd, t_settle=30e-9)
+
+
+def test_ngspice_crash_raises(tmp_path):
+    cmd = fake_ngspice(tmp_path, "sys.exit(3)\n")
+    with pytest.raises(isf.IsfError, match="exit 3"):
+        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                     ngspice=cmd, t_settle=30e-9)
+    with pytest.raises(isf.IsfError, match="not found"):
+        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                     ngspice=["/nonexistent/ngspice"], t_settle=30e-9)
+
+
+def test_dead_tank_raises(tmp_path):
+    # no negative conductance: the kick rings down, no estimate
+    text = "\n".join(ln for ln in tank_text().splitlines()
+                     if not ln.startswith("Bneg"))
+    with pytest.raises(measure.NotSustained):
+        isf.estimate(text, C_F, 1e6, str(tmp_path / "run"), t_settle=30e-9)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda s: s.replace("* isf: resonator end\n", ""), "resonator"),
+    (lambda s: s.replace("* isf: resonator begin\n", "").replace(
+        "* isf: resonator end\n", ""), "resonator"),
+    (lambda s: s + ".tran 1p 10n\n", ".tran"),
+    (lambda s: s + ".options klu\n", "KLU"),
+    (lambda s: s.replace("tank_n", "tnk_n"), "tank_n"),
+])
+def test_bad_circuit_raises(tmp_path, change, match):
+    with pytest.raises(isf.IsfError, match=match):
+        isf.estimate(change(tank_text()), C_F, 1e6, str(tmp_path / "run"),
+                     t_settle=30e-9)
+
+
+def test_split_circuit_keeps_the_parts_apart():
+    c = isf.split_circuit(tank_text())
+    assert "L1 tank_p" in c.full and "Bneg" in c.full
+    assert "L1 tank_p" not in c.active and "Bneg" in c.active
+    assert "L1 tank_p" in c.resonator and "Bneg" not in c.resonator
+    assert ".temp 27" in c.resonator and ".temp 27" in c.active
