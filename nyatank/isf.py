@@ -9,7 +9,9 @@ wherever it is printed:
 with S_i the one-sided noise current densities (A^2/Hz) into the tank
 (differential), Gamma the ISF and q_max = C_tank * V0 (differential).
 
-Gamma comes from charge injection in transient: a settled reference run, then
+Gamma comes from charge injection in transient, in one of two modes.
+
+Separate runs (estimate): a settled reference run, then
 12 runs identical to it but for a short differential current pulse of charge
 dq ~ 1e-2 q_max into tank_p (out of tank_n) at phase phi_k = 2 pi k / 12 of a
 reference period (phi = 0 at a rising zero crossing of v(tank_p) - v(tank_n)).
@@ -17,6 +19,21 @@ The phase shift is read from the interpolated rising zero crossings of the
 differential tank voltage some periods later against the reference run.  The
 injection is halved once at the phase of largest |Gamma| and the linearity
 ratio (shift per charge at dq over that at dq/2) must lie within 10 % of 1.
+Each run starts from t = 0: a pilot, a reference and 13 injected runs.
+
+Sequential injections (estimate_sequential), for circuits too slow for 15
+runs: one reference run, which is also the pilot (settle from a kick, then f0,
+V0 and the zero crossings), one run in which the 12 injections follow one
+another n_gap reference periods apart, and one with every injection halved.
+The shift of each injection is the change of the accumulated phase against
+the reference run between the gaps (interpolated rising crossings, averaged
+over n_read crossings just before the next injection).  The injection times
+come from the reference run, so each earlier injection (about dq / q_max rad)
+moves the phase at which a later one lands; the report gives the largest such
+deviation.  The phase must have stopped moving in each reading window (an
+amplitude disturbance that has not died out turns into phase through
+AM-to-PM); the amplitude disturbance is reported.  Linearity: rms Gamma at dq
+over rms Gamma at dq/2, within 10 % of 1.
 
 S comes from .noise at frozen operating points: at each of the 12 phases the
 tank nodes are held at their sampled voltages by DC sources through noiseless
@@ -334,7 +351,9 @@ def _tran_deck(circuit, saves, kick, inj, tstep, tstop, tstart, tmax):
     """Transient deck: the circuit, the kick and (optionally) the injection
     pulse, saving v(node) for `saves`, written with 15 digits."""
     vecs = " ".join(f"v({n})" for n in saves)
-    lines = ["* isf driver: transient run", circuit, kick]
+    lines = ["* isf driver: transient run", circuit]
+    if kick:
+        lines.append(kick)
     if inj:
         lines.append(inj)
     lines += [f".save {vecs}", ".control", "set wr_singlescale",
@@ -478,6 +497,9 @@ class IsfResult:
     dbc_hz_flicker_dc: float
     cpu_s: float
     runs: list
+    mode: str = "separate"
+    gamma_half_all: np.ndarray = None     # sequential mode: Gamma at dq/2, per phase
+    notes: str = ""                       # sequential mode: its checks, printed
 
     def report(self):
         g = "\n".join(
@@ -491,10 +513,11 @@ Phase noise at {self.offset_hz:.4g} Hz offset: {self.dbc_hz:.2f} dBc/Hz (estimat
 white {self.dbc_hz_white:.2f}, white + flicker through the dc term
 {self.dbc_hz_flicker_dc:.2f}, white + flicker bound {self.dbc_hz:.2f}).
 Oscillation (reference run, schematic): f0 = {self.f0_hz:.6e} Hz, V0 = {self.v0:.5f} V
-differential peak, C_tank = {self.ctank:.4e} F (given), q_max = {self.qmax:.4e} C.
-Injection dq = {self.dq:.4e} C ({self.dq / self.qmax:.3g} q_max) at {len(self.phases)} phases;
+differential peak, C_tank = {self.ctank:.4e} F, q_max = {self.qmax:.4e} C.
+Injection dq = {self.dq:.4e} C ({self.dq / self.qmax:.3g} q_max) at {len(self.phases)} phases ({self.mode} runs);
 halved at phase {self.k_lin}: Gamma {self.gamma[self.k_lin]:+.5f} at dq, {self.gamma_half:+.5f}
-at dq/2, linearity ratio {self.linearity:.4f} (must lie in 0.9 .. 1.1).
+at dq/2; linearity ratio {self.linearity:.4f} (must lie in 0.9 .. 1.1).
+{self.notes}
 Noise: .noise at frozen operating points (an approximation of cyclostationary
 noise); frozen nodes: {", ".join(self.frozen_nodes)} (tank nodes through noiseless
 {R_SENSE} Ohm, others through {L_FREEZE} H); resonator alone: {self.s_resonator_f0:.4e} A^2/Hz at f0.
@@ -521,18 +544,9 @@ def estimate(circuit_text, ctank, offset_hz, folder, ngspice=("ngspice", "-b"),
     """
     if not ctank > 0 or not offset_hz > 0 or not t_settle > 0:
         raise IsfError("ctank, offset and t_settle must be > 0")
-    circ = split_circuit(circuit_text)
-    for n in freeze_nodes:
-        if not re.search(rf"(?<![\w]){re.escape(n)}(?![\w])", circ.active, re.I):
-            raise IsfError(f"freeze node {n} is not in the circuit")
-    folder = os.path.abspath(folder)
-    runs = os.path.join(folder, "isf_runs")     # its own .spiceinit lives here
-    os.makedirs(runs, exist_ok=True)
-    with open(os.path.join(runs, ".spiceinit"), "w") as f:
-        f.write("\n".join(["set num_threads=1", *spiceinit_lines]) + "\n")
-    cmd = shlex.split(ngspice) if isinstance(ngspice, str) else list(ngspice)
-    runner = Runner(runs, cmd, timeout_s)
-    saves = ["tank_p", "tank_n"] + [n.lower() for n in freeze_nodes]
+    circ, folder, runner, saves = _setup(circuit_text, folder, ngspice,
+                                         freeze_nodes, spiceinit_lines,
+                                         timeout_s)
     kick = _pulse("Iisf_kick", ctank * kick_v, 20e-12, 40e-12)
 
     # pilot: settle, frequency
@@ -589,14 +603,52 @@ def estimate(circuit_text, ctank, offset_hz, folder, ngspice=("ngspice", "-b"),
         raise IsfError("no phase shift at dq/2")
     linearity = float(gamma[k_lin] / gamma_half)
 
-    # frozen operating points: sampled node voltages at each phase
+    return _finish(runner, circ, folder, saves, t, ref, t_zero, period_ref,
+                   phases, gamma, np.array(spread), k_lin, gamma_half,
+                   linearity, f0, v0, ctank, qmax, dq, offset_hz)
+
+
+def _setup(circuit_text, folder, ngspice, freeze_nodes, spiceinit_lines,
+           timeout_s):
+    """Check the circuit and the freeze nodes; make the run folder, its
+    .spiceinit and the runner.  A freeze node with a dot (a node inside an
+    instance, xdut.xcore.gn1) must start with an instance name of the
+    circuit; the runs then fail if ngspice does not know the node (its
+    v() is saved and read, and its frozen value is checked)."""
+    circ = split_circuit(circuit_text)
+    for n in freeze_nodes:
+        if not re.fullmatch(r"[A-Za-z0-9_.]+", n):
+            raise IsfError(f"freeze node {n!r} is not a node name")
+        head = n.split(".")[0] if "." in n else n
+        pat = (rf"^\s*{re.escape(head)}\s" if "." in n else
+               rf"(?<![\w.]){re.escape(n)}(?![\w.])")
+        if not re.search(pat, circ.active, re.I | re.M):
+            raise IsfError(f"freeze node {n} is not in the circuit")
+    folder = os.path.abspath(folder)
+    runs = os.path.join(folder, "isf_runs")     # its own .spiceinit lives here
+    os.makedirs(runs, exist_ok=True)
+    with open(os.path.join(runs, ".spiceinit"), "w") as f:
+        f.write("\n".join(["set num_threads=1", *spiceinit_lines]) + "\n")
+    cmd = shlex.split(ngspice) if isinstance(ngspice, str) else list(ngspice)
+    runner = Runner(runs, cmd, timeout_s)
+    saves = ["tank_p", "tank_n"] + [n.lower() for n in freeze_nodes]
+    return circ, folder, runner, saves
+
+
+def _finish(runner, circ, folder, saves, t, ref, t_zero, period_ref, phases,
+            gamma, spread, k_lin, gamma_half, linearity, f0, v0, ctank, qmax,
+            dq, offset_hz, mode="separate", gamma_half_all=None, notes=""):
+    """Frozen-point noise runs, the formula, the report; raises on a
+    linearity ratio outside 0.9 .. 1.1 (after writing the report)."""
+    # frozen operating points: sampled node voltages at each phase of the
+    # reference run's period that starts at t_zero
     targets = []
     for k in range(N_PHASES):
         tk = t_zero + phases[k] / (2 * np.pi) * period_ref
         targets.append({n: float(np.interp(tk, t, ref[f"v({n})"]))
                         for n in saves})
     s_off, s_f0 = _run_noise(runner, "noise_active", circ.active, targets,
-                             [n.lower() for n in freeze_nodes], offset_hz, f0)
+                             saves[2:], offset_hz, f0)
     zero = [{"tank_p": 0.0, "tank_n": 0.0}]
     r_off, r_f0 = _run_noise(runner, "noise_resonator", circ.resonator, zero,
                              [], offset_hz, f0)
@@ -606,20 +658,247 @@ def estimate(circuit_text, ctank, offset_hz, folder, ngspice=("ngspice", "-b"),
                                     s_flicker)
     res = IsfResult(
         f0_hz=f0, v0=v0, ctank=ctank, qmax=qmax, offset_hz=offset_hz, dq=dq,
-        phases=phases, gamma=gamma, shift_spread_s=np.array(spread),
+        phases=phases, gamma=gamma, shift_spread_s=np.asarray(spread),
         k_lin=k_lin, gamma_half=gamma_half, linearity=linearity,
         frozen_nodes=saves, s_active_f0=s_f0, s_active_offset=s_off,
         s_resonator_f0=float(r_f0[0]), s_white=s_white, s_flicker=s_flicker,
         l_white=lw, l_flicker_dc=ldc, l_flicker_bound=lb,
         dbc_hz=10 * math.log10(lw + lb), dbc_hz_white=10 * math.log10(lw),
         dbc_hz_flicker_dc=10 * math.log10(lw + ldc),
-        cpu_s=runner.cpu_s, runs=list(runner.runs))
+        cpu_s=runner.cpu_s, runs=list(runner.runs), mode=mode,
+        gamma_half_all=gamma_half_all, notes=notes)
     with open(os.path.join(folder, "isf_report.txt"), "w") as f:
         f.write(res.report())
     if not 0.9 <= linearity <= 1.1:
         raise IsfError(f"linearity ratio {linearity:.4f} outside 0.9 .. 1.1 "
                        "(see isf_report.txt)")
     return res
+
+
+# ---------------------------------------------------------- sequential mode
+
+def _matched(cz_ref, cz_inj, idx, period, name):
+    """The injected run's rising crossing nearest each reference crossing
+    cz_ref[i], i in idx; it must lie within a quarter period."""
+    out = []
+    for i in idx:
+        j = int(np.argmin(np.abs(cz_inj - cz_ref[i])))
+        if abs(cz_inj[j] - cz_ref[i]) > period / 4:
+            raise IsfError(f"{name}: lost the crossing near "
+                           f"{cz_ref[i]:.6e} s of the reference run")
+        out.append(cz_inj[j])
+    return np.array(out)
+
+
+def _period_amplitudes(t, vd, edges):
+    """(max - min) / 2 of vd between successive times in edges."""
+    idx = np.searchsorted(t, edges)
+    amps = []
+    for a, b in zip(idx[:-1], idx[1:]):
+        if b - a < 4:
+            raise IsfError("a period holds fewer than 4 samples")
+        seg = vd[a:b]
+        amps.append((seg.max() - seg.min()) / 2)
+    return np.array(amps)
+
+
+@dataclass
+class SequentialReading:
+    """What one injected run gives (see read_sequential)."""
+    readings: np.ndarray      # accumulated phase advance (rad) in each gap, 0 .. N
+    shifts: np.ndarray        # phase advance of each injection (rad), N
+    window_ptp: np.ndarray    # spread of the phase over each reading window (rad)
+    amp_peak: np.ndarray      # |amplitude change| just after each injection (V)
+    amp_residual: np.ndarray  # |amplitude change| in the reading window after it (V)
+
+
+def read_sequential(t_ref, vd_ref, t_inj, vd_inj, j0, n_gap, n_read, n_inj,
+                    name="inj"):
+    """Read the phase shift of each of n_inj injections made one after
+    another.  Injection k falls in the reference period that starts at its
+    rising crossing j0 + k n_gap.  The reading of gap k (k = 0 .. n_inj) is
+    the mean phase advance of the injected run, -2 pi dt / T over its rising
+    crossings matched to the reference's j0 + k n_gap - n_read .. j0 + k n_gap
+    - 1 (gap 0 lies before any injection); the shift of injection k is
+    reading k+1 minus reading k.  Also gives, per injection, the largest
+    |change of the per-period amplitude| in the three periods from the one
+    it falls in, and the largest in the whole periods between the reading
+    crossings after it."""
+    cz = measure.crossings(t_ref, vd_ref, 0.0, "rise")
+    ci = measure.crossings(t_inj, vd_inj, 0.0, "rise")
+    last = j0 + n_inj * n_gap
+    if j0 - n_read < 0 or last + 1 > len(cz) - 1:
+        raise IsfError(f"{name}: the reference run does not hold the "
+                       "injection schedule")
+    if n_gap < n_read + 3:
+        raise IsfError("n_gap must exceed n_read by at least 3 periods")
+    period = float(np.mean(np.diff(cz[j0 - n_read:last + 1])))
+    idx = np.arange(j0 - n_read, last + 1)
+    cm = _matched(cz, ci, idx, period, name)          # cm[i - idx[0]]
+    local = np.diff(cz[idx[0]:last + 2])              # reference period at each
+    theta = -2 * np.pi * (cm - cz[idx]) / local
+    a_ref = _period_amplitudes(t_ref, vd_ref, cz[idx])
+    a_inj = _period_amplitudes(t_inj, vd_inj, cm)
+    da = np.abs(a_inj - a_ref)                        # per period idx[:-1]
+    readings, ptp, peak, resid = [], [], [], []
+    for k in range(n_inj + 1):
+        w = np.arange(j0 + k * n_gap - n_read, j0 + k * n_gap) - idx[0]
+        readings.append(theta[w].mean())
+        ptp.append(np.ptp(theta[w]))
+        if k > 0:
+            resid.append(da[w[:-1]].max())     # whole periods before the next
+            s = j0 + (k - 1) * n_gap - idx[0]
+            peak.append(da[s:s + 3].max())
+    readings = np.array(readings)
+    return SequentialReading(readings, np.diff(readings), np.array(ptp),
+                             np.array(peak), np.array(resid))
+
+
+def estimate_sequential(circuit_text, ctank, offset_hz, folder,
+                        ngspice=("ngspice", "-b"), f_min_hz=None,
+                        t_settle=30e-9, tmax=2e-12, kick_q=None, kick_v=0.2,
+                        freeze_nodes=(), spiceinit_lines=(), n_gap=9,
+                        n_read=3, dq_frac=1e-2, pulse_frac=0.02,
+                        max_window_drift=0.05, timeout_s=None):
+    """The estimate with sequential injections (3 transient runs in all).
+
+    1. Reference run (also the pilot): a differential kick of charge kick_q
+       (default ctank * kick_v; 0 for none, when the circuit starts itself),
+       t_settle to settle, then 12 n_gap + 3 periods at f_min_hz, the lowest
+       frequency the run is sized for (a slower oscillation fails).  It must
+       be a sustained oscillation over the 20 periods before t_settle and
+       over the injection window; f0 and V0 come from the injection window.
+    2. One injected run: the 12 injections (dq = dq_frac q_max at phases
+       2 pi k / 12), injection k in the reference period that starts at the
+       rising crossing j0 + k n_gap (j0: the first after t_settle), at phase
+       phi_k of that period.  The times come from the reference run, so the
+       earlier injections' accumulated shift (about dq / q_max rad each)
+       moves the phase at which a later one lands; the largest such
+       deviation is reported.  Shifts are read as in read_sequential.
+    3. The same run with every injection halved: linearity = rms Gamma at
+       dq over rms Gamma at dq/2, must lie within 0.9 .. 1.1.
+    Checks that fail the estimate: a reading before the first injection
+    (gap 0) that is not ~0 (over 0.1 dq / q_max: the runs differ before any
+    injection), and a phase that still moves inside a reading window (its
+    spread over the window above max_window_drift dq / q_max, as when an
+    amplitude disturbance that turns into phase, through AM-to-PM, has not
+    died out).  The amplitude disturbance itself (largest just after an
+    injection, largest left in a reading window) is reported, not judged: a
+    tank without AM-to-PM (the known-answer tank, whose amplitude settles
+    over ~10 periods) keeps its phase while its amplitude recovers.
+
+    ctank: F, or a function of f0 (Hz) giving F (a tank capacitance
+    measured from the reference run's frequency).  tmax: largest time step
+    (s); fewer than 50 steps a period fails.  Other arguments as estimate().
+    """
+    if not offset_hz > 0 or not t_settle > 0 or not tmax > 0:
+        raise IsfError("offset, t_settle and tmax must be > 0")
+    if not (f_min_hz and f_min_hz > 0):
+        raise IsfError("f_min_hz (lowest expected frequency) must be > 0")
+    if not (isinstance(n_gap, int) and isinstance(n_read, int) and n_read >= 2
+            and n_gap >= n_read + 3):
+        raise IsfError("need n_read >= 2 and n_gap >= n_read + 3")
+    if kick_q is None:
+        if callable(ctank):
+            raise IsfError("give kick_q when ctank is a function of f0")
+        kick_q = ctank * kick_v
+    circ, folder, runner, saves = _setup(circuit_text, folder, ngspice,
+                                         freeze_nodes, spiceinit_lines,
+                                         timeout_s)
+    kick = _pulse("Iisf_kick", kick_q, 20e-12, 40e-12) if kick_q else ""
+
+    # 1. reference run
+    t_ref_stop = t_settle + (N_PHASES * n_gap + 3) / f_min_hz
+    ref = _read_tran(runner, "ref", _tran_deck(circ.full, saves, kick, None,
+                                               tmax, t_ref_stop, 0.0, tmax),
+                     saves, t_ref_stop)
+    t = ref["time"]
+    vd = ref["v(tank_p)"] - ref["v(tank_n)"]
+    cz = measure.crossings(t, vd, 0.0, "rise")
+    after = np.nonzero(cz >= t_settle)[0]
+    if len(after) == 0:
+        raise measure.NotSustained("reference run: no crossing after t_settle")
+    j0 = int(after[0])
+    before = t <= cz[j0] + (cz[j0 + 1] - cz[j0]) / 8
+    measure.sustained(t[before], vd[before], periods=20)
+    last = j0 + N_PHASES * n_gap
+    if last + 1 > len(cz) - 1:
+        raise IsfError(
+            f"reference run: the oscillation is slower than f_min_hz = "
+            f"{f_min_hz:.4g} Hz; the injection schedule does not fit")
+    m = (cz[j0 + 1] - cz[j0]) / 8              # the window holds both end crossings
+    win = (t >= cz[j0] - m) & (t <= cz[last + 1] + m)
+    v0 = measure.sustained(t[win], vd[win], periods=N_PHASES * n_gap)
+    f0 = measure.frequency(t[win], vd[win], periods=N_PHASES * n_gap)
+    period = 1 / f0
+    if period / tmax < 50:
+        raise IsfError(f"tmax {tmax:.3g} s gives {period / tmax:.0f} steps a "
+                       "period (fewer than 50)")
+    c = float(ctank(f0)) if callable(ctank) else float(ctank)
+    if not (c > 0 and math.isfinite(c)):
+        raise IsfError("ctank must be > 0")
+    qmax = c * v0
+    dq = dq_frac * qmax
+    phases = 2 * np.pi * np.arange(N_PHASES) / N_PHASES
+    width = pulse_frac * period
+    t_inj = np.array([cz[j0 + k * n_gap] + phases[k] / (2 * np.pi) *
+                      (cz[j0 + k * n_gap + 1] - cz[j0 + k * n_gap])
+                      for k in range(N_PHASES)])
+    t_stop = cz[last] + period / 4
+
+    def injected(scale, name):
+        pulses = "\n".join(_pulse(f"Iisf_inj{k}", scale * dq, tk, width)
+                           for k, tk in enumerate(t_inj))
+        d = _read_tran(runner, name,
+                       _tran_deck(circ.full, saves, kick, pulses, tmax,
+                                  t_stop, 0.0, tmax), saves, t_stop)
+        return read_sequential(t, vd, d["time"],
+                               d["v(tank_p)"] - d["v(tank_n)"], j0, n_gap,
+                               n_read, N_PHASES, name)
+
+    # 2. and 3. the injected runs
+    full = injected(1.0, "inj_seq")
+    half = injected(0.5, "inj_seq_half")
+    gamma = isf_from_shifts(phases, full.shifts, dq, qmax)
+    gamma_half = isf_from_shifts(phases, half.shifts, dq / 2, qmax)
+    k_lin = int(np.argmax(np.abs(gamma)))
+    rms_h = float(np.sqrt(np.mean(gamma_half ** 2)))
+    if rms_h == 0:
+        raise IsfError("no phase shift at dq/2")
+    linearity = float(np.sqrt(np.mean(gamma ** 2)) / rms_h)
+    unit = dq / qmax
+    base = max(abs(full.readings[0]), abs(half.readings[0]))
+    resid = float(full.amp_residual.max() / full.amp_peak.max())
+    drift = float(max(full.window_ptp.max(), half.window_ptp.max() * 2) / unit)
+    dev = full.readings[:-1]                 # phase advance before injection k
+    notes = f"""Sequential injections: {N_PHASES} in one run, {n_gap} reference periods apart
+(injection k in the period from rising crossing j0 + {n_gap} k, j0 the first after
+t_settle = {t_settle:.4g} s, times from the reference run), read as the mean phase
+over the {n_read} crossings before the next injection; 3 transient runs, tmax {tmax:.3g} s
+({period / tmax:.0f} steps a period); reference run {t_ref_stop:.4g} s, injected runs {t_stop:.4g} s.
+Before the first injection the runs differ by {base:.2e} rad (limit {0.1 * unit:.2e}).
+Earlier injections moved the phase at which injection k landed by up to
+{np.abs(dev).max():.4f} rad ({np.degrees(np.abs(dev).max()):.2f} deg): Gamma is sampled there, not at 2 pi k / 12.
+Amplitude disturbance: largest just after an injection {1e3 * full.amp_peak.max():.3f} mV, largest in a
+reading window {1e3 * full.amp_residual.max():.3f} mV ({100 * resid:.1f} % of it; reported, not judged).
+Largest phase spread inside a reading window: {full.window_ptp.max():.2e} rad at dq,
+{half.window_ptp.max():.2e} rad at dq/2: {drift:.4f} of dq / q_max (limit {max_window_drift}).
+Gamma at dq/2, per phase: {" ".join(f"{g:+.4f}" for g in gamma_half)}
+linearity = rms Gamma at dq / rms Gamma at dq/2 = {linearity:.4f}; at phase {k_lin}:
+{gamma[k_lin]:+.5f} / {gamma_half[k_lin]:+.5f} = {gamma[k_lin] / gamma_half[k_lin]:.4f}."""
+    if base > 0.1 * unit:
+        raise IsfError(f"the injected runs differ from the reference by "
+                       f"{base:.3g} rad before any injection")
+    if drift > max_window_drift:
+        raise IsfError(f"the phase still moves inside a reading window "
+                       f"({drift:.3f} of dq / q_max, limit {max_window_drift})"
+                       ": raise n_gap")
+    spread = full.window_ptp[1:] * period / (2 * np.pi)
+    return _finish(runner, circ, folder, saves, t, ref, cz[j0],
+                   cz[j0 + 1] - cz[j0], phases, gamma, spread, k_lin,
+                   float(gamma_half[k_lin]), linearity, f0, v0, c, qmax, dq,
+                   offset_hz, mode="sequential", gamma_half_all=gamma_half,
+                   notes=notes)
 
 
 # ====================================================================== command
@@ -652,6 +931,17 @@ def main(argv=None):
                     help="crossings averaged for the phase reading")
     ap.add_argument("--timeout", type=float, default=None,
                     help="seconds per ngspice run (none by default)")
+    ap.add_argument("--sequential", action="store_true",
+                    help="sequential injections (3 transient runs); needs --fmin")
+    ap.add_argument("--fmin", type=float, default=None,
+                    help="sequential: lowest expected frequency, Hz (sizes "
+                         "the reference run)")
+    ap.add_argument("--tmax", type=float, default=2e-12,
+                    help="sequential: largest time step, s")
+    ap.add_argument("--n-gap", type=int, default=9,
+                    help="sequential: reference periods between injections")
+    ap.add_argument("--n-read", type=int, default=3,
+                    help="sequential: crossings averaged per reading")
     a = ap.parse_args(argv)
     freeze = [n.strip() for n in a.freeze.split(",") if n.strip()]
     try:
@@ -664,10 +954,19 @@ def main(argv=None):
         if a.spiceinit:
             with open(a.spiceinit) as f:
                 init = [ln.rstrip("\n") for ln in f]
-        r = estimate(text, a.ctank, a.offset, a.dir, ngspice=a.ngspice,
-                     t_settle=a.tsettle, kick_v=a.kick, freeze_nodes=freeze,
-                     spiceinit_lines=init, steps_per_period=a.steps_per_period,
-                     n_wait=a.n_wait, n_meas=a.n_meas, timeout_s=a.timeout)
+        if a.sequential:
+            r = estimate_sequential(
+                text, a.ctank, a.offset, a.dir, ngspice=a.ngspice,
+                f_min_hz=a.fmin, t_settle=a.tsettle, tmax=a.tmax,
+                kick_v=a.kick, freeze_nodes=freeze, spiceinit_lines=init,
+                n_gap=a.n_gap, n_read=a.n_read, timeout_s=a.timeout)
+        else:
+            r = estimate(text, a.ctank, a.offset, a.dir, ngspice=a.ngspice,
+                         t_settle=a.tsettle, kick_v=a.kick,
+                         freeze_nodes=freeze, spiceinit_lines=init,
+                         steps_per_period=a.steps_per_period,
+                         n_wait=a.n_wait, n_meas=a.n_meas,
+                         timeout_s=a.timeout)
     except (IsfError, measure.MeasureError) as e:
         print(f"isf: FAILED, no estimate: {e}", file=sys.stderr)
         return 1

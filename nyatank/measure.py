@@ -55,7 +55,8 @@ def read_wrdata(path):
     first column (the scale) is also under 'time' when it is called that.
     Raises MeasureError for a missing or empty file, a duplicated name, a row
     with the wrong count of columns, a value that is not a finite number, or a
-    first column that does not strictly increase.
+    first column that does not strictly increase. A row that repeats the row
+    before it exactly (ngspice writes a breakpoint again) is dropped.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -84,11 +85,17 @@ def read_wrdata(path):
             raise MeasureError(f"{path}:{i}: not a finite number: {ln!r}")
         rows.append(vals)
     data = np.array(rows)
+    # ngspice writes a row again at a breakpoint: drop a row that repeats the
+    # one before it exactly. A time that repeats with other values still fails.
+    repeat = np.all(data[1:] == data[:-1], axis=1)
+    data = data[np.insert(~repeat, 0, True)]
     scale = data[:, 0]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct rows")
     if np.any(np.diff(scale) <= 0):
         k = int(np.argmax(np.diff(scale) <= 0))
         raise MeasureError(
-            f"{path}: {names[0]} does not increase at data row {k + 2}")
+            f"{path}: {names[0]} does not increase after distinct row {k + 1}")
     return {n: data[:, j] for j, n in enumerate(names)}
 
 

@@ -7,8 +7,12 @@ which refuses anything but a sustained oscillation (design review R8). A
 missing file or a failed measurement prints no figure and exits non-zero.
 """
 
+import math
 import os
+import re
 import sys
+
+import numpy as np
 
 from nyatank import measure
 
@@ -49,7 +53,230 @@ def bench_range():
     say("f_code63_ghz", freq("range_code63.txt") / 1e9)
 
 
-BENCHES = {"range": bench_range}
+def window(t, *signals, start=None, stop=None):
+    """The samples of t (and signals) with start <= t <= stop."""
+    keep = np.ones(len(t), bool)
+    if start is not None:
+        keep &= t >= start
+    if stop is not None:
+        keep &= t <= stop
+    return (t[keep],) + tuple(s[keep] for s in signals)
+
+
+def bench_kvco():
+    """Kvco at 0.6 V: VTUNE is 0.55 V until 20 ns, 0.65 V from 20.5 ns (kvco.sp)."""
+    values = []
+    for code in KVCO_CODES:
+        t, vd, cm = tank(f"kvco_code{code}.txt")
+        f_lo = measure.frequency(*window(t, vd, stop=20e-9))
+        f_hi = measure.frequency(*window(t, vd, start=28e-9))
+        k = measure.kvco(f_hi, f_lo, 0.1)
+        values.append(k)
+        say(f"kvco_mhz_v_code{code}", k / 1e6)
+        say(f"vcm_v_code{code}", float(np.mean(window(t, cm, start=10e-9)[1])))
+        # span over 0.2 to 1.0 V estimated from the slope at 0.6 V (design review R6)
+        say(f"span_est_mhz_code{code}", 0.8 * k / 1e6)
+    say("max_over_min", measure.max_over_min(values))
+
+
+STEP_PAIRS = tuple((c, c + 1) for c in KVCO_CODES[:-1]) + ((62, 63),)
+
+
+def bench_step():
+    """Steps at 0.6 V at the eight codes: f(n+1) - f(n); code 63: f(63) - f(62)."""
+    f = {}
+    for pair in STEP_PAIRS:
+        for code in pair:
+            if code not in f:
+                f[code] = freq(f"step_code{code}.txt")
+    steps = []
+    for low, high in STEP_PAIRS:
+        step = measure.steps([f[low], f[high]])[0]
+        steps.append(step)
+        say(f"step_mhz_code{high if high == 63 else low}", step / 1e6)
+    say("max_over_min", measure.max_over_min(steps))
+
+
+def bench_step_boundary():
+    """The seven band-boundary steps at 0.6 V: f(8k) - f(8k-1)."""
+    steps = []
+    for k in range(1, 8):
+        low, high = freq(f"bstep_code{8 * k - 1}.txt"), freq(f"bstep_code{8 * k}.txt")
+        step = measure.steps([low, high])[0]
+        steps.append(step)
+        say(f"step_mhz_boundary{k}", step / 1e6)
+    say("min_step_mhz", min(steps) / 1e6)
+    say("max_over_min", measure.max_over_min(steps))
+
+
+def log_value(name):
+    """A value that the deck printed as 'name = number' in run.log."""
+    path = os.path.join(folder(), "run.log")
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no such file")
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", open(path).read())
+    if not found:
+        raise measure.MeasureError(f"run.log: no value of {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"run.log: {name} = {found[-1]!r} is not a number") from None
+    if not value > 0:
+        raise measure.MeasureError(f"run.log: {name} = {value} is not positive")
+    return value
+
+
+T_ENABLE = 2e-9   # startup.sp and chain.sp: EN's source edge
+
+
+def bench_startup():
+    seed = log_value("vn_tank") * math.sqrt(2)   # rms to peak of the seeded noise
+    say("seed_peak_uv", seed * 1e6)
+    for code in (0, 63):
+        t, vd, _ = tank(f"startup_code{code}.txt")
+        say(f"t90_code{code}_ns", measure.t90(t, vd, T_ENABLE, seed) * 1e9)
+
+
+def bench_divider():
+    """Duty of DIVI and DIVQ at code 63, printed only when the divider divides by 2."""
+    for code in (63, 0):
+        data = measure.read_wrdata(os.path.join(folder(), f"divider_code{code}.txt"))
+        t = data["time"]
+        tp, tn = column(data, "tank_p"), column(data, "tank_n")
+        ip, in_ = column(data, "divi_p"), column(data, "divi_n")
+        qp, qn = column(data, "divq_p"), column(data, "divq_n")
+        r = measure.ratio(t, tp - tn, ip - in_)
+        say(f"ratio_code{code}", r)
+        if not 1.99 <= r <= 2.01:
+            raise measure.MeasureError(f"code {code}: f_tank/f_DIVI = {r:.4f}: the divider does not divide by 2")
+        rq = measure.ratio(t, tp - tn, qp - qn)
+        if not 1.99 <= rq <= 2.01:
+            raise measure.MeasureError(f"code {code}: f_tank/f_DIVQ = {rq:.4f}: the divider does not divide by 2")
+        if code == 63:
+            duty_i, duty_q = measure.duty(t, ip, in_), measure.duty(t, qp, qn)
+            say("duty_i_pct", duty_i)
+            say("duty_q_pct", duty_q)
+            say("duty_pct", max((duty_i, duty_q), key=lambda d: abs(d - 50)))
+            say("tank_asym_pct", tank_asymmetry(t, tp, tn))
+
+
+def tank_asymmetry(t, vp, vn):
+    """Amplitude of TANK_P less that of TANK_N over the last 20 periods, % of their mean."""
+    measure.sustained(t, vp - vn)
+    tz = measure.crossings(t, vp - vn)[-21:]
+    t, vp, vn = window(t, vp, vn, start=tz[0], stop=tz[-1])
+    amp_p, amp_n = (vp.max() - vp.min()) / 2, (vn.max() - vn.min()) / 2
+    return 100 * (amp_p - amp_n) / ((amp_p + amp_n) / 2)
+
+
+IBIAS_A = 100e-6  # the bench current into IBIAS (ip_harness.spice)
+
+
+def bench_current():
+    """VDD current plus IBIAS, averaged over the last 20 whole tank periods; worst of codes 0, 63."""
+    worst = []
+    for code in (0, 63):
+        data = measure.read_wrdata(os.path.join(folder(), f"current_code{code}.txt"))
+        t = data["time"]
+        vd = column(data, "tank_p") - column(data, "tank_n")
+        idd = supply_current(t, vd, vdd_column(data, f"current_code{code}.txt"))
+        say(f"idd_code{code}_ma", idd * 1e3)
+        worst.append(idd)
+    say("idd_ma", max(worst) * 1e3)
+
+
+def bench_chain():
+    """f_tank / f_DIVI after the code step 31 -> 32 at 45 ns and 20 ns of settling."""
+    data = measure.read_wrdata(os.path.join(folder(), "chain.txt"))
+    t = data["time"]
+    vd = column(data, "tank_p") - column(data, "tank_n")
+    vdiv = column(data, "divi_p") - column(data, "divi_n")
+    t, vd, vdiv = window(t, vd, vdiv, start=65e-9)
+    say("f_tank_ghz", measure.frequency(t, vd) / 1e9)
+    say("division_ratio", measure.ratio(t, vd, vdiv))
+
+
+WALK_CODES = BOUNDARY_CODES
+WALK_FIRST, WALK_HOLD = 20e-9, 30e-9       # band_walk.sp
+WALK_NODES = ("u1_a", "l2_a", "s20_a", "s70_a")
+
+
+def bench_band_walk():
+    data = measure.read_wrdata(os.path.join(folder(), "band_walk.txt"))
+    t = data["time"]
+    vd = column(data, "tank_p") - column(data, "tank_n")
+    freqs = []
+    for i, code in enumerate(WALK_CODES):
+        end = WALK_FIRST + i * WALK_HOLD
+        f = measure.frequency(*window(t, vd, start=end - 11e-9, stop=end))
+        freqs.append(f)
+        say(f"f_mhz_code{code}", f / 1e6)
+    steps = measure.steps(freqs, allow_nonrising=True)
+    say("nonrising_steps", sum(1 for s in steps if s <= 0))
+    # switch-node time constants at the 7 -> 8 change (at 20 ns)
+    period = 1 / freqs[0]
+    taus = []
+    for node in WALK_NODES:
+        tau = settling_tau(t, column(data, node), WALK_FIRST + 0.1e-9, period, WALK_FIRST + WALK_HOLD)
+        say(f"tau_{node[:-2]}_ns", tau * 1e9)
+        taus.append(tau)
+    say("tau_slowest_ns", max(taus) * 1e9)
+
+
+def settling_tau(t, v, t_step, period, t_end):
+    """Time from t_step until the node's mean over one tank period has made 63.2% of its change
+    from its mean over the period before t_step to its mean over the last 5 ns before t_end."""
+    grid = np.arange(t_step - 2 * period, t_end, period / 20)
+    vg = np.interp(grid, t, v)
+    n = 20
+    mean = np.convolve(vg, np.ones(n) / n, mode="valid")   # mean over one period, ending at grid[n-1:]
+    tm = grid[n - 1:]
+    before = float(np.interp(t_step, tm, mean))
+    after = float(np.mean(mean[tm >= t_end - 5e-9]))
+    if abs(after - before) < 0.2:
+        raise measure.MeasureError(f"switch node moved only {after - before:.3f} V: it did not switch")
+    target = before + 0.632 * (after - before)
+    crossed = np.nonzero((mean - target) * np.sign(after - before) >= 0)[0]
+    crossed = crossed[tm[crossed] > t_step]
+    if not len(crossed):
+        raise measure.MeasureError("switch node never reached 63% of its change")
+    return float(tm[crossed[0]] - t_step)
+
+
+def supply_current(t, vd, i_vdd):
+    """VDD current plus IBIAS (A), averaged over the last 20 whole tank periods of a sustained run."""
+    measure.sustained(t, vd)
+    tz = measure.crossings(t, vd)[-21:]
+    tw, i = window(t, i_vdd, start=tz[0], stop=tz[-1])
+    return -np.trapezoid(i, tw) / (tw[-1] - tw[0]) + IBIAS_A
+
+
+def vdd_column(data, name):
+    supply = [k for k in data if k in ("i(vdd)", "vdd#branch")]
+    if len(supply) != 1:
+        raise measure.MeasureError(f"{name}: no single VDD current column in {list(data)}")
+    return data[supply[0]]
+
+
+def bench_typical():
+    """Codes 0, 32, 63: f at 0.55 and 0.65 V, Kvco, supply current (typical.sp)."""
+    for code in (0, 32, 63):
+        name = f"typical_code{code}.txt"
+        data = measure.read_wrdata(os.path.join(folder(), name))
+        t = data["time"]
+        vd = column(data, "tank_p") - column(data, "tank_n")
+        f_lo = measure.frequency(*window(t, vd, stop=20e-9))
+        f_hi = measure.frequency(*window(t, vd, start=28e-9))
+        say(f"f_mhz_code{code}_vt0p55", f_lo / 1e6)
+        say(f"f_mhz_code{code}_vt0p65", f_hi / 1e6)
+        say(f"kvco_mhz_v_code{code}", measure.kvco(f_hi, f_lo, 0.1) / 1e6)
+        say(f"idd_ma_code{code}", supply_current(t, vd, vdd_column(data, name)) * 1e3)
+
+
+BENCHES = {"range": bench_range, "typical": bench_typical, "kvco": bench_kvco, "step": bench_step,
+           "step_boundary": bench_step_boundary, "startup": bench_startup,
+           "divider": bench_divider, "current": bench_current, "chain": bench_chain,
+           "band_walk": bench_band_walk}
 
 
 def main(argv=None):

@@ -153,6 +153,21 @@ def test_command_line_prints_labelled_estimate(tmp_path, capsys):
     assert any(ln.startswith("linearity_ratio =") for ln in out)
 
 
+def test_command_line_sequential(tmp_path, capsys):
+    circ = tmp_path / "tank.cir"
+    circ.write_text(tank_text())
+    base = ["--circuit", str(circ), "--ctank", str(C_F), "--dir",
+            str(tmp_path / "run"), "--tsettle", "30e-9", "--sequential"]
+    assert isf.main(base) == 1                       # no --fmin: fails
+    assert "fmin" in capsys.readouterr().err.lower().replace("f_min_hz", "fmin")
+    assert isf.main(base + ["--fmin", "2.3e9"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    i = [k for k, ln in enumerate(out) if ln.startswith("dbc_hz =")]
+    assert len(i) == 1 and "ISF estimate" in out[i[0] - 1]
+    assert float(out[i[0]].split("=")[1]) == pytest.approx(leeson_dbc(1e6), abs=0.5)
+    assert "Sequential" in (tmp_path / "run" / "isf_report.txt").read_text()
+
+
 # ------------------------------------------------------------ failures
 
 def fake_ngspice(tmp_path, body):
@@ -224,3 +239,144 @@ def test_split_circuit_keeps_the_parts_apart():
     assert "L1 tank_p" not in c.active and "Bneg" in c.active
     assert "L1 tank_p" in c.resonator and "Bneg" not in c.resonator
     assert ".temp 27" in c.resonator and ".temp 27" in c.active
+
+
+# ------------------------------------------------------------ sequential mode
+
+def sequential_trace(shifts, amp_kicks=None, f=2.5e9, n_gap=9, j0=25,
+                     pts=200.3, a=0.5, tau_periods=2.0):
+    """A reference sine and an 'injected' one whose phase steps by
+    shifts[k] (rad, advance > 0) in the middle of the period that starts at
+    rising crossing j0 + k n_gap (crossing 0 is at t = 1/f: the trace starts
+    on one), and whose amplitude steps by amp_kicks[k] (V) there, dying out
+    with tau_periods.  Returns t, v_ref, v_inj."""
+    n_per = j0 + len(shifts) * n_gap + 4
+    t = np.arange(int(n_per * pts)) / (f * pts)
+    ph = np.zeros_like(t)
+    am = np.zeros_like(t)
+    for k, s in enumerate(shifts):
+        tk = (j0 + k * n_gap + 1.5) / f
+        ph += np.where(t >= tk, s, 0.0)
+        if amp_kicks is not None:
+            am += np.where(t >= tk, amp_kicks[k] * np.exp(-(t - tk) * f / tau_periods), 0.0)
+    # phase 0 at a rising zero crossing: sin
+    return t, a * np.sin(2 * np.pi * f * t), (a + am) * np.sin(2 * np.pi * f * t + ph)
+
+
+def test_read_sequential_gives_each_shift():
+    shifts = 0.01 * np.cos(PH) + 0.002          # unequal, both signs
+    t, vr, vi = sequential_trace(shifts)
+    r = isf.read_sequential(t, vr, t, vi, 25, 9, 3, 12)
+    assert r.readings[0] == pytest.approx(0.0, abs=1e-6)
+    assert np.allclose(r.shifts, shifts, atol=2e-5)
+    # an advance (earlier crossings) is positive: the sign is not swapped
+    assert r.shifts[0] > 0 and r.shifts[6] < 0
+    assert r.window_ptp.max() < 1e-5
+
+
+def test_read_sequential_sees_the_amplitude_disturbance():
+    kicks = np.where(np.arange(12) == 4, 5e-3, 1e-3)
+    t, vr, vi = sequential_trace(np.zeros(12), kicks, tau_periods=2.0)
+    r = isf.read_sequential(t, vr, t, vi, 25, 9, 3, 12)
+    # largest just after injection 4: the period that starts half a period
+    # after it holds exp(-1/2) of the kick, as the mean of its peak and
+    # trough; in its reading window (periods from 5.5 to 8.5 after it),
+    # exp(-6/2) is left
+    assert int(np.argmax(r.amp_peak)) == 4
+    assert r.amp_peak[4] == pytest.approx(5e-3 * math.exp(-0.5), rel=0.1)
+    assert r.amp_residual[4] == pytest.approx(5e-3 * math.exp(-3.0), rel=0.2)
+    assert r.amp_residual[4] < 0.1 * r.amp_peak[4]
+
+
+def test_read_sequential_fails_on_a_short_or_lost_run():
+    shifts = 0.01 * np.cos(PH)
+    t, vr, vi = sequential_trace(shifts)
+    with pytest.raises(isf.IsfError, match="schedule"):
+        isf.read_sequential(t, vr, t, vi, 25, 10, 3, 12)     # does not fit
+    cut = t < t[-1] * 0.6
+    with pytest.raises(isf.IsfError, match="lost"):
+        isf.read_sequential(t, vr, t[cut], vi[cut], 25, 9, 3, 12)
+    with pytest.raises(isf.IsfError, match="n_gap"):
+        isf.read_sequential(t, vr, t, vi, 25, 5, 3, 12)
+
+
+def test_known_answer_tank_sequential(tmp_path):
+    """The sequential mode on the ideal tank: Leeson within 0.5 dB, and the
+    separate-run mode's answer within 0.1 dB and its Gamma within 0.03."""
+    seq = isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "seq"),
+                                  f_min_hz=2.3e9, t_settle=30e-9, tmax=2e-12)
+    sep = isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "sep"),
+                       t_settle=30e-9)
+    expect = leeson_dbc(1e6)
+    print(f"\nsequential {seq.dbc_hz:.3f} dBc/Hz (linearity {seq.linearity:.4f},"
+          f" CPU {seq.cpu_s:.1f} s), separate runs {sep.dbc_hz:.3f} (CPU "
+          f"{sep.cpu_s:.1f} s), Leeson F=1 {expect:.3f}; largest Gamma "
+          f"difference {np.abs(seq.gamma - sep.gamma).max():.4f}")
+    assert seq.dbc_hz == pytest.approx(expect, abs=0.5)
+    assert seq.dbc_hz == pytest.approx(sep.dbc_hz, abs=0.1)
+    assert np.allclose(seq.gamma, sep.gamma, atol=0.03)
+    assert np.allclose(seq.gamma, np.cos(PH), atol=0.05)
+    assert np.allclose(seq.gamma_half_all, np.cos(PH), atol=0.05)
+    assert 0.95 <= seq.linearity <= 1.05
+    assert seq.v0 == pytest.approx(V0, rel=0.01)
+    assert seq.mode == "sequential"
+    assert [r for r in seq.runs if not r.startswith("noise")] == [
+        "ref", "inj_seq", "inj_seq_half"]
+    rep = (tmp_path / "seq" / "isf_report.txt").read_text()
+    assert rep.startswith("ISF estimate") and "Sequential injections" in rep
+
+
+def test_sequential_ctank_from_f0(tmp_path):
+    # C measured from f0 and the tank's L gives back the known answer
+    seq = isf.estimate_sequential(
+        tank_text(), lambda f0: 1 / ((2 * math.pi * f0) ** 2 * L_H), 1e6,
+        str(tmp_path / "seq"), f_min_hz=2.3e9, t_settle=30e-9, tmax=2e-12,
+        kick_q=C_F * 0.2)
+    assert seq.ctank == pytest.approx(C_F, rel=0.01)
+    assert seq.dbc_hz == pytest.approx(leeson_dbc(1e6), abs=0.5)
+    with pytest.raises(isf.IsfError, match="kick_q"):
+        isf.estimate_sequential(tank_text(), lambda f0: C_F, 1e6,
+                                str(tmp_path / "x"), f_min_hz=2.3e9)
+
+
+def test_sequential_catches_phase_still_moving(tmp_path):
+    # a cubic charge (amplitude-dependent capacitance: AM-to-PM) on a tank
+    # whose amplitude settles over ~10 periods: 9 periods apart, the phase
+    # still moves in the reading windows
+    text = tank_text() + ("Bam tank_p tank_n I = ddt(1.0e-12*v(tank_p,tank_n)"
+                          "*v(tank_p,tank_n)*v(tank_p,tank_n))\n")
+    with pytest.raises(isf.IsfError, match="still moves"):
+        isf.estimate_sequential(text, C_F, 1e6, str(tmp_path / "run"),
+                                f_min_hz=2.0e9, t_settle=30e-9, tmax=2e-12)
+
+
+def test_sequential_fails_when_slower_than_f_min(tmp_path):
+    with pytest.raises(isf.IsfError, match="slower than f_min"):
+        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                                f_min_hz=3.5e9, t_settle=30e-9, tmax=2e-12)
+
+
+def test_sequential_dead_tank_and_garbled_output_raise(tmp_path):
+    text = "\n".join(ln for ln in tank_text().splitlines()
+                     if not ln.startswith("Bneg"))
+    with pytest.raises(measure.NotSustained):
+        isf.estimate_sequential(text, C_F, 1e6, str(tmp_path / "run"),
+                                f_min_hz=2.3e9, t_settle=30e-9, tmax=2e-12)
+    cmd = fake_ngspice(tmp_path, "open('tran.txt','w').write("
+                       "'time v(tank_p) v(tank_n)\\n0 1 x\\n1 2 3\\n')\n")
+    with pytest.raises(measure.MeasureError):
+        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                                ngspice=cmd, f_min_hz=2.3e9, t_settle=30e-9)
+    cmd = fake_ngspice(tmp_path, "sys.exit(2)\n")
+    with pytest.raises(isf.IsfError, match="exit 2"):
+        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                                ngspice=cmd, f_min_hz=2.3e9, t_settle=30e-9)
+
+
+def test_freeze_node_inside_an_instance_must_name_an_instance(tmp_path):
+    with pytest.raises(isf.IsfError, match="not in the circuit"):
+        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                                f_min_hz=2.3e9, freeze_nodes=["xdut.xcore.gn1"])
+    with pytest.raises(isf.IsfError, match="not a node name"):
+        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
+                                f_min_hz=2.3e9, freeze_nodes=["v(a)"])

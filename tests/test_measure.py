@@ -276,6 +276,15 @@ def test_garbled_wrdata_raises(tmp_path, text):
         m.read_wrdata(p)
 
 
+def test_read_wrdata_drops_exact_repeats(tmp_path):
+    # ngspice writes a breakpoint's row again; an exact repeat is dropped
+    p = write(tmp_path / "r.txt",
+              "time v(a)\n0 1\n1e-12 2\n1e-12 2\n1e-12 2\n2e-12 3\n")
+    d = m.read_wrdata(p)
+    assert list(d["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(d["v(a)"]) == [1.0, 2.0, 3.0]
+
+
 def test_missing_wrdata_raises(tmp_path):
     with pytest.raises(m.MeasureError):
         m.read_wrdata(str(tmp_path / "nothing.txt"))
