@@ -7,11 +7,17 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sizes typical test pytest signoff walk clean
+.PHONY: all deps venv sizes typical test pytest signoff clean
 
 all: test
 
-$(VENV)/.done: requirements.txt
+# Debian packages: make and Python's venv (as root; CI runs as root).
+deps:
+	@$(PY) -c "import venv, ensurepip" 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off command) is not on PATH"; exit 1; }
+
+$(VENV)/.done: requirements.txt | deps
 	$(PY) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@

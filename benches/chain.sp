@@ -10,7 +10,7 @@
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n code=31 code2=32 t_code=45n
 .ic v(divq_p)=1.2 v(divq_n)=0.8
-VRN RN 0 trrandom(2 7p 0 1 0)
+VRN RN 0 trrandom(2 23p 0 1 0)
 RRN RN 0 1k
 BNOISE xdut.tank_p xdut.tank_n I={2u}*v(RN)
 .control

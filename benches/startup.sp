@@ -11,8 +11,8 @@
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n sig=1u
 .ic v(divq_p)=1.2 v(divq_n)=0.8
-* seeded noise: unit-sigma Gaussian samples every 7 ps (a step that no breakpoint of the deck falls on: a noise step coinciding with the EN edge stopped ngspice with "timestep too small"), scaled to a current
-VRN RN 0 trrandom(2 7p 0 1 0)
+* seeded noise: unit-sigma Gaussian samples every 23 ps (bandwidth 22 GHz; a step that no breakpoint of the deck falls on: a noise step on the EN edge stopped ngspice with "timestep too small"), scaled to a current
+VRN RN 0 trrandom(2 23p 0 1 0)
 RRN RN 0 1k
 BNOISE xdut.tank_p xdut.tank_n I={sig}*v(RN)
 * the input source that .noise asks for (it drives nothing of the IP)

@@ -32,7 +32,11 @@
 * default that the corner replaces.
 
 .param vdd=1.2
-.options method=gear reltol=1e-4
+* rshunt: 1 GOhm from every node to ground. Without it the transient's
+* operating point of these four copies fails ('timestep too small', a singular
+* matrix at the varactor model's inner gate node) although any three of them
+* run; 1 GOhm moves no figure here (the well nodes sit behind < 10 kOhm).
+.options method=gear reltol=1e-4 rshunt=1e9
 
 * vt: VTUNE source; acm: its AC magnitude;
 * s0, s1: unit 1's state before and after the edge at 2 ns (1 = tuning)

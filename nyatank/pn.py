@@ -71,7 +71,11 @@ FREEZE = ["xdut.xcore.gn1", "xdut.xcore.gn2", "xdut.xbuf.gp", "xdut.xbuf.gn"]
 F_MIN_HZ = {0: 2.0e9, 63: 2.65e9}
 KICK_Q = {0: 2.6e-12, 63: 1.9e-12}
 T_SETTLE = 15e-9      # s: 5x the core gates' 3 ns coupling time constant
-TMAX = 2.5e-12        # s: largest time step (over 120 steps a period)
+TMAX = 4e-12          # s: largest time step: ~110 steps a period at code 0,
+                      # ~80 at code 63 (the known-answer tank at 80 steps a
+                      # period reads 0.08 dB off; at code 0, tt, 0.6 V, 4 ps
+                      # and 2.5 ps gave the same dbc_hz, Gamma within 0.02,
+                      # at 65 % of the CPU)
 
 
 class PnError(RuntimeError):
@@ -276,7 +280,9 @@ def _includes_of(header):
 
 def run(code, folder, header, netlist, vtune, timeout_s=1800):
     """Build the circuit and run the estimate; returns the IsfResult."""
-    text = circuit_text(header, netlist, open(TOP).read(), code, vtune)
+    with open(TOP) as f:
+        top = f.read()
+    text = circuit_text(header, netlist, top, code, vtune)
     l_h, rs, _ = coil_values(_includes_of(header))
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "pn_circuit.cir"), "w") as f:

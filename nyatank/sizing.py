@@ -28,11 +28,14 @@ KVCO_AT_MID = 1.05             # Kvco at 0.6 V over the window's average Kvco (s
 # Fixed tank capacitance other than the bank's fixed MIMs, at code 63 and 0.6 V: core, varactors
 # (main at 0.6 V, units parked), bank residual, wire estimates and the buffer's input. Scratch tank
 # runs at tt: code 63 at 0.6 V oscillated at 4.92 GHz with no fixed MIM (0.87 pF), and 0.10 pF less
-# once the bias resistors became short rhigh (3.207 GHz against 3.124 wanted).
-C_OTHER_FIXED = 0.83e-12
+# once the bias resistors became short rhigh (3.207 GHz against 3.124 wanted), and 0.037 pF more
+# once the switches were widened 1.2x (3.103 GHz), and 0.02 pF more with the larger parked
+# varactor units (3.115 GHz).
+C_OTHER_FIXED = 0.887e-12
 # Switched capacitance found against the plan (scratch tank runs at tt, codes 0 and 63 at 0.6 V),
-# with the switch-node parasitics in the element's sum below: 0.98 of the planned swing.
-BANK_SCALE = 1.02
+# with the switch-node parasitics in the element's sum below: 0.98 of the planned swing, and
+# 0.98 again after the changes above (code 0 at 2.303 GHz against 2.296).
+BANK_SCALE = 1.04
 
 # cap_cmim (kit model): 1.5 fF/um^2 plus 40 aF/um of edge.
 MIM_AREA = 1.5e-15             # F/um^2
@@ -41,7 +44,8 @@ MIM_MIN_SIDE = 1.2             # um, smallest MIM side used (kit rule MIM.a: 1.1
 
 # Differential switched unit (MIM, sg13_lv NMOS switch, MIM): on-C is half a MIM.
 # Scratch unit run at tt, 2.28 GHz, 2 x 600 fF MIM: W = 160 um gave on-Q 62 and 36 fF off.
-SWITCH_UM_PER_FF = 0.35        # switch width per fF of differential on-C: on-Q about 45 at 2.28 GHz
+SWITCH_UM_PER_FF = 0.42        # switch width per fF of differential on-C: on-Q about 46 at 2.28 GHz, tt
+                               # (unit_cv bench at tt: 0.35 um/fF gave on-Q 38.4 to 39.1, under the 40 aimed at)
 SWITCH_CJ_PER_UM = 0.51e-15    # F/um: switch-node parasitic per um of switch width (the same run:
                                # 36 fF off with two 600 fF MIMs means 82 fF on each node)
 SWITCH_WIRE = 2e-15            # F, estimated wire load on each switch node (capbank.spice)
@@ -62,7 +66,13 @@ RHIGH_C_PER_UM = 0.024e-15     # F per um of length at each end (scratch AC run:
 # sg13_hv_svaricap, l = 0.8 um, gates on the tank, well on VTUNE (scratch tank runs at tt,
 # two w = 9.74 um Nx = 10 devices: Kvco 84 MHz/V at 0.6 V around 2.94 GHz -> 138 fF/V).
 VAR_SLOPE = 0.886e-15          # F/V per um^2 of one gate's area, differential, with the tank's swing
-VAR_PARK_DELTA = 0.69e-15      # F per um^2: tuning at 0.6 V less parked at VDD, differential
+VAR_PARK_DELTA = 1.05e-15      # F per um^2: tuning at 0.6 V less parked at VDD, differential
+                               # (0.69 from the small-signal C-V; the boundary steps of the kvco-era tank
+                               # runs came out 1.2x the in-band ones at band 1, which 1.05 accounts for)
+VAR_UNIT_SCALE = 1.16          # the units give less slope per area than the main pair (smaller devices,
+                               # wells through the transmission gates): kvco bench at tt, first cut, Kvco
+                               # rose from 37.9 (code 0) to 45.4 MHz/V (code 63); 1.16 more unit slope
+                               # evens the band centres
 VAR_L = 0.8                    # um
 VAR_W_MAX = 9.74
 VAR_W_MIN = 3.74
@@ -98,7 +108,7 @@ def plan():
     p.slice = {k: p.lsb[k - 1] - p.lsb[k] for k in range(1, 8)}
     # Tuning slope dC/dV = 2 C Kvco / f at each band's centre; unit k tunes at bands below k.
     p.slope = [2 * cap_at(f) * kvco / f for f in centre]
-    p.var_unit = {k: p.slope[k - 1] - p.slope[k] for k in range(1, 8)}
+    p.var_unit = {k: VAR_UNIT_SCALE * (p.slope[k - 1] - p.slope[k]) for k in range(1, 8)}
     # Band boundary k (code 8k-1 to 8k): C(8k-1) - C(8k) = U_k + dCvar_k - 7 w_k, wanted 2 C step / f there.
     for k in range(1, 8):
         f_edge = f0 + (8 * k - 0.5) * step

@@ -26,17 +26,20 @@ XC2 TP GN2 cap_cmim w=14u l=14u
 * 3 ns time constant; 10 kOhm per side loads the tank by under 1% of its loss.
 XRG1 GN1 VBN VSS rppd w=0.5u l=20u
 XRG2 GN2 VBN VSS rppd w=0.5u l=20u
-* VBN = VDD - I*R: a mirror leg of IREF (100 uA) through rppd 0.5/6 um
-* (about 3.3 kOhm): 0.33 V below VDD, so the tail node sits at VBN - V_GS,n.
-XRB VDD VBN VSS rppd w=0.5u l=6u
-XMB VBN IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+* VBN = VDD - I*R: a mirror leg of IREF (100 uA) through rppd 0.5/4.5 um
+* (about 2.5 kOhm): 0.25 V below VDD, so the tail node sits at VBN - V_GS,n.
+* (6 um, 0.33 V, left the tail 0.09 V of V_DS and 61% of its current at
+* slow_cold at DC: headroom bench.)
+XRB VDD VBN VSS rppd w=0.5u l=4.5u
+XMB VBN IREF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
 * VBN decoupling: 20x20 um cap_cmim (600 fF) to VSS.
 XCB VBN VSS cap_cmim w=20u l=20u
-* Tail mirror: diode 4/0.5 um at 100 uA, tail 140/0.5 um (ratio 35, 3.5 mA).
-* L = 0.5 um for output resistance and matching; the tail's V_DS,sat stays
-* under 0.1 V. The gate node's time constant is about 0.5 ns (< 2 ns).
-XMD IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XMT TAIL IREF VSS VSS sg13_lv_nmos w=140u l=0.5u ng=28
+* Tail mirror: diode 6/0.5 um at 100 uA, tail 210/0.5 um (ratio 35, 3.5 mA).
+* L = 0.5 um for output resistance and matching; wide for a V_DS,sat near
+* 0.1 V (140 um left the tail in triode at slow_cold). The gate node's time
+* constant is about 0.6 ns (< 2 ns).
+XMD IREF IREF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XMT TAIL IREF VSS VSS sg13_lv_nmos w=210u l=0.5u ng=42
 * Enable: local inverter, and a pull-down that holds the mirror gate at VSS.
 XIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

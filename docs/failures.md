@@ -1,0 +1,55 @@
+# Design failures met
+
+Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
+
+1. **DC-coupled NP core has no tail headroom.** Symptom: in a scratch DC run
+   (1.75 mA a side) the tail node had to sit at -0.26 V at slow_cold and at
+   0 V at tt. Cause: V_SG,p + V_GS,n at that current exceeds the supply, and
+   longer channels raise the overdrive more than they lower Vt. Fix: NMOS pair
+   cross-coupled through cap_cmim, gates biased from VBN = VDD - I R
+   (docs/design-notes.md).
+2. **Top code at 4.92 GHz.** Symptom: code 63 at 0.6 V oscillated at
+   4.92 GHz in the first tank run. Cause: the tank's fixed capacitance (core,
+   varactors, residuals) came out 0.87 pF against the plan's 1.97 pF. Fix: two
+   anti-parallel fixed MIMs sized by nyatank/sizing.py.
+3. **In-band steps half their target at the low bands.** Symptom: step 8 -> 9
+   of 7.3 to 7.9 MHz against 13.1 MHz, and the 7 -> 8 boundary step 33 to
+   37 MHz. Cause: the smallest slices' switch nodes carried more parasitic
+   capacitance than their MIMs: first the 2 fF wire estimate and the switch's
+   junctions (not in the first sizing), then 400 um long rppd bias resistors
+   (19 fF each). Fix: the sizing sums the switch-node parasitics; bias
+   resistors became rhigh, at most 60 kOhm.
+4. **Slow band outputs of the decode.** Symptom: BON1 rose in 2.6 ns at
+   slow_cold and SOFF11 settled in 2.8 ns. Cause: thermometer gates drove the
+   switch gates (up to 150 fF) directly, and the other outputs were taken from
+   that slow edge. Fix: each gate drives a light inner node and sized inverters
+   drive the loads (1.16 ns at slow_cold).
+5. **Dead divider.** Symptom: the divider's outputs decayed to zero within 4 ns
+   at 3.2 GHz (block bench). Cause: too little loop gain (8 um pairs, 450 Ohm
+   loads, 0.42 V clock). Fix: 12 um pairs, 526 Ohm divider loads, 604 Ohm
+   buffer loads (changed together).
+6. **A dead divider passed its block bench.** Symptom: microvolt clock
+   feed-through crossed zero at f/2, so ratio 2 and duty 50% were printed from
+   a dead divider. Fix: 0.2 V amplitude checks on clock and outputs; the
+   whole-IP divider bench measures through nyatank.measure, which requires a
+   sustained oscillation on both signals, and prints duty only at ratio 2.
+7. **Divider free-runs without a clock.** Symptom: with no clock the divider
+   oscillates near 3 GHz at 0.12 V (tt) and locks only above 0.2 to 0.3 V of
+   clock drive. Left as is: the tank's swing is 0.6 V or more, and the divider
+   bench checks the ratio at codes 0 and 63 at every corner.
+8. **"Timestep too small" at the enable edge.** Symptom: the chain bench
+   stopped at exactly 2 ns. Cause: a sample edge of the seeded noise source
+   (10 ps steps) fell on the EN source's breakpoint. Fix: 23 ps noise steps (no breakpoint of the decks falls on one; also a third of the time steps of 7 ps).
+9. **Repeated rows in ngspice's waveform files.** Symptom: the chain bench's
+   post script refused its file ("time does not increase"). Cause: ngspice
+   writes a breakpoint's row again. Fix: nyatank.measure.read_wrdata drops a
+   row that repeats the one before it exactly; a repeated time with other
+   values still fails.
+10. **Noise analysis without an AC input.** Symptom: `.noise` in the start-up
+    bench aborted ("ac input not found") while ngspice went on. Cause: the
+    named input source had no AC value. Fix: a dedicated `ac 1` source that
+    drives nothing of the IP; the ISF estimator checks its logs for aborted
+    analyses.
+11. **ngspice's foreach variable in a file name.** Symptom: the start-up bench
+    wrote a file named `startup_code`. Cause: `$c.txt` is not expanded as
+    `$c` followed by `.txt`. Fix: the runs are written out one by one.
