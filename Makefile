@@ -31,7 +31,7 @@ sizes: venv
 # The main job at the typical corner: the whole circuit at codes 0, 32 and 63,
 # printing frequencies, Kvco and supply current.
 typical: venv
-	signoff sim signoff/nyatank.toml typical --corner tt
+	signoff sim signoff/typical.toml typical --corner tt
 
 # The project's tests: pytest, then the sign-off run, whole, of every
 # configuration in signoff/. Only a last line SIGNOFF PASS is signed off;

@@ -1,10 +1,10 @@
 * divider: duty cycle of the divide-by-2 outputs into 50 fF each, at code 63
 * and VTUNE = 1.0 V (the highest frequency), whole IP. The duty is printed only
-* if the divider divides: f_tank / f_DIVI over the same window must be 1.99 to
-* 2.01 (second review of the plan, case 2); the same ratio is printed at code
-* 0, VTUNE = 0.2 V (the lowest swing). Also the tank's symmetry: the two
-* sides' amplitudes and mean levels against each other, in percent of the
-* amplitude (printed under mismatch too). Frequency-only runs (kick, 30 ns).
+* if the divider divides: f_tank / f_DIVI and f_tank / f_DIVQ over the same
+* window must be 1.99 to 2.01 (second review of the plan, case 2); the same
+* ratio at code 0 is divider_low.sp. Also the tank's symmetry: the two sides'
+* amplitudes against each other, in percent of their mean (printed under
+* mismatch too). A frequency-only run (kick, 30 ns).
 .include ip_harness.spice
 .include ip_codes.spice
 .param vdd=1.2
@@ -18,9 +18,4 @@ alterparam vtune=1.0
 reset
 tran 5p 30n
 wrdata divider_code63.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n) v(divq_p) v(divq_n)
-alterparam code=0
-alterparam vtune=0.2
-reset
-tran 5p 30n
-wrdata divider_code0.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n) v(divq_p) v(divq_n)
 .endc

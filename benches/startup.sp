@@ -40,10 +40,10 @@ alterparam sig = $&sigma
 alterparam t_en=2n
 alterparam code=0
 reset
-tran 5p 85n
+tran 5p 75n
 wrdata startup_code0.txt v(xdut.tank_p) v(xdut.tank_n)
 alterparam code=63
 reset
-tran 5p 85n
+tran 5p 75n
 wrdata startup_code63.txt v(xdut.tank_p) v(xdut.tank_n)
 .endc

@@ -734,6 +734,14 @@ def read_sequential(t_ref, vd_ref, t_inj, vd_inj, j0, n_gap, n_read, n_inj,
         raise IsfError("n_gap must exceed n_read by at least 3 periods")
     period = float(np.mean(np.diff(cz[j0 - n_read:last + 1])))
     idx = np.arange(j0 - n_read, last + 1)
+    pre = np.arange(j0 - n_read, j0)                   # before any injection
+    try:
+        _matched(cz, ci, pre, period, name)
+    except IsfError:
+        raise IsfError(
+            f"{name}: differs from the reference run before the first "
+            "injection (its crossings there are over a quarter period "
+            "away): the two runs are not in one state") from None
     cm = _matched(cz, ci, idx, period, name)          # cm[i - idx[0]]
     local = np.diff(cz[idx[0]:last + 2])              # reference period at each
     theta = -2 * np.pi * (cm - cz[idx]) / local

@@ -43,8 +43,9 @@ capacitance that resonates at the reference run's f0 with the coil's L and
 series loss Rs (read from the coil's subcircuit in the header's includes).
 
 Printed figures (each estimate after a line that says it is one):
-dbc_hz (white + flicker at its bound; the row's figure), dbc_hz_flicker_dc
-(flicker through Gamma's dc term), dbc_hz_white, linearity (rms of Gamma at
+dbc_hz (white + flicker through Gamma's dc term: the row's figure, the
+plan's method), dbc_hz_flicker_bound (flicker at its upper bound for any sign
+of each source's modulation), dbc_hz_white, linearity (rms of Gamma at
 dq over that at dq/2), f0_ghz, v0_v (differential peak), ctank_pf, cpu_s.
 Any failure exits non-zero with no figure.
 """
@@ -320,12 +321,18 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     where = f"code {a.code}, VTUNE {vtune} V, corner {corner}, schematic"
     print(f"report: {os.path.join(os.path.abspath(folder), 'isf_report.txt')}")
+    # The row's figure takes flicker through Gamma's dc term, as the plan's
+    # budget does (architecture section 3). It is right when each noise
+    # current keeps one sign into the tank over the cycle, as a core device's
+    # does (its drain is on a tank node); the tail's, which changes sides,
+    # carries no dc term for a symmetric core in either reading. The bound
+    # (any signs) is printed beside it.
     print(f"ISF estimate, not a simulated spectrum ({where}): phase noise at "
-          "1 MHz offset, white plus flicker at its upper bound, dBc/Hz")
-    print(f"dbc_hz = {r.dbc_hz:.2f}")
-    print("ISF estimate, not a simulated spectrum: white plus flicker through "
-          "the dc term of Gamma (right if each source keeps one sign), dBc/Hz")
-    print(f"dbc_hz_flicker_dc = {r.dbc_hz_flicker_dc:.2f}")
+          "1 MHz offset, white plus flicker through the dc term of Gamma, dBc/Hz")
+    print(f"dbc_hz = {r.dbc_hz_flicker_dc:.2f}")
+    print("ISF estimate, not a simulated spectrum: white plus flicker at its "
+          "upper bound (any sign of each source's modulation), dBc/Hz")
+    print(f"dbc_hz_flicker_bound = {r.dbc_hz:.2f}")
     print("ISF estimate, not a simulated spectrum: white part alone, dBc/Hz")
     print(f"dbc_hz_white = {r.dbc_hz_white:.2f}")
     print("ISF linearity: rms of Gamma at dq over rms at dq/2 (0.9 to 1.1)")

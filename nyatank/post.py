@@ -63,13 +63,16 @@ def window(t, *signals, start=None, stop=None):
     return (t[keep],) + tuple(s[keep] for s in signals)
 
 
+KVCO_STEP = 25e-9   # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge)
+
+
 def bench_kvco():
-    """Kvco at 0.6 V: VTUNE is 0.55 V until 20 ns, 0.65 V from 20.5 ns (kvco.sp)."""
+    """Kvco at 0.6 V: VTUNE is 0.55 V until KVCO_STEP, 0.65 V from 0.5 ns after it (kvco.sp)."""
     values = []
     for code in KVCO_CODES:
         t, vd, cm = tank(f"kvco_code{code}.txt")
-        f_lo = measure.frequency(*window(t, vd, stop=20e-9))
-        f_hi = measure.frequency(*window(t, vd, start=28e-9))
+        f_lo = measure.frequency(*window(t, vd, stop=KVCO_STEP))
+        f_hi = measure.frequency(*window(t, vd, start=KVCO_STEP + 8e-9))
         k = measure.kvco(f_hi, f_lo, 0.1)
         values.append(k)
         say(f"kvco_mhz_v_code{code}", k / 1e6)
@@ -137,27 +140,37 @@ def bench_startup():
         say(f"t90_code{code}_ns", measure.t90(t, vd, T_ENABLE, seed) * 1e9)
 
 
+def divider_ratios(code):
+    """(t, tank, I and Q outputs) of divider_codeN.txt, after checking that both outputs run at
+    exactly half the tank's frequency (1.99 to 2.01) over the same window."""
+    data = measure.read_wrdata(os.path.join(folder(), f"divider_code{code}.txt"))
+    t = data["time"]
+    tp, tn = column(data, "tank_p"), column(data, "tank_n")
+    ip, in_ = column(data, "divi_p"), column(data, "divi_n")
+    qp, qn = column(data, "divq_p"), column(data, "divq_n")
+    r_i = measure.ratio(t, tp - tn, ip - in_)
+    r_q = measure.ratio(t, tp - tn, qp - qn)
+    say(f"ratio_code{code}", r_i)
+    say(f"ratio_q_code{code}", r_q)
+    for name, r in (("DIVI", r_i), ("DIVQ", r_q)):
+        if not 1.99 <= r <= 2.01:
+            raise measure.MeasureError(f"code {code}: f_tank/f_{name} = {r:.4f}: the divider does not divide by 2")
+    return t, tp, tn, ip, in_, qp, qn
+
+
 def bench_divider():
     """Duty of DIVI and DIVQ at code 63, printed only when the divider divides by 2."""
-    for code in (63, 0):
-        data = measure.read_wrdata(os.path.join(folder(), f"divider_code{code}.txt"))
-        t = data["time"]
-        tp, tn = column(data, "tank_p"), column(data, "tank_n")
-        ip, in_ = column(data, "divi_p"), column(data, "divi_n")
-        qp, qn = column(data, "divq_p"), column(data, "divq_n")
-        r = measure.ratio(t, tp - tn, ip - in_)
-        say(f"ratio_code{code}", r)
-        if not 1.99 <= r <= 2.01:
-            raise measure.MeasureError(f"code {code}: f_tank/f_DIVI = {r:.4f}: the divider does not divide by 2")
-        rq = measure.ratio(t, tp - tn, qp - qn)
-        if not 1.99 <= rq <= 2.01:
-            raise measure.MeasureError(f"code {code}: f_tank/f_DIVQ = {rq:.4f}: the divider does not divide by 2")
-        if code == 63:
-            duty_i, duty_q = measure.duty(t, ip, in_), measure.duty(t, qp, qn)
-            say("duty_i_pct", duty_i)
-            say("duty_q_pct", duty_q)
-            say("duty_pct", max((duty_i, duty_q), key=lambda d: abs(d - 50)))
-            say("tank_asym_pct", tank_asymmetry(t, tp, tn))
+    t, tp, tn, ip, in_, qp, qn = divider_ratios(63)
+    duty_i, duty_q = measure.duty(t, ip, in_), measure.duty(t, qp, qn)
+    say("duty_i_pct", duty_i)
+    say("duty_q_pct", duty_q)
+    say("duty_pct", max((duty_i, duty_q), key=lambda d: abs(d - 50)))
+    say("tank_asym_pct", tank_asymmetry(t, tp, tn))
+
+
+def bench_divider_low():
+    """The ratio at code 0, VTUNE = 0.2 V (divider_low.sp)."""
+    divider_ratios(0)
 
 
 def tank_asymmetry(t, vp, vn):
@@ -273,9 +286,16 @@ def bench_typical():
         say(f"idd_ma_code{code}", supply_current(t, vd, vdd_column(data, name)) * 1e3)
 
 
-BENCHES = {"range": bench_range, "typical": bench_typical, "kvco": bench_kvco, "step": bench_step,
+def bench_slow_standin():
+    """The slow corner's stand-in (slow_standin.sp): range figures, divider ratios and duty."""
+    bench_range()
+    bench_divider()
+    bench_divider_low()
+
+
+BENCHES = {"range": bench_range, "typical": bench_typical, "slow_standin": bench_slow_standin, "kvco": bench_kvco, "step": bench_step,
            "step_boundary": bench_step_boundary, "startup": bench_startup,
-           "divider": bench_divider, "current": bench_current, "chain": bench_chain,
+           "divider": bench_divider, "divider_low": bench_divider_low, "current": bench_current, "chain": bench_chain,
            "band_walk": bench_band_walk}
 
 

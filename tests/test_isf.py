@@ -293,6 +293,10 @@ def test_read_sequential_fails_on_a_short_or_lost_run():
     t, vr, vi = sequential_trace(shifts)
     with pytest.raises(isf.IsfError, match="schedule"):
         isf.read_sequential(t, vr, t, vi, 25, 10, 3, 12)     # does not fit
+    # a run in another state (a different frequency) from the start
+    t2, _, vi2 = sequential_trace(shifts, f=2.53e9)
+    with pytest.raises(isf.IsfError, match="before the first injection"):
+        isf.read_sequential(t, vr, t2, vi2, 25, 9, 3, 12)
     cut = t < t[-1] * 0.6
     with pytest.raises(isf.IsfError, match="lost"):
         isf.read_sequential(t, vr, t[cut], vi[cut], 25, 9, 3, 12)

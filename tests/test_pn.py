@@ -164,10 +164,11 @@ def test_command_prints_labelled_figures(signoff_files, tmp_path, monkeypatch,
                     "netlist": str(netlist), "vtune": 0.2}
     out = capsys.readouterr().out.splitlines()
     figs = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in out if " = " in ln}
-    assert figs == {"dbc_hz": -110.5, "dbc_hz_flicker_dc": -113.25,
+    # the row's figure (dbc_hz) is the flicker-through-dc estimate; the bound is beside it
+    assert figs == {"dbc_hz": -113.25, "dbc_hz_flicker_bound": -110.5,
                     "dbc_hz_white": -115.0, "linearity": 1.012, "f0_ghz": 2.29,
                     "v0_v": 0.66, "ctank_pf": 4.0, "cpu_s": 400.0}
-    for name in ("dbc_hz", "dbc_hz_flicker_dc", "dbc_hz_white"):
+    for name in ("dbc_hz", "dbc_hz_flicker_bound", "dbc_hz_white"):
         i = next(k for k, ln in enumerate(out) if ln.startswith(name + " = "))
         assert "ISF estimate, not a simulated spectrum" in out[i - 1]
     # the label lines carry no 'name = number' of their own

@@ -1,0 +1,19 @@
+* divider_low: the divide-by-2 at code 0 and VTUNE = 0.2 V (the lowest
+* frequency and the tank's lowest swing), whole IP, 50 fF per output: the
+* ratios f_tank / f_DIVI and f_tank / f_DIVQ over the same window must be 1.99
+* to 2.01 (second review of the plan, case 2). A frequency-only run (kick,
+* 30 ns).
+.include ip_harness.spice
+.include ip_codes.spice
+.param vdd=1.2
+.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.tank_p xdut.tank_n divi_p divi_n divq_p divq_n
+alterparam code=0
+alterparam vtune=0.2
+reset
+tran 5p 30n
+wrdata divider_code0.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n) v(divq_p) v(divq_n)
+.endc

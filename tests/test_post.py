@@ -1,0 +1,143 @@
+"""Known answers for the whole-IP benches' post scripts (nyatank/post.py), on
+waveform files written here in ngspice's wrdata layout."""
+import math
+
+import numpy as np
+import pytest
+
+from nyatank import post
+
+
+def write(path, t, **cols):
+    names = ["time"] + list(cols)
+    rows = np.column_stack([t] + [cols[n] for n in cols])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for r in rows:
+            f.write(" ".join(f"{v:.12e}" for v in r) + "\n")
+
+
+def tank_file(path, freq, t_stop=22e-9, amp=0.3, cm=0.7, f2=None, t_switch=None, extra=None):
+    t = np.arange(0, t_stop, 2e-12)
+    if f2 is None:
+        phase = 2 * math.pi * freq * t
+    else:   # frequency freq until t_switch, f2 after
+        phase = 2 * math.pi * np.where(t < t_switch, freq * t, freq * t_switch + f2 * (t - t_switch))
+    cols = {"v(xdut.tank_p)": cm + amp * np.sin(phase), "v(xdut.tank_n)": cm - amp * np.sin(phase)}
+    cols.update(extra(t, phase) if extra else {})
+    write(path, t, **cols)
+
+
+def run(monkeypatch, tmp_path, capsys, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main([bench])
+    out = capsys.readouterr().out
+    values = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return code, values
+
+
+def test_range_known_answer(monkeypatch, tmp_path, capsys):
+    tank_file(tmp_path / "range_code0.txt", 2.3e9)
+    tank_file(tmp_path / "range_code63.txt", 3.1e9)
+    code, v = run(monkeypatch, tmp_path, capsys, "range")
+    assert code == 0
+    assert v["f_code0_ghz"] == pytest.approx(2.3, abs=1e-4)
+    assert v["f_code63_ghz"] == pytest.approx(3.1, abs=1e-4)
+
+
+def test_range_ring_down_fails(monkeypatch, tmp_path, capsys):
+    t = np.arange(0, 22e-9, 2e-12)
+    decay = 0.3 * np.exp(-t / 2e-9) * np.sin(2 * math.pi * 2.3e9 * t)
+    write(tmp_path / "range_code0.txt", t, **{"v(xdut.tank_p)": 0.7 + decay, "v(xdut.tank_n)": 0.7 - decay})
+    tank_file(tmp_path / "range_code63.txt", 3.1e9)
+    code, v = run(monkeypatch, tmp_path, capsys, "range")
+    assert code != 0 and "f_code0_ghz" not in v
+
+
+def test_missing_file_fails(monkeypatch, tmp_path, capsys):
+    tank_file(tmp_path / "range_code0.txt", 2.3e9)
+    code, v = run(monkeypatch, tmp_path, capsys, "range")
+    assert code != 0 and "f_code63_ghz" not in v
+
+
+def test_unknown_bench_fails():
+    assert post.main(["nothing"]) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kvco_known_answer_both_orders(monkeypatch, tmp_path, capsys, order):
+    # Kvco = (f(0.65) - f(0.55)) / 0.1 V; code k gets 40 + k/63 * 20 MHz/V (or the reverse)
+    kv = {c: 40e6 + (c / 63 if order > 0 else 1 - c / 63) * 20e6 for c in post.KVCO_CODES}
+    for c in post.KVCO_CODES:
+        f_lo = 2.3e9 + c * 13e6
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=43e-9, f2=f_lo + 0.1 * kv[c], t_switch=post.KVCO_STEP + 0.25e-9)
+    code, v = run(monkeypatch, tmp_path, capsys, "kvco")
+    assert code == 0
+    assert v["max_over_min"] == pytest.approx(60 / 40, rel=1e-3)
+    assert v["kvco_mhz_v_code63"] == pytest.approx(kv[63] / 1e6, rel=1e-3)
+    assert v["vcm_v_code0"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_step_nonrising_fails(monkeypatch, tmp_path, capsys):
+    for c in {c for pair in post.STEP_PAIRS for c in pair}:
+        tank_file(tmp_path / f"step_code{c}.txt", 2.3e9 + c * 13e6)
+    code, v = run(monkeypatch, tmp_path, capsys, "step")
+    assert code == 0 and v["max_over_min"] == pytest.approx(1.0, abs=1e-3)
+    assert v["step_mhz_code9"] == pytest.approx(13.0, abs=0.01)
+    tank_file(tmp_path / "step_code10.txt", 2.3e9 + 9 * 13e6 - 1e6)   # step 9 -> 10 falls
+    code, v = run(monkeypatch, tmp_path, capsys, "step")
+    assert code != 0 and "max_over_min" not in v
+
+
+def test_current_sign_and_ibias(monkeypatch, tmp_path, capsys):
+    # ngspice's source current is negative when the source delivers: 6 mA delivered, plus IBIAS
+    for c, i in ((0, 6e-3), (63, 5e-3)):
+        tank_file(tmp_path / f"current_code{c}.txt", 2.5e9,
+                  extra=lambda t, ph, i=i: {"i(vdd)": -i + 1e-3 * np.sin(ph)})
+    code, v = run(monkeypatch, tmp_path, capsys, "current")
+    assert code == 0
+    assert v["idd_code0_ma"] == pytest.approx(6.1, abs=1e-3)
+    assert v["idd_ma"] == pytest.approx(6.1, abs=1e-3)
+
+
+def divider_file(path, f_tank, ratio, duty=0.5):
+    def outs(t, ph):
+        f_div = f_tank / ratio
+        x = (t * f_div) % 1.0
+        i = np.where(x < duty, 0.4, -0.4)
+        q = np.where(((t * f_div + 0.25) % 1.0) < duty, 0.4, -0.4)
+        return {"v(divi_p)": 0.9 + i / 2, "v(divi_n)": 0.9 - i / 2, "v(divq_p)": 0.9 + q / 2, "v(divq_n)": 0.9 - q / 2}
+    tank_file(path, f_tank, t_stop=30e-9, extra=outs)
+
+
+def test_divider_duty_only_when_dividing(monkeypatch, tmp_path, capsys):
+    divider_file(tmp_path / "divider_code63.txt", 3.2e9, 2.0, duty=0.48)
+    code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert code == 0
+    assert v["ratio_code63"] == pytest.approx(2.0, abs=1e-3)
+    assert v["duty_i_pct"] == pytest.approx(48.0, abs=0.2)
+    # a free-running divider (ratio 1.1) prints no duty and fails
+    divider_file(tmp_path / "divider_code63.txt", 3.2e9, 1.1)
+    code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert code != 0 and "duty_pct" not in v
+
+
+def test_divider_low_ratio(monkeypatch, tmp_path, capsys):
+    divider_file(tmp_path / "divider_code0.txt", 2.3e9, 2.0)
+    code, v = run(monkeypatch, tmp_path, capsys, "divider_low")
+    assert code == 0 and v["ratio_code0"] == pytest.approx(2.0, abs=1e-3)
+    divider_file(tmp_path / "divider_code0.txt", 2.3e9, 1.0)     # running at the tank's frequency
+    code, v = run(monkeypatch, tmp_path, capsys, "divider_low")
+    assert code != 0
+
+
+def test_settling_tau_known_answer():
+    t = np.arange(0, 50e-9, 5e-12)
+    f = 2.5e9
+    tau = 4e-9
+    v = np.where(t < 20e-9, 0.0, 1.2 * (1 - np.exp(-(t - 20e-9) / tau))) + 0.3 * np.sin(2 * math.pi * f * t)
+    got = post.settling_tau(t, v, 20e-9, 1 / f, 50e-9)
+    assert got == pytest.approx(tau, rel=0.1)

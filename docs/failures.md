@@ -53,3 +53,36 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
 11. **ngspice's foreach variable in a file name.** Symptom: the start-up bench
     wrote a file named `startup_code`. Cause: `$c.txt` is not expanded as
     `$c` followed by `.txt`. Fix: the runs are written out one by one.
+12. **The kit's varactor stops ngspice at 105 C.** Symptom: at the slow
+    corner (ss, 1.08 V, 105 C) every deck with the varbank stops with
+    "timestep too small" at `xdut.xvar.xvm:dsubw`, and AC gives NaN
+    capacitance. Cause: in sg13_hv_svaricap the well-substrate diode `dsubw`
+    has vj = 0.1 V; under ngspice's default diode temperature scaling
+    (tlevc = 0) vj falls through zero at 52.5 C (-0.21 V at 105 C, computed
+    from ngspice's formula), and a reverse bias beyond |vj| gives NaN (scratch
+    runs of the device alone, mos_ss). Fix: none in the IP, which keeps the
+    kit's device and model. The locked rows at the slow corner stay pending
+    (signoff/pending); the configuration signoff/slow_standin.toml runs the
+    range and divider figures at that corner with `altermod ...:dsubw
+    tlevc=1` on each varactor instance (its cj then scales by the model's own
+    cta, vj stays 0.1 V; identical to the kit's at 27 C to every printed
+    digit, and the tank's differential C does not see the diode).
+13. **Phase-noise estimator logs flooded.** Symptom: ngspice printed
+    "Reference value" progress lines. Fix: `set norefvalue` in the runs'
+    .spiceinit.
+14. **Phase-noise estimate's two figures 20 dB apart.** Symptom: at tt the
+    white-plus-flicker estimate was -99 to -104.6 dBc/Hz with flicker at its
+    upper bound (any sign of each source's modulation over the cycle) and
+    -119 to -125 with flicker through Gamma's dc term. Cause: the flicker
+    density at 1 MHz is about 100 times the white density, and .noise at a
+    frozen point gives each source's magnitude, not its sign. Fix: the row
+    takes the dc-term figure, the plan's method (architecture section 3): a
+    core device's noise current enters the tank with one sign over the
+    cycle (its drain is on a tank node); the bound is printed beside it.
+15. **Two oscillation states at code 63 in the estimator's runs.** Symptom:
+    the halved-injection run oscillated 0.4% faster than the reference from
+    its first nanosecond (3.1170 against 3.1047 GHz, VTUNE 0.2 V), and runs
+    at 2.5 ps and 4 ps steps differ by 0.16% in f0. Cause: not found
+    (suspects: the time step's effect on the integration of a 3 GHz tank, the
+    divider's start). Fix: none yet; the estimator refuses such a pair of runs
+    ("not in one state") rather than reading a wrong phase.
