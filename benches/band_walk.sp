@@ -1,9 +1,11 @@
 * band_walk: the whole circuit walked through the codes on both sides of
 * every band boundary, 7 8 15 16 23 24 31 32 39 40 47 48 55 56,
 * at VTUNE = 0.6 V in one run (design review R2). The first code starts from a
-* kick and is read after 20 ns; each later code is held 30 ns: 5 tau of the
-* slowest switch node (about 4.5 ns, set by the bank's bias resistors and printed
-* from this run) plus 20 periods, which are read at the end of its hold.
+* kick and is read after 20 ns; each later code is held 50 ns: 5 tau of the
+* slowest switch node (7.8 ns in the first full run at tt: band unit 1's node,
+* with its bias resistor and the switch's junctions) plus 20 periods, which are
+* read at the end of its hold. nyatank.post fails the run if the hold is
+* shorter than 5 tau_slowest plus 20 periods of the lowest frequency.
 * nyatank.post prints the count of steps where the frequency did not rise, and
 * the time constants of four switch nodes (band unit 1, LSB unit 2, slices
 * (2,0) and (7,0)) at the 7 -> 8 change, the slowest as tau_slowest_ns.
@@ -11,12 +13,12 @@
 .include ip_harness.spice
 .param vdd=1.2
 .ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
-VC0 CS0 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 50.0n {vdd*0} 50.1n {vdd*1} 80.0n {vdd*1} 80.1n {vdd*0} 110.0n {vdd*0} 110.1n {vdd*1} 140.0n {vdd*1} 140.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 200.0n {vdd*1} 200.1n {vdd*0} 230.0n {vdd*0} 230.1n {vdd*1} 260.0n {vdd*1} 260.1n {vdd*0} 290.0n {vdd*0} 290.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 350.0n {vdd*0} 350.1n {vdd*1} 380.0n {vdd*1} 380.1n {vdd*0})
-VC1 CS1 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 50.0n {vdd*0} 50.1n {vdd*1} 80.0n {vdd*1} 80.1n {vdd*0} 110.0n {vdd*0} 110.1n {vdd*1} 140.0n {vdd*1} 140.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 200.0n {vdd*1} 200.1n {vdd*0} 230.0n {vdd*0} 230.1n {vdd*1} 260.0n {vdd*1} 260.1n {vdd*0} 290.0n {vdd*0} 290.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 350.0n {vdd*0} 350.1n {vdd*1} 380.0n {vdd*1} 380.1n {vdd*0})
-VC2 CS2 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 50.0n {vdd*0} 50.1n {vdd*1} 80.0n {vdd*1} 80.1n {vdd*0} 110.0n {vdd*0} 110.1n {vdd*1} 140.0n {vdd*1} 140.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 200.0n {vdd*1} 200.1n {vdd*0} 230.0n {vdd*0} 230.1n {vdd*1} 260.0n {vdd*1} 260.1n {vdd*0} 290.0n {vdd*0} 290.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 350.0n {vdd*0} 350.1n {vdd*1} 380.0n {vdd*1} 380.1n {vdd*0})
-VC3 CS3 0 PWL(0 {vdd*0} 20.0n {vdd*0} 20.1n {vdd*1} 50.0n {vdd*1} 50.1n {vdd*1} 80.0n {vdd*1} 80.1n {vdd*0} 110.0n {vdd*0} 110.1n {vdd*0} 140.0n {vdd*0} 140.1n {vdd*1} 170.0n {vdd*1} 170.1n {vdd*1} 200.0n {vdd*1} 200.1n {vdd*0} 230.0n {vdd*0} 230.1n {vdd*0} 260.0n {vdd*0} 260.1n {vdd*1} 290.0n {vdd*1} 290.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 350.0n {vdd*0} 350.1n {vdd*0} 380.0n {vdd*0} 380.1n {vdd*1})
-VC4 CS4 0 PWL(0 {vdd*0} 20.0n {vdd*0} 20.1n {vdd*0} 50.0n {vdd*0} 50.1n {vdd*0} 80.0n {vdd*0} 80.1n {vdd*1} 110.0n {vdd*1} 110.1n {vdd*1} 140.0n {vdd*1} 140.1n {vdd*1} 170.0n {vdd*1} 170.1n {vdd*1} 200.0n {vdd*1} 200.1n {vdd*0} 230.0n {vdd*0} 230.1n {vdd*0} 260.0n {vdd*0} 260.1n {vdd*0} 290.0n {vdd*0} 290.1n {vdd*0} 320.0n {vdd*0} 320.1n {vdd*1} 350.0n {vdd*1} 350.1n {vdd*1} 380.0n {vdd*1} 380.1n {vdd*1})
-VC5 CS5 0 PWL(0 {vdd*0} 20.0n {vdd*0} 20.1n {vdd*0} 50.0n {vdd*0} 50.1n {vdd*0} 80.0n {vdd*0} 80.1n {vdd*0} 110.0n {vdd*0} 110.1n {vdd*0} 140.0n {vdd*0} 140.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*0} 200.0n {vdd*0} 200.1n {vdd*1} 230.0n {vdd*1} 230.1n {vdd*1} 260.0n {vdd*1} 260.1n {vdd*1} 290.0n {vdd*1} 290.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*1} 350.0n {vdd*1} 350.1n {vdd*1} 380.0n {vdd*1} 380.1n {vdd*1})
+VC0 CS0 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
+VC1 CS1 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
+VC2 CS2 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
+VC3 CS3 0 PWL(0 {vdd*0} 20.0n {vdd*0} 20.1n {vdd*1} 70.0n {vdd*1} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*0} 220.0n {vdd*0} 220.1n {vdd*1} 270.0n {vdd*1} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*0} 420.0n {vdd*0} 420.1n {vdd*1} 470.0n {vdd*1} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*0} 620.0n {vdd*0} 620.1n {vdd*1})
+VC4 CS4 0 PWL(0 {vdd*0} 20.0n {vdd*0} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*0} 120.0n {vdd*0} 120.1n {vdd*1} 170.0n {vdd*1} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*1} 270.0n {vdd*1} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*0} 420.0n {vdd*0} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*0} 520.0n {vdd*0} 520.1n {vdd*1} 570.0n {vdd*1} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*1})
+VC5 CS5 0 PWL(0 {vdd*0} 20.0n {vdd*0} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*0} 120.0n {vdd*0} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*0} 220.0n {vdd*0} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*0} 320.0n {vdd*0} 320.1n {vdd*1} 370.0n {vdd*1} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*1} 470.0n {vdd*1} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*1} 570.0n {vdd*1} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*1})
 RC0 CS0 CODE0 1k
 RC1 CS1 CODE1 1k
 RC2 CS2 CODE2 1k
@@ -27,6 +29,6 @@ RC5 CS5 CODE5 1k
 set wr_singlescale
 set wr_vecnames
 save xdut.tank_p xdut.tank_n xdut.xcap.u1_a xdut.xcap.l2_a xdut.xcap.s20_a xdut.xcap.s70_a
-tran 5p 410n
+tran 5p 670n
 wrdata band_walk.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcap.u1_a) v(xdut.xcap.l2_a) v(xdut.xcap.s20_a) v(xdut.xcap.s70_a)
 .endc

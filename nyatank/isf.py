@@ -304,14 +304,18 @@ class Runner:
     def run(self, name, deck):
         path = os.path.join(self.folder, name + ".cir")
         log = os.path.join(self.folder, name + ".log")
+        # stderr apart: ngspice's notes on stderr (unbuffered) otherwise land
+        # inside the printed lines of its buffered stdout, and a value line
+        # can't be read (seen: 'isf_op 7 0.33 ...Note: Starting dynamic gmin').
+        err = os.path.join(self.folder, name + ".err")
         with open(path, "w") as f:
             f.write(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            with open(log, "w") as lf:
+            with open(log, "w") as lf, open(err, "w") as ef:
                 rc = subprocess.run(self.command + [name + ".cir"],
                                     cwd=self.folder, stdout=lf,
-                                    stderr=subprocess.STDOUT,
+                                    stderr=ef,
                                     timeout=self.timeout_s).returncode
         except FileNotFoundError as e:
             raise IsfError(f"ngspice command not found: {e}") from None
@@ -323,11 +327,13 @@ class Runner:
         self.runs.append(name)
         with open(log) as lf:
             text = lf.read()
+        with open(err) as ef:
+            errors = ef.read()
         if rc != 0:
-            raise IsfError(f"{name}: ngspice exit {rc} (see {log})")
+            raise IsfError(f"{name}: ngspice exit {rc} (see {log}, {err})")
         bad = re.search(r"(timestep too small|singular matrix|aborted|"
                         r"no such vector|no such plot|"
-                        r"^\s*error\b.*$)", text, re.I | re.M)
+                        r"^\s*error\b.*$)", text + "\n" + errors, re.I | re.M)
         if bad:
             raise IsfError(f"{name}: ngspice said {bad.group(0).strip()!r} "
                            f"(see {log})")

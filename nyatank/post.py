@@ -210,7 +210,7 @@ def bench_chain():
 
 
 WALK_CODES = BOUNDARY_CODES
-WALK_FIRST, WALK_HOLD = 20e-9, 30e-9       # band_walk.sp
+WALK_FIRST, WALK_HOLD = 20e-9, 50e-9       # band_walk.sp
 WALK_NODES = ("u1_a", "l2_a", "s20_a", "s70_a")
 
 
@@ -234,6 +234,11 @@ def bench_band_walk():
         say(f"tau_{node[:-2]}_ns", tau * 1e9)
         taus.append(tau)
     say("tau_slowest_ns", max(taus) * 1e9)
+    # design review R2: each code is held >= 5 tau of the slowest switch node plus 20 periods
+    needed = 5 * max(taus) + 20 / min(freqs)
+    if WALK_HOLD < needed:
+        raise measure.MeasureError(f"each code is held {WALK_HOLD * 1e9:.1f} ns, under 5 tau + 20 periods = "
+                                   f"{needed * 1e9:.1f} ns: the walk reads unsettled codes")
 
 
 def settling_tau(t, v, t_step, period, t_end):

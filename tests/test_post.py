@@ -141,3 +141,34 @@ def test_settling_tau_known_answer():
     v = np.where(t < 20e-9, 0.0, 1.2 * (1 - np.exp(-(t - 20e-9) / tau))) + 0.3 * np.sin(2 * math.pi * f * t)
     got = post.settling_tau(t, v, 20e-9, 1 / f, 50e-9)
     assert got == pytest.approx(tau, rel=0.1)
+
+
+def band_walk_file(path, tau, falling=None):
+    """14 codes, 20 ns then 50 ns each; frequency rises 13 MHz a code (or falls at index `falling`);
+    four switch nodes step at 20 ns with time constant tau."""
+    t = np.arange(0, post.WALK_FIRST + 13 * post.WALK_HOLD, 10e-12)
+    seg = np.clip(np.floor((t - post.WALK_FIRST) / post.WALK_HOLD) + 1, 0, 13).astype(int)
+    f = 2.38e9 + 13e6 * seg
+    if falling is not None:
+        f = np.where(seg == falling, 2.38e9 + 13e6 * (falling - 2), f)
+    phase = 2 * math.pi * np.cumsum(f) * 10e-12
+    vd = 0.3 * np.sin(phase)
+    step = np.where(t < post.WALK_FIRST, 0.0, 1.2 * (1 - np.exp(-(t - post.WALK_FIRST) / tau)))
+    cols = {"v(xdut.tank_p)": 0.7 + vd, "v(xdut.tank_n)": 0.7 - vd}
+    for node in post.WALK_NODES:
+        cols[f"v(xdut.xcap.{node})"] = step + 0.2 * np.sin(phase)
+    write(path, t, **cols)
+
+
+def test_band_walk_counts_and_hold(monkeypatch, tmp_path, capsys):
+    band_walk_file(tmp_path / "band_walk.txt", 4e-9)
+    code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
+    assert code == 0 and v["nonrising_steps"] == 0
+    assert v["tau_slowest_ns"] == pytest.approx(4.0, rel=0.1)
+    band_walk_file(tmp_path / "band_walk.txt", 4e-9, falling=5)
+    code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
+    assert code == 0 and v["nonrising_steps"] == 1
+    # a switch node slower than the hold allows (5 tau + 20 periods > 50 ns) fails the walk
+    band_walk_file(tmp_path / "band_walk.txt", 9e-9)
+    code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
+    assert code != 0

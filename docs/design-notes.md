@@ -94,3 +94,26 @@ swing, two w = 9.74 um Nx = 10 devices on the tank gave Kvco 84 MHz/V near
 capacitance per volt, well above the plan's 0.18/V (0.15/V would have stopped
 the sizing). The benches/varactor_cv.sp bench prints the C-V and the
 effective slope at each corner.
+
+## Headroom bench, first cut
+
+benches/headroom.sp (code 0, VTUNE 0.6 V, whole tank, schematic), before the
+tail was widened and VBN raised (XRB 6 -> 4.5 um, tail 140 -> 210 um):
+
+| corner | V_SG,p DC / osc (V) | V_GS,n DC / osc (V) | V_DS,tail DC / osc (V) | tail current DC / osc (mA) | tank CM osc (V) |
+|---|---|---|---|---|---|
+| tt | 0.581 / 0.493 | 0.644 / 0.606 | 0.227 / 0.265 | 3.24 / 3.35 | 0.707 |
+| slow_cold | 0.638 / 0.573 | 0.674 / 0.648 | 0.092 / 0.118 | 2.15 / 2.47 | 0.507 |
+| fast | 0.561 / 0.474 | 0.646 / 0.610 | 0.339 / 0.376 | 3.85 / 3.91 | 0.846 |
+
+At slow_cold the tail carried 61% of 3.5 mA at DC and 70.7% oscillating, at
+the edge of the plan's 70%; hence the change. The project row tail_headroom
+(signoff/nyatank.toml) now holds the oscillating tail current at slow_cold to
+at least 2.45 mA; its figure is in the README's table.
+
+## Junction areas
+
+A scratch deck with sg13_lv_nmos w = 60 um, ng = 12, and w = 1 um, ng = 1,
+as/ad/ps/pd left at 0 (as in every block), listed by `show` at tt: as 12.9 and
+0.34 pm^2, ad 11.4 and 0.34 pm^2, ps 75.2 and 2.68 um, pd 64.6 and 2.68 um:
+the kit's model computes them, per finger count, when they are not given.
