@@ -276,15 +276,18 @@ def vdd_column(data, name):
     return data[supply[0]]
 
 
+TYPICAL_STEP = 40e-9   # typical.sp: VTUNE steps from 0.55 to 0.65 V here; EN rose at 2 ns
+
+
 def bench_typical():
-    """Codes 0, 32, 63: f at 0.55 and 0.65 V, Kvco, supply current (typical.sp)."""
+    """Codes 0, 32, 63 from enable: f at 0.55 and 0.65 V, Kvco, supply current (typical.sp)."""
     for code in (0, 32, 63):
         name = f"typical_code{code}.txt"
         data = measure.read_wrdata(os.path.join(folder(), name))
         t = data["time"]
         vd = column(data, "tank_p") - column(data, "tank_n")
-        f_lo = measure.frequency(*window(t, vd, stop=20e-9))
-        f_hi = measure.frequency(*window(t, vd, start=28e-9))
+        f_lo = measure.frequency(*window(t, vd, stop=TYPICAL_STEP))
+        f_hi = measure.frequency(*window(t, vd, start=TYPICAL_STEP + 8e-9))
         say(f"f_mhz_code{code}_vt0p55", f_lo / 1e6)
         say(f"f_mhz_code{code}_vt0p65", f_hi / 1e6)
         say(f"kvco_mhz_v_code{code}", measure.kvco(f_hi, f_lo, 0.1) / 1e6)

@@ -62,14 +62,16 @@ source's modulation is 19 to 22 dB higher: -98.1 to -106.0 dBc/Hz).
 (ngspice's notes on stderr landed inside it); nyatank/isf.py now reads stdout
 alone. (b) the smallest slice (7,0); every other size is 0.16 or less.
 
-The main job (`make typical`: `signoff run signoff/typical.toml` of the same
-commit, tt, schematic):
+The main job (`make typical`: `signoff sim signoff/typical.toml typical
+--corner tt`, tt, schematic, run on the commit that made each code start from
+enable): each code starts from enable (EN edge, no kick) and oscillates;
+frequency rises with code and with VTUNE:
 
 | code | f at VTUNE 0.55 / 0.65 V (MHz) | Kvco (MHz/V) | supply current (mA) |
 |---|---|---|---|
-| 0 | 2294.2 / 2298.3 | 41.5 | 6.63 |
-| 32 | 2714.5 / 2718.8 | 42.7 | 6.62 |
-| 63 | 3120.1 / 3124.7 | 45.3 | 6.59 |
+| 0 | 2295.7 / 2299.8 | 41.5 | 6.63 |
+| 32 | 2717.1 / 2721.4 | 42.9 | 6.62 |
+| 63 | 3124.1 / 3128.6 | 45.5 | 6.59 |
 
 ## What it needs
 
@@ -134,4 +136,4 @@ minutes on 8 cores (2238 s wall, 15173 s CPU), over CI's 30-minute aim.
 | headroom (slow_cold only) | | 0.4 |
 | tuning_port | 0.9 | 1.8 |
 | unit_cv, varactor_cv | under 0.1 | under 0.1 |
-| typical (signoff/typical.toml, tt only) | 2.0 | |
+| typical (signoff/typical.toml, tt only; from enable) | 6.3 (a `signoff sim` beside a CI run) | |
