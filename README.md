@@ -41,7 +41,7 @@ source's modulation is 19 to 22 dB higher: -98.1 to -106.0 dBc/Hz).
 | Kvco max/min at 0.6 V, eight codes (<= 1.6; stretch 1.35) | 1.087 | 1.040 | 1.173 | open |
 | step max/min at 0.6 V, eight codes (<= 1.6) | 1.163 | 1.159 | 1.168 | open |
 | band-boundary step max/min, 7->8 ... 55->56 (project row, <= 1.6) | 1.148 | 1.082 | 1.206 | open |
-| phase noise at 1 MHz, code 0, VTUNE 0.2/0.6/1.0 V (<= -105; stretch -112 at tt) | -124.9 / -124.8 / -124.7 | -125.3 / -125.3 / no figure (a) (-125.3 in a later `signoff sim` with the fix) | -125.6 / no figure (a) / -125.4 | open |
+| phase noise at 1 MHz, code 0, VTUNE 0.2/0.6/1.0 V (<= -105; stretch -112 at tt) | -124.9 / -124.8 / -124.7 | -125.3 / -125.3 / no figure (a) | -125.6 / no figure (a) / -125.4 | open |
 | phase noise at 1 MHz, code 63 (<= -105; stretch -112 at tt) | -119.0 / -118.9 / -118.8 | -121.3 / -121.4 / -121.3 | -118.2 / -118.0 / -118.0 | open |
 | start-up t90, code 0, VTUNE 0.2 / 1.0 V (<= 50 ns) | 20.8 / 20.6 | 23.6 / 22.2 | 14.8 / 14.4 | open |
 | start-up t90, code 63 (<= 50 ns) | 11.5 / 11.3 | 12.2 / 12.0 | 9.4 / 9.3 | open |
@@ -60,7 +60,8 @@ source's modulation is 19 to 22 dB higher: -98.1 to -106.0 dBc/Hz).
 
 (a) the estimator could not read one of ngspice's printed operating points
 (ngspice's notes on stderr landed inside it); nyatank/isf.py now reads stdout
-alone. (b) the smallest slice (7,0); every other size is 0.16 or less.
+alone, and the clean-clone CI run at commit 349e07c gave -125.3 (slow_cold,
+1.0 V) and -125.6 dBc/Hz (fast, 0.6 V) there. (b) the smallest slice (7,0); every other size is 0.16 or less.
 
 The main job (`make typical`: `signoff sim signoff/typical.toml typical
 --corner tt`, tt, schematic, run on the commit that made each code start from
@@ -132,7 +133,7 @@ nyatank, PASS for slow_standin and typical.
 | divider_low | 0.6 | 0.9 |
 | current (each VTUNE point, tt only) | 0.9 / 1.0 | |
 | chain | 3.3 | 3.4 |
-| band_walk (tt only) | 8.9 with 30 ns holds; the 50 ns holds now in the deck take about 14.5 (estimated from the length: over the 10-minute aim) | |
+| band_walk (tt only) | 8.9 with 30 ns holds; 12.7 with the 50 ns holds now in the deck (clean-clone CI run at 349e07c): over the 10-minute aim | |
 | pn_code0 (each VTUNE point) | 5.3 to 5.6 | 5.9 to 6.2 |
 | pn_code63 (each VTUNE point) | 4.6 to 5.1 | 4.6 to 4.9 |
 | decode_truth | 0.4 | 0.4 |

@@ -86,3 +86,17 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     (suspects: the time step's effect on the integration of a 3 GHz tank, the
     divider's start). Fix: none yet; the estimator refuses such a pair of runs
     ("not in one state") rather than reading a wrong phase.
+16. **Band-walk holds shorter than the rule.** Symptom: the first full run's
+    band walk printed tau_slowest 7.8 ns (band unit 1's switch node) while
+    each code was held 30 ns, under 5 tau + 20 periods. Cause: the node's
+    time constant is its bias resistor times the MIM plus the switch's
+    junctions and the resistor's own capacitance, and it is read from the
+    tank-period mean of the node, not the 4 ns that the sizing aimed its
+    resistors at. Fix: 50 ns holds; the post script now fails the walk when a
+    hold is under 5 tau_slowest + 20 periods of the lowest frequency (the
+    clean-clone CI run read 8.1 ns: 48.7 ns needed).
+17. **Benches without a row never ran.** Symptom: the first full run noted
+    "not run, as no row uses them" for the block benches, and goals on their
+    figures found no figure. Cause: signoff runs only benches that a row uses,
+    and goals bound row figures. Fix: the review's cases and the plan's block
+    figures are project [[spec]] rows in signoff/nyatank.toml.
