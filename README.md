@@ -64,7 +64,7 @@ alone, and the clean-clone CI run at commit 349e07c gave -125.3 (slow_cold,
 1.0 V) and -125.6 dBc/Hz (fast, 0.6 V) there. (b) the smallest slice (7,0); every other size is 0.16 or less.
 
 The main job (`make typical`: `signoff sim signoff/typical.toml typical
---corner tt`, tt, schematic, run on the commit that made each code start from
+--corner tt`, tt, schematic, at commit 78ea724, which made each code start from
 enable): each code starts from enable (EN edge, no kick) and oscillates;
 frequency rises with code and with VTUNE:
 
