@@ -117,3 +117,11 @@ A scratch deck with sg13_lv_nmos w = 60 um, ng = 12, and w = 1 um, ng = 1,
 as/ad/ps/pd left at 0 (as in every block), listed by `show` at tt: as 12.9 and
 0.34 pm^2, ad 11.4 and 0.34 pm^2, ps 75.2 and 2.68 um, pd 64.6 and 2.68 um:
 the kit's model computes them, per finger count, when they are not given.
+
+## rppd noise in .noise
+
+A scratch deck: rppd w = 0.5 um, l = 20 um (10.30 kOhm by .op, res_typ) from
+a node to ground, .noise of that node at 1 MHz, 27 C: 13.064 nV/sqrt(Hz),
+against sqrt(4kTR) = 13.064 nV/sqrt(Hz). The kit's poly resistor makes its
+thermal noise, so the phase-noise estimator's frozen-point .noise counts the
+core's gate-bias resistors.
