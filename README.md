@@ -118,9 +118,10 @@ above (8 runs at a time on 8 cores, one thread each, so close to its CPU
 time), in minutes. At the slow corner every whole-IP run stops within seconds
 (the varactor model); its stand-in takes 1.1 minutes. The whole run took 37
 minutes on 8 cores (2238 s wall, 15173 s CPU), over CI's 30-minute aim; the
-whole of `.ci/run` on a clean clone with an empty HOME, at commit 349e07c,
-took 40 minutes (2390 s wall, 13892 s CPU) and ended SIGNOFF OPEN for
-nyatank, PASS for slow_standin and typical.
+whole of `.ci/run` on a clean clone with an empty HOME took 40 minutes at
+commit 349e07c (2390 s wall, 13892 s CPU) and 37 minutes at commit 288d560
+(2199 s wall, 12442 s CPU; the nyatank run alone 1834 s), each ending SIGNOFF
+OPEN for nyatank and PASS for slow_standin and typical.
 
 | bench | tt | slow_cold |
 |---|---|---|
