@@ -18,10 +18,10 @@ Run from the project root: python3 -m nyatank.post_decode
 It reads $SIGNOFF_DIR/decode_truth.txt, or ./decode_truth.txt if unset.
 """
 
-import math
 import os
 import sys
 
+from nyatank import measure
 from nyatank.codemap import OUTPUTS, controls
 
 FILE = "decode_truth.txt"
@@ -34,29 +34,17 @@ class TableError(Exception):
 
 
 def read_table(path):
-    """Return (names, rows) from a wrdata file with a header line; rows are float lists."""
+    """Return (names, rows) from a wrdata file with a header line; rows are float lists.
+    The file is read by nyatank.measure.read_wrdata; its first column must be time."""
     try:
-        with open(path) as f:
-            lines = [ln.split() for ln in f if ln.strip()]
-    except OSError as e:
-        raise TableError(f"can't read {path}: {e}") from e
-    if not lines:
-        raise TableError(f"{path} is empty")
-    names = [n.lower() for n in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
+        data = measure.read_wrdata(path)
+    except measure.MeasureError as e:
+        raise TableError(str(e)) from e
+    names = list(data)
+    if names[0] != "time":
         raise TableError(f"{path}: header is not 'time' plus distinct vector names")
-    rows = []
-    for i, parts in enumerate(lines[1:], start=2):
-        if len(parts) != len(names):
-            raise TableError(f"{path} line {i}: {len(parts)} fields, header has {len(names)}")
-        try:
-            row = [float(p) for p in parts]
-        except ValueError as e:
-            raise TableError(f"{path} line {i}: {e}") from e
-        if not all(math.isfinite(v) for v in row):
-            raise TableError(f"{path} line {i}: not a finite number")
-        rows.append(row)
-    return names, rows
+    columns = [data[n] for n in names]
+    return names, [list(map(float, row)) for row in zip(*columns)]
 
 
 def level(v, vdd):
