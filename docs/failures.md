@@ -100,3 +100,22 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     figures found no figure. Cause: signoff runs only benches that a row uses,
     and goals bound row figures. Fix: the review's cases and the plan's block
     figures are project [[spec]] rows in signoff/nyatank.toml.
+18. **Singular matrix at the varactor's inner well node.** Symptom: the
+    start-up bench's operating point at slow_cold, code 63, failed through
+    every gmin and source-stepping try ("singular matrix: check node
+    xdut.xvar.xv3.w0"); the tuning-port bench met the same with four varbank
+    copies. Cause: at code 63 every unit's well node hangs on the off
+    transmission gate and the parked PMOS only, and the node inside the
+    kit's varactor model is left without a DC path while stepping. Fix:
+    `rshunt=1e9` (1 GOhm from every node to ground) in the spice options;
+    it moved the tuning-port figures by under 0.01%. Start-up at slow_cold
+    then ran: t90 23.6 / 12.2 ns.
+19. **Kvco run not settled at slow_cold.** Symptom: the first full run's kvco
+    bench at slow_cold printed no figure: "envelope drift 1.16 % over the last
+    20 periods" in the window before the VTUNE step at 20 ns. Cause: the kick
+    is sized for tt; at slow_cold the amplitude settles more slowly. Fix: the
+    step moved to 25 ns (run 43 ns); Kvco max/min at slow_cold then 1.040.
+20. **ngspice control-language traps in the block benches.** Symptom: a `>`
+    in a `let` was taken as output redirection; loop tags like `0p6` read as
+    pico-numbers; `meas` result lines were judged as figures. Fix: `gt`/`lt`,
+    tags starting with a letter, `meas` output sent to a file of its own.
