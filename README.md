@@ -120,8 +120,9 @@ time), in minutes. At the slow corner every whole-IP run stops within seconds
 minutes on 8 cores (2238 s wall, 15173 s CPU), over CI's 30-minute aim; the
 whole of `.ci/run` on a clean clone with an empty HOME took 40 minutes at
 commit 349e07c (2390 s wall, 13892 s CPU) and 37 minutes at commit 288d560
-(2199 s wall, 12442 s CPU; the nyatank run alone 1834 s), each ending SIGNOFF
-OPEN for nyatank and PASS for slow_standin and typical.
+(2199 s wall, 12442 s CPU; the nyatank run alone 1834 s), and 35 minutes at
+commit 274329a (2118 s wall, 11814 s CPU), each ending SIGNOFF OPEN for
+nyatank and PASS for slow_standin and typical.
 
 | bench | tt | slow_cold |
 |---|---|---|
