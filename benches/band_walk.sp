@@ -10,9 +10,12 @@
 * the time constants of four switch nodes (band unit 1, LSB unit 2, slices
 * (2,0) and (7,0)) at the 7 -> 8 change, the slowest as tau_slowest_ns.
 * Code pins from sources with 100 ps edges behind 1 kOhm.
+* After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
+* V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
+* parameter in size to allow 125degC").
 .include ip_harness.spice
 .param vdd=1.2
-.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.xana.tank_p)=0.9 v(xdut.xana.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
 VC0 CS0 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
 VC1 CS1 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
 VC2 CS2 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
@@ -28,7 +31,10 @@ RC5 CS5 CODE5 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.tank_p xdut.tank_n xdut.xcap.u1_a xdut.xcap.l2_a xdut.xcap.s20_a xdut.xcap.s70_a
+save xdut.xana.tank_p xdut.xana.tank_n xdut.xana.xcap.u1_a xdut.xana.xcap.l2_a xdut.xana.xcap.s20_a xdut.xana.xcap.s70_a
+foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+  altermod xdut.xana.xvar.$v:dsubw vj=0.3357
+end
 tran 5p 670n
-wrdata band_walk.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcap.u1_a) v(xdut.xcap.l2_a) v(xdut.xcap.s20_a) v(xdut.xcap.s70_a)
+wrdata band_walk.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(xdut.xana.xcap.u1_a) v(xdut.xana.xcap.l2_a) v(xdut.xana.xcap.s20_a) v(xdut.xana.xcap.s70_a)
 .endc

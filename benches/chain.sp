@@ -6,17 +6,23 @@
 * runs; after the bank has settled (5 tau of its slowest switch node, 20 ns)
 * the ratio f_tank / f_DIVI is read over the last 20 divider periods, both
 * sustained. The divider's latches start from a defined state (M1).
+* After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
+* V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
+* parameter in size to allow 125degC").
 .include ip_harness.spice
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n code=31 code2=32 t_code=45n
 .ic v(divq_p)=1.2 v(divq_n)=0.8
 VRN RN 0 trrandom(2 23p 0 1 0)
 RRN RN 0 1k
-BNOISE xdut.tank_p xdut.tank_n I={2u}*v(RN)
+BNOISE xdut.xana.tank_p xdut.xana.tank_n I={2u}*v(RN)
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.tank_p xdut.tank_n divi_p divi_n
+save xdut.xana.tank_p xdut.xana.tank_n divi_p divi_n
+foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+  altermod xdut.xana.xvar.$v:dsubw vj=0.3357
+end
 tran 5p 90n
-wrdata chain.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n)
+wrdata chain.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(divi_p) v(divi_n)
 .endc

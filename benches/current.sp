@@ -1,20 +1,29 @@
 * current: supply current of the whole IP, enabled and oscillating: the VDD
 * source's current plus IBIAS, averaged over whole tank periods at the end of
 * a 22 ns run, codes 0 and 63 (the worst is printed) at the row's VTUNE.
+* After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
+* V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
+* parameter in size to allow 125degC").
 .include ip_harness.spice
 .include ip_codes.spice
 .param vdd=1.2
-.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.xana.tank_p)=0.9 v(xdut.xana.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.tank_p xdut.tank_n vdd#branch
+save xdut.xana.tank_p xdut.xana.tank_n vdd#branch
 alterparam code=0
 reset
+foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+  altermod xdut.xana.xvar.$v:dsubw vj=0.3357
+end
 tran 5p 22n
-wrdata current_code0.txt v(xdut.tank_p) v(xdut.tank_n) i(vdd)
+wrdata current_code0.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) i(vdd)
 alterparam code=63
 reset
+foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+  altermod xdut.xana.xvar.$v:dsubw vj=0.3357
+end
 tran 5p 22n
-wrdata current_code63.txt v(xdut.tank_p) v(xdut.tank_n) i(vdd)
+wrdata current_code63.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) i(vdd)
 .endc

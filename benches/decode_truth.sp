@@ -10,6 +10,7 @@
 * designed in parallel): BON 150..20 fF (unit 1..7), SON 10/20/40 fF (j = 0/1/2),
 * LON 8/15/30 fF, VON/VOFF 30 fF; BOFF/LOFF/SOFF 5 fF plus a 20 kOhm bias
 * resistor into a 30 fF switch node.
+* The off-bias outputs (BOFF, LOFF, SOFF) swing to VOB, the others to VDD.
 * Models, corner, temperature and the cells (decode, sg13g2 stdcells) come from
 * signoff; .param vdd is the default that the corner replaces.
 
@@ -17,6 +18,11 @@
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
+* the off-bias rail that the bias block makes (about 0.69 VDD), from a source
+* behind its Thevenin resistance (2.6 kOhm) with its 4 pF
+vvob vobs 0 {0.69*vdd}
+rvob vobs vob 2.6k
+cvob vob 0 4p
 
 * code pins: sources through 1 kOhm, edges 100 ps, code n from n*5 + 0.5 ns
 vc0 c0s 0 pwl(0 0 5.5n 0 5.6n {vdd} 15.5n {vdd} 15.6n 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 
@@ -107,7 +113,7 @@ rc3 c3s c3 1k
 rc4 c4s c4 1k
 rc5 c5s c5 1k
 
-xdut c0 c1 c2 c3 c4 c5 vdd 0 bon1 bon2 bon3 bon4 bon5 bon6 bon7 boff1 boff2 boff3 boff4 boff5 boff6 boff7 lon0 lon1 lon2 loff0 loff1 loff2 son10 son11 son12 son20 son21 son22 son30 son31 son32 son40 son41 son42 son50 son51 son52 son60 son61 son62 son70 son71 son72 soff10 soff11 soff12 soff20 soff21 soff22 soff30 soff31 soff32 soff40 soff41 soff42 soff50 soff51 soff52 soff60 soff61 soff62 soff70 soff71 soff72 von1 von2 von3 von4 von5 von6 von7 voff1 voff2 voff3 voff4 voff5 voff6 voff7 decode
+xdut c0 c1 c2 c3 c4 c5 vdd 0 vob bon1 bon2 bon3 bon4 bon5 bon6 bon7 boff1 boff2 boff3 boff4 boff5 boff6 boff7 lon0 lon1 lon2 loff0 loff1 loff2 son10 son11 son12 son20 son21 son22 son30 son31 son32 son40 son41 son42 son50 son51 son52 son60 son61 son62 son70 son71 son72 soff10 soff11 soff12 soff20 soff21 soff22 soff30 soff31 soff32 soff40 soff41 soff42 soff50 soff51 soff52 soff60 soff61 soff62 soff70 soff71 soff72 von1 von2 von3 von4 von5 von6 von7 voff1 voff2 voff3 voff4 voff5 voff6 voff7 decode
 
 * loads
 cl_bon1 bon1 0 150f   $ band switch gates, unit 1
@@ -249,7 +255,7 @@ cl_voff5 voff5 0 30f
 cl_voff6 voff6 0 30f
 cl_voff7 voff7 0 30f
 
-.save v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+.save v(vdd) v(vob) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .save v(bon1) v(bon2) v(bon3) v(bon4) v(bon5) v(bon6) v(bon7) v(boff1) v(boff2) v(boff3) v(boff4) v(boff5) v(boff6) v(boff7) v(lon0) v(lon1) v(lon2) v(loff0) v(loff1) v(loff2) v(son10) v(son11) v(son12) v(son20) v(son21) v(son22) v(son30) v(son31) v(son32) v(son40) v(son41) v(son42) v(son50) v(son51) v(son52) v(son60) v(son61) v(son62) v(son70) v(son71) v(son72) v(soff10) v(soff11) v(soff12) v(soff20) v(soff21) v(soff22) v(soff30) v(soff31) v(soff32) v(soff40) v(soff41) v(soff42) v(soff50) v(soff51) v(soff52) v(soff60) v(soff61) v(soff62) v(soff70) v(soff71) v(soff72) v(von1) v(von2) v(von3) v(von4) v(von5) v(von6) v(von7) v(voff1) v(voff2) v(voff3) v(voff4) v(voff5) v(voff6) v(voff7)
 
 .control
@@ -259,6 +265,6 @@ tran 5n 320n
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata decode_truth.txt v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(bon1) v(bon2) v(bon3) v(bon4) v(bon5) v(bon6) v(bon7) v(boff1) v(boff2) v(boff3) v(boff4) v(boff5) v(boff6) v(boff7) v(lon0) v(lon1) v(lon2) v(loff0) v(loff1) v(loff2) v(son10) v(son11) v(son12) v(son20) v(son21) v(son22) v(son30) v(son31) v(son32) v(son40) v(son41) v(son42) v(son50) v(son51) v(son52) v(son60) v(son61) v(son62) v(son70) v(son71) v(son72) v(soff10) v(soff11) v(soff12) v(soff20) v(soff21) v(soff22) v(soff30) v(soff31) v(soff32) v(soff40) v(soff41) v(soff42) v(soff50) v(soff51) v(soff52) v(soff60) v(soff61) v(soff62) v(soff70) v(soff71) v(soff72) v(von1) v(von2) v(von3) v(von4) v(von5) v(von6) v(von7) v(voff1) v(voff2) v(voff3) v(voff4) v(voff5) v(voff6) v(voff7)
+wrdata decode_truth.txt v(vdd) v(vob) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(bon1) v(bon2) v(bon3) v(bon4) v(bon5) v(bon6) v(bon7) v(boff1) v(boff2) v(boff3) v(boff4) v(boff5) v(boff6) v(boff7) v(lon0) v(lon1) v(lon2) v(loff0) v(loff1) v(loff2) v(son10) v(son11) v(son12) v(son20) v(son21) v(son22) v(son30) v(son31) v(son32) v(son40) v(son41) v(son42) v(son50) v(son51) v(son52) v(son60) v(son61) v(son62) v(son70) v(son71) v(son72) v(soff10) v(soff11) v(soff12) v(soff20) v(soff21) v(soff22) v(soff30) v(soff31) v(soff32) v(soff40) v(soff41) v(soff42) v(soff50) v(soff51) v(soff52) v(soff60) v(soff61) v(soff62) v(soff70) v(soff71) v(soff72) v(von1) v(von2) v(von3) v(von4) v(von5) v(von6) v(von7) v(voff1) v(voff2) v(voff3) v(voff4) v(voff5) v(voff6) v(voff7)
 .endc
 .end

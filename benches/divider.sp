@@ -4,8 +4,11 @@
 * window must be 1.99 to 2.01 (second review of the plan, case 2); the same
 * ratio at code 0 is divider_low.sp. Also the tank's symmetry: the two sides'
 * amplitudes against each other, in percent of their mean (printed under
-* mismatch too). A frequency-only run (kick, 30 ns).
-.include ip_harness.spice
+* mismatch too). A frequency-only run (kick, 30 ns). The code is held
+* (ip_held). After the reset the varactors' well diode gets the kit's fix
+* (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub
+* diode vj parameter in size to allow 125degC").
+.include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2
 .ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
@@ -16,6 +19,9 @@ save xdut.tank_p xdut.tank_n divi_p divi_n divq_p divq_n
 alterparam code=63
 alterparam vtune=1.0
 reset
+foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+  altermod xdut.xvar.$v:dsubw vj=0.3357
+end
 tran 5p 30n
 wrdata divider_code63.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n) v(divq_p) v(divq_n)
 .endc

@@ -2,8 +2,10 @@
 * frequency and the tank's lowest swing), whole IP, 50 fF per output: the
 * ratios f_tank / f_DIVI and f_tank / f_DIVQ over the same window must be 1.99
 * to 2.01 (second review of the plan, case 2). A frequency-only run (kick,
-* 30 ns).
-.include ip_harness.spice
+* 30 ns). The code is held (ip_held). After the reset the varactors' well
+* diode gets the kit's fix (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring
+* svaricap nwell-psub diode vj parameter in size to allow 125degC").
+.include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2
 .ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
@@ -14,6 +16,9 @@ save xdut.tank_p xdut.tank_n divi_p divi_n divq_p divq_n
 alterparam code=0
 alterparam vtune=0.2
 reset
+foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+  altermod xdut.xvar.$v:dsubw vj=0.3357
+end
 tran 5p 30n
 wrdata divider_code0.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n) v(divq_p) v(divq_n)
 .endc

@@ -17,7 +17,10 @@
 *     vsg_p_v     VDD - mean tank common mode (V_SG of the PMOS pair)
 *     vgs_n_v     mean NMOS gate (GN1, GN2) - mean tail node
 *     vds_tail_v  mean tail node (V_DS of the tail mirror)
-*     i_tail_ma   mean tail current (drain current of the tail device)
+*     i_tail_ma   mean tail current: the core's supply current less its VBN
+*                 leg, (VDD - VBN) / R_XRB, with R_XRB read from a copy of
+*                 that rppd carrying 100 uA (the core is drawn and extracted,
+*                 so its devices' own currents can't be read by name)
 *     vcm_tank_v  mean tank common mode
 *     amp_v       differential amplitude, peak (half the peak-to-peak of
 *                 v(tp) - v(tn) over the window)
@@ -25,6 +28,9 @@
 *     amp_drift_pct  change of the differential peak-to-peak from the first
 *                 to the second half of the window (steady: near 0)
 * A measure that fails voids the run (no stale value is printed).
+* The varactors' well diode gets the kit's fix before the first analysis
+* (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub
+* diode vj parameter in size to allow 125degC").
 * Models, corner, temperature and the cells come from signoff; .param vdd
 * is the default that the corner replaces.
 
@@ -44,9 +50,11 @@ RVT VTS VTUNE 1k
 VSHI SHI 0 {vdd}
 VSLO SLO 0 0
 
-xbias IBIAS EN VDD 0 ICORE IBUF IDIV bias
+xbias IBIAS EN VDD 0 ICORE IBUF IDIV IPRE PRE VOB bias
 xcoil TP TN coil
-xcore TP TN VDD 0 ICORE EN core
+* the core on its own supply source, so that its current can be read
+VDDC VDDC 0 {vdd}
+xcore TP TN VDDC 0 ICORE IPRE PRE EN core
 xcap TP TN VDD 0
 + BON1 BON2 BON3 BON4 BON5 BON6 BON7 BOFF1 BOFF2 BOFF3 BOFF4 BOFF5
 + BOFF6 BOFF7 LON0 LON1 LON2 LOFF0 LOFF1 LOFF2 SON10 SON11 SON12 SON20
@@ -146,19 +154,27 @@ RVOFF5 SLO VOFF5 1k
 RVOFF6 SLO VOFF6 1k
 RVOFF7 SLO VOFF7 1k
 
+* a copy of the core's VBN resistor XRB (rppd 0.5/4.5 um) carrying 100 uA: its
+* resistance at the corner
+IRB 0 RBX 100u
+XRBC RBX 0 0 rppd w=0.5u l=4.5u
 * kick: the tank starts 0.6 V differential; the divider's latches get a defined start (M1)
 .ic v(tp)=0.9 v(tn)=0.3 v(dqp)={vdd} v(dqn)={vdd-0.4}
 
 .control
 set wr_singlescale
-save tp tn xcore.tail xcore.gn1 xcore.gn2 @n.xcore.xmt.nsg13_lv_nmos[ids] vdd
+save tp tn xcore.tail xcore.gn1 xcore.gn2 xcore.vbn vdd rbx vddc#branch
+foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+  altermod xvar.$v:dsubw vj=0.3357
+end
 * --- operating point (balanced, before oscillation) ---
 op
 let vcm = (v(tp) + v(tn))/2
 let vsg = v(vdd) - vcm
 let vgs = (v(xcore.gn1) + v(xcore.gn2))/2 - v(xcore.tail)
 let vds = v(xcore.tail)
-let itl = @n.xcore.xmt.nsg13_lv_nmos[ids]*1e3
+let rxrb = v(rbx)/100u
+let itl = (-i(vddc) - (v(vdd) - v(xcore.vbn))/rxrb)*1e3
 let vddv = v(vdd)
 echo "vdd_v = $&vddv"
 echo "vsg_p_dc_v = $&vsg"
@@ -173,7 +189,8 @@ let vcmw = (v(tp) + v(tn))/2
 let vdw = v(tp) - v(tn)
 let vgw = (v(xcore.gn1) + v(xcore.gn2))/2 - v(xcore.tail)
 let vtw = v(xcore.tail)
-let itw = @n.xcore.xmt.nsg13_lv_nmos[ids]*1e3
+let rxrb = v(rbx)/100u
+let itw = (-i(vddc) - (v(vdd) - v(xcore.vbn))/rxrb)*1e3
 * every measure starts from an impossible value, so one that fails is caught
 let ta = -1
 let tm = -1

@@ -27,6 +27,9 @@
 *     the last time the well is more than 1% of VTUNE (6 mV) from 0.6 V
 *     (checked to stay inside to the end of the 200 ns run), and
 *     w1_final_err_mv its error at the end.
+* The varactors' well diode gets the kit's fix before the first analysis
+* (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub
+* diode vj parameter in size to allow 125degC"), on every copy.
 * A measure that fails voids the run (no stale value is printed).
 * Models, corner and temperature come from signoff; .param vdd is the
 * default that the corner replaces.
@@ -79,6 +82,11 @@ XS tpcell vt=0.6 s0=0 s1=1
 
 .control
 set wr_singlescale
+foreach c xp_vt0p2 xp_vt0p6 xp_vt1p0 xs
+  foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
+    altermod {$c}.xvar.$v:dsubw vj=0.3357
+  end
+end
 * ---------- (b) gate resistance, operating point ----------
 op
 let rmax = -1

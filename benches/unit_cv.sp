@@ -6,7 +6,7 @@
 * sizes (spice/sizes.spice, global params): band units 1 and 7, the largest
 * and the smallest gain-interval slice (1,2) and (7,0), and the three base
 * LSB units. One copy of each element is on (xON at VDD, xOFF at VSS) and one
-* is off (xON at VSS, xOFF at VDD); each control comes from its own source
+* is off (xON at VSS, xOFF at the off-bias level VOB, 0.69 VDD: design review L3); each control comes from its own source
 * behind 1 kOhm. The tank nodes sit at the common mode 0.6 V, driven from two
 * sources behind 10 Ohm each (AC +-0.5); the current into TP is read by a 0 V
 * source, the voltage across the element at the element.
@@ -29,7 +29,7 @@
 .subckt ucell pc=10 pw=10 pn=1 pr=10 on=1
 VDDL VDDL 0 {vdd}
 VCON SON 0 {vdd*on}
-VCOF SOF 0 {vdd*(1-on)}
+VCOF SOF 0 {0.69*vdd*(1-on)}
 RCON SON XON 1k
 RCOF SOF XOFF 1k
 VP SP 0 DC 0.6 AC 0.5

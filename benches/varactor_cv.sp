@@ -27,6 +27,9 @@
 *   (headroom bench). vdrive_pk_v: the fundamental's differential peak at the
 *   device (it should read near 0.8).
 *   The plan needs slope >= 0.18/V; below 0.15/V the plan changes.
+* The varactors' well diode gets the kit's fix before the first analysis
+* (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub
+* diode vj parameter in size to allow 125degC"), on every copy.
 * A measure that fails voids the run (no stale value is printed).
 * Models, corner and temperature come from signoff; .param vdd is the
 * default that the corner replaces (unused here but for the well's range).
@@ -96,6 +99,9 @@ Xcm0p8_vt0p65 vcell vcm=0.8 vt=0.65
 
 .control
 set wr_singlescale
+foreach c xcm0p6_vt0p0 xcm0p6_vt0p1 xcm0p6_vt0p2 xcm0p6_vt0p3 xcm0p6_vt0p4 xcm0p6_vt0p5 xcm0p6_vt0p6 xcm0p6_vt0p7 xcm0p6_vt0p8 xcm0p6_vt0p9 xcm0p6_vt1p0 xcm0p6_vt1p1 xcm0p6_vt1p2 xcm0p6_vt0p55 xcm0p6_vt0p65 xcm0p7_vt0p0 xcm0p7_vt0p1 xcm0p7_vt0p2 xcm0p7_vt0p3 xcm0p7_vt0p4 xcm0p7_vt0p5 xcm0p7_vt0p6 xcm0p7_vt0p7 xcm0p7_vt0p8 xcm0p7_vt0p9 xcm0p7_vt1p0 xcm0p7_vt1p1 xcm0p7_vt1p2 xcm0p7_vt0p55 xcm0p7_vt0p65 xcm0p8_vt0p0 xcm0p8_vt0p1 xcm0p8_vt0p2 xcm0p8_vt0p3 xcm0p8_vt0p4 xcm0p8_vt0p5 xcm0p8_vt0p6 xcm0p8_vt0p7 xcm0p8_vt0p8 xcm0p8_vt0p9 xcm0p8_vt1p0 xcm0p8_vt1p1 xcm0p8_vt1p2 xcm0p8_vt0p55 xcm0p8_vt0p65
+  altermod {$c}.xvm:dsubw vj=0.3357
+end
 * ---------- small signal at 2.5 GHz ----------
 ac lin 1 2.5G 2.5G
 foreach cm cm0p6 cm0p7 cm0p8

@@ -257,12 +257,16 @@ def duty(t, vp, vn, periods=20, min_amplitude=MIN_AMPLITUDE):
 
 
 def t90(t, vd, t_enable, seed_amplitude, periods=20,
-        min_amplitude=MIN_AMPLITUDE):
+        min_amplitude=MIN_AMPLITUDE, final=None):
     """Time (s) from t_enable until the envelope first reaches 90 % of its
     settled value.
 
-    The final value is `sustained` over the trace's last `periods` periods
-    (a ring-down, a dead tank or a trace that never settles raises there).
+    The trace must end in a sustained oscillation over its last `periods`
+    periods (a ring-down, a dead tank or a trace that never settles raises
+    there). The settled value is `final` (V peak), the amplitude of the
+    settled enabled state taken from a run of its own (design review P1: a
+    run's own end may not have settled), or, if final is None, the trace's
+    own sustained amplitude.
     It counts only after >= 40 dB of growth: the final amplitude must be at
     least 100 x seed_amplitude, and the envelope after t_enable must start
     at or below 1 % of it.  The crossing of 90 % is linearly interpolated
@@ -271,7 +275,11 @@ def t90(t, vd, t_enable, seed_amplitude, periods=20,
     t, vd = _check_trace(t, vd)
     if not seed_amplitude > 0:
         raise MeasureError("seed_amplitude must be > 0")
-    final = sustained(t, vd, periods, min_amplitude)
+    own = sustained(t, vd, periods, min_amplitude)
+    if final is None:
+        final = own
+    elif not (final > 0 and math.isfinite(final)):
+        raise MeasureError(f"final amplitude {final!r} is not > 0")
     if final < 100 * seed_amplitude:
         raise MeasureError(
             f"grew {20 * math.log10(final / seed_amplitude):.1f} dB from the "
@@ -286,6 +294,8 @@ def t90(t, vd, t_enable, seed_amplitude, periods=20,
             f"of the final {final:.3g} V: no 40 dB growth seen")
     level = 0.9 * final
     hit = np.nonzero(ea >= level)[0]
+    if not len(hit):
+        raise MeasureError(f"the envelope never reaches 90 % of {final:.4g} V")
     k = int(hit[0])
     if et[k] < t_enable or k == 0:
         raise MeasureError("envelope at 90 % before t_enable")

@@ -63,23 +63,38 @@ def window(t, *signals, start=None, stop=None):
     return (t[keep],) + tuple(s[keep] for s in signals)
 
 
-KVCO_STEP = 25e-9   # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge)
+KVCO_STEP = 25e-9    # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge)
+KVCO_SETTLE = 30e-9  # the upper window starts this long after the step: over 5 tau of the
+                     # tuning port at its slowest corner (tuning_port: pole >= 30 MHz, tau <= 5.3 ns)
+KVCO_WINDOW = 10e-9  # each window: at least 20 periods at 2.2 GHz
+KVCO_LATER = (0, 63) # codes whose run goes on for a second, later upper window
+
+
+def kvco_reading(t, vd, start):
+    """Kvco (Hz/V) between the 20 periods before the step and the window from `start`."""
+    f_lo = measure.frequency(*window(t, vd, stop=KVCO_STEP))
+    f_hi = measure.frequency(*window(t, vd, start=start, stop=start + KVCO_WINDOW))
+    return measure.kvco(f_hi, f_lo, 0.1)
 
 
 def bench_kvco():
-    """Kvco at 0.6 V: VTUNE is 0.55 V until KVCO_STEP, 0.65 V from 0.5 ns after it (kvco.sp)."""
-    values = []
+    """Kvco at 0.6 V, both VTUNE values in one run (kvco.sp); at codes 0 and 63 also from a
+    window 10 ns later, whose difference shows that the first was settled (design review L5)."""
+    values, settle = [], []
     for code in KVCO_CODES:
         t, vd, cm = tank(f"kvco_code{code}.txt")
-        f_lo = measure.frequency(*window(t, vd, stop=KVCO_STEP))
-        f_hi = measure.frequency(*window(t, vd, start=KVCO_STEP + 8e-9))
-        k = measure.kvco(f_hi, f_lo, 0.1)
+        k = kvco_reading(t, vd, KVCO_STEP + KVCO_SETTLE)
         values.append(k)
         say(f"kvco_mhz_v_code{code}", k / 1e6)
+        if code in KVCO_LATER:
+            k2 = kvco_reading(t, vd, KVCO_STEP + KVCO_SETTLE + KVCO_WINDOW)
+            say(f"kvco_later_mhz_v_code{code}", k2 / 1e6)
+            settle.append(abs(k2 - k) / k * 100)
         say(f"vcm_v_code{code}", float(np.mean(window(t, cm, start=10e-9)[1])))
         # span over 0.2 to 1.0 V estimated from the slope at 0.6 V (design review R6)
         say(f"span_est_mhz_code{code}", 0.8 * k / 1e6)
     say("max_over_min", measure.max_over_min(values))
+    say("settle_diff_pct", max(settle))
 
 
 STEP_PAIRS = tuple((c, c + 1) for c in KVCO_CODES[:-1]) + ((62, 63),)
@@ -132,12 +147,33 @@ def log_value(name):
 T_ENABLE = 2e-9   # startup.sp and chain.sp: EN's source edge
 
 
+def last_periods_mean(t, vd, v, periods=20):
+    """Mean of v over the last `periods` whole periods of the sustained vd."""
+    measure.sustained(t, vd, periods)
+    tz = measure.crossings(t, vd)[-(periods + 1):]
+    tw, vw = window(t, v, start=tz[0], stop=tz[-1])
+    return float(np.trapezoid(vw, tw) / (tw[-1] - tw[0]))
+
+
 def bench_startup():
+    """t90 from enable against the settled enabled state's amplitude, and the
+    slow node VGT's error at the end of the run from enable (startup.sp)."""
     seed = log_value("vn_tank") * math.sqrt(2)   # rms to peak of the seeded noise
     say("seed_peak_uv", seed * 1e6)
+    errors = []
     for code in (0, 63):
-        t, vd, _ = tank(f"startup_code{code}.txt")
-        say(f"t90_code{code}_ns", measure.t90(t, vd, T_ENABLE, seed) * 1e9)
+        data = measure.read_wrdata(os.path.join(folder(), f"startup_settled_code{code}.txt"))
+        ts, vds = data["time"], column(data, "tank_p") - column(data, "tank_n")
+        final = measure.sustained(ts, vds)
+        vgt_settled = last_periods_mean(ts, vds, column(data, "vgt"))
+        data = measure.read_wrdata(os.path.join(folder(), f"startup_code{code}.txt"))
+        t, vd = data["time"], column(data, "tank_p") - column(data, "tank_n")
+        say(f"amp_settled_code{code}_v", final)
+        say(f"t90_code{code}_ns", measure.t90(t, vd, T_ENABLE, seed, final=final) * 1e9)
+        err = last_periods_mean(t, vd, column(data, "vgt")) - vgt_settled
+        say(f"vgt_err_mv_code{code}", err * 1e3)
+        errors.append(abs(err))
+    say("slow_node_err_mv", max(errors) * 1e3)
 
 
 def divider_ratios(code):
@@ -158,8 +194,31 @@ def divider_ratios(code):
     return t, tp, tn, ip, in_, qp, qn
 
 
+def run_seed():
+    """The run's random seed: SIGNOFF_SEED, which must agree with the deck's `.option seed=`
+    (run.sp in the run folder) where the deck gives one. Written to seed.txt in the run folder
+    so that each mismatch sample names its seed beside its waveforms."""
+    env = os.environ.get("SIGNOFF_SEED")
+    deck = os.path.join(folder(), "run.sp")
+    found = []
+    if os.path.isfile(deck):
+        found = re.findall(r"(?im)^\s*\.options?\b.*\bseed\s*=\s*(\d+)", open(deck).read())
+    if env is None and not found:
+        raise measure.MeasureError("no seed: SIGNOFF_SEED is unset and run.sp gives none")
+    if env is not None and not env.strip().isdigit():
+        raise measure.MeasureError(f"SIGNOFF_SEED = {env!r} is not a whole number")
+    seed = int(env) if env is not None else int(found[-1])
+    if found and int(found[-1]) != seed:
+        raise measure.MeasureError(f"SIGNOFF_SEED {seed} but run.sp has seed={found[-1]}")
+    with open(os.path.join(folder(), "seed.txt"), "w") as f:
+        f.write(f"{seed}\n")
+    return seed
+
+
 def bench_divider():
-    """Duty of DIVI and DIVQ at code 63, printed only when the divider divides by 2."""
+    """Duty of DIVI and DIVQ at code 63, printed only when the divider divides by 2; the tank's
+    asymmetry and the run's seed (each mismatch sample's, in seed.txt too)."""
+    say("seed", run_seed(), "{:d}")
     t, tp, tn, ip, in_, qp, qn = divider_ratios(63)
     duty_i, duty_q = measure.duty(t, ip, in_), measure.duty(t, qp, qn)
     say("duty_i_pct", duty_i)
@@ -294,17 +353,32 @@ def bench_typical():
         say(f"idd_ma_code{code}", supply_current(t, vd, vdd_column(data, name)) * 1e3)
 
 
-def bench_slow_standin():
-    """The slow corner's stand-in (slow_standin.sp): range figures, divider ratios and duty."""
-    bench_range()
-    bench_divider()
-    bench_divider_low()
+HELD_CODES = (0, 27, 63)    # held_check.sp
 
 
-BENCHES = {"range": bench_range, "typical": bench_typical, "slow_standin": bench_slow_standin, "kvco": bench_kvco, "step": bench_step,
+def bench_held_check():
+    """Frequency with the transistor decode and with the held decode, side by side in one run,
+    at codes 0, 27 and 63; the largest difference in percent (design review L6, P4)."""
+    worst = []
+    for code in HELD_CODES:
+        data = measure.read_wrdata(os.path.join(folder(), f"held_code{code}.txt"))
+        t = data["time"]
+        full = [k for k in data if "xdut" in k]
+        held = [k for k in data if "xhld" in k]
+        if len(full) != 2 or len(held) != 2:
+            raise measure.MeasureError(f"held_code{code}.txt: columns {list(data)}")
+        f_full = measure.frequency(t, data["v(xdut.xana.tank_p)"] - data["v(xdut.xana.tank_n)"])
+        f_held = measure.frequency(t, data["v(xhld.tank_p)"] - data["v(xhld.tank_n)"])
+        say(f"f_mhz_code{code}_decode", f_full / 1e6)
+        say(f"f_mhz_code{code}_held", f_held / 1e6)
+        worst.append(abs(f_held - f_full) / f_full * 100)
+    say("max_diff_pct", max(worst))
+
+
+BENCHES = {"range": bench_range, "typical": bench_typical, "kvco": bench_kvco, "step": bench_step,
            "step_boundary": bench_step_boundary, "startup": bench_startup,
            "divider": bench_divider, "divider_low": bench_divider_low, "current": bench_current, "chain": bench_chain,
-           "band_walk": bench_band_walk}
+           "band_walk": bench_band_walk, "held_check": bench_held_check}
 
 
 def main(argv=None):

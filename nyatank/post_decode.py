@@ -6,8 +6,9 @@ each of the 64 code holds, with v(vdd), the code pins v(c0)..v(c5) at the
 decode and its 76 outputs v(bon1) .. v(voff7).
 
 Each row's code is read from its pins; every output is compared with
-nyatank.codemap.controls(code): a 1 must be above 0.9*vdd, a 0 below 0.1*vdd,
-anything between is an error. vdd is the row's own v(vdd).
+nyatank.codemap.controls(code): a 1 must be above 0.9 of its high level, a 0
+below 0.1 of it, anything between is an error. The high level is the row's
+own v(vdd), or its v(vob) for the off-bias outputs (nyatank.codemap.OFF_BIAS).
 
 Prints `decode_errors = N` and `decode_codes_checked = M` (M is 64 when the
 table is whole). A missing, truncated or garbled file, a code pin between the
@@ -22,7 +23,7 @@ import os
 import sys
 
 from nyatank import measure
-from nyatank.codemap import OUTPUTS, controls
+from nyatank.codemap import OFF_BIAS, OUTPUTS, controls
 
 FILE = "decode_truth.txt"
 HI, LO = 0.9, 0.1            # share of vdd for a clean 1 and a clean 0
@@ -63,7 +64,7 @@ def judge(names, rows, vdd_expected=None):
     can't be judged.
     """
     col = {n: i for i, n in enumerate(names)}
-    need = ["v(vdd)"] + CODE_PINS + [f"v({o.lower()})" for o in OUTPUTS]
+    need = ["v(vdd)", "v(vob)"] + CODE_PINS + [f"v({o.lower()})" for o in OUTPUTS]
     missing = [n for n in need if n not in col]
     if missing:
         raise TableError(f"columns missing: {' '.join(missing[:5])}")
@@ -89,10 +90,13 @@ def judge(names, rows, vdd_expected=None):
         if code in seen:
             raise TableError(f"code {code} held twice")
         seen.add(code)
+        vob = row[col["v(vob)"]]
+        if not 0.3 * vdd < vob < vdd:
+            raise TableError(f"t = {row[0]:.4g} s: off-bias rail {vob:.4g} V is not between 0.3 VDD and VDD")
         want = controls(code)
         for name in OUTPUTS:
             v = row[col[f"v({name.lower()})"]]
-            if level(v, vdd) != want[name]:
+            if level(v, vob if name in OFF_BIAS else vdd) != want[name]:
                 errors += 1
                 notes.append(f"decode error: code {code} {name} at {v:.3f} V, expected {want[name]}")
     if seen != set(range(64)):

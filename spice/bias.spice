@@ -1,11 +1,16 @@
 * bias: the bench current turned round into sourcing outputs (architecture 1;
-* design review R4). IBIAS (100 uA from the bench) flows into an NMOS diode; a
-* half-size NMOS mirror leg pulls 50 uA from a PMOS diode, whose mirrors source
-* each block's current into that block's local NMOS diode.
-* Ports: IBIAS EN VDD VSS; outputs ICORE (100 uA), IBUF (50 uA), IDIV (100 uA).
-* Supply current of the block itself: IBIAS 100 uA + turn-round 50 uA; the
-* output legs (250 uA) are counted in the blocks they feed.
-.subckt bias IBIAS EN VDD VSS ICORE IBUF IDIV
+* design review R4), the core's pre-charge pulse and current (review L2, P1),
+* and the banks' off-bias rail VOB (review L3).
+* IBIAS (100 uA from the bench) flows into an NMOS diode; a half-size NMOS
+* mirror leg pulls 50 uA from a PMOS diode, whose mirrors source each block's
+* current into that block's local NMOS diode.
+* Ports: IBIAS EN VDD VSS; outputs ICORE (100 uA), IBUF (50 uA), IDIV
+* (100 uA), IPRE (1 mA while PRE is high, and a 10 uA trickle), PRE (logic, high for
+* about 35 ns after EN rises), VOB (off-bias rail, about 0.69 VDD while EN is
+* high, VSS when low).
+* Supply current of the block itself: IBIAS 100 uA + turn-round 50 uA + VOB
+* divider 100 uA; the output legs (250 uA) are counted in the blocks they feed.
+.subckt bias IBIAS EN VDD VSS ICORE IBUF IDIV IPRE PRE VOB
 * NMOS diode and turn-round leg, L = 0.5 um for matching and output resistance.
 XN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XN1 PG IBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -20,4 +25,69 @@ XIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XKN IBIAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XKP PG EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* --- Pre-charge pulse PRE = EN and not ED: ED follows EN through an RC of
+* about 50 ns (rppd 0.5/160 um, about 83 kOhm, into a 20 x 20 um cap_cmim,
+* 600 fF; rhigh's temperature coefficient stretched the pulse to 70 ns at
+* -40 C), so PRE is high from EN's rise until ED passes the inverter's
+* threshold: about 0.7 tau, 35 ns. The core's slow node follows the replica
+* as the PMOS gate PG itself settles, in about 15 ns at tt and 30 ns at the
+* slow corner (scratch start-up runs); shorter pulses let go 3 mV early at tt
+* and 7 mV at slow. EN low resets ED at once
+* (XDR), so every EN edge gives a whole pulse. At DC with EN high PRE is low.
+XRD EN ED VSS rppd w=0.5u l=160u
+XDC ED VSS cap_cmim w=20u l=20u
+XDR ED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xpi1 EDB ED VDD VSS sg13g2_inv_1
+xpa PRE EN EDB VDD VSS sg13g2_and2_1
+* PRE1: the pulse's first 8 ns (an RC of about 12 ns: rppd 0.5/40 um, 21 kOhm,
+* into 600 fF), while the PMOS gate PG is still settling and the 1 mA leg has
+* not come up: a boost leg (XPK, about 3 mA from VDD) charges the slow node
+* through the replica at once. The replica diode takes VGT somewhat above its
+* target while it runs, then pulls it back through the switch when the boost
+* stops, long before PRE ends. (Without it VGT reached its value 20 ns after EN
+* at the slow corner, and t90 at code 0 was 43 ns: scratch start-up run.)
+XRD1 EN ED1 VSS rppd w=0.5u l=25u
+XDC1 ED1 VSS cap_cmim w=20u l=20u
+XDR1 ED1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xpi3 ED1B ED1 VDD VSS sg13g2_inv_1
+xpn1 PRE1B EN ED1B VDD VSS sg13g2_nand2_1
+XPK IPRE PRE1B VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
+* PREB gates the 1 mA leg. It follows PRE one inverter later and with 37 fF
+* more, so the leg stops after the core's pre-charge switch has opened (the
+* replica would otherwise start to pull the slow node down).
+xpi2 PREB PRE VDD VSS sg13g2_inv_1
+XPBC PREB VSS cap_cmim w=5u l=5u
+* --- IPRE: 1 mA, 20 x the PMOS diode (80/0.5 um, the same L and 4 um
+* fingers as the mirror), so that the core's replica diode sits at the
+* density of its 100 uA diode. The leg is switched at its gate, not in series:
+* its drain then sits where the core leg XPC's does (the replica's V_GS), and
+* the two legs see the same V_SD. (A 60 um series switch, whose source is at
+* the leg's drain, dropped 0.22 V: the leg gave 9.4 to 9.8 times XPC's
+* current, and the replica sat 3 to 8 mV under the diode; scratch DC runs.)
+* While PRE is high a transmission gate joins the leg's gate PGR to PG; while
+* it is low a PMOS holds PGR at VDD.
+XTN PGR PRE PG VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XTP PGR PREB PG VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XPU PGR PRE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XPR IPRE PGR VDD VDD sg13_lv_pmos w=80u l=0.5u ng=20
+* A 10 uA trickle into the replica, always on while EN is high: it holds the
+* replica node near 0.35 V between pulses, so the core's open pre-charge
+* switch sees V_GS = -0.35 V instead of about 0 and does not leak VGT away
+* through the filter resistor (26 nA at 105 C, 26 mV on 1 MOhm: scratch DC
+* run). During the pulse it adds 1 % to the replica's current (about 0.3 mV).
+XPT IPRE PG VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1
+
+* --- VOB: rppd divider VDD - 3.7 kOhm - VOB - 8.4 kOhm - VSS through a PMOS
+* switch (off when EN is low): about 0.69 VDD, 100 uA. 4 pF of cap_cmim keep
+* it within about 0.13 V when a band unit's two switch nodes (up to 0.3 pF
+* each) are charged to it at a code change, and it recovers with about 10 ns
+* (with 24 kOhm it took 25 ns, which the start-up and code-change runs saw).
+* Its thermal noise (2.6 kOhm Thevenin, about 6.5 nV/sqrt(Hz) below its
+* 15 MHz pole) is far under the 88 nV/sqrt(Hz) that the off switches' 8 to 10 MHz/V
+* of pushing at code 63 would turn into -125 dBc/Hz (review P2).
+XPV VT ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XRV1 VT VOB VSS rppd w=1u l=14.2u
+XRV2 VOB VSS VSS rppd w=1u l=32.3u
+XCV VOB VSS cap_cmim w=52u l=52u
 .ends bias

@@ -7,9 +7,21 @@
 * VDD - V_SG,p) and the NMOS pair is cross-coupled through cap_cmim with its
 * gates biased by rppd from VBN = VDD - I*R, which takes V_GS,n out of the
 * stack: the tail keeps about 0.1 V at slow_cold and 0.25 V at tt.
+* Bias-chain noise (design review L2, P1): the reference chain's flicker,
+* multiplied by the 35:1 tail mirror, set the phase noise at the top code. The
+* mirror's gate is therefore taken through an RC filter (330 kOhm rhigh, 8 pF
+* cap_cmim: 60 kHz, 24 dB at 1 MHz) to VGT, the slow node that drives the
+* tail's gate and the VBN leg's. A filter that slow needs a start-up path: for
+* PRE (about 17 ns after EN rises, from the bias block) a replica diode ten
+* times the mirror diode, fed 1 mA (IPRE, ten times its current, so at its
+* current density), drives VGT through a switch, then lets go; VGT is then
+* within a few mV of the diode's voltage, which it tracks through the filter.
+* It is timed, not compared, so it is no feedback loop. EN low pulls the
+* diode, VGT and the replica to VSS.
 * Ports: TP TN tank; IREF takes the bias block's current (100 uA at tt) into
-* the local NMOS diode; EN high enables, EN low pulls the mirror gate to VSS.
-.subckt core TP TN VDD VSS IREF EN
+* the local NMOS diode; IPRE the pre-charge current, PRE the pre-charge pulse;
+* EN high enables, EN low pulls the mirror's nodes to VSS.
+.subckt core TP TN VDD VSS IREF IPRE PRE EN
 * PMOS pair: 150/0.13 um in 30 fingers: V_SG near threshold at 1.75 mA keeps
 * the common mode >= 0.5 V at slow_cold; gm about 20 mS.
 XP1 TP TN VDD VDD sg13_lv_pmos w=150u l=0.13u ng=30
@@ -31,21 +43,43 @@ XRG2 GN2 VBN VSS rppd w=0.5u l=20u
 * (6 um, 0.33 V, left the tail 0.09 V of V_DS and 61% of its current at
 * slow_cold at DC: headroom bench.)
 XRB VDD VBN VSS rppd w=0.5u l=4.5u
-XMB VBN IREF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
+XMB VBN VGT VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
 * VBN decoupling: 20x20 um cap_cmim (600 fF) to VSS.
 XCB VBN VSS cap_cmim w=20u l=20u
 * Tail mirror: diode 6/0.5 um at 100 uA, tail 210/0.5 um (ratio 35, 3.5 mA).
 * L = 0.5 um for output resistance and matching; wide for a V_DS,sat near
-* 0.1 V (140 um left the tail in triode at slow_cold). The gate node's time
-* constant is about 0.6 ns (< 2 ns).
+* 0.1 V (140 um left the tail in triode at slow_cold).
 XMD IREF IREF VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
-XMT TAIL IREF VSS VSS sg13_lv_nmos w=210u l=0.5u ng=42
-* Enable: local inverter, and a pull-down that holds the mirror gate at VSS.
+XMT TAIL VGT VSS VSS sg13_lv_nmos w=210u l=0.5u ng=42
+* Filter: rhigh 0.5/112 um, about 330 kOhm, and cap_cmim 73 x 73 um, 8 pF, from
+* the diode to VGT: 60 kHz, 24 dB at 1 MHz. 1 MOhm (34 dB) left VGT's DC
+* 3 to 4.5 mV under the diode through the gate leakage of the devices on VGT
+* (mostly the tail's, 2 to 4.5 nA), a drop the pre-charge can't see; 330
+* kOhm leaves 1 to 1.5 mV (scratch DC runs at the four corners). At 1 MHz its
+* own thermal noise reaches VGT at sqrt(4kT/R)/(w C) = 4.4 nV/sqrt(Hz).
+XRF IREF VGT VSS rhigh w=0.5u l=112u
+XCF VGT VSS cap_cmim w=73u l=73u
+* Pre-charge: replica diode 60/0.5 um in 2 um fingers (10 x XMD) at 1 mA from
+* IPRE, and an NMOS switch 40/0.3 um to VGT, closed while PRE is high:
+* 1 mA charges VGT's 9.4 pF (filter, tail and VBN-leg gates) to 0.5 V in
+* about 5 ns. At slow_cold (1.08 V, -40 C) the switch passes 0.56 V with its
+* gate at 1.08 V, barely above threshold, where this kit's lower Vt at
+* L = 0.3 um gives 7 times the current of L = 0.13 um (scratch DC run):
+* 20/0.13 um left VGT 26 mV behind the replica 25 ns into the pulse, and
+* 100/0.13 um 5 mV when the pulse ended (scratch start-up runs).
+* Its channel charge and gate overlap, left on VGT as it opens (about 4 mV at
+* fast), are cancelled by a half-size dummy (source and drain on VGT) driven
+* by PRE's complement from a local inverter.
+XMR IPRE IPRE VSS VSS sg13_lv_nmos w=60u l=0.5u ng=30
+XSR IPRE PRE VGT VSS sg13_lv_nmos w=40u l=0.3u ng=8
+XSD VGT PREN VGT VSS sg13_lv_nmos w=20u l=0.3u ng=4
+XIPP PREN PRE VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XINP PREN PRE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* Enable: local inverter, and pull-downs that hold the diode and VGT at VSS.
 XIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPD IREF ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* Estimated wire loads (until extraction).
-CWP TP VSS 15f $ estimated wire load
-CWN TN VSS 15f $ estimated wire load
-CWT TAIL VSS 10f $ estimated wire load
+XPG VGT ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* Drawn (layout/core.py): the wiring's capacitance comes from extraction
+* (signoff extract), so no estimated wire load stands here.
 .ends core

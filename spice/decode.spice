@@ -12,13 +12,16 @@
 * PSP devices as its _1 (ng=2), so it costs no simulation time: the larger
 * loads get _2 and _4 cells. Loads (estimates, capbank/varbank in parallel):
 * BON 150 fF (unit 1) .. 20 fF (unit 7); SON 5..40 fF; LON 5..30 fF;
-* VON/VOFF 10..30 fF; BOFF/LOFF/SOFF an rppd bias resistor plus ~5 fF.
+* VON/VOFF 10..30 fF; BOFF/LOFF/SOFF a bias resistor plus ~5 fF.
+* Supplies: VDD for the logic and every switch gate; VOB (the off-bias rail
+* from the bias block, about 0.7 VDD) for the BOFF/LOFF/SOFF drivers alone, so
+* an off element's switch node is held at VOB, not at VDD (design review L3).
 * Settling (benches/decode_truth.sp, schematic, plain ngspice outside signoff):
 * every output within 10% of vdd of its final rail 0.77 ns after the code
 * source's edge (through the bench's 1 kOhm)
 * at tt, 1.16 ns at slow_cold, 0.53 ns at fast, with the loads above.
-* Devices: 228 PSP transistors (thermometer 34 + band drivers 56 + LSB 12 + slices 126).
-.subckt decode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDD VSS BON1 BON2 BON3 BON4 BON5 BON6 BON7 BOFF1 BOFF2 BOFF3 BOFF4 BOFF5 BOFF6 BOFF7 LON0 LON1 LON2 LOFF0 LOFF1 LOFF2 SON10 SON11 SON12 SON20 SON21 SON22 SON30 SON31 SON32 SON40 SON41 SON42 SON50 SON51 SON52 SON60 SON61 SON62 SON70 SON71 SON72 SOFF10 SOFF11 SOFF12 SOFF20 SOFF21 SOFF22 SOFF30 SOFF31 SOFF32 SOFF40 SOFF41 SOFF42 SOFF50 SOFF51 SOFF52 SOFF60 SOFF61 SOFF62 SOFF70 SOFF71 SOFF72 VON1 VON2 VON3 VON4 VON5 VON6 VON7 VOFF1 VOFF2 VOFF3 VOFF4 VOFF5 VOFF6 VOFF7
+* Devices: 242 PSP transistors (thermometer 34 + band drivers 70 + LSB 12 + slices 126).
+.subckt decode CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDD VSS VOB BON1 BON2 BON3 BON4 BON5 BON6 BON7 BOFF1 BOFF2 BOFF3 BOFF4 BOFF5 BOFF6 BOFF7 LON0 LON1 LON2 LOFF0 LOFF1 LOFF2 SON10 SON11 SON12 SON20 SON21 SON22 SON30 SON31 SON32 SON40 SON41 SON42 SON50 SON51 SON52 SON60 SON61 SON62 SON70 SON71 SON72 SOFF10 SOFF11 SOFF12 SOFF20 SOFF21 SOFF22 SOFF30 SOFF31 SOFF32 SOFF40 SOFF41 SOFF42 SOFF50 SOFF51 SOFF52 SOFF60 SOFF61 SOFF62 SOFF70 SOFF71 SOFF72 VON1 VON2 VON3 VON4 VON5 VON6 VON7 VOFF1 VOFF2 VOFF3 VOFF4 VOFF5 VOFF6 VOFF7
 
 * --- thermometer: one _1 gate a band gives nb_k = NOT T_k on an inner node
 * that carries only two inverter inputs, so it switches fast (M2: o21ai and
@@ -34,28 +37,42 @@ xt5 nb5 CODE4 CODE3 CODE5 VDD VSS sg13g2_o21ai_1     $ T5 = b2&(b1|b0)
 xt6 nb6 CODE4 CODE5 VDD VSS sg13g2_nand2_1           $ T6 = b2&b1
 xt7 nb7 CODE3 CODE4 CODE5 VDD VSS sg13g2_nand3_1     $ T7 = b2&b1&b0
 
-* --- BOFF_k = T_k: drives an rppd bias resistor, three slice NOR inputs, the
-* BON_k and VON_k inverters (~30 fF): _2
-xf1 BOFF1 nb1 VDD VSS sg13g2_inv_2
-xf2 BOFF2 nb2 VDD VSS sg13g2_inv_2
-xf3 BOFF3 nb3 VDD VSS sg13g2_inv_2
-xf4 BOFF4 nb4 VDD VSS sg13g2_inv_2
-xf5 BOFF5 nb5 VDD VSS sg13g2_inv_2
-xf6 BOFF6 nb6 VDD VSS sg13g2_inv_2
-xf7 BOFF7 nb7 VDD VSS sg13g2_inv_2
+* --- T_k (logic, VDD): drives three slice NOR inputs and the BON_k and VON_k
+* inverters (~25 fF): _2
+xf1 t1 nb1 VDD VSS sg13g2_inv_2
+xf2 t2 nb2 VDD VSS sg13g2_inv_2
+xf3 t3 nb3 VDD VSS sg13g2_inv_2
+xf4 t4 nb4 VDD VSS sg13g2_inv_2
+xf5 t5 nb5 VDD VSS sg13g2_inv_2
+xf6 t6 nb6 VDD VSS sg13g2_inv_2
+xf7 t7 nb7 VDD VSS sg13g2_inv_2
 
-* --- BON_k = NOT BOFF_k: the band switch gates. A _4 or _2 inverter has the
+* --- BOFF_k = T_k at the off-bias level VOB (design review L3): it drives
+* only band unit k's two bias resistors (rhigh, 2.3 to 4.4 um) into the switch
+* nodes, so an off switch's node sits at VOB (about 0.7 VDD) and the tank's
+* swing on it stays under 1.65 V against the switch's grounded gate. The
+* inverter's supply pin is VOB (its PMOS well too); its input swings to VDD,
+* which turns that PMOS fully off. _1: a static load.
+xb1 BOFF1 nb1 VOB VSS sg13g2_inv_1
+xb2 BOFF2 nb2 VOB VSS sg13g2_inv_1
+xb3 BOFF3 nb3 VOB VSS sg13g2_inv_1
+xb4 BOFF4 nb4 VOB VSS sg13g2_inv_1
+xb5 BOFF5 nb5 VOB VSS sg13g2_inv_1
+xb6 BOFF6 nb6 VOB VSS sg13g2_inv_1
+xb7 BOFF7 nb7 VOB VSS sg13g2_inv_1
+
+* --- BON_k = NOT T_k: the band switch gates. A _4 or _2 inverter has the
 * same two PSP devices as a _1 (more fingers), so size costs no run time.
-xn1 BON1 BOFF1 VDD VSS sg13g2_inv_4                  $ 150 fF
-xn2 BON2 BOFF2 VDD VSS sg13g2_inv_4                  $ ~130 fF
-xn3 BON3 BOFF3 VDD VSS sg13g2_inv_4                  $ ~110 fF
-xn4 BON4 BOFF4 VDD VSS sg13g2_inv_2                  $ ~85 fF
-xn5 BON5 BOFF5 VDD VSS sg13g2_inv_2                  $ ~65 fF
-xn6 BON6 BOFF6 VDD VSS sg13g2_inv_2                  $ ~45 fF
-xn7 BON7 BOFF7 VDD VSS sg13g2_inv_1                  $ 20 fF
+xn1 BON1 t1 VDD VSS sg13g2_inv_4                  $ 150 fF
+xn2 BON2 t2 VDD VSS sg13g2_inv_4                  $ ~130 fF
+xn3 BON3 t3 VDD VSS sg13g2_inv_4                  $ ~110 fF
+xn4 BON4 t4 VDD VSS sg13g2_inv_2                  $ ~85 fF
+xn5 BON5 t5 VDD VSS sg13g2_inv_2                  $ ~65 fF
+xn6 BON6 t6 VDD VSS sg13g2_inv_2                  $ ~45 fF
+xn7 BON7 t7 VDD VSS sg13g2_inv_1                  $ 20 fF
 
 * --- varactor controls: separate outputs for the transmission gates
-* (10..30 fF each). VOFF_k = NOT nb_k and VON_k = NOT BOFF_k.
+* (10..30 fF each). VOFF_k = NOT nb_k and VON_k = NOT T_k.
 xvf1 VOFF1 nb1 VDD VSS sg13g2_inv_1
 xvf2 VOFF2 nb2 VDD VSS sg13g2_inv_1
 xvf3 VOFF3 nb3 VDD VSS sg13g2_inv_1
@@ -63,72 +80,72 @@ xvf4 VOFF4 nb4 VDD VSS sg13g2_inv_1
 xvf5 VOFF5 nb5 VDD VSS sg13g2_inv_1
 xvf6 VOFF6 nb6 VDD VSS sg13g2_inv_1
 xvf7 VOFF7 nb7 VDD VSS sg13g2_inv_1
-xvn1 VON1 BOFF1 VDD VSS sg13g2_inv_1
-xvn2 VON2 BOFF2 VDD VSS sg13g2_inv_1
-xvn3 VON3 BOFF3 VDD VSS sg13g2_inv_1
-xvn4 VON4 BOFF4 VDD VSS sg13g2_inv_1
-xvn5 VON5 BOFF5 VDD VSS sg13g2_inv_1
-xvn6 VON6 BOFF6 VDD VSS sg13g2_inv_1
-xvn7 VON7 BOFF7 VDD VSS sg13g2_inv_1
+xvn1 VON1 t1 VDD VSS sg13g2_inv_1
+xvn2 VON2 t2 VDD VSS sg13g2_inv_1
+xvn3 VON3 t3 VDD VSS sg13g2_inv_1
+xvn4 VON4 t4 VDD VSS sg13g2_inv_1
+xvn5 VON5 t5 VDD VSS sg13g2_inv_1
+xvn6 VON6 t6 VDD VSS sg13g2_inv_1
+xvn7 VON7 t7 VDD VSS sg13g2_inv_1
 
 * --- base LSB units: LON_j drives up to 30 fF plus LOFF_j's inverter
 xl0 LON0 CODE0 VDD VSS sg13g2_inv_1
 xl1 LON1 CODE1 VDD VSS sg13g2_inv_1
 xl2 LON2 CODE2 VDD VSS sg13g2_inv_1
-xlf0 LOFF0 LON0 VDD VSS sg13g2_inv_1
-xlf1 LOFF1 LON1 VDD VSS sg13g2_inv_1
-xlf2 LOFF2 LON2 VDD VSS sg13g2_inv_1
+xlf0 LOFF0 LON0 VOB VSS sg13g2_inv_1
+xlf1 LOFF1 LON1 VOB VSS sg13g2_inv_1
+xlf2 LOFF2 LON2 VOB VSS sg13g2_inv_1
 
-* --- gain-interval slices: SON_kj = NOR(x_j, T_k) with T_k = BOFF_k on input
-* B (the PMOS next to the output: BOFF arrives one stage after the code pins);
+* --- gain-interval slices: SON_kj = NOR(x_j, T_k) with T_k (node t_k) on input
+* B (the PMOS next to the output: T_k arrives one stage after the code pins);
 * SOFF_kj = NOT SON_kj. SON loads 5..40 fF: nor2_1, nor2_2 for j = 2.
-* band unit 1: slices SON10..SON12 gated by BOFF1 (= T1)
-xs10  SON10  CODE0 BOFF1 VDD VSS sg13g2_nor2_1
-xs11  SON11  CODE1 BOFF1 VDD VSS sg13g2_nor2_1
-xs12  SON12  CODE2 BOFF1 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
-xso10 SOFF10 SON10 VDD VSS sg13g2_inv_1
-xso11 SOFF11 SON11 VDD VSS sg13g2_inv_1
-xso12 SOFF12 SON12 VDD VSS sg13g2_inv_1
-* band unit 2: slices SON20..SON22 gated by BOFF2 (= T2)
-xs20  SON20  CODE0 BOFF2 VDD VSS sg13g2_nor2_1
-xs21  SON21  CODE1 BOFF2 VDD VSS sg13g2_nor2_1
-xs22  SON22  CODE2 BOFF2 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
-xso20 SOFF20 SON20 VDD VSS sg13g2_inv_1
-xso21 SOFF21 SON21 VDD VSS sg13g2_inv_1
-xso22 SOFF22 SON22 VDD VSS sg13g2_inv_1
-* band unit 3: slices SON30..SON32 gated by BOFF3 (= T3)
-xs30  SON30  CODE0 BOFF3 VDD VSS sg13g2_nor2_1
-xs31  SON31  CODE1 BOFF3 VDD VSS sg13g2_nor2_1
-xs32  SON32  CODE2 BOFF3 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
-xso30 SOFF30 SON30 VDD VSS sg13g2_inv_1
-xso31 SOFF31 SON31 VDD VSS sg13g2_inv_1
-xso32 SOFF32 SON32 VDD VSS sg13g2_inv_1
-* band unit 4: slices SON40..SON42 gated by BOFF4 (= T4)
-xs40  SON40  CODE0 BOFF4 VDD VSS sg13g2_nor2_1
-xs41  SON41  CODE1 BOFF4 VDD VSS sg13g2_nor2_1
-xs42  SON42  CODE2 BOFF4 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
-xso40 SOFF40 SON40 VDD VSS sg13g2_inv_1
-xso41 SOFF41 SON41 VDD VSS sg13g2_inv_1
-xso42 SOFF42 SON42 VDD VSS sg13g2_inv_1
-* band unit 5: slices SON50..SON52 gated by BOFF5 (= T5)
-xs50  SON50  CODE0 BOFF5 VDD VSS sg13g2_nor2_1
-xs51  SON51  CODE1 BOFF5 VDD VSS sg13g2_nor2_1
-xs52  SON52  CODE2 BOFF5 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
-xso50 SOFF50 SON50 VDD VSS sg13g2_inv_1
-xso51 SOFF51 SON51 VDD VSS sg13g2_inv_1
-xso52 SOFF52 SON52 VDD VSS sg13g2_inv_1
-* band unit 6: slices SON60..SON62 gated by BOFF6 (= T6)
-xs60  SON60  CODE0 BOFF6 VDD VSS sg13g2_nor2_1
-xs61  SON61  CODE1 BOFF6 VDD VSS sg13g2_nor2_1
-xs62  SON62  CODE2 BOFF6 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
-xso60 SOFF60 SON60 VDD VSS sg13g2_inv_1
-xso61 SOFF61 SON61 VDD VSS sg13g2_inv_1
-xso62 SOFF62 SON62 VDD VSS sg13g2_inv_1
-* band unit 7: slices SON70..SON72 gated by BOFF7 (= T7)
-xs70  SON70  CODE0 BOFF7 VDD VSS sg13g2_nor2_1
-xs71  SON71  CODE1 BOFF7 VDD VSS sg13g2_nor2_1
-xs72  SON72  CODE2 BOFF7 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
-xso70 SOFF70 SON70 VDD VSS sg13g2_inv_1
-xso71 SOFF71 SON71 VDD VSS sg13g2_inv_1
-xso72 SOFF72 SON72 VDD VSS sg13g2_inv_1
+* band unit 1: slices SON10..SON12 gated by t1 (= T1)
+xs10  SON10  CODE0 t1 VDD VSS sg13g2_nor2_1
+xs11  SON11  CODE1 t1 VDD VSS sg13g2_nor2_1
+xs12  SON12  CODE2 t1 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
+xso10 SOFF10 SON10 VOB VSS sg13g2_inv_1
+xso11 SOFF11 SON11 VOB VSS sg13g2_inv_1
+xso12 SOFF12 SON12 VOB VSS sg13g2_inv_1
+* band unit 2: slices SON20..SON22 gated by t2 (= T2)
+xs20  SON20  CODE0 t2 VDD VSS sg13g2_nor2_1
+xs21  SON21  CODE1 t2 VDD VSS sg13g2_nor2_1
+xs22  SON22  CODE2 t2 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
+xso20 SOFF20 SON20 VOB VSS sg13g2_inv_1
+xso21 SOFF21 SON21 VOB VSS sg13g2_inv_1
+xso22 SOFF22 SON22 VOB VSS sg13g2_inv_1
+* band unit 3: slices SON30..SON32 gated by t3 (= T3)
+xs30  SON30  CODE0 t3 VDD VSS sg13g2_nor2_1
+xs31  SON31  CODE1 t3 VDD VSS sg13g2_nor2_1
+xs32  SON32  CODE2 t3 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
+xso30 SOFF30 SON30 VOB VSS sg13g2_inv_1
+xso31 SOFF31 SON31 VOB VSS sg13g2_inv_1
+xso32 SOFF32 SON32 VOB VSS sg13g2_inv_1
+* band unit 4: slices SON40..SON42 gated by t4 (= T4)
+xs40  SON40  CODE0 t4 VDD VSS sg13g2_nor2_1
+xs41  SON41  CODE1 t4 VDD VSS sg13g2_nor2_1
+xs42  SON42  CODE2 t4 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
+xso40 SOFF40 SON40 VOB VSS sg13g2_inv_1
+xso41 SOFF41 SON41 VOB VSS sg13g2_inv_1
+xso42 SOFF42 SON42 VOB VSS sg13g2_inv_1
+* band unit 5: slices SON50..SON52 gated by t5 (= T5)
+xs50  SON50  CODE0 t5 VDD VSS sg13g2_nor2_1
+xs51  SON51  CODE1 t5 VDD VSS sg13g2_nor2_1
+xs52  SON52  CODE2 t5 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
+xso50 SOFF50 SON50 VOB VSS sg13g2_inv_1
+xso51 SOFF51 SON51 VOB VSS sg13g2_inv_1
+xso52 SOFF52 SON52 VOB VSS sg13g2_inv_1
+* band unit 6: slices SON60..SON62 gated by t6 (= T6)
+xs60  SON60  CODE0 t6 VDD VSS sg13g2_nor2_1
+xs61  SON61  CODE1 t6 VDD VSS sg13g2_nor2_1
+xs62  SON62  CODE2 t6 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
+xso60 SOFF60 SON60 VOB VSS sg13g2_inv_1
+xso61 SOFF61 SON61 VOB VSS sg13g2_inv_1
+xso62 SOFF62 SON62 VOB VSS sg13g2_inv_1
+* band unit 7: slices SON70..SON72 gated by t7 (= T7)
+xs70  SON70  CODE0 t7 VDD VSS sg13g2_nor2_1
+xs71  SON71  CODE1 t7 VDD VSS sg13g2_nor2_1
+xs72  SON72  CODE2 t7 VDD VSS sg13g2_nor2_2  $ j = 2 is the largest slice switch (~40 fF)
+xso70 SOFF70 SON70 VOB VSS sg13g2_inv_1
+xso71 SOFF71 SON71 VOB VSS sg13g2_inv_1
+xso72 SOFF72 SON72 VOB VSS sg13g2_inv_1
 .ends decode

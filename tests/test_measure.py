@@ -198,6 +198,24 @@ def test_t90_needs_40_db():
         m.t90(t, v, t_enable=5e-9, seed_amplitude=1e-6)
 
 
+def test_t90_against_a_settled_final():
+    # the run's own end has settled at 0.6 V; a settled state of 0.66 V moves the 90 % point
+    # to 0.594 V, later: the known answer from the same envelope with 0.9 * 0.66 / 0.6
+    t, v, _ = growing()
+    k = 0.6 ** 2 / 30e-6 ** 2 - 1
+    r = 0.9 * 0.66 / 0.6
+    expected = (1.0e-9 / 2) * math.log(k / (1 / r ** 2 - 1))
+    got = m.t90(t, v, t_enable=5e-9, seed_amplitude=30e-6, final=0.66)
+    assert got == pytest.approx(expected, abs=0.05e-9)
+    assert got > m.t90(t, v, t_enable=5e-9, seed_amplitude=30e-6) + 1e-9
+    # a settled state above what the run reaches: the 90 % point is never met
+    with pytest.raises(m.MeasureError):
+        m.t90(t, v, t_enable=5e-9, seed_amplitude=30e-6, final=0.8)
+    for bad in (0.0, -0.6, float("nan")):
+        with pytest.raises(m.MeasureError):
+            m.t90(t, v, t_enable=5e-9, seed_amplitude=30e-6, final=bad)
+
+
 def test_t90_of_a_ringdown_raises():
     t, v = ringdown(1.0)
     with pytest.raises(m.NotSustained):

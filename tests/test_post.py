@@ -17,13 +17,16 @@ def write(path, t, **cols):
             f.write(" ".join(f"{v:.12e}" for v in r) + "\n")
 
 
-def tank_file(path, freq, t_stop=22e-9, amp=0.3, cm=0.7, f2=None, t_switch=None, extra=None):
+def tank_file(path, freq, t_stop=22e-9, amp=0.3, cm=0.7, f2=None, t_switch=None, extra=None,
+              f3=None, t_switch3=None, prefix="xdut"):
     t = np.arange(0, t_stop, 2e-12)
-    if f2 is None:
-        phase = 2 * math.pi * freq * t
-    else:   # frequency freq until t_switch, f2 after
-        phase = 2 * math.pi * np.where(t < t_switch, freq * t, freq * t_switch + f2 * (t - t_switch))
-    cols = {"v(xdut.tank_p)": cm + amp * np.sin(phase), "v(xdut.tank_n)": cm - amp * np.sin(phase)}
+    f = np.full_like(t, freq)
+    if f2 is not None:      # frequency freq until t_switch, f2 after (and f3 after t_switch3)
+        f[t >= t_switch] = f2
+    if f3 is not None:
+        f[t >= t_switch3] = f3
+    phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(f[:-1] * np.diff(t))))
+    cols = {f"v({prefix}.tank_p)": cm + amp * np.sin(phase), f"v({prefix}.tank_n)": cm - amp * np.sin(phase)}
     cols.update(extra(t, phase) if extra else {})
     write(path, t, **cols)
 
@@ -73,12 +76,41 @@ def test_kvco_known_answer_both_orders(monkeypatch, tmp_path, capsys, order):
     kv = {c: 40e6 + (c / 63 if order > 0 else 1 - c / 63) * 20e6 for c in post.KVCO_CODES}
     for c in post.KVCO_CODES:
         f_lo = 2.3e9 + c * 13e6
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=43e-9, f2=f_lo + 0.1 * kv[c], t_switch=post.KVCO_STEP + 0.25e-9)
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=75e-9, f2=f_lo + 0.1 * kv[c],
+                  t_switch=post.KVCO_STEP + 0.25e-9)
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code == 0
     assert v["max_over_min"] == pytest.approx(60 / 40, rel=1e-3)
     assert v["kvco_mhz_v_code63"] == pytest.approx(kv[63] / 1e6, rel=1e-3)
     assert v["vcm_v_code0"] == pytest.approx(0.7, abs=1e-6)
+    assert v["settle_diff_pct"] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("late_code,other", [(0, 63), (63, 0)])
+def test_kvco_unsettled_reading_shows(monkeypatch, tmp_path, capsys, late_code, other):
+    # at one of codes 0 and 63 the frequency still moves by 40 kHz after the first upper window
+    # (1 % of 4 MHz of Kvco x 0.1 V): the later window reads 1 % more Kvco, whichever code it is
+    for c in post.KVCO_CODES:
+        f_lo = 2.3e9 + c * 13e6
+        late = dict(f3=f_lo + 4.04e6, t_switch3=post.KVCO_STEP + post.KVCO_SETTLE + post.KVCO_WINDOW - 0.2e-9) \
+            if c == late_code else {}
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=75e-9, f2=f_lo + 4e6,
+                  t_switch=post.KVCO_STEP + 0.25e-9, **late)
+    code, v = run(monkeypatch, tmp_path, capsys, "kvco")
+    assert code == 0
+    assert v["settle_diff_pct"] == pytest.approx(1.0, abs=0.05)
+    assert v[f"kvco_later_mhz_v_code{late_code}"] == pytest.approx(40.4, abs=0.02)
+    assert v[f"kvco_later_mhz_v_code{other}"] == pytest.approx(40.0, abs=0.02)
+
+
+def test_kvco_short_run_fails(monkeypatch, tmp_path, capsys):
+    # a run that ends before the later window of code 0 gives no figure
+    for c in post.KVCO_CODES:
+        f_lo = 2.3e9 + c * 13e6
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=65e-9 if c == 0 else 75e-9,
+                  f2=f_lo + 4e6, t_switch=post.KVCO_STEP + 0.25e-9)
+    code, v = run(monkeypatch, tmp_path, capsys, "kvco")
+    assert code != 0 and "max_over_min" not in v
 
 
 def test_step_nonrising_fails(monkeypatch, tmp_path, capsys):
@@ -114,8 +146,10 @@ def divider_file(path, f_tank, ratio, duty=0.5):
 
 
 def test_divider_duty_only_when_dividing(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "17")
     divider_file(tmp_path / "divider_code63.txt", 3.2e9, 2.0, duty=0.48)
     code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert v["seed"] == 17 and (tmp_path / "seed.txt").read_text() == "17\n"
     assert code == 0
     assert v["ratio_code63"] == pytest.approx(2.0, abs=1e-3)
     assert v["duty_i_pct"] == pytest.approx(48.0, abs=0.2)
@@ -183,3 +217,84 @@ def test_typical_known_answer(monkeypatch, tmp_path, capsys):
     assert v["f_mhz_code32_vt0p55"] == pytest.approx(2720.0, abs=0.05)
     assert v["kvco_mhz_v_code63"] == pytest.approx(42.0, rel=1e-2)
     assert v["idd_ma_code0"] == pytest.approx(6.6, abs=1e-3)
+
+
+def test_divider_seed_must_be_known(monkeypatch, tmp_path, capsys):
+    divider_file(tmp_path / "divider_code63.txt", 3.2e9, 2.0)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert code != 0 and "duty_pct" not in v                 # no seed anywhere
+    (tmp_path / "run.sp").write_text("* run\n.option seed=5 reltol=1e-4\n")
+    code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert code == 0 and v["seed"] == 5                      # the deck's
+    monkeypatch.setenv("SIGNOFF_SEED", "6")
+    code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert code != 0                                         # the two disagree
+    monkeypatch.setenv("SIGNOFF_SEED", "six")
+    code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert code != 0
+
+
+def startup_files(tmp_path, vgt_err, f=2.5e9, a_final=0.6, a_seed=30e-6, tau=1e-9):
+    """A settled run (sine at a_final, VGT 0.5 V) and a run from enable at 2 ns growing as in
+    test_measure.growing to a_final, its VGT 0.5 V + vgt_err at the end."""
+    for code, err in zip((0, 63), vgt_err):
+        t = np.arange(0, 35e-9, 1 / (f * 80))
+        write(tmp_path / f"startup_settled_code{code}.txt", t,
+              **{"v(xdut.tank_p)": 0.7 + a_final / 2 * np.sin(2 * np.pi * f * t),
+                 "v(xdut.tank_n)": 0.7 - a_final / 2 * np.sin(2 * np.pi * f * t),
+                 "v(xdut.xcore.vgt)": np.full_like(t, 0.5)})
+        t = np.arange(0, 85e-9, 1 / (f * 80))
+        k = a_final ** 2 / a_seed ** 2 - 1
+        a = a_final / np.sqrt(1 + k * np.exp(-2 * np.clip(t - 2e-9, 0, None) / tau))
+        write(tmp_path / f"startup_code{code}.txt", t,
+              **{"v(xdut.tank_p)": 0.7 + a / 2 * np.sin(2 * np.pi * f * t),
+                 "v(xdut.tank_n)": 0.7 - a / 2 * np.sin(2 * np.pi * f * t),
+                 "v(xdut.xcore.vgt)": np.full_like(t, 0.5 + err)})
+    (tmp_path / "run.log").write_text(f"vn_tank = {a_seed / math.sqrt(2):.6e}\n")
+    return (tau / 2) * math.log(k / (1 / 0.81 - 1))
+
+
+@pytest.mark.parametrize("errs,worst", [((-3e-3, 1e-3), 3.0), ((1e-3, 6e-3), 6.0)])
+def test_startup_known_answer(monkeypatch, tmp_path, capsys, errs, worst):
+    expected = startup_files(tmp_path, errs)
+    code, v = run(monkeypatch, tmp_path, capsys, "startup")
+    assert code == 0
+    assert v["t90_code0_ns"] == pytest.approx(expected * 1e9, abs=0.05)
+    assert v["amp_settled_code63_v"] == pytest.approx(0.6, rel=1e-3)
+    assert v["vgt_err_mv_code0"] == pytest.approx(errs[0] * 1e3, abs=1e-6)
+    assert v["slow_node_err_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_startup_missing_settled_run_fails(monkeypatch, tmp_path, capsys):
+    startup_files(tmp_path, (0.0, 0.0))
+    (tmp_path / "startup_settled_code63.txt").unlink()
+    code, v = run(monkeypatch, tmp_path, capsys, "startup")
+    assert code != 0 and "slow_node_err_mv" not in v
+
+
+def held_files(tmp_path, diffs):
+    for code, d in zip(post.HELD_CODES, diffs):
+        f = 2.3e9 + code * 13e6
+        t = np.arange(0, 22e-9, 2e-12)
+        ph_a, ph_b = 2 * np.pi * f * t, 2 * np.pi * f * (1 + d / 100) * t
+        write(tmp_path / f"held_code{code}.txt", t,
+              **{"v(xdut.xana.tank_p)": 0.7 + 0.3 * np.sin(ph_a), "v(xdut.xana.tank_n)": 0.7 - 0.3 * np.sin(ph_a),
+                 "v(xhld.tank_p)": 0.7 + 0.3 * np.sin(ph_b), "v(xhld.tank_n)": 0.7 - 0.3 * np.sin(ph_b)})
+
+
+@pytest.mark.parametrize("diffs,worst", [((0.01, -0.2, 0.03), 0.2), ((-0.3, 0.02, 0.01), 0.3)])
+def test_held_check_known_answer(monkeypatch, tmp_path, capsys, diffs, worst):
+    held_files(tmp_path, diffs)
+    code, v = run(monkeypatch, tmp_path, capsys, "held_check")
+    assert code == 0
+    assert v["max_diff_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_held_check_missing_copy_fails(monkeypatch, tmp_path, capsys):
+    held_files(tmp_path, (0, 0, 0))
+    t = np.arange(0, 22e-9, 2e-12)
+    write(tmp_path / "held_code27.txt", t, **{"v(xdut.xana.tank_p)": 0.7 + 0.3 * np.sin(1e10 * t),
+                                              "v(xdut.xana.tank_n)": 0.7 - 0.3 * np.sin(1e10 * t)})
+    code, v = run(monkeypatch, tmp_path, capsys, "held_check")
+    assert code != 0 and "max_diff_pct" not in v

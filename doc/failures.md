@@ -7,7 +7,7 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
    0 V at tt. Cause: V_SG,p + V_GS,n at that current exceeds the supply, and
    longer channels raise the overdrive more than they lower Vt. Fix: NMOS pair
    cross-coupled through cap_cmim, gates biased from VBN = VDD - I R
-   (docs/design-notes.md).
+   (doc/design-notes.md).
 2. **Top code at 4.92 GHz.** Symptom: code 63 at 0.6 V oscillated at
    4.92 GHz in the first tank run. Cause: the tank's fixed capacitance (core,
    varactors, residuals) came out 0.87 pF against the plan's 1.97 pF. Fix: two

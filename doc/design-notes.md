@@ -62,7 +62,7 @@ capacitance with the switch node's parasitic in the sum (switch junctions
 first cut with rppd bias resistors sized for a 4 ns node time constant gave
 the smallest slices 400 um of rppd (19 fF of its own, scratch AC run) against
 a 6 fF MIM: the in-band step at band 1 came out 7.3 MHz against 13.1 (see
-docs/failures.md). The bias resistors are now rhigh (a fifth of the length
+doc/failures.md). The bias resistors are now rhigh (a fifth of the length
 for the same resistance) and at most 60 kOhm.
 
 Scratch tank runs (core, coil, capbank, varbank, bias; controls from DC

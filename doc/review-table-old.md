@@ -7,7 +7,7 @@ corner unless named; figures are from the schematic.
 
 | item | finding | covered by | status |
 |---|---|---|---|
-| R1 | The DC-coupled NP stack does not fit 1.08 V at slow_cold. | benches/headroom.sp (each stack term, tail current, at every corner); startup and range rows at slow_cold; docs/design-notes.md (the choice, with figures) | Done: NMOS pair capacitively cross-coupled. Tail current at slow_cold, oscillating: 70.7% of 3.5 mA in the first cut; after VBN was raised and the tail widened, 2.92 mA (83%), project row tail_headroom (full run at b7368fc). Start-up and range rows met at slow_cold. |
+| R1 | The DC-coupled NP stack does not fit 1.08 V at slow_cold. | benches/headroom.sp (each stack term, tail current, at every corner); startup and range rows at slow_cold; doc/design-notes.md (the choice, with figures) | Done: NMOS pair capacitively cross-coupled. Tail current at slow_cold, oscillating: 70.7% of 3.5 mA in the first cut; after VBN was raised and the tail widened, 2.92 mA (83%), project row tail_headroom (full run at b7368fc). Start-up and range rows met at slow_cold. |
 | R2 | A code walk of 8 ns a code neither settles nor measures. | benches/band_walk.sp (14 codes, prints the switch nodes' time constants; its post script fails the walk if a hold is under 5 tau_slowest + 20 periods); benches/chain.sp (31 to 32 while running, every corner) | Built. The full run at b7368fc found tau_slowest 7.8 ns (band unit 1's node) against 30 ns holds: the holds are now 50 ns, and the clean-clone CI run at 349e07c read 8.1 ns (5 tau + 20 periods = 48.7 ns). Walk: 0 non-rising steps; chain ratio 2 at tt, slow_cold, fast. |
 | R3 | The bank could not be biased from its controls. | decode gives every control in both polarities (spice/decode.spice); benches/decode_truth.sp (64 codes, both polarities, on transistors); benches/unit_cv.sp prints each switch node's DC in both states | Done: 0 errors at tt, slow_cold and fast (decode block bench); switch nodes at VSS on, VDD off at every corner run. |
 | R4 | Bias currents flowed the wrong way. | spice/bias.spice (PMOS turn-round); the current row; benches/headroom.sp (tail current) | Done. |
