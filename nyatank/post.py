@@ -195,10 +195,10 @@ def divider_ratios(code):
 
 
 def run_seed():
-    """The run's random seed: SIGNOFF_SEED, which must agree with the deck's `.option seed=`
+    """The run's random seed: SIGNOFF_SEED (empty counts as unset), which must agree with the deck's `.option seed=`
     (run.sp in the run folder) where the deck gives one. Written to seed.txt in the run folder
     so that each mismatch sample names its seed beside its waveforms."""
-    env = os.environ.get("SIGNOFF_SEED")
+    env = os.environ.get("SIGNOFF_SEED", "").strip() or None     # set but empty: not given
     deck = os.path.join(folder(), "run.sp")
     found = []
     if os.path.isfile(deck):

@@ -69,10 +69,14 @@ VAR_SLOPE = 0.886e-15          # F/V per um^2 of one gate's area, differential, 
 VAR_PARK_DELTA = 1.05e-15      # F per um^2: tuning at 0.6 V less parked at VDD, differential
                                # (0.69 from the small-signal C-V; the boundary steps of the kvco-era tank
                                # runs came out 1.2x the in-band ones at band 1, which 1.05 accounts for)
-VAR_UNIT_SCALE = 1.16          # the units give less slope per area than the main pair (smaller devices,
-                               # wells through the transmission gates): kvco bench at tt, first cut, Kvco
-                               # rose from 37.9 (code 0) to 45.4 MHz/V (code 63); 1.16 more unit slope
-                               # evens the band centres
+VAR_UNIT_SCALE = 1.155         # the units give less slope per area than the main pair (smaller devices,
+                               # wells through the transmission gates). First fitted (1.16) to a kvco
+                               # bench that read 9 to 18 ns after the VTUNE step, before the units'
+                               # wells had settled (design review L5). Refit from the settled reading
+                               # (kvco bench, both VTUNE values in one run, upper window 30 ns after
+                               # the step; schematic, tt, with 1.16): Kvco 44.20 MHz/V at code 0 and
+                               # 44.10 at code 63, 0.23 % apart; the units carry 56 % of the slope at
+                               # band 0, so the factor falls by 0.23 / 0.56 = 0.4 %
 VAR_L = 0.8                    # um
 VAR_W_MAX = 9.74
 VAR_W_MIN = 3.74

@@ -230,6 +230,9 @@ def test_divider_seed_must_be_known(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "6")
     code, v = run(monkeypatch, tmp_path, capsys, "divider")
     assert code != 0                                         # the two disagree
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    code, v = run(monkeypatch, tmp_path, capsys, "divider")
+    assert code == 0 and v["seed"] == 5                      # empty: the deck's
     monkeypatch.setenv("SIGNOFF_SEED", "six")
     code, v = run(monkeypatch, tmp_path, capsys, "divider")
     assert code != 0
