@@ -7,7 +7,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps venv sizes typical test pytest signoff clean
+.PHONY: all deps venv sizes gds typical test pytest signoff crossings clean
 
 all: test
 
@@ -28,10 +28,18 @@ venv: $(VENV)/.done
 sizes: venv
 	python -m nyatank.sizing spice/sizes.spice
 
+# The drawn blocks' layouts (gdstk, with the kit's PCells through KLayout):
+# build/gds/*.gds, never committed.
+GDS := build/gds/capbank.gds
+gds: $(GDS)
+
+build/gds/capbank.gds: layout/capbank.py spice/sizes.spice | venv
+	$(VENV)/bin/python layout/capbank.py $@
+
 # The main job at the typical corner: the whole circuit at codes 0, 32 and 63,
 # printing frequencies, Kvco and supply current.
-typical: venv
-	signoff sim signoff/typical.toml typical --corner tt
+typical: venv gds
+	signoff sim signoff/nyatank.toml typical --corner tt
 
 # The project's tests: pytest, then the sign-off run, whole, of every
 # configuration in signoff/. Only a last line SIGNOFF PASS is signed off;
@@ -41,9 +49,14 @@ test: pytest signoff
 pytest: venv
 	python -m pytest -q tests
 
-signoff: venv
+signoff: venv gds
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending (open items, printed in full)"; cat signoff/pending
+
+# Each block's shortest bench at the crossings of the specification's ranges
+# (outside CI); writes runs/crossings.md.
+crossings: venv gds
+	python crossings/run.py
 
 clean:
 	rm -rf build

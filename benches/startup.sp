@@ -12,9 +12,9 @@
 *   signoff's seed) sized from .noise: with the IP disabled, .noise gives the
 *   tank's rms noise voltage over 0.5 to 20 GHz; a short disabled run with a
 *   1 uA-sigma source gives the rms it makes; the source is scaled so that the
-*   two agree. The run goes to 85 ns, past the end of the pre-charge pulse
-*   (35 to 48 ns after EN over the corners), so the slow node has been let go
-*   (startup_codeN.txt).
+*   two agree. The run goes to 60 ns, past the end of the pre-charge pulse
+*   (24 to 35 ns after EN over the corners), so the slow node has been let go
+*   before the last 20 periods, which give its value (startup_codeN.txt).
 * t90 counts only after >= 40 dB of growth from that seed (design review R8),
 * against the settled run's amplitude; the post script prints VGT at the end
 * of the second run less its settled value (project row: at most 5 mV).
@@ -81,7 +81,7 @@ foreach code 0 63
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 85n
+  tran 5p 60n
   wrdata startup_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.vgt)
 end
 .endc

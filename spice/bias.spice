@@ -6,8 +6,8 @@
 * current into that block's local NMOS diode.
 * Ports: IBIAS EN VDD VSS; outputs ICORE (100 uA), IBUF (50 uA), IDIV
 * (100 uA), IPRE (1 mA while PRE is high, and a 10 uA trickle), PRE (logic, high for
-* about 35 ns after EN rises), VOB (off-bias rail, about 0.69 VDD while EN is
-* high, VSS when low).
+* about 24 ns after EN rises), VOB (off-bias rail, about 0.69 VDD while EN is
+* high, VDD when low).
 * Supply current of the block itself: IBIAS 100 uA + turn-round 50 uA + VOB
 * divider 100 uA; the output legs (250 uA) are counted in the blocks they feed.
 .subckt bias IBIAS EN VDD VSS ICORE IBUF IDIV IPRE PRE VOB
@@ -27,15 +27,15 @@ XKN IBIAS ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XKP PG EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * --- Pre-charge pulse PRE = EN and not ED: ED follows EN through an RC of
-* about 50 ns (rppd 0.5/160 um, about 83 kOhm, into a 20 x 20 um cap_cmim,
+* about 34 ns (rppd 0.5/110 um, about 57 kOhm, into a 20 x 20 um cap_cmim,
 * 600 fF; rhigh's temperature coefficient stretched the pulse to 70 ns at
 * -40 C), so PRE is high from EN's rise until ED passes the inverter's
-* threshold: about 0.7 tau, 35 ns. The core's slow node follows the replica
-* as the PMOS gate PG itself settles, in about 15 ns at tt and 30 ns at the
-* slow corner (scratch start-up runs); shorter pulses let go 3 mV early at tt
-* and 7 mV at slow. EN low resets ED at once
-* (XDR), so every EN edge gives a whole pulse. At DC with EN high PRE is low.
-XRD EN ED VSS rppd w=0.5u l=160u
+* threshold: about 0.7 tau, 24 ns at tt. With the boost below, the core's slow
+* node is at its value 10 to 20 ns after EN (scratch start-up runs at the four
+* corners); without it a 35 ns pulse was needed at the slow corner. EN low
+* resets ED at once (XDR), so every EN edge gives a whole pulse. At DC with EN
+* high PRE is low.
+XRD EN ED VSS rppd w=0.5u l=110u
 XDC ED VSS cap_cmim w=20u l=20u
 XDR ED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xpi1 EDB ED VDD VSS sg13g2_inv_1
@@ -78,16 +78,25 @@ XPR IPRE PGR VDD VDD sg13_lv_pmos w=80u l=0.5u ng=20
 * run). During the pulse it adds 1 % to the replica's current (about 0.3 mV).
 XPT IPRE PG VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1
 
-* --- VOB: rppd divider VDD - 3.7 kOhm - VOB - 8.4 kOhm - VSS through a PMOS
-* switch (off when EN is low): about 0.69 VDD, 100 uA. 4 pF of cap_cmim keep
-* it within about 0.13 V when a band unit's two switch nodes (up to 0.3 pF
-* each) are charged to it at a code change, and it recovers with about 10 ns
-* (with 24 kOhm it took 25 ns, which the start-up and code-change runs saw).
-* Its thermal noise (2.6 kOhm Thevenin, about 6.5 nV/sqrt(Hz) below its
-* 15 MHz pole) is far under the 88 nV/sqrt(Hz) that the off switches' 8 to 10 MHz/V
-* of pushing at code 63 would turn into -125 dBc/Hz (review P2).
+* --- VOB: rppd divider VDD - 3.7 kOhm - VOB - 8.4 kOhm - VSS, switched at both
+* ends by EN: about 0.69 VDD and 100 uA while EN is high. While EN is low the
+* divider is open (no current) and a PMOS holds VOB at VDD, so the off
+* elements' switch nodes wait at VDD, as the decode's VOB-supplied drivers do:
+* at enable they only come down to VOB. (A rail that fell to VSS when
+* disabled left the drivers' PMOS with V_SG = VOB at enable, too weak to
+* charge the band units' nodes: VOB reached 0.6 V 77 ns after EN, the off
+* switches' nodes swung below VSS and the oscillation at code 63 took 60 ns
+* to settle; scratch start-up run with the transistor decode.)
+* 4 pF of cap_cmim keep VOB within about 0.13 V when a band unit's two switch
+* nodes (up to 0.3 pF each) are charged to it at a code change, and it
+* recovers with about 10 ns (with 24 kOhm it took 25 ns). Its thermal noise
+* (2.6 kOhm Thevenin, about 6.5 nV/sqrt(Hz) below its 15 MHz pole) is far
+* under the 88 nV/sqrt(Hz) that the off switches' 8 to 10 MHz/V of pushing at
+* code 63 would turn into -125 dBc/Hz (review P2).
 XPV VT ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XRV1 VT VOB VSS rppd w=1u l=14.2u
-XRV2 VOB VSS VSS rppd w=1u l=32.3u
+XRV2 VOB VB VSS rppd w=1u l=32.3u
+XNV VB EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XPVU VOB EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XCV VOB VSS cap_cmim w=52u l=52u
 .ends bias

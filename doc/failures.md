@@ -119,3 +119,44 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     in a `let` was taken as output redirection; loop tags like `0p6` read as
     pico-numbers; `meas` result lines were judged as figures. Fix: `gt`/`lt`,
     tags starting with a letter, `meas` output sent to a file of its own.
+
+## Layout: capbank
+
+1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
+   run of layout/capbank.py found TopMetal1 1.565 um apart (rule 1.64) at
+   slice (7,2). Cause: the kit's cmim PCell centres its TopVia1 grid, and at
+   a side of 3.71 um its TopMetal1 stands 35 nm out of the MIM; at 2.03 um it
+   draws TopMetal1 only 1.26 um wide (under TM1.a's 1.64). Fix: each row's
+   margin is computed from the PCell's own TopMetal1, and small MIMs get a
+   1.9 um TopMetal1 plate (also room for one TopVia2). The same run found
+   gate and tap pads under the Metal1/Metal2/Metal3 minimum areas; they were
+   enlarged.
+2. **LVS could not size the MIMs.** Symptom: `signoff run` on the drawn bank:
+   "cannot work out the size {cfix*1u}: it needs plain arithmetic on
+   parameters set in the schematic's files". Cause: the sizes are
+   `.param`s of spice/sizes.spice, which reaches simulations through
+   `[spice] include` but not the comparison. Fix: the cell's schematic is
+   `["spice/capbank.spice", "spice/sizes.spice"]` (signoff/capbank.toml, and
+   the capbank [[cell]] of signoff/nyatank.toml once it has its layout).
+3. **Drawn bank's residual far over the schematic's.** Symptom: capbank_cv on
+   the extracted bank, tt: residual 0.410 pF (switched elements out, fixed
+   MIMs taken out) against 0.222 pF on the schematic with its 2 fF wire
+   estimates; switched capacitance 1.657 against 1.799 pF; off/on 0.186 to
+   0.213 over the corners against R7's 0.20. The whole IP's range bench with
+   the drawn bank (scratch configuration, schematic for the other blocks):
+   code 63 at 1.0 V 3.027 GHz at tt (3.154 with the schematic bank), 2.961
+   at slow and 2.967 at slow_cold, under the 3.0 GHz row. Cause, from
+   removing each kind of extracted capacitor in turn (tt): the switch's own
+   interleaved S/D Metal1 stripes couple its two nodes, about 0.1 fF per um
+   of switch width (14.7 fF in band unit 1), +0.068 pF; switch-node wiring,
+   MIM bottom plates (Metal5 to substrate) and the gate's coupling, +0.057
+   pF; tank feeds and the fixed MIMs' bottom plates, 46 fF per tank node,
+   +0.036 pF; Magic's per-finger junction areas against the schematic's ng
+   form, +0.03 pF. nyatank/sizing.py's SWITCH_CJ_PER_UM and SWITCH_WIRE
+   (from schematic runs) hold none of the first two. Fix: not in the
+   layout's files: the sizing is to take the bank's parasitics from the
+   extraction (the fixed MIMs can give up about 0.17 pF to bring code 63
+   back, which moves code 0 up by about 2%); the bank's own row holds off/on
+   to 0.25 (the plan's 0.40 pF residual plus its 0.17 pF spare). Metal2
+   straps in place of the switch-node sheet and a narrower feed bus were
+   tried: under 1% on the residual, not kept.
