@@ -30,11 +30,14 @@ sizes: venv
 
 # The drawn blocks' layouts (gdstk, with the kit's PCells through KLayout):
 # build/gds/*.gds, never committed.
-GDS := build/gds/capbank.gds
+GDS := build/gds/capbank.gds build/gds/core.gds
 gds: $(GDS)
 
 build/gds/capbank.gds: layout/capbank.py spice/sizes.spice | venv
 	$(VENV)/bin/python layout/capbank.py $@
+
+build/gds/core.gds: layout/core.py spice/core.spice | venv
+	$(VENV)/bin/python layout/core.py $@
 
 # The main job at the typical corner: the whole circuit at codes 0, 32 and 63,
 # printing frequencies, Kvco and supply current.

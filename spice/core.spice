@@ -43,7 +43,9 @@ XRG2 GN2 VBN VSS rppd w=0.5u l=20u
 * (6 um, 0.33 V, left the tail 0.09 V of V_DS and 61% of its current at
 * slow_cold at DC: headroom bench.)
 XRB VDD VBN VSS rppd w=0.5u l=4.5u
-XMB VBN VGT VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3
+* Drawn form: 2 fingers of 3 um (was 3 of 2 um), so that its halves sit
+* symmetric in the interdigitated mirror row (T D T B T D T B T D T).
+XMB VBN VGT VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2
 * VBN decoupling: 20x20 um cap_cmim (600 fF) to VSS.
 XCB VBN VSS cap_cmim w=20u l=20u
 * Tail mirror: diode 6/0.5 um at 100 uA, tail 210/0.5 um (ratio 35, 3.5 mA).
@@ -57,7 +59,10 @@ XMT TAIL VGT VSS VSS sg13_lv_nmos w=210u l=0.5u ng=42
 * (mostly the tail's, 2 to 4.5 nA), a drop the pre-charge can't see; 330
 * kOhm leaves 1 to 1.5 mV (scratch DC runs at the four corners). At 1 MHz its
 * own thermal noise reaches VGT at sqrt(4kT/R)/(w C) = 4.4 nV/sqrt(Hz).
-XRF IREF VGT VSS rhigh w=0.5u l=112u
+* Drawn form (layout/core.py): 3 stripes of 36.88 um, b = 2 bends, ps = 0.18
+* um: the model's length (b+1)*l + (2/1.85*weff + ps)*b = 112.00 um, the same
+* resistance as 112 um straight.
+XRF IREF VGT VSS rhigh w=0.5u l=36.88u b=2 ps=0.18u
 XCF VGT VSS cap_cmim w=73u l=73u
 * Pre-charge: replica diode 60/0.5 um in 2 um fingers (10 x XMD) at 1 mA from
 * IPRE, and an NMOS switch 40/0.3 um to VGT, closed while PRE is high:

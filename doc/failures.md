@@ -160,3 +160,43 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
    to 0.25 (the plan's 0.40 pF residual plus its 0.17 pF spare). Metal2
    straps in place of the switch-node sheet and a narrower feed bus were
    tried: under 1% on the residual, not kept.
+
+## Layout: core
+
+1. **pSD.b between PMOS units.** Symptom: KLayout deck, pSD.b (0.31 um) at
+   every gap of the PMOS pair's row. Cause: each pmos PCell draws its own pSD
+   0.18 um past its Activ, so units 0.6 um apart leave 0.24 um of pSD gap.
+   Fix: one pSD rectangle over the whole row (and over the two inverter PMOS).
+2. **Via pads under the minimum area.** Symptom: M2.d and M3.d (0.144 um2) at
+   single-via landings (a gate's Metal1 stub, a resistor head). Cause: a pad
+   grown only to the minimum width, 0.29 x 0.29 um. Fix: layout/core.py's
+   via stack grows each pad to its level's minimum area.
+3. **rhigh head too short for a via.** Symptom: no Via1 fitted on XRF's head.
+   Cause: the PCell's head Metal1 is 0.26 um tall, under 0.19 + 2 x 0.05 um.
+   Fix: the head's Metal1 is grown 25 nm each way before the via stack.
+4. **Two via arrays on one rail.** Symptom: V1.a and V1.b at the VSS rails
+   after the rails were doubled in Metal2. Cause: the Metal3 risers kept their
+   own Metal1-to-Metal3 stacks, whose Via1 grid overlapped the rail's. Fix:
+   the risers land on the rail's Metal2 (one Via1 array per rail).
+5. **Schematic changed under the drawing.** Symptom: LVS "XRF is rhigh W=0.5
+   L=112 in the schematic and W=0.5 L=340.02 in the layout". Cause: the
+   filter resistor went from 338 to 112 um (330 kOhm) while the layout was
+   drawn for 338 um in 5 stripes. Fix: redrawn in 3 stripes, the schematic's
+   line in that drawn form (l=36.88u b=2 ps=0.18u, model length 112.00 um).
+6. **TP and TN loaded unequally.** Symptom: extraction gave TP 64.4 fF and TN
+   61.6 fF. Cause: the tank buses lie in the same order in both pair rows,
+   so TP alone ran beside the VDD rail and the TAIL rail, and only the TP
+   gate risers crossed the other bus. Fix: the NMOS row's buses in the other
+   order, every gate riser over both buses, the rail's Metal2 1 um from the
+   TP bus: 63.5 / 61.4 fF (left: the PMOS row's bus order, about 2.5 fF to
+   VDD).
+7. **Negative conductance under the plan's margin (design, not layout).**
+   Symptom: core_gneg (small-signal, 2.3 GHz, IREF 100 uA) gives on the
+   schematic 12.9 mS at tt and 10.0 mS at slow (1.9x and 1.48x the 6.8 mS
+   loss), drawn and extracted 12.2 and 9.7 mS, against the plan's 2.5x at
+   tt and 1.8x at the slow corners. Cause (not separated here): the plan
+   counts (gm_n + gm_p)/2 from DC gm; the bench takes Re(Y) at 2.3 GHz with
+   the coupling caps, gate resistors and device capacitances in. Fix: not in the
+   layout; signoff/core.toml's row is the start-up budget of section 3
+   (Gneg >= 9.1 mS for 35 ns of growth at code 0), which the drawn core
+   holds by 7% at slow; the plan's margins are the lead's to settle.
