@@ -42,8 +42,8 @@ XCN TN B cap_cmim w={pc*1u} l={pc*1u}
 XM A XON B 0 sg13_lv_nmos w={pw*1u} l=0.13u ng={pn}
 XRA A XOFF 0 rhigh w=0.5u l={pr*1u}
 XRB B XOFF 0 rhigh w=0.5u l={pr*1u}
-CA A 0 2f $ estimated wire load, as in the capbank
-CB B 0 2f $ estimated wire load, as in the capbank
+CA A 0 3f $ estimated wiring (nyatank/sizing.py SWITCH_WIRE; the drawn bank is extracted)
+CB B 0 3f $ estimated wiring (nyatank/sizing.py SWITCH_WIRE; the drawn bank is extracted)
 .ends ucell
 
 * band unit 1 (largest)

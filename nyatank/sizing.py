@@ -26,16 +26,17 @@ V_WINDOW = 0.8                 # V, 0.2 to 1.0 V
 KVCO_AT_MID = 1.05             # Kvco at 0.6 V over the window's average Kvco (scratch tt run of the svaricap pair)
 
 # Fixed tank capacitance other than the bank's fixed MIMs, at code 63 and 0.6 V: core, varactors
-# (main at 0.6 V, units parked), bank residual, wire estimates and the buffer's input. Scratch tank
-# runs at tt: code 63 at 0.6 V oscillated at 4.92 GHz with no fixed MIM (0.87 pF), and 0.10 pF less
-# once the bias resistors became short rhigh (3.207 GHz against 3.124 wanted), and 0.037 pF more
-# once the switches were widened 1.2x (3.103 GHz), and 0.02 pF more with the larger parked
-# varactor units (3.115 GHz).
-C_OTHER_FIXED = 0.887e-12
-# Switched capacitance found against the plan (scratch tank runs at tt, codes 0 and 63 at 0.6 V),
-# with the switch-node parasitics in the element's sum below: 0.98 of the planned swing, and
-# 0.98 again after the changes above (code 0 at 2.303 GHz against 2.296).
-BANK_SCALE = 1.04
+# (main at 0.6 V, units parked), bank residual, wiring and the buffer's input. First from scratch
+# tank runs on the schematic (0.887 pF: code 63 at 0.6 V oscillated at 4.92 GHz with no fixed MIM,
+# then the bias resistors, switch widths and parked varactor units moved it). With the core and the
+# bank drawn and extracted (range bench, tt, commit d2e0fb1) code 63 at 1.0 V fell to 3.021 GHz:
+# their wiring, the switches' S/D stripe coupling and the bottom plates (doc/failures.md, "Layout:
+# capbank"), 0.17 pF more; and with the switch-node parasitics below 0.02 pF more again (3.124 GHz).
+C_OTHER_FIXED = 1.081e-12
+# Switched capacitance found against the plan (range runs at tt, codes 0 and 63), with the
+# switch-node parasitics in the element's sum below: 1.04 on the schematic; 1.055 with the bank
+# drawn and extracted (code 0 at 0.2 V at 2.285 GHz with 1.04, 2.283 with 1.055, against 2.28).
+BANK_SCALE = 1.055
 
 # cap_cmim (kit model): 1.5 fF/um^2 plus 40 aF/um of edge.
 MIM_AREA = 1.5e-15             # F/um^2
@@ -46,9 +47,14 @@ MIM_MIN_SIDE = 1.2             # um, smallest MIM side used (kit rule MIM.a: 1.1
 # Scratch unit run at tt, 2.28 GHz, 2 x 600 fF MIM: W = 160 um gave on-Q 62 and 36 fF off.
 SWITCH_UM_PER_FF = 0.42        # switch width per fF of differential on-C: on-Q about 46 at 2.28 GHz, tt
                                # (unit_cv bench at tt: 0.35 um/fF gave on-Q 38.4 to 39.1, under the 40 aimed at)
-SWITCH_CJ_PER_UM = 0.51e-15    # F/um: switch-node parasitic per um of switch width (the same run:
+SWITCH_CJ_PER_UM = 0.80e-15    # F/um: switch-node parasitic per um of switch width: 0.51 of the switch's
+                               # junctions, 0.08 of wiring and twice the 0.108 of its own S/D stripes'
+                               # coupling between its nodes (extracted bank, commit 3c630c9; first 0.51
+                               # from a schematic run:
                                # 36 fF off with two 600 fF MIMs means 82 fF on each node)
-SWITCH_WIRE = 2e-15            # F, estimated wire load on each switch node (capbank.spice)
+SWITCH_WIRE = 3e-15            # F, wiring of each switch node that does not grow with the switch: the
+                               # smallest slice's node has 0.8 to VSS and 1.4 to its control, 3.5 fF in all
+                               # with its junctions (extracted bank, commit 3c630c9)
 SWITCH_MIN_W = 1.0             # um
 SWITCH_FINGER = 5.0            # um, widest finger of a switch
 # Switch-node bias (design review R2, R3): a resistor from each switch node to the element's xOFF
