@@ -2,7 +2,7 @@
 *
 * Each element is built here exactly as in spice/capbank.spice (TP - MIM -
 * NMOS switch - MIM - TN, switch nodes held by rhigh to the element's xOFF
-* control, 2 fF of estimated wire load on each switch node), from the same
+* control, 3 fF of estimated wiring on each switch node), from the same
 * sizes (spice/sizes.spice, global params): band units 1 and 7, the largest
 * and the smallest gain-interval slice (1,2) and (7,0), and the three base
 * LSB units. One copy of each element is on (xON at VDD, xOFF at VSS) and one
