@@ -7,7 +7,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps venv sizes gds typical test pytest signoff crossings clean
+.PHONY: all deps venv sizes gds layout-png typical test pytest signoff crossings clean
 
 all: test
 
@@ -38,6 +38,13 @@ build/gds/capbank.gds: layout/capbank.py spice/sizes.spice | venv
 
 build/gds/core.gds: layout/core.py spice/core.spice | venv
 	$(VENV)/bin/python layout/core.py $@
+
+# A small PNG of each drawn block, from its GDS (generated files in doc/,
+# committed with layout/png.py).
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout-png: gds
+	for b in core capbank; do KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py \
+	  -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png || exit 1; done
 
 # The main job at the typical corner: the whole circuit at codes 0, 32 and 63,
 # printing frequencies, Kvco and supply current.
