@@ -7,7 +7,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps venv sizes gds layout-png typical test pytest signoff crossings clean
+.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff crossings clean
 
 all: test
 
@@ -39,6 +39,16 @@ build/gds/capbank.gds: layout/capbank.py spice/sizes.spice | venv
 build/gds/core.gds: layout/core.py spice/core.spice | venv
 	$(VENV)/bin/python layout/core.py $@
 
+# The project's own extracted netlists of the drawn blocks: Magic's (through
+# `signoff extract`) with each transistor's fingers merged (layout/extracted.py);
+# signoff/nyatank.toml simulates these (its `extracted` keys).
+EXTRACTED := build/extracted/capbank_merged.spice build/extracted/core_merged.spice
+extract: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/extracted.py spice/%.spice spice/sizes.spice signoff/%.toml | venv
+	signoff extract signoff/$*.toml $*
+	$(VENV)/bin/python layout/extracted.py build/extracted/$*.spice $@
+
 # A small PNG of each drawn block, from its GDS (generated files in doc/,
 # committed with layout/png.py).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -48,7 +58,7 @@ layout-png: gds
 
 # The main job at the typical corner: the whole circuit at codes 0, 32 and 63,
 # printing frequencies, Kvco and supply current.
-typical: venv gds
+typical: venv gds extract
 	signoff sim signoff/nyatank.toml typical --corner tt
 
 # The project's tests: pytest, then the sign-off run, whole, of every
@@ -59,13 +69,13 @@ test: pytest signoff
 pytest: venv
 	python -m pytest -q tests
 
-signoff: venv gds
+signoff: venv gds extract
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending (open items, printed in full)"; cat signoff/pending
 
 # Each block's shortest bench at the crossings of the specification's ranges
 # (outside CI); writes runs/crossings.md.
-crossings: venv gds
+crossings: venv gds extract
 	python crossings/run.py
 
 clean:
