@@ -15,7 +15,7 @@
 * parameter in size to allow 125degC").
 .include ip_harness.spice
 .param vdd=1.2
-.ic v(xdut.xana.tank_p)=0.9 v(xdut.xana.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.xana.tank_p)={vdd-0.3} v(xdut.xana.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
 VC0 CS0 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
 VC1 CS1 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})
 VC2 CS2 0 PWL(0 {vdd*1} 20.0n {vdd*1} 20.1n {vdd*0} 70.0n {vdd*0} 70.1n {vdd*1} 120.0n {vdd*1} 120.1n {vdd*0} 170.0n {vdd*0} 170.1n {vdd*1} 220.0n {vdd*1} 220.1n {vdd*0} 270.0n {vdd*0} 270.1n {vdd*1} 320.0n {vdd*1} 320.1n {vdd*0} 370.0n {vdd*0} 370.1n {vdd*1} 420.0n {vdd*1} 420.1n {vdd*0} 470.0n {vdd*0} 470.1n {vdd*1} 520.0n {vdd*1} 520.1n {vdd*0} 570.0n {vdd*0} 570.1n {vdd*1} 620.0n {vdd*1} 620.1n {vdd*0})

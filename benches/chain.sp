@@ -1,7 +1,7 @@
 * chain: the main function of the whole circuit from rest. EN rises at 2 ns
 * through its kit buffer with the code pins at 31 and VTUNE at 0.6 V; no kick,
 * the tank starts from the circuit's own operating point and a seeded noise
-* current (trrandom, as in startup.sp, at a fixed 2 uA sigma); at 45 ns the
+* current (trrandom, as in startup.sp, at a fixed 2 uA sigma); at 35 ns the
 * code pins step to 32 (every bit flips, 100 ps edges behind 1 kOhm) while it
 * runs; after the bank has settled (5 tau of its slowest switch node, 20 ns)
 * the ratio f_tank / f_DIVI is read over the last 20 divider periods, both
@@ -11,7 +11,7 @@
 * parameter in size to allow 125degC").
 .include ip_harness.spice
 .include ip_codes.spice
-.param vdd=1.2 t_en=2n code=31 code2=32 t_code=45n
+.param vdd=1.2 t_en=2n code=31 code2=32 t_code=35n
 .ic v(divq_p)=1.2 v(divq_n)=0.8
 VRN RN 0 trrandom(2 23p 0 1 0)
 RRN RN 0 1k
@@ -23,6 +23,6 @@ save xdut.xana.tank_p xdut.xana.tank_n divi_p divi_n
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xana.xvar.$v:dsubw vj=0.3357
 end
-tran 5p 90n
+tran 5p 75n
 wrdata chain.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(divi_p) v(divi_n)
 .endc

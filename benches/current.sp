@@ -7,7 +7,7 @@
 .include ip_harness.spice
 .include ip_codes.spice
 .param vdd=1.2
-.ic v(xdut.xana.tank_p)=0.9 v(xdut.xana.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.xana.tank_p)={vdd-0.3} v(xdut.xana.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames

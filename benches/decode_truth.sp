@@ -1,7 +1,7 @@
 * nyatank decode truth table on transistors (design review R3): all 64 codes, both polarities
 *
-* Drives CODE0..5 from PWL sources through 1 kOhm with 100 ps edges, holds each
-* code 5 ns, and writes all 76 outputs plus the code pins and the supply at the
+* Drives CODE0..5 from PWL sources through 1 kOhm with 200 ps edges, holds each
+* code 10 ns, and writes all 76 outputs plus the code pins and the supply at the
 * end of each hold into decode_truth.txt (in the run folder). The post script
 * nyatank/post_decode.py compares them with nyatank.codemap.controls.
 * Code order: 0 63 1 62 2 61 3 60 4 59 5 58 6 57 7 56 8 55 9 54 10 53 11 52 12 51 13 50 14 49 15 48 16 47 17 46 18 45 19 44 20 43 21 42 22 41 23 40 24 39 25 38 26 37 27 36 28 35 29 34 30 33 31 32
@@ -10,7 +10,10 @@
 * designed in parallel): BON 150..20 fF (unit 1..7), SON 10/20/40 fF (j = 0/1/2),
 * LON 8/15/30 fF, VON/VOFF 30 fF; BOFF/LOFF/SOFF 5 fF plus a 20 kOhm bias
 * resistor into a 30 fF switch node.
-* The off-bias outputs (BOFF, LOFF, SOFF) swing to VOB, the others to VDD.
+* The off-bias outputs (BOFF, LOFF, SOFF) swing to VOB, the others to VDD. VOB
+* droops when many of them rise at once (their nodes' charge comes from its
+* 4 pF) and recovers with about 10 ns: with 5 ns holds, at slow_cold (VOB
+* drivers' PMOS at V_SG = 0.75 V), 148 outputs were still under 0.9 VOB.
 * Models, corner, temperature and the cells (decode, sg13g2 stdcells) come from
 * signoff; .param vdd is the default that the corner replaces.
 
@@ -25,87 +28,87 @@ rvob vobs vob 2.6k
 cvob vob 0 4p
 
 * code pins: sources through 1 kOhm, edges 100 ps, code n from n*5 + 0.5 ns
-vc0 c0s 0 pwl(0 0 5.5n 0 5.6n {vdd} 15.5n {vdd} 15.6n 0 25.5n 0 25.6n {vdd} 35.5n {vdd} 35.6n 0 
-+ 45.5n 0 45.6n {vdd} 55.5n {vdd} 55.6n 0 65.5n 0 65.6n {vdd} 75.5n {vdd} 75.6n 0 
-+ 85.5n 0 85.6n {vdd} 95.5n {vdd} 95.6n 0 105.5n 0 105.6n {vdd} 115.5n {vdd} 115.6n 0 
-+ 125.5n 0 125.6n {vdd} 135.5n {vdd} 135.6n 0 145.5n 0 145.6n {vdd} 155.5n {vdd} 155.6n 0 
-+ 165.5n 0 165.6n {vdd} 175.5n {vdd} 175.6n 0 185.5n 0 185.6n {vdd} 195.5n {vdd} 195.6n 0 
-+ 205.5n 0 205.6n {vdd} 215.5n {vdd} 215.6n 0 225.5n 0 225.6n {vdd} 235.5n {vdd} 235.6n 0 
-+ 245.5n 0 245.6n {vdd} 255.5n {vdd} 255.6n 0 265.5n 0 265.6n {vdd} 275.5n {vdd} 275.6n 0 
-+ 285.5n 0 285.6n {vdd} 295.5n {vdd} 295.6n 0 305.5n 0 305.6n {vdd} 315.5n {vdd} 315.6n 0)
-vc1 c1s 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd} 25.5n {vdd} 25.6n 0 
-+ 30.5n 0 30.6n {vdd} 35.5n {vdd} 35.6n 0 45.5n 0 45.6n {vdd} 50.5n {vdd} 50.6n 0 
-+ 55.5n 0 55.6n {vdd} 65.5n {vdd} 65.6n 0 70.5n 0 70.6n {vdd} 75.5n {vdd} 75.6n 0 
-+ 85.5n 0 85.6n {vdd} 90.5n {vdd} 90.6n 0 95.5n 0 95.6n {vdd} 105.5n {vdd} 105.6n 0 
-+ 110.5n 0 110.6n {vdd} 115.5n {vdd} 115.6n 0 125.5n 0 125.6n {vdd} 130.5n {vdd} 130.6n 0 
-+ 135.5n 0 135.6n {vdd} 145.5n {vdd} 145.6n 0 150.5n 0 150.6n {vdd} 155.5n {vdd} 155.6n 0 
-+ 165.5n 0 165.6n {vdd} 170.5n {vdd} 170.6n 0 175.5n 0 175.6n {vdd} 185.5n {vdd} 185.6n 0 
-+ 190.5n 0 190.6n {vdd} 195.5n {vdd} 195.6n 0 205.5n 0 205.6n {vdd} 210.5n {vdd} 210.6n 0 
-+ 215.5n 0 215.6n {vdd} 225.5n {vdd} 225.6n 0 230.5n 0 230.6n {vdd} 235.5n {vdd} 235.6n 0 
-+ 245.5n 0 245.6n {vdd} 250.5n {vdd} 250.6n 0 255.5n 0 255.6n {vdd} 265.5n {vdd} 265.6n 0 
-+ 270.5n 0 270.6n {vdd} 275.5n {vdd} 275.6n 0 285.5n 0 285.6n {vdd} 290.5n {vdd} 290.6n 0 
-+ 295.5n 0 295.6n {vdd} 305.5n {vdd} 305.6n 0 310.5n 0 310.6n {vdd} 315.5n {vdd} 315.6n 0)
-vc2 c2s 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 
-+ 25.5n 0 25.6n {vdd} 30.5n {vdd} 30.6n 0 35.5n 0 35.6n {vdd} 45.5n {vdd} 45.6n 0 
-+ 50.5n 0 50.6n {vdd} 55.5n {vdd} 55.6n 0 60.5n 0 60.6n {vdd} 65.5n {vdd} 65.6n 0 
-+ 70.5n 0 70.6n {vdd} 75.5n {vdd} 75.6n 0 85.5n 0 85.6n {vdd} 90.5n {vdd} 90.6n 0 
-+ 95.5n 0 95.6n {vdd} 100.5n {vdd} 100.6n 0 105.5n 0 105.6n {vdd} 110.5n {vdd} 110.6n 0 
-+ 115.5n 0 115.6n {vdd} 125.5n {vdd} 125.6n 0 130.5n 0 130.6n {vdd} 135.5n {vdd} 135.6n 0 
-+ 140.5n 0 140.6n {vdd} 145.5n {vdd} 145.6n 0 150.5n 0 150.6n {vdd} 155.5n {vdd} 155.6n 0 
-+ 165.5n 0 165.6n {vdd} 170.5n {vdd} 170.6n 0 175.5n 0 175.6n {vdd} 180.5n {vdd} 180.6n 0 
-+ 185.5n 0 185.6n {vdd} 190.5n {vdd} 190.6n 0 195.5n 0 195.6n {vdd} 205.5n {vdd} 205.6n 0 
-+ 210.5n 0 210.6n {vdd} 215.5n {vdd} 215.6n 0 220.5n 0 220.6n {vdd} 225.5n {vdd} 225.6n 0 
-+ 230.5n 0 230.6n {vdd} 235.5n {vdd} 235.6n 0 245.5n 0 245.6n {vdd} 250.5n {vdd} 250.6n 0 
-+ 255.5n 0 255.6n {vdd} 260.5n {vdd} 260.6n 0 265.5n 0 265.6n {vdd} 270.5n {vdd} 270.6n 0 
-+ 275.5n 0 275.6n {vdd} 285.5n {vdd} 285.6n 0 290.5n 0 290.6n {vdd} 295.5n {vdd} 295.6n 0 
-+ 300.5n 0 300.6n {vdd} 305.5n {vdd} 305.6n 0 310.5n 0 310.6n {vdd} 315.5n {vdd} 315.6n 0)
-vc3 c3s 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 
-+ 25.5n 0 25.6n {vdd} 30.5n {vdd} 30.6n 0 35.5n 0 35.6n {vdd} 40.5n {vdd} 40.6n 0 
-+ 45.5n 0 45.6n {vdd} 50.5n {vdd} 50.6n 0 55.5n 0 55.6n {vdd} 60.5n {vdd} 60.6n 0 
-+ 65.5n 0 65.6n {vdd} 70.5n {vdd} 70.6n 0 75.5n 0 75.6n {vdd} 85.5n {vdd} 85.6n 0 
-+ 90.5n 0 90.6n {vdd} 95.5n {vdd} 95.6n 0 100.5n 0 100.6n {vdd} 105.5n {vdd} 105.6n 0 
-+ 110.5n 0 110.6n {vdd} 115.5n {vdd} 115.6n 0 120.5n 0 120.6n {vdd} 125.5n {vdd} 125.6n 0 
-+ 130.5n 0 130.6n {vdd} 135.5n {vdd} 135.6n 0 140.5n 0 140.6n {vdd} 145.5n {vdd} 145.6n 0 
-+ 150.5n 0 150.6n {vdd} 155.5n {vdd} 155.6n 0 165.5n 0 165.6n {vdd} 170.5n {vdd} 170.6n 0 
-+ 175.5n 0 175.6n {vdd} 180.5n {vdd} 180.6n 0 185.5n 0 185.6n {vdd} 190.5n {vdd} 190.6n 0 
-+ 195.5n 0 195.6n {vdd} 200.5n {vdd} 200.6n 0 205.5n 0 205.6n {vdd} 210.5n {vdd} 210.6n 0 
-+ 215.5n 0 215.6n {vdd} 220.5n {vdd} 220.6n 0 225.5n 0 225.6n {vdd} 230.5n {vdd} 230.6n 0 
-+ 235.5n 0 235.6n {vdd} 245.5n {vdd} 245.6n 0 250.5n 0 250.6n {vdd} 255.5n {vdd} 255.6n 0 
-+ 260.5n 0 260.6n {vdd} 265.5n {vdd} 265.6n 0 270.5n 0 270.6n {vdd} 275.5n {vdd} 275.6n 0 
-+ 280.5n 0 280.6n {vdd} 285.5n {vdd} 285.6n 0 290.5n 0 290.6n {vdd} 295.5n {vdd} 295.6n 0 
-+ 300.5n 0 300.6n {vdd} 305.5n {vdd} 305.6n 0 310.5n 0 310.6n {vdd} 315.5n {vdd} 315.6n 0)
-vc4 c4s 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 
-+ 25.5n 0 25.6n {vdd} 30.5n {vdd} 30.6n 0 35.5n 0 35.6n {vdd} 40.5n {vdd} 40.6n 0 
-+ 45.5n 0 45.6n {vdd} 50.5n {vdd} 50.6n 0 55.5n 0 55.6n {vdd} 60.5n {vdd} 60.6n 0 
-+ 65.5n 0 65.6n {vdd} 70.5n {vdd} 70.6n 0 75.5n 0 75.6n {vdd} 80.5n {vdd} 80.6n 0 
-+ 85.5n 0 85.6n {vdd} 90.5n {vdd} 90.6n 0 95.5n 0 95.6n {vdd} 100.5n {vdd} 100.6n 0 
-+ 105.5n 0 105.6n {vdd} 110.5n {vdd} 110.6n 0 115.5n 0 115.6n {vdd} 120.5n {vdd} 120.6n 0 
-+ 125.5n 0 125.6n {vdd} 130.5n {vdd} 130.6n 0 135.5n 0 135.6n {vdd} 140.5n {vdd} 140.6n 0 
-+ 145.5n 0 145.6n {vdd} 150.5n {vdd} 150.6n 0 155.5n 0 155.6n {vdd} 165.5n {vdd} 165.6n 0 
-+ 170.5n 0 170.6n {vdd} 175.5n {vdd} 175.6n 0 180.5n 0 180.6n {vdd} 185.5n {vdd} 185.6n 0 
-+ 190.5n 0 190.6n {vdd} 195.5n {vdd} 195.6n 0 200.5n 0 200.6n {vdd} 205.5n {vdd} 205.6n 0 
-+ 210.5n 0 210.6n {vdd} 215.5n {vdd} 215.6n 0 220.5n 0 220.6n {vdd} 225.5n {vdd} 225.6n 0 
-+ 230.5n 0 230.6n {vdd} 235.5n {vdd} 235.6n 0 240.5n 0 240.6n {vdd} 245.5n {vdd} 245.6n 0 
-+ 250.5n 0 250.6n {vdd} 255.5n {vdd} 255.6n 0 260.5n 0 260.6n {vdd} 265.5n {vdd} 265.6n 0 
-+ 270.5n 0 270.6n {vdd} 275.5n {vdd} 275.6n 0 280.5n 0 280.6n {vdd} 285.5n {vdd} 285.6n 0 
-+ 290.5n 0 290.6n {vdd} 295.5n {vdd} 295.6n 0 300.5n 0 300.6n {vdd} 305.5n {vdd} 305.6n 0 
-+ 310.5n 0 310.6n {vdd} 315.5n {vdd} 315.6n 0)
-vc5 c5s 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.5n {vdd} 10.6n 0 15.5n 0 15.6n {vdd} 20.5n {vdd} 20.6n 0 
-+ 25.5n 0 25.6n {vdd} 30.5n {vdd} 30.6n 0 35.5n 0 35.6n {vdd} 40.5n {vdd} 40.6n 0 
-+ 45.5n 0 45.6n {vdd} 50.5n {vdd} 50.6n 0 55.5n 0 55.6n {vdd} 60.5n {vdd} 60.6n 0 
-+ 65.5n 0 65.6n {vdd} 70.5n {vdd} 70.6n 0 75.5n 0 75.6n {vdd} 80.5n {vdd} 80.6n 0 
-+ 85.5n 0 85.6n {vdd} 90.5n {vdd} 90.6n 0 95.5n 0 95.6n {vdd} 100.5n {vdd} 100.6n 0 
-+ 105.5n 0 105.6n {vdd} 110.5n {vdd} 110.6n 0 115.5n 0 115.6n {vdd} 120.5n {vdd} 120.6n 0 
-+ 125.5n 0 125.6n {vdd} 130.5n {vdd} 130.6n 0 135.5n 0 135.6n {vdd} 140.5n {vdd} 140.6n 0 
-+ 145.5n 0 145.6n {vdd} 150.5n {vdd} 150.6n 0 155.5n 0 155.6n {vdd} 160.5n {vdd} 160.6n 0 
-+ 165.5n 0 165.6n {vdd} 170.5n {vdd} 170.6n 0 175.5n 0 175.6n {vdd} 180.5n {vdd} 180.6n 0 
-+ 185.5n 0 185.6n {vdd} 190.5n {vdd} 190.6n 0 195.5n 0 195.6n {vdd} 200.5n {vdd} 200.6n 0 
-+ 205.5n 0 205.6n {vdd} 210.5n {vdd} 210.6n 0 215.5n 0 215.6n {vdd} 220.5n {vdd} 220.6n 0 
-+ 225.5n 0 225.6n {vdd} 230.5n {vdd} 230.6n 0 235.5n 0 235.6n {vdd} 240.5n {vdd} 240.6n 0 
-+ 245.5n 0 245.6n {vdd} 250.5n {vdd} 250.6n 0 255.5n 0 255.6n {vdd} 260.5n {vdd} 260.6n 0 
-+ 265.5n 0 265.6n {vdd} 270.5n {vdd} 270.6n 0 275.5n 0 275.6n {vdd} 280.5n {vdd} 280.6n 0 
-+ 285.5n 0 285.6n {vdd} 290.5n {vdd} 290.6n 0 295.5n 0 295.6n {vdd} 300.5n {vdd} 300.6n 0 
-+ 305.5n 0 305.6n {vdd} 310.5n {vdd} 310.6n 0 315.5n 0 315.6n {vdd})
+vc0 c0s 0 pwl(0 0 11n 0 11.2n {vdd} 31n {vdd} 31.2n 0 51n 0 51.2n {vdd} 71n {vdd} 71.2n 0 
++ 91n 0 91.2n {vdd} 111n {vdd} 111.2n 0 131n 0 131.2n {vdd} 151n {vdd} 151.2n 0 
++ 171n 0 171.2n {vdd} 191n {vdd} 191.2n 0 211n 0 211.2n {vdd} 231n {vdd} 231.2n 0 
++ 251n 0 251.2n {vdd} 271n {vdd} 271.2n 0 291n 0 291.2n {vdd} 311n {vdd} 311.2n 0 
++ 331n 0 331.2n {vdd} 351n {vdd} 351.2n 0 371n 0 371.2n {vdd} 391n {vdd} 391.2n 0 
++ 411n 0 411.2n {vdd} 431n {vdd} 431.2n 0 451n 0 451.2n {vdd} 471n {vdd} 471.2n 0 
++ 491n 0 491.2n {vdd} 511n {vdd} 511.2n 0 531n 0 531.2n {vdd} 551n {vdd} 551.2n 0 
++ 571n 0 571.2n {vdd} 591n {vdd} 591.2n 0 611n 0 611.2n {vdd} 631n {vdd} 631.2n 0)
+vc1 c1s 0 pwl(0 0 11n 0 11.2n {vdd} 21n {vdd} 21.2n 0 31n 0 31.2n {vdd} 51n {vdd} 51.2n 0 
++ 61n 0 61.2n {vdd} 71n {vdd} 71.2n 0 91n 0 91.2n {vdd} 101n {vdd} 101.2n 0 
++ 111n 0 111.2n {vdd} 131n {vdd} 131.2n 0 141n 0 141.2n {vdd} 151n {vdd} 151.2n 0 
++ 171n 0 171.2n {vdd} 181n {vdd} 181.2n 0 191n 0 191.2n {vdd} 211n {vdd} 211.2n 0 
++ 221n 0 221.2n {vdd} 231n {vdd} 231.2n 0 251n 0 251.2n {vdd} 261n {vdd} 261.2n 0 
++ 271n 0 271.2n {vdd} 291n {vdd} 291.2n 0 301n 0 301.2n {vdd} 311n {vdd} 311.2n 0 
++ 331n 0 331.2n {vdd} 341n {vdd} 341.2n 0 351n 0 351.2n {vdd} 371n {vdd} 371.2n 0 
++ 381n 0 381.2n {vdd} 391n {vdd} 391.2n 0 411n 0 411.2n {vdd} 421n {vdd} 421.2n 0 
++ 431n 0 431.2n {vdd} 451n {vdd} 451.2n 0 461n 0 461.2n {vdd} 471n {vdd} 471.2n 0 
++ 491n 0 491.2n {vdd} 501n {vdd} 501.2n 0 511n 0 511.2n {vdd} 531n {vdd} 531.2n 0 
++ 541n 0 541.2n {vdd} 551n {vdd} 551.2n 0 571n 0 571.2n {vdd} 581n {vdd} 581.2n 0 
++ 591n 0 591.2n {vdd} 611n {vdd} 611.2n 0 621n 0 621.2n {vdd} 631n {vdd} 631.2n 0)
+vc2 c2s 0 pwl(0 0 11n 0 11.2n {vdd} 21n {vdd} 21.2n 0 31n 0 31.2n {vdd} 41n {vdd} 41.2n 0 
++ 51n 0 51.2n {vdd} 61n {vdd} 61.2n 0 71n 0 71.2n {vdd} 91n {vdd} 91.2n 0 
++ 101n 0 101.2n {vdd} 111n {vdd} 111.2n 0 121n 0 121.2n {vdd} 131n {vdd} 131.2n 0 
++ 141n 0 141.2n {vdd} 151n {vdd} 151.2n 0 171n 0 171.2n {vdd} 181n {vdd} 181.2n 0 
++ 191n 0 191.2n {vdd} 201n {vdd} 201.2n 0 211n 0 211.2n {vdd} 221n {vdd} 221.2n 0 
++ 231n 0 231.2n {vdd} 251n {vdd} 251.2n 0 261n 0 261.2n {vdd} 271n {vdd} 271.2n 0 
++ 281n 0 281.2n {vdd} 291n {vdd} 291.2n 0 301n 0 301.2n {vdd} 311n {vdd} 311.2n 0 
++ 331n 0 331.2n {vdd} 341n {vdd} 341.2n 0 351n 0 351.2n {vdd} 361n {vdd} 361.2n 0 
++ 371n 0 371.2n {vdd} 381n {vdd} 381.2n 0 391n 0 391.2n {vdd} 411n {vdd} 411.2n 0 
++ 421n 0 421.2n {vdd} 431n {vdd} 431.2n 0 441n 0 441.2n {vdd} 451n {vdd} 451.2n 0 
++ 461n 0 461.2n {vdd} 471n {vdd} 471.2n 0 491n 0 491.2n {vdd} 501n {vdd} 501.2n 0 
++ 511n 0 511.2n {vdd} 521n {vdd} 521.2n 0 531n 0 531.2n {vdd} 541n {vdd} 541.2n 0 
++ 551n 0 551.2n {vdd} 571n {vdd} 571.2n 0 581n 0 581.2n {vdd} 591n {vdd} 591.2n 0 
++ 601n 0 601.2n {vdd} 611n {vdd} 611.2n 0 621n 0 621.2n {vdd} 631n {vdd} 631.2n 0)
+vc3 c3s 0 pwl(0 0 11n 0 11.2n {vdd} 21n {vdd} 21.2n 0 31n 0 31.2n {vdd} 41n {vdd} 41.2n 0 
++ 51n 0 51.2n {vdd} 61n {vdd} 61.2n 0 71n 0 71.2n {vdd} 81n {vdd} 81.2n 0 
++ 91n 0 91.2n {vdd} 101n {vdd} 101.2n 0 111n 0 111.2n {vdd} 121n {vdd} 121.2n 0 
++ 131n 0 131.2n {vdd} 141n {vdd} 141.2n 0 151n 0 151.2n {vdd} 171n {vdd} 171.2n 0 
++ 181n 0 181.2n {vdd} 191n {vdd} 191.2n 0 201n 0 201.2n {vdd} 211n {vdd} 211.2n 0 
++ 221n 0 221.2n {vdd} 231n {vdd} 231.2n 0 241n 0 241.2n {vdd} 251n {vdd} 251.2n 0 
++ 261n 0 261.2n {vdd} 271n {vdd} 271.2n 0 281n 0 281.2n {vdd} 291n {vdd} 291.2n 0 
++ 301n 0 301.2n {vdd} 311n {vdd} 311.2n 0 331n 0 331.2n {vdd} 341n {vdd} 341.2n 0 
++ 351n 0 351.2n {vdd} 361n {vdd} 361.2n 0 371n 0 371.2n {vdd} 381n {vdd} 381.2n 0 
++ 391n 0 391.2n {vdd} 401n {vdd} 401.2n 0 411n 0 411.2n {vdd} 421n {vdd} 421.2n 0 
++ 431n 0 431.2n {vdd} 441n {vdd} 441.2n 0 451n 0 451.2n {vdd} 461n {vdd} 461.2n 0 
++ 471n 0 471.2n {vdd} 491n {vdd} 491.2n 0 501n 0 501.2n {vdd} 511n {vdd} 511.2n 0 
++ 521n 0 521.2n {vdd} 531n {vdd} 531.2n 0 541n 0 541.2n {vdd} 551n {vdd} 551.2n 0 
++ 561n 0 561.2n {vdd} 571n {vdd} 571.2n 0 581n 0 581.2n {vdd} 591n {vdd} 591.2n 0 
++ 601n 0 601.2n {vdd} 611n {vdd} 611.2n 0 621n 0 621.2n {vdd} 631n {vdd} 631.2n 0)
+vc4 c4s 0 pwl(0 0 11n 0 11.2n {vdd} 21n {vdd} 21.2n 0 31n 0 31.2n {vdd} 41n {vdd} 41.2n 0 
++ 51n 0 51.2n {vdd} 61n {vdd} 61.2n 0 71n 0 71.2n {vdd} 81n {vdd} 81.2n 0 
++ 91n 0 91.2n {vdd} 101n {vdd} 101.2n 0 111n 0 111.2n {vdd} 121n {vdd} 121.2n 0 
++ 131n 0 131.2n {vdd} 141n {vdd} 141.2n 0 151n 0 151.2n {vdd} 161n {vdd} 161.2n 0 
++ 171n 0 171.2n {vdd} 181n {vdd} 181.2n 0 191n 0 191.2n {vdd} 201n {vdd} 201.2n 0 
++ 211n 0 211.2n {vdd} 221n {vdd} 221.2n 0 231n 0 231.2n {vdd} 241n {vdd} 241.2n 0 
++ 251n 0 251.2n {vdd} 261n {vdd} 261.2n 0 271n 0 271.2n {vdd} 281n {vdd} 281.2n 0 
++ 291n 0 291.2n {vdd} 301n {vdd} 301.2n 0 311n 0 311.2n {vdd} 331n {vdd} 331.2n 0 
++ 341n 0 341.2n {vdd} 351n {vdd} 351.2n 0 361n 0 361.2n {vdd} 371n {vdd} 371.2n 0 
++ 381n 0 381.2n {vdd} 391n {vdd} 391.2n 0 401n 0 401.2n {vdd} 411n {vdd} 411.2n 0 
++ 421n 0 421.2n {vdd} 431n {vdd} 431.2n 0 441n 0 441.2n {vdd} 451n {vdd} 451.2n 0 
++ 461n 0 461.2n {vdd} 471n {vdd} 471.2n 0 481n 0 481.2n {vdd} 491n {vdd} 491.2n 0 
++ 501n 0 501.2n {vdd} 511n {vdd} 511.2n 0 521n 0 521.2n {vdd} 531n {vdd} 531.2n 0 
++ 541n 0 541.2n {vdd} 551n {vdd} 551.2n 0 561n 0 561.2n {vdd} 571n {vdd} 571.2n 0 
++ 581n 0 581.2n {vdd} 591n {vdd} 591.2n 0 601n 0 601.2n {vdd} 611n {vdd} 611.2n 0 
++ 621n 0 621.2n {vdd} 631n {vdd} 631.2n 0)
+vc5 c5s 0 pwl(0 0 11n 0 11.2n {vdd} 21n {vdd} 21.2n 0 31n 0 31.2n {vdd} 41n {vdd} 41.2n 0 
++ 51n 0 51.2n {vdd} 61n {vdd} 61.2n 0 71n 0 71.2n {vdd} 81n {vdd} 81.2n 0 
++ 91n 0 91.2n {vdd} 101n {vdd} 101.2n 0 111n 0 111.2n {vdd} 121n {vdd} 121.2n 0 
++ 131n 0 131.2n {vdd} 141n {vdd} 141.2n 0 151n 0 151.2n {vdd} 161n {vdd} 161.2n 0 
++ 171n 0 171.2n {vdd} 181n {vdd} 181.2n 0 191n 0 191.2n {vdd} 201n {vdd} 201.2n 0 
++ 211n 0 211.2n {vdd} 221n {vdd} 221.2n 0 231n 0 231.2n {vdd} 241n {vdd} 241.2n 0 
++ 251n 0 251.2n {vdd} 261n {vdd} 261.2n 0 271n 0 271.2n {vdd} 281n {vdd} 281.2n 0 
++ 291n 0 291.2n {vdd} 301n {vdd} 301.2n 0 311n 0 311.2n {vdd} 321n {vdd} 321.2n 0 
++ 331n 0 331.2n {vdd} 341n {vdd} 341.2n 0 351n 0 351.2n {vdd} 361n {vdd} 361.2n 0 
++ 371n 0 371.2n {vdd} 381n {vdd} 381.2n 0 391n 0 391.2n {vdd} 401n {vdd} 401.2n 0 
++ 411n 0 411.2n {vdd} 421n {vdd} 421.2n 0 431n 0 431.2n {vdd} 441n {vdd} 441.2n 0 
++ 451n 0 451.2n {vdd} 461n {vdd} 461.2n 0 471n 0 471.2n {vdd} 481n {vdd} 481.2n 0 
++ 491n 0 491.2n {vdd} 501n {vdd} 501.2n 0 511n 0 511.2n {vdd} 521n {vdd} 521.2n 0 
++ 531n 0 531.2n {vdd} 541n {vdd} 541.2n 0 551n 0 551.2n {vdd} 561n {vdd} 561.2n 0 
++ 571n 0 571.2n {vdd} 581n {vdd} 581.2n 0 591n 0 591.2n {vdd} 601n {vdd} 601.2n 0 
++ 611n 0 611.2n {vdd} 621n {vdd} 621.2n 0 631n 0 631.2n {vdd})
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
@@ -259,8 +262,8 @@ cl_voff7 voff7 0 30f
 .save v(bon1) v(bon2) v(bon3) v(bon4) v(bon5) v(bon6) v(bon7) v(boff1) v(boff2) v(boff3) v(boff4) v(boff5) v(boff6) v(boff7) v(lon0) v(lon1) v(lon2) v(loff0) v(loff1) v(loff2) v(son10) v(son11) v(son12) v(son20) v(son21) v(son22) v(son30) v(son31) v(son32) v(son40) v(son41) v(son42) v(son50) v(son51) v(son52) v(son60) v(son61) v(son62) v(son70) v(son71) v(son72) v(soff10) v(soff11) v(soff12) v(soff20) v(soff21) v(soff22) v(soff30) v(soff31) v(soff32) v(soff40) v(soff41) v(soff42) v(soff50) v(soff51) v(soff52) v(soff60) v(soff61) v(soff62) v(soff70) v(soff71) v(soff72) v(von1) v(von2) v(von3) v(von4) v(von5) v(von6) v(von7) v(voff1) v(voff2) v(voff3) v(voff4) v(voff5) v(voff6) v(voff7)
 
 .control
-tran 5n 320n
-* sample every 5 ns: t = 0 is the operating point (code 0), t = n*5 ns the end of
+tran 10n 640n
+* sample every 10 ns: t = 0 is the operating point (code 0), t = n*10 ns the end of
 * the n-th hold (before the next edge); the post script drops the t = 0 row
 linearize
 set wr_singlescale

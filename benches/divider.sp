@@ -4,14 +4,14 @@
 * window must be 1.99 to 2.01 (second review of the plan, case 2); the same
 * ratio at code 0 is divider_low.sp. Also the tank's symmetry: the two sides'
 * amplitudes against each other, in percent of their mean (printed under
-* mismatch too). A frequency-only run (kick, 30 ns). The code is held
+* mismatch too). A frequency-only run (kick, 24 ns). The code is held
 * (ip_held). After the reset the varactors' well diode gets the kit's fix
 * (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub
 * diode vj parameter in size to allow 125degC").
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2
-.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.tank_p)={vdd-0.3} v(xdut.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames
@@ -22,6 +22,6 @@ reset
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xvar.$v:dsubw vj=0.3357
 end
-tran 5p 30n
+tran 5p 24n
 wrdata divider_code63.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n) v(divq_p) v(divq_n)
 .endc

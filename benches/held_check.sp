@@ -9,7 +9,7 @@
 * two oscillators 0.05 % apart enough to pull them together). Both share the
 * solver's time steps, so the comparison does not see the step scatter of
 * two separate runs (design review P5). Each starts from a kick at 0.6 V and
-* runs 22 ns; nyatank.post prints both frequencies at each code and the
+* runs 20 ns; nyatank.post prints both frequencies at each code and the
 * largest difference, in percent (project row: at most 0.05 %).
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
@@ -77,8 +77,8 @@ CLIPH H_DIVI_P 0 50f
 CLINH H_DIVI_N 0 50f
 CLQPH H_DIVQ_P 0 50f
 CLQNH H_DIVQ_N 0 50f
-.ic v(xdut.xana.tank_p)=0.9 v(xdut.xana.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
-.ic v(xhld.tank_p)=0.9 v(xhld.tank_n)=0.5 v(h_divq_p)=1.2 v(h_divq_n)=0.8
+.ic v(xdut.xana.tank_p)={vdd-0.3} v(xdut.xana.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xhld.tank_p)={vdd-0.3} v(xhld.tank_n)={vdd-0.8} v(h_divq_p)=1.2 v(h_divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames
@@ -90,7 +90,7 @@ foreach code 0 27 63
     altermod xdut.xana.xvar.$v:dsubw vj=0.3357
     altermod xhld.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 22n
+  tran 5p 20n
   wrdata held_code{$code}.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(xhld.tank_p) v(xhld.tank_n)
 end
 .endc

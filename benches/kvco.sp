@@ -2,12 +2,12 @@
 * 0 9 18 27 36 45 54 63: (f(0.65) - f(0.55)) / 0.1 V, both read in ONE run
 * with the same largest time step (5 ps), so the solver's step sequence does
 * not enter the difference (design review P5). The code is held (ip_held).
-* Each run starts enabled from a kick at 0.55 V; 20 periods are read before
-* 25 ns; VTUNE steps to 0.65 V at 25 ns (500 ps edge behind the 1 kOhm
-* source) and 20 periods are read from 30 ns after the step, over 5 tau of
-* the tuning port at its slowest corner (design review L5: tuning_port's
-* lowest pole is 30 MHz or more at every corner, tau 5.3 ns or less, 5 tau
-* 27 ns). At codes 0 and 63 the run goes on 10 ns more and Kvco is read again
+* Each run starts enabled from a kick at 0.55 V (centred on the tank's common
+* mode, it settles within 1 % in about 10 ns); 20 periods are read before
+* 15 ns; VTUNE steps to 0.65 V at 15 ns (500 ps edge behind the 1 kOhm
+* source) and 20 periods are read from 25 ns after the step, 5 tau of the
+* tuning port at its slowest corner (design review L5: tuning_port's lowest
+* pole is 32.8 MHz or more at every corner, tau 4.9 ns or less). At codes 0 and 63 the run goes on 10 ns more and Kvco is read again
 * from a later window: the post script prints the two readings' difference,
 * which shows that the first was settled (project row: within 0.5 %).
 * nyatank.post also prints, for each code, the tank's common mode, the span
@@ -18,7 +18,7 @@
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2
-.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.tank_p)={vdd-0.3} v(xdut.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames
@@ -27,15 +27,15 @@ foreach code 0 9 18 27 36 45 54 63
   alterparam code=$code
   alterparam vtune=0.55
   alterparam vtune2=0.65
-  alterparam t_vt=25n
+  alterparam t_vt=15n
   reset
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
   if ($code = 0) or ($code = 63)
-    tran 5p 75n
+    tran 5p 60n
   else
-    tran 5p 65n
+    tran 5p 50n
   end
   wrdata kvco_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end

@@ -2,7 +2,7 @@
 * and code 63 at VTUNE = 1.0 V. The code is held, so the decode's outputs are
 * held at the code map's levels (ip_held.spice). Frequency-only runs: each
 * starts enabled from a differential kick near its settled amplitude (.ic on
-* the tank; it settles within 1% in about 10 ns), runs 26 ns, and nyatank.post
+* the tank; it settles within 1% in about 10 ns), runs 20 ns, and nyatank.post
 * reads the last 20 periods, which must be a sustained oscillation (design
 * review R8), else no figure is printed.
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
@@ -11,7 +11,7 @@
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2
-.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.tank_p)={vdd-0.3} v(xdut.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames
@@ -28,7 +28,7 @@ foreach run 0 63
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 26n
+  tran 5p 20n
   wrdata range_code{$run}.txt v(xdut.tank_p) v(xdut.tank_n)
 end
 .endc

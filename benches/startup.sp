@@ -5,7 +5,7 @@
 * Per code, two runs:
 * - the settled enabled state: EN high from the operating point (the mirror's
 *   filter, VGT, at its DC value), a differential kick of charge {qkick} on the
-*   tank; after 35 ns the last 20 periods give the final amplitude and VGT's
+*   tank; after 25 ns the last 20 periods give the final amplitude and VGT's
 *   settled value (startup_settled_codeN.txt);
 * - from enable: no kick; EN rises at 2 ns through its kit buffer, and the
 *   tank starts from a seeded noise current (trrandom, repeatable with
@@ -71,7 +71,7 @@ foreach code 0 63
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 35n
+  tran 5p 25n
   wrdata startup_settled_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.vgt)
   * from enable
   alterparam t_en=2n

@@ -1,13 +1,13 @@
 * step: frequency step of the whole IP at VTUNE = 0.6 V over the eight codes:
 * f(n+1) - f(n) for n = 0 9 18 27 36 45 54, and f(63) - f(62) for code 63.
-* The code is held (ip_held). One frequency-only run a code (kick, 22 ns,
+* The code is held (ip_held). One frequency-only run a code (kick, 20 ns,
 * last 20 periods, sustained). After every reset the varactors' well diode
 * gets the kit's fix (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring
 * svaricap nwell-psub diode vj parameter in size to allow 125degC").
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2 vtune=0.6
-.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.tank_p)={vdd-0.3} v(xdut.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames
@@ -18,7 +18,7 @@ foreach code 0 1 9 10 18 19 27 28 36 37 45 46 54 55 62 63
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 22n
+  tran 5p 20n
   wrdata step_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end
 .endc

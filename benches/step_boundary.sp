@@ -1,7 +1,7 @@
 * step_boundary: the seven band-boundary steps of the whole IP at VTUNE = 0.6 V,
 * f(8k) - f(8k-1) for k = 1..7, where a step is a small difference of large
 * capacitances (second review of the plan, case 3). The code is held
-* (ip_held). One frequency-only run a code (kick, 22 ns, last 20 periods,
+* (ip_held). One frequency-only run a code (kick, 20 ns, last 20 periods,
 * sustained). nyatank.post prints the max/min over these steps; a step of
 * zero or less fails. After every reset the varactors' well diode gets the
 * kit's fix (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap
@@ -9,7 +9,7 @@
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2 vtune=0.6
-.ic v(xdut.tank_p)=0.9 v(xdut.tank_n)=0.5 v(divq_p)=1.2 v(divq_n)=0.8
+.ic v(xdut.tank_p)={vdd-0.3} v(xdut.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
 .control
 set wr_singlescale
 set wr_vecnames
@@ -20,7 +20,7 @@ foreach code 7 8 15 16 23 24 31 32 39 40 47 48 55 56
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 22n
+  tran 5p 20n
   wrdata bstep_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end
 .endc

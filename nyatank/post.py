@@ -63,9 +63,9 @@ def window(t, *signals, start=None, stop=None):
     return (t[keep],) + tuple(s[keep] for s in signals)
 
 
-KVCO_STEP = 25e-9    # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge)
-KVCO_SETTLE = 30e-9  # the upper window starts this long after the step: over 5 tau of the
-                     # tuning port at its slowest corner (tuning_port: pole >= 30 MHz, tau <= 5.3 ns)
+KVCO_STEP = 15e-9    # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge)
+KVCO_SETTLE = 25e-9  # the upper window starts this long after the step: 5 tau of the tuning
+                     # port at its slowest corner (tuning_port: pole >= 32.8 MHz, tau <= 4.9 ns)
 KVCO_WINDOW = 10e-9  # each window: at least 20 periods at 2.2 GHz
 KVCO_LATER = (0, 63) # codes whose run goes on for a second, later upper window
 
@@ -257,13 +257,16 @@ def bench_current():
     say("idd_ma", max(worst) * 1e3)
 
 
+CHAIN_READ = 55e-9   # chain.sp: the code steps at 35 ns; the bank has settled 20 ns later
+
+
 def bench_chain():
-    """f_tank / f_DIVI after the code step 31 -> 32 at 45 ns and 20 ns of settling."""
+    """f_tank / f_DIVI after the code step 31 -> 32 at 35 ns and 20 ns of settling."""
     data = measure.read_wrdata(os.path.join(folder(), "chain.txt"))
     t = data["time"]
     vd = column(data, "tank_p") - column(data, "tank_n")
     vdiv = column(data, "divi_p") - column(data, "divi_n")
-    t, vd, vdiv = window(t, vd, vdiv, start=65e-9)
+    t, vd, vdiv = window(t, vd, vdiv, start=CHAIN_READ)
     say("f_tank_ghz", measure.frequency(t, vd) / 1e9)
     say("division_ratio", measure.ratio(t, vd, vdiv))
 

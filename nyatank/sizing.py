@@ -58,12 +58,16 @@ SWITCH_WIRE = 3e-15            # F, wiring of each switch node that does not gro
 SWITCH_MIN_W = 1.0             # um
 SWITCH_FINGER = 5.0            # um, widest finger of a switch
 # Switch-node bias (design review R2, R3): a resistor from each switch node to the element's xOFF
-# control. R = TAU_NODE / C_mim, so every node settles alike, but at most R_BIAS_MAX: a long resistor's
+# control. R = TAU_NODE / (C_mim + C_par), so every node settles alike (with C_mim alone band unit
+# 1's node, whose parasitic is a seventh of its MIM, settled with 9 ns in the band walk), but at most R_BIAS_MAX: a long resistor's
 # own capacitance (scratch AC run: rppd 0.5 x 400 um has 19 fF) would swamp a small slice's MIM.
 # rhigh (1360 Ohm/sq) rather than rppd: a fifth of the length and of the capacitance for the same R.
 # Across all elements the resistors load each tank side with about C_side_total / TAU_NODE plus the
-# capped small ones: about 0.5 mS differential at code 63, near 10% of the tank's loss.
-TAU_NODE = 4e-9                # s
+# capped small ones: about 0.5 mS differential at code 63 with 4 ns, near 10% of the tank's loss, and
+# a third more with 3 ns. 3 ns: with 4 ns band unit 1's node settled with 8.3 ns when the unit turned
+# off (7 -> 8, scratch run), against the 8.3 ns that the band walk's 50 ns holds allow (5 tau + 20
+# periods); with 3 ns, 7.9 ns on the extracted bank (scratch run through signoff).
+TAU_NODE = 3e-9                # s
 R_BIAS_MAX = 60e3              # Ohm
 RHIGH_SHEET = 1360.0           # Ohm/sq, rhigh typical
 RHIGH_W = 0.5                  # um
@@ -162,20 +166,22 @@ def switched(delta):
     differential signal: C_m / 2. Off: C_m C_p / (C_m + C_p) / 2. So delta = C_m^2 / (2 (C_m + C_p)).
     """
     c_mim = 2 * BANK_SCALE * delta
+    c_par = SWITCH_WIRE
     for _ in range(50):
         width = max(SWITCH_MIN_W, c_mim / 2 * 1e15 * SWITCH_UM_PER_FF)
-        length = bias_length(c_mim)
+        length = bias_length(c_mim, c_par)
         c_par = SWITCH_WIRE + SWITCH_CJ_PER_UM * width + RHIGH_C_PER_UM * length
         got = c_mim ** 2 / (2 * (c_mim + c_par))
         c_mim *= BANK_SCALE * delta / got
     side = mim_side(c_mim / 2)
     width = max(SWITCH_MIN_W, round(mim_cap(side) / 2 * 1e15 * SWITCH_UM_PER_FF, 2))
-    return side, width, math.ceil(width / SWITCH_FINGER), round(bias_length(mim_cap(side)), 1)
+    return side, width, math.ceil(width / SWITCH_FINGER), round(bias_length(mim_cap(side), c_par), 1)
 
 
-def bias_length(c_mim):
-    """Length (um) of the w = 0.5 um rhigh that holds a switch node under a MIM of c_mim."""
-    r_bias = min(R_BIAS_MAX, TAU_NODE / c_mim)
+def bias_length(c_mim, c_par):
+    """Length (um) of the w = 0.5 um rhigh that holds a switch node carrying its MIM (c_mim) and
+    its own parasitic (c_par): R = TAU_NODE / (c_mim + c_par), at most R_BIAS_MAX."""
+    r_bias = min(R_BIAS_MAX, TAU_NODE / (c_mim + c_par))
     return r_bias / RHIGH_SHEET * RHIGH_W
 
 

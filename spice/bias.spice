@@ -9,7 +9,7 @@
 * about 24 ns after EN rises), VOB (off-bias rail, about 0.69 VDD while EN is
 * high, VDD when low).
 * Supply current of the block itself: IBIAS 100 uA + turn-round 50 uA + VOB
-* divider 100 uA; the output legs (250 uA) are counted in the blocks they feed.
+* divider 200 uA; the output legs (250 uA) are counted in the blocks they feed.
 .subckt bias IBIAS EN VDD VSS ICORE IBUF IDIV IPRE PRE VOB
 * NMOS diode and turn-round leg, L = 0.5 um for matching and output resistance.
 XN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
@@ -78,8 +78,8 @@ XPR IPRE PGR VDD VDD sg13_lv_pmos w=80u l=0.5u ng=20
 * run). During the pulse it adds 1 % to the replica's current (about 0.3 mV).
 XPT IPRE PG VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1
 
-* --- VOB: rppd divider VDD - 3.7 kOhm - VOB - 8.4 kOhm - VSS, switched at both
-* ends by EN: about 0.69 VDD and 100 uA while EN is high. While EN is low the
+* --- VOB: rppd divider VDD - 1.85 kOhm - VOB - 4.2 kOhm - VSS, switched at both
+* ends by EN: about 0.69 VDD and 200 uA while EN is high. While EN is low the
 * divider is open (no current) and a PMOS holds VOB at VDD, so the off
 * elements' switch nodes wait at VDD, as the decode's VOB-supplied drivers do:
 * at enable they only come down to VOB. (A rail that fell to VSS when
@@ -87,16 +87,20 @@ XPT IPRE PG VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1
 * charge the band units' nodes: VOB reached 0.6 V 77 ns after EN, the off
 * switches' nodes swung below VSS and the oscillation at code 63 took 60 ns
 * to settle; scratch start-up run with the transistor decode.)
-* 4 pF of cap_cmim keep VOB within about 0.13 V when a band unit's two switch
-* nodes (up to 0.3 pF each) are charged to it at a code change, and it
-* recovers with about 10 ns (with 24 kOhm it took 25 ns). Its thermal noise
-* (2.6 kOhm Thevenin, about 6.5 nV/sqrt(Hz) below its 15 MHz pole) is far
-* under the 88 nV/sqrt(Hz) that the off switches' 8 to 10 MHz/V of pushing at
-* code 63 would turn into -125 dBc/Hz (review P2).
-XPV VT ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XRV1 VT VOB VSS rppd w=1u l=14.2u
-XRV2 VOB VB VSS rppd w=1u l=32.3u
-XNV VB EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* When a band unit turns off, its two switch nodes (about 0.8 pF each with
+* their MIMs) take their charge from VOB: 16 pF (a 4 pF MIM and a 12 pF MOS
+* capacitor, an NMOS in inversion at VOB, 1200 um^2 of gate) hold VOB within
+* about 80 mV, and 1.3 kOhm of Thevenin resistance brings it back with about
+* 20 ns. (With 4 pF and 2.6 kOhm it dropped 0.3 V and band unit 1's node
+* settled with 24 ns in the band walk, against the 7.8 ns of its own RC.)
+* Its thermal noise (1.3 kOhm, about 4.6 nV/sqrt(Hz)) is far under the
+* 88 nV/sqrt(Hz) that the off switches' 8 to 10 MHz/V of pushing at code 63
+* would turn into -125 dBc/Hz (review P2).
+XPV VT ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XRV1 VT VOB VSS rppd w=2u l=14.2u
+XRV2 VOB VB VSS rppd w=2u l=32.3u
+XNV VB EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XPVU VOB EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 XCV VOB VSS cap_cmim w=52u l=52u
+XCVM VSS VOB VSS VSS sg13_lv_nmos w=120u l=10u ng=12
 .ends bias

@@ -52,14 +52,18 @@ xf7 t7 nb7 VDD VSS sg13g2_inv_2
 * nodes, so an off switch's node sits at VOB (about 0.7 VDD) and the tank's
 * swing on it stays under 1.65 V against the switch's grounded gate. The
 * inverter's supply pin is VOB (its PMOS well too); its input swings to VDD,
-* which turns that PMOS fully off. _1: a static load.
-xb1 BOFF1 nb1 VOB VSS sg13g2_inv_1
-xb2 BOFF2 nb2 VOB VSS sg13g2_inv_1
-xb3 BOFF3 nb3 VOB VSS sg13g2_inv_1
-xb4 BOFF4 nb4 VOB VSS sg13g2_inv_1
-xb5 BOFF5 nb5 VOB VSS sg13g2_inv_1
-xb6 BOFF6 nb6 VOB VSS sg13g2_inv_1
-xb7 BOFF7 nb7 VOB VSS sg13g2_inv_1
+* which turns that PMOS fully off. _4 for units 1 to 3, _2 for the rest: when a
+* unit turns off, its nodes (up to 0.8 pF each with their MIMs) climb to VOB
+* against the tank's swing, which forward-biases their junctions on the
+* troughs until they are up; through an _1 (PMOS at V_SG = VOB) band unit 1's
+* node settled with 20 ns in a scratch run of the 7 -> 8 change.
+xb1 BOFF1 nb1 VOB VSS sg13g2_inv_4
+xb2 BOFF2 nb2 VOB VSS sg13g2_inv_4
+xb3 BOFF3 nb3 VOB VSS sg13g2_inv_4
+xb4 BOFF4 nb4 VOB VSS sg13g2_inv_2
+xb5 BOFF5 nb5 VOB VSS sg13g2_inv_2
+xb6 BOFF6 nb6 VOB VSS sg13g2_inv_2
+xb7 BOFF7 nb7 VOB VSS sg13g2_inv_2
 
 * --- BON_k = NOT T_k: the band switch gates. A _4 or _2 inverter has the
 * same two PSP devices as a _1 (more fingers), so size costs no run time.

@@ -107,7 +107,7 @@ def test_kvco_short_run_fails(monkeypatch, tmp_path, capsys):
     # a run that ends before the later window of code 0 gives no figure
     for c in post.KVCO_CODES:
         f_lo = 2.3e9 + c * 13e6
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=65e-9 if c == 0 else 75e-9,
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=55e-9 if c == 0 else 75e-9,
                   f2=f_lo + 4e6, t_switch=post.KVCO_STEP + 0.25e-9)
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code != 0 and "max_over_min" not in v
