@@ -56,9 +56,11 @@ def test_switched_element_gives_its_delta():
 
 
 def test_bias_resistor_capped():
-    assert s.bias_length(1e-15) == pytest.approx(s.R_BIAS_MAX / s.RHIGH_SHEET * s.RHIGH_W)
-    big = 600e-15
-    assert s.bias_length(big) == pytest.approx(s.TAU_NODE / big / s.RHIGH_SHEET * s.RHIGH_W)
+    assert s.bias_length(1e-15, 1e-15) == pytest.approx(s.R_BIAS_MAX / s.RHIGH_SHEET * s.RHIGH_W)
+    big, par = 600e-15, 100e-15
+    # R = TAU_NODE / (C_mim + C_par): the parasitic counts (with C_mim alone R is 7/6 of this)
+    assert s.bias_length(big, par) == pytest.approx(s.TAU_NODE / (big + par) / s.RHIGH_SHEET * s.RHIGH_W)
+    assert s.bias_length(big, 0.0) == pytest.approx(s.bias_length(big, par) * 7 / 6)
 
 
 def test_written_table_matches(tmp_path):
