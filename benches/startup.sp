@@ -27,6 +27,9 @@
 .param vdd=1.2 t_en=2n sig=1u qkick=0
 .ic v(divq_p)=1.2 v(divq_n)=0.8
 .nodeset v(xdut.tank_p)=0.5 v(xdut.tank_n)=0.5
+* The configuration selects KLU (a third less CPU in the transients); KLU
+* breaks .noise, so the control block selects Sparse 1.3 for the .noise alone
+* ('option sparse' there; the next reset brings the configuration's KLU back).
 * seeded noise: unit-sigma Gaussian samples every 23 ps (bandwidth 22 GHz; a step that no breakpoint of the deck falls on: a noise step on the EN edge stopped ngspice with "timestep too small"), scaled to a current
 VRN RN 0 trrandom(2 23p 0 1 0)
 RRN RN 0 1k
@@ -46,6 +49,7 @@ reset
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xvar.$v:dsubw vj=0.3357
 end
+option sparse
 noise v(xdut.tank_p,xdut.tank_n) VNZ dec 20 0.5g 20g
 let vn = onoise_total
 set vn_tank = "$&vn"

@@ -1,91 +1,131 @@
-"""Phase-noise ESTIMATE from the impulse sensitivity function (ISF).
+"""Phase-noise ESTIMATE from impulse sensitivity functions (ISFs), one per
+entry node, and each noise source's own density at frozen operating points.
 
 ngspice has no periodic noise analysis and its devices are silent in
-transient, so the phase noise of the VCO is an estimate, labelled as such
-wherever it is printed:
+transient, so the phase noise of an oscillator is an estimate here, and is
+labelled as one wherever it is printed.
 
-    L(dw) = sum_i (1/2pi) Int_0^2pi Gamma(phi)^2 S_i(phi) dphi / (2 q_max^2 dw^2)
+Method
+------
+Entry nodes.  Noise enters the oscillator at a few nodes: the tank's two
+nodes and, in an IP, nodes such as the tail of its cross-coupled pair.  For
+each entry node n the single-ended ISF Gamma_n(phi) is the phase advance
+(rad) per charge dq injected into n from ground at phase phi, times q_max:
+Gamma_n = dphi q_max / dq, q_max = C_tank V0 (differential capacitance and
+peak differential voltage).  phi = 0 at a rising zero crossing of
+v(tank_p) - v(tank_n).
 
-with S_i the one-sided noise current densities (A^2/Hz) into the tank
-(differential), Gamma the ISF and q_max = C_tank * V0 (differential).
+Charge injection (a pilot and three transient runs).  0: a short pilot,
+which settles from a differential kick and gives the injection times from
+its frequency.  1: a reference run, the same with every injection's pulse
+at zero charge (a breakpoint alone moves the phase of a gear-integrated
+tank by about 0.6 mrad on a 4 ps grid, so the reference must hold the same
+breakpoints), through the injection window (and, if the caller asks, on
+into a segment of its own, such as a pushing staircase).  2: one run with
+every injection, N_PHASES per entry node, one
+after another n_gap reference periods apart (injection i = e N_PHASES + k at
+phase 2 pi k / N_PHASES of the reference period that starts at rising
+crossing j0 + i n_gap).  3: the same with every charge halved.  Each shift
+is the change of the phase against the reference run between the reading
+windows (the n_read crossings before each injection).  Linearity: rms Gamma
+at dq over rms Gamma at dq/2, within 0.9 .. 1.1.  Before the first injection
+each injected run must oscillate at the reference run's frequency (within
+max_state_diff, 0.01 %) and in its phase: a run in another state is refused.
 
-Gamma comes from charge injection in transient, in one of two modes.
+Frozen operating points (one .noise deck).  At each of the phases the
+entry nodes are held at their sampled voltages by DC sources through
+noiseless R_SENSE resistors, and the freeze nodes (nodes coupled to the tank
+through capacitors) through L_FREEZE (held at DC, free at the noise
+frequencies); every other node takes its DC solution for those voltages.
+The resonator (between the circuit's marker lines) is taken out and run
+alone the same way once.  Two kinds of output, both with each device's own
+density (ngspice's points-per-summary argument):
+  * each entry node's sense current i_n (the current that the circuit pushes
+    into n, which reaches the sense resistor because n is held);
+  * the weighted sum W = sum_n Gamma_n(phi_k) i_n, made by noiseless VCVSs
+    whose gains are set at each phase.  A device's density at W is
+    |sum_n Gamma_n H_dn|^2 S_d: its noise reaches every entry node it reaches,
+    with the relative signs of those paths kept inside the small-signal
+    solution (H_dn the transfer from the device to entry n).
 
-Separate runs (estimate): a settled reference run, then
-12 runs identical to it but for a short differential current pulse of charge
-dq ~ 1e-2 q_max into tank_p (out of tank_n) at phase phi_k = 2 pi k / 12 of a
-reference period (phi = 0 at a rising zero crossing of v(tank_p) - v(tank_n)).
-The phase shift is read from the interpolated rising zero crossings of the
-differential tank voltage some periods later against the reference run.  The
-injection is halved once at the phase of largest |Gamma| and the linearity
-ratio (shift per charge at dq over that at dq/2) must lie within 10 % of 1.
-Each run starts from t = 0: a pilot, a reference and 13 injected runs.
+Sources.  Each device is one source.
+  * Direct: a device whose noise current flows between two nodes a and b
+    that are entry nodes or quiet nodes (rails, ideal sources), listed by the
+    caller with its two nodes.  All of its noise reaches the senses, so its
+    ISF is Gamma_b - Gamma_a (current from a to b; Gamma of a quiet node is
+    0), its own density S_d comes from the sense output of its entry node,
+    and (the self-check) its density at W must equal (Gamma_b - Gamma_a)^2
+    S_d.  Its flicker current is its DC current's modulation, and keeps the
+    direction of that current (a MOS channel's, a resistor's or a diode's
+    current flows from the higher node to the lower), so the sign of the
+    modulation at each phase is sign(V_a - V_b).
+  * Through the circuit: any other device (bias chains, gate resistors
+    behind coupling capacitors, bank switches).  Its density at W keeps the
+    relative sign of its paths to the entry nodes, but not its sign over the
+    cycle.  Its flicker part is taken at its bound, except for the devices
+    the caller lists with their two channel nodes whose bound is within 20
+    dB of the largest flicker part: for those, a second frozen-point deck
+    injects a unit AC current at f_off into each of their nodes and reads
+    the transfer to W; the phase of H_b - H_a (H of an entry node is its
+    Gamma, of a rail 0) at each phase, with its magnitude from .noise, gives
+    the signed dc term.  The report names the method of each source.
 
-Sequential injections (estimate_sequential), for circuits too slow for 15
-runs: one reference run, which is also the pilot (settle from a kick, then f0,
-V0 and the zero crossings), one run in which the 12 injections follow one
-another n_gap reference periods apart, and one with every injection halved.
-The shift of each injection is the change of the accumulated phase against
-the reference run between the gaps (interpolated rising crossings, averaged
-over n_read crossings just before the next injection).  The injection times
-come from the reference run, so each earlier injection (about dq / q_max rad)
-moves the phase at which a later one lands; the report gives the largest such
-deviation.  The phase must have stopped moving in each reading window (an
-amplitude disturbance that has not died out turns into phase through
-AM-to-PM); the amplitude disturbance is reported.  Linearity: rms Gamma at dq
-over rms Gamma at dq/2, within 10 % of 1.
+Formula (one-sided densities, A^2/Hz; den = 2 q_max^2 (2 pi f_off)^2):
+  white:   L_w = mean_k Gamma_eff(phi_k)^2 S_white(phi_k) / den, with
+           S_white the density at f0 (the white part reaches the phase through
+           every harmonic of Gamma_eff, whose squares sum to its mean square);
+  flicker: the flicker current of a source is alpha(phi) n(t), n slow; only
+           the dc term of Gamma_eff alpha turns n into a slow phase, so
+           L_f = c^2 / den, c = mean_k sigma_k Gamma_eff(phi_k) sqrt(S_f(phi_k))
+           (S_f the source's flicker density at f_off, sigma_k the sign of
+           its modulation) for direct sources; through the circuit
+           c = |mean_k sigma_k e^(j arg H_k) |W_f(phi_k)|| where the AC phase
+           was read, else the bound c = mean_k |W_f(phi_k)| (W_f the source's
+           flicker density at W).
+  Independent sources add in power.  For the 12 equal phase steps a mean is
+  the period's integral (the trapezoid rule on a periodic function).
 
-S comes from .noise at frozen operating points: at each of the 12 phases the
-tank nodes are held at their sampled voltages by DC sources through noiseless
-1 mOhm sense resistors, with the resonator (the lines the circuit marks, see
-below) taken out; the noise current into the tank is the differential current
-in the sense resistors, i_d = (i_p - i_n) / 2, so S_d = S_v(tank_p, tank_n) /
-(4 R_s^2).  The resonator (linear: coil and its loss) is simulated alone the
-same way once, at f0.  This is an approximation: the circuit's noise is
-cyclostationary and a frozen operating point takes each device's noise at
-the bias it has at that instant, with every node other than the frozen ones at
-its DC solution for those tank voltages (nodes coupled through capacitors, for
-instance, go to their DC bias unless named in `freeze_nodes`).
+Approximations.  The noise is cyclostationary and a frozen point takes each
+device's density at the bias it has at that instant, with the free nodes at
+their DC solution (nodes coupled to the tank through capacitors are given
+as freeze nodes).  A device's transfer at f0 stands for all harmonics of the
+white part; the flicker part uses its transfer at f_off.  The ISF is read a
+few periods after each injection (n_gap - n_read periods): slower parts of
+the response (bias nodes that settle over tens of periods) are cut short.
+Capacitance modulation (a bias node moving a varactor or a junction) is not a
+current into an entry node and is not seen here: nyatank.push measures it.
 
-Circuit text: models header and netlist lines, nodes named tank_p and tank_n,
-no analysis or .control lines (the driver adds them), and the resonator
-between the marker comments
+Circuit text: models header and netlist lines, nodes tank_p and tank_n, no
+analysis or .control lines (the driver adds them), and the resonator between
+the marker comments
 
     * isf: resonator begin
-    ...   (coil, tank capacitor, loss: only tank_p, tank_n, 0 and own nodes)
+    ...   (coil, tank capacitor, loss: between tank_p and tank_n)
     * isf: resonator end
-
-The flicker part (see phase_noise_parts) is the density at the offset minus
-the white density at f0, per phase, through Gamma's dc term.  .noise gives no
-sign of a source's modulation over the cycle, so the printed dbc_hz takes the
-flicker part at its upper bound (mean |Gamma| sqrt(S_f))^2; the figure through
-the signed dc term (right when each source keeps one sign) is printed beside
-it as dbc_hz_flicker_dc.  The resonator is linear and counted white, at f0.
 
 A crash, a failed measure, an unparsed number or a missing file raises; no
 figure is ever a default value.
 """
 
-import argparse
 import math
 import os
 import re
 import resource
 import shlex
 import subprocess
-import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from nyatank import measure
 
-K_BOLTZMANN = 1.380649e-23
 N_PHASES = 12
-R_SENSE = 1e-3               # Ohm, noiseless, between a frozen tank node and its source
-L_FREEZE = 1e3               # H: holds an extra frozen node at DC, open at 1 MHz and up
-ESTIMATE_LABEL = ("ISF estimate (schematic; charge-injection ISF, .noise at "
-                  "frozen operating points; not a measurement)")
+R_SENSE = 1e-3               # Ohm, noiseless, between a held node and its source
+L_FREEZE = 1e3               # H: holds a freeze node at DC, open at 1 MHz and up
+PTP_FLOOR = 2e-4             # rad: a reading window's spread not judged below this
+ESTIMATE_LABEL = ("ISF estimate (charge-injection ISFs at each entry node, "
+                  ".noise at frozen operating points; not a measurement)")
+FLICKER_NAME = re.compile(r"flicker|1overf|1/f", re.I)
 
 
 class IsfError(RuntimeError):
@@ -113,12 +153,19 @@ def _per_phase(x, n, name):
     return a
 
 
+def _den(qmax, f_offset_hz):
+    if not qmax > 0:
+        raise IsfError("qmax must be > 0")
+    if not f_offset_hz > 0:
+        raise IsfError("f_offset_hz must be > 0")
+    return 2 * qmax ** 2 * (2 * np.pi * f_offset_hz) ** 2
+
+
 def isf_from_shifts(phases, dphi_rad, dq, qmax):
     """Gamma(phi_k) = dphi_k * q_max / dq.
 
     dphi_k is the phase advance (rad, positive when the zero crossings come
-    earlier) caused by the charge dq injected into tank_p (out of tank_n) at
-    phase phi_k."""
+    earlier) caused by the charge dq injected at phase phi_k."""
     p = _check_phases(phases)
     d = _per_phase(dphi_rad, len(p), "dphi_rad")
     if not (dq != 0 and math.isfinite(dq)):
@@ -130,53 +177,22 @@ def isf_from_shifts(phases, dphi_rad, dq, qmax):
 
 def phase_noise_parts(phases, gamma, s_white, qmax, f_offset_hz,
                       s_flicker=None):
-    """The estimate's parts, linear (1/Hz): (L_white, L_flicker_dc,
-    L_flicker_bound).
+    """One stationary-or-cyclostationary source through one ISF, linear
+    (1/Hz): (L_white, L_flicker_dc, L_flicker_bound).
 
-    White part.  The phase is phi(t) = (1/q_max) Int Gamma(w0 t) i(t) dt.  A
-    white current of one-sided density S(phi) (cyclostationary) times
-    Gamma(phi) has, near dc, the one-sided density (1/2pi) Int Gamma^2 S dphi;
-    integrating gives S_phi(dw) = that / (q_max^2 dw^2), and for small angles
-    L = S_phi / 2:
-
-        L_white = (1/2pi) Int Gamma^2 S_white dphi / (2 q_max^2 dw^2).
-
-    For the 12 equal phase steps the integral over a period is the mean of
-    the samples (the trapezoid rule on a periodic function).
-
-    Flicker part.  Write the flicker current of a source as
-    i(t) = alpha(phi) n(t), n a slow stationary noise, alpha its modulation
-    over the cycle.  Only the dc term of Gamma(phi) alpha(phi) turns a slow
-    n into a slow phase: c = (1/2pi) Int Gamma alpha dphi, and
-    L_flicker = c^2 S_n(dw) / (2 q_max^2 dw^2).  For a stationary source
-    (alpha = 1) c is Gamma's own dc term c0 = (1/2pi) Int Gamma dphi, so
-
-        L_flicker = c0^2 S_f(dw) / (2 q_max^2 dw^2)
-
-    (the same as the 1/f^3 formula written with the Fourier series
-    Gamma = c0'/2 + sum c_n cos(n phi + th_n), where c0' = 2 c0 and
-    L = c0'^2 S_f / (8 q_max^2 dw^2)).  .noise at a frozen point gives only
-    the magnitude |alpha| sqrt(S_n) = sqrt(S_f(phi)) at the offset, not the
-    sign of the modulation, so two figures are given:
-      dc:    c = mean(Gamma * sqrt(S_f)) (right when every source keeps one
-             sign over the cycle; it reduces to c0 for stationary S_f);
-      bound: c = mean(|Gamma| * sqrt(S_f)), an upper bound for any signs, and
-             (Minkowski's inequality) for any set of independent sources.
-    s_flicker is the flicker excess at the offset, per phase (the density at
-    the offset minus the white density), in A^2/Hz, each >= 0.
-    """
+    White: L = mean(Gamma^2 S_white) / (2 q_max^2 dw^2).  Flicker: the dc
+    term c = mean(Gamma sqrt(S_flicker)) (the modulation keeps one sign) and
+    the bound c = mean(|Gamma| sqrt(S_flicker)); L = c^2 / (2 q_max^2 dw^2).
+    For a stationary source c is Gamma's own dc term c0 (the Fourier form
+    Gamma = c0'/2 + sum c_n cos(n phi + th_n), L = c0'^2 S / (8 q^2 dw^2),
+    is the same figure)."""
     p = _check_phases(phases)
     n = len(p)
     g = _per_phase(gamma, n, "gamma")
     sw = _per_phase(s_white, n, "s_white")
     if np.any(sw < 0):
         raise IsfError("s_white must be >= 0")
-    if not qmax > 0:
-        raise IsfError("qmax must be > 0")
-    if not f_offset_hz > 0:
-        raise IsfError("f_offset_hz must be > 0")
-    dw = 2 * np.pi * f_offset_hz
-    den = 2 * qmax ** 2 * dw ** 2
+    den = _den(qmax, f_offset_hz)
     l_white = float(np.mean(g ** 2 * sw) / den)
     if s_flicker is None:
         return l_white, 0.0, 0.0
@@ -189,10 +205,9 @@ def phase_noise_parts(phases, gamma, s_white, qmax, f_offset_hz,
 
 
 def phase_noise_dbc(phases, gamma, s_white, qmax, f_offset_hz,
-                    s_flicker=None, flicker="bound"):
-    """The estimate in dBc/Hz: 10 log10(L_white + L_flicker), the flicker
-    part taken as its bound (flicker="bound") or through the dc term
-    (flicker="dc"); see phase_noise_parts for the derivation."""
+                    s_flicker=None, flicker="dc"):
+    """10 log10(L_white + L_flicker) of phase_noise_parts, flicker through
+    the dc term ("dc") or at its bound ("bound")."""
     lw, ldc, lb = phase_noise_parts(phases, gamma, s_white, qmax,
                                     f_offset_hz, s_flicker)
     if flicker == "bound":
@@ -206,6 +221,82 @@ def phase_noise_dbc(phases, gamma, s_white, qmax, f_offset_hz,
     return 10 * math.log10(total)
 
 
+@dataclass
+class Source:
+    """One noise source, per phase (see combine)."""
+    name: str
+    kind: str                      # "direct" or "through"
+    s_white: np.ndarray            # direct: own density at f0; through: at W
+    s_flicker: np.ndarray          # direct: own flicker at f_off; through: at W
+    pair: tuple = None             # direct: (a, b), its current flows a -> b
+    v_a: np.ndarray = None         # direct (and phased): V(a), V(b) at each
+    v_b: np.ndarray = None         # frozen point
+    phasor: np.ndarray = None      # through: the phase of its transfer to W
+                                   # at f_off per frozen point (unit complex),
+                                   # from an AC run, or None (bound)
+
+
+@dataclass
+class SourcePart:
+    name: str
+    kind: str
+    l_white: float
+    l_flicker: float               # the part counted: dc term (direct) or bound
+    l_flicker_bound: float
+    method: str                    # "dc term" or "bound"
+
+
+def combine(phases, gammas, qmax, f_offset_hz, sources):
+    """Each source's parts (linear, 1/Hz), in the order given.
+
+    gammas: {entry node: Gamma per phase}.  A direct source's ISF is
+    Gamma_b - Gamma_a (a node that is not an entry node has none), its
+    modulation's sign sign(V_a - V_b); s_white and s_flicker are its own
+    densities.  A source through the circuit gives its densities at W
+    (Gamma already in them); its flicker part is the bound, or, given the
+    phase of its transfer to W at f_off at each frozen point (phasor) and its
+    nodes' voltages, the dc term |mean(sigma phasor sqrt(S_f))|^2 / den (the
+    transfer's magnitude is in S_f, its phase in the phasor)."""
+    p = _check_phases(phases)
+    n = len(p)
+    den = _den(qmax, f_offset_hz)
+    g = {k: _per_phase(v, n, f"gamma[{k}]") for k, v in gammas.items()}
+    out = []
+    for s in sources:
+        sw = _per_phase(s.s_white, n, f"{s.name} s_white")
+        sf = _per_phase(s.s_flicker, n, f"{s.name} s_flicker")
+        if np.any(sw < 0) or np.any(sf < 0):
+            raise IsfError(f"{s.name}: a density below zero")
+        if s.kind == "direct":
+            a, b = s.pair
+            if a not in g and b not in g:
+                raise IsfError(f"{s.name}: neither {a} nor {b} is an entry node")
+            ge = g.get(b, np.zeros(n)) - g.get(a, np.zeros(n))
+            sig = np.sign(_per_phase(s.v_a, n, f"{s.name} v_a")
+                          - _per_phase(s.v_b, n, f"{s.name} v_b"))
+            amp = ge * np.sqrt(sf)
+            lw = float(np.mean(ge ** 2 * sw) / den)
+            lf = float(np.mean(sig * amp) ** 2 / den)
+            lb = float(np.mean(np.abs(amp)) ** 2 / den)
+            out.append(SourcePart(s.name, s.kind, lw, lf, lb, "dc term"))
+        elif s.kind == "through":
+            lw = float(np.mean(sw) / den)
+            lb = float(np.mean(np.sqrt(sf)) ** 2 / den)
+            if s.phasor is None:
+                out.append(SourcePart(s.name, s.kind, lw, lb, lb, "bound"))
+                continue
+            ph = np.asarray(s.phasor, dtype=complex)
+            if ph.shape != (n,) or not np.allclose(np.abs(ph), 1, atol=1e-9):
+                raise IsfError(f"{s.name}: phasor must be unit complex, one a phase")
+            sig = np.sign(_per_phase(s.v_a, n, f"{s.name} v_a")
+                          - _per_phase(s.v_b, n, f"{s.name} v_b"))
+            lf = float(abs(np.mean(sig * ph * np.sqrt(sf))) ** 2 / den)
+            out.append(SourcePart(s.name, s.kind, lw, lf, lb, "dc term (AC phase)"))
+        else:
+            raise IsfError(f"{s.name}: kind {s.kind!r} is not direct or through")
+    return out
+
+
 # ====================================================================== circuit
 
 _ALLOWED_DOT = {".lib", ".include", ".inc", ".param", ".option", ".options",
@@ -213,6 +304,7 @@ _ALLOWED_DOT = {".lib", ".include", ".inc", ".param", ".option", ".options",
                 ".csparam", ".ic", ".nodeset", ".endl"}
 _BEGIN = re.compile(r"^\*\s*isf:\s*resonator\s+begin\b", re.I)
 _END = re.compile(r"^\*\s*isf:\s*resonator\s+end\b", re.I)
+_NODE = re.compile(r"[A-Za-z0-9_.]+")
 
 
 @dataclass
@@ -256,7 +348,9 @@ def split_circuit(text):
                     f"circuit line {i}: {word} not allowed (the driver adds "
                     "analyses, saves and .control itself)")
             if word in (".option", ".options") and "klu" in low:
-                raise IsfError(f"circuit line {i}: KLU breaks .noise")
+                raise IsfError(f"circuit line {i}: KLU breaks .noise (the noise "
+                               "decks select Sparse after the circuit; an inline "
+                               "KLU option would be read there too)")
             if word == ".subckt":
                 depth += 1
             if word == ".ends":
@@ -290,6 +384,21 @@ def split_circuit(text):
     return Circuit("\n".join(full), "\n".join(active), "\n".join(reso))
 
 
+def _check_node(circuit_text, n, what):
+    """A node of the top level, or one inside an instance (xdut.xcore.tail),
+    which must start with an instance name of the circuit; ngspice then
+    fails the run if it does not know the node."""
+    if not _NODE.fullmatch(n):
+        raise IsfError(f"{what} {n!r} is not a node name")
+    if n == "0":
+        return
+    head = n.split(".")[0]
+    pat = (rf"^\s*{re.escape(head)}\s" if "." in n else
+           rf"(?<![\w.]){re.escape(n)}(?![\w.])")
+    if not re.search(pat, circuit_text, re.I | re.M):
+        raise IsfError(f"{what} {n} is not in the circuit")
+
+
 # ====================================================================== running
 
 @dataclass
@@ -300,6 +409,7 @@ class Runner:
     timeout_s: float = None
     cpu_s: float = 0.0
     runs: list = field(default_factory=list)
+    cpu_by_run: dict = field(default_factory=dict)
 
     def run(self, name, deck):
         path = os.path.join(self.folder, name + ".cir")
@@ -322,8 +432,10 @@ class Runner:
         except subprocess.TimeoutExpired:
             raise IsfError(f"{name}: ngspice timed out") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s += (after.ru_utime - before.ru_utime) + (
+        cpu = (after.ru_utime - before.ru_utime) + (
             after.ru_stime - before.ru_stime)
+        self.cpu_s += cpu
+        self.cpu_by_run[name] = cpu
         self.runs.append(name)
         with open(log) as lf:
             text = lf.read()
@@ -340,36 +452,47 @@ class Runner:
         return text
 
 
-def _pulse(name, charge, t_centre, width):
-    """A trapezoid current pulse of the given charge into tank_p (out of
-    tank_n), centred at t_centre; edges width/4, flat top width/2."""
+def make_runner(folder, ngspice=("ngspice", "-b"), spiceinit_lines=(),
+                timeout_s=None, sub="isf_runs"):
+    """A Runner in folder/sub, with its own .spiceinit (one thread)."""
+    folder = os.path.abspath(folder)
+    runs = os.path.join(folder, sub)
+    os.makedirs(runs, exist_ok=True)
+    with open(os.path.join(runs, ".spiceinit"), "w") as f:
+        f.write("\n".join(["set num_threads=1", *spiceinit_lines]) + "\n")
+    cmd = shlex.split(ngspice) if isinstance(ngspice, str) else list(ngspice)
+    return Runner(runs, cmd, timeout_s)
+
+
+def pulse(name, node_from, node_to, charge, t_centre, width):
+    """A trapezoid current pulse of the given charge from node_from through
+    the source into node_to, centred at t_centre; edges width/4, flat top
+    width/2."""
     tr = width / 4
     pw = width / 2
     amp = charge / (pw + tr)
     td = t_centre - tr - pw / 2
     if td < 0:
         raise IsfError(f"{name}: pulse would start before t = 0")
-    return (f"{name} tank_n tank_p PULSE(0 {amp:.9e} {td:.15e} {tr:.6e} "
-            f"{tr:.6e} {pw:.6e} 1)")
+    return (f"{name} {node_from} {node_to} PULSE(0 {amp:.9e} {td:.15e} "
+            f"{tr:.6e} {tr:.6e} {pw:.6e} 1)")
 
 
-def _tran_deck(circuit, saves, kick, inj, tstep, tstop, tstart, tmax):
-    """Transient deck: the circuit, the kick and (optionally) the injection
-    pulse, saving v(node) for `saves`, written with 15 digits."""
+def tran_deck(circuit, saves, extra, tmax, tstop, control_lines=()):
+    """Transient deck: the circuit and extra lines (kick, pulses, sources),
+    saving v(node) for `saves`, written with 15 digits to tran.txt.
+    control_lines run before the analysis (kit fixes such as altermod)."""
     vecs = " ".join(f"v({n})" for n in saves)
-    lines = ["* isf driver: transient run", circuit]
-    if kick:
-        lines.append(kick)
-    if inj:
-        lines.append(inj)
-    lines += [f".save {vecs}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "set numdgt=15",
-              f"tran {tstep:.6e} {tstop:.15e} {tstart:.15e} {tmax:.6e}",
-              f"wrdata tran.txt {vecs}", ".endc", ".end", ""]
+    lines = ["* isf driver: transient run", circuit, extra,
+             f".save {vecs}", ".control", "set wr_singlescale",
+             "set wr_vecnames", "set numdgt=15", *control_lines,
+             f"tran {tmax:.6e} {tstop:.15e} 0 {tmax:.6e}",
+             f"wrdata tran.txt {vecs}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _read_tran(runner, name, deck, saves, tstop):
+def read_tran(runner, name, deck, saves, tstop):
+    """Run a transient deck of tran_deck; its data, which must reach tstop."""
     path = os.path.join(runner.folder, "tran.txt")
     if os.path.exists(path):
         os.remove(path)
@@ -377,7 +500,7 @@ def _read_tran(runner, name, deck, saves, tstop):
     d = measure.read_wrdata(path)
     os.replace(path, os.path.join(runner.folder, name + ".txt"))
     for n in saves:
-        if f"v({n})" not in d:
+        if f"v({n})".lower() not in d:
             raise IsfError(f"{name}: no v({n}) in its output")
     if "time" not in d:
         raise IsfError(f"{name}: no time scale in its output")
@@ -387,301 +510,106 @@ def _read_tran(runner, name, deck, saves, tstop):
     return d
 
 
-def _shift(t_ref, vd_ref, t_inj, vd_inj, t_from, n_meas, period):
-    """Phase advance (rad) of the injected run: mean over n_meas rising
-    crossings after t_from, matched to the reference's; and their spread."""
-    cr = measure.crossings(t_ref, vd_ref, 0.0, "rise")
-    ci = measure.crossings(t_inj, vd_inj, 0.0, "rise")
-    cr = cr[cr >= t_from][:n_meas]
-    if len(cr) < n_meas:
-        raise IsfError("reference run too short for the phase reading")
-    dts = []
-    for tc in cr:
-        j = int(np.argmin(np.abs(ci - tc)))
-        if abs(ci[j] - tc) > period / 4:
-            raise IsfError("injected run lost its crossing near the reference's")
-        dts.append(ci[j] - tc)
-    dts = np.array(dts)
-    return float(-2 * np.pi * dts.mean() / period), float(np.ptp(dts))
+def read_raw_ascii(path):
+    """An ngspice ascii raw file (`set filetype=ascii`, `write`): a list of
+    (name, values) in file order (names may repeat, as some devices give two
+    noise parts one name)."""
+    if not os.path.isfile(path):
+        raise IsfError(f"{path}: no such file")
+    with open(path) as f:
+        lines = f.read().split("\n")
+    try:
+        nv = int(next(ln for ln in lines if ln.startswith("No. Variables:"))
+                 .split(":")[1])
+        npts = int(next(ln for ln in lines if ln.startswith("No. Points:"))
+                   .split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise IsfError(f"{path}: not an ascii raw file") from None
+    names = []
+    for ln in lines[iv + 1:iv + 1 + nv]:
+        parts = ln.strip("\n").split("\t")
+        parts = [p for p in parts if p != ""]
+        if len(parts) < 2:
+            raise IsfError(f"{path}: unparsed variable line {ln!r}")
+        names.append(parts[1].strip())
+    toks = " ".join(lines[ival + 1:]).split()
+    if len(toks) != npts * (nv + 1):
+        raise IsfError(f"{path}: {len(toks)} values, expected {npts * (nv + 1)}")
+    try:
+        vals = np.array([float(x) for x in toks]).reshape(npts, nv + 1)
+    except ValueError:
+        raise IsfError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(vals)):
+        raise IsfError(f"{path}: a value is not finite")
+    if not np.array_equal(vals[:, 0], np.arange(npts)):
+        raise IsfError(f"{path}: points out of order")
+    return [(n, vals[:, j + 1]) for j, n in enumerate(names)]
 
-
-# ====================================================================== noise
-
-def _noise_deck(circuit, targets, extra, f_lo, f_hi):
-    """Frozen-operating-point deck: tank_p/tank_n held through noiseless
-    sense resistors, `extra` nodes through L_FREEZE; one op and one .noise per
-    phase (targets: list of dicts node -> volts)."""
-    lines = ["* isf driver: frozen operating points, .noise", circuit,
-             f"Risf_sp tank_p isf_sp {R_SENSE} noisy=0",
-             f"Risf_sn tank_n isf_sn {R_SENSE} noisy=0",
-             f"Visf_p isf_sp 0 dc {targets[0]['tank_p']:.9e} ac 1",
-             f"Visf_n isf_sn 0 dc {targets[0]['tank_n']:.9e}"]
-    for j, n in enumerate(extra):
-        lines += [f"Lisf_x{j} {n} isf_x{j} {L_FREEZE}",
-                  f"Visf_x{j} isf_x{j} 0 dc {targets[0][n]:.9e}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "set numdgt=15"]
-    nodes = ["tank_p", "tank_n"] + list(extra)
-    srcs = ["visf_p", "visf_n"] + [f"visf_x{j}" for j in range(len(extra))]
-    for k, tg in enumerate(targets):
-        for n, s in zip(nodes, srcs):
-            lines.append(f"alter {s} dc = {tg[n]:.9e}")
-        lines.append("op")
-        lines.append("echo isf_op " + str(k) + " " +
-                     " ".join(f"$&v({n})" for n in nodes))
-        lines.append(f"noise v(tank_p,tank_n) visf_p lin 2 {f_lo:.9e} {f_hi:.9e}")
-        lines.append("setplot previous")
-        lines.append(f"wrdata noise{k}.txt onoise_spectrum")
-        lines.append("destroy all")     # a later failed .noise finds no old plot
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def _run_noise(runner, name, circuit, targets, extra, f_off, f0):
-    for k in range(len(targets)):
-        p = os.path.join(runner.folder, f"noise{k}.txt")
-        if os.path.exists(p):
-            os.remove(p)
-    log = runner.run(name, _noise_deck(circuit, targets, extra, f_off, f0))
-    nodes = ["tank_p", "tank_n"] + list(extra)
-    ops = {}
-    for m in re.finditer(r"^isf_op (\d+) (.*)$", log, re.M):
-        vals = m.group(2).split()
-        try:
-            ops[int(m.group(1))] = [float(v) for v in vals]
-        except ValueError:
-            raise IsfError(f"{name}: unparsed operating point {m.group(0)!r}") from None
-    s_off, s_f0 = [], []
-    for k, tg in enumerate(targets):
-        if k not in ops or len(ops[k]) != len(nodes):
-            raise IsfError(f"{name}: no operating point printed for phase {k}")
-        for n, v in zip(nodes, ops[k]):
-            if abs(v - tg[n]) > 1e-3:
-                raise IsfError(f"{name}: phase {k}: {n} sits at {v:.4g} V, "
-                               f"frozen at {tg[n]:.4g} V")
-        path = os.path.join(runner.folder, f"noise{k}.txt")
-        d = measure.read_wrdata(path)
-        os.replace(path, os.path.join(runner.folder, f"{name}_{k}.txt"))
-        if "frequency" not in d or "onoise_spectrum" not in d or len(d["frequency"]) != 2:
-            raise IsfError(f"{name}: phase {k}: not a two-point noise spectrum")
-        if not (np.isclose(d["frequency"][0], f_off, rtol=1e-6)
-                and np.isclose(d["frequency"][1], f0, rtol=1e-6)):
-            raise IsfError(f"{name}: phase {k}: noise at the wrong frequencies")
-        sv = d["onoise_spectrum"] ** 2
-        s_off.append(sv[0] / (4 * R_SENSE ** 2))
-        s_f0.append(sv[1] / (4 * R_SENSE ** 2))
-    return np.array(s_off), np.array(s_f0)
-
-
-# ====================================================================== driver
 
 @dataclass
-class IsfResult:
-    f0_hz: float
-    v0: float
-    ctank: float
-    qmax: float
-    offset_hz: float
-    dq: float
-    phases: np.ndarray
-    gamma: np.ndarray
-    shift_spread_s: np.ndarray
-    k_lin: int
-    gamma_half: float
-    linearity: float
-    frozen_nodes: list
-    s_active_f0: np.ndarray
-    s_active_offset: np.ndarray
-    s_resonator_f0: float
-    s_white: np.ndarray
-    s_flicker: np.ndarray
-    l_white: float
-    l_flicker_dc: float
-    l_flicker_bound: float
-    dbc_hz: float
-    dbc_hz_white: float
-    dbc_hz_flicker_dc: float
-    cpu_s: float
-    runs: list
-    mode: str = "separate"
-    gamma_half_all: np.ndarray = None     # sequential mode: Gamma at dq/2, per phase
-    notes: str = ""                       # sequential mode: its checks, printed
-
-    def report(self):
-        g = "\n".join(
-            f"  {k:2d}  {np.degrees(p):6.1f}  {gm:+.4f}  {1e15 * sp:8.2f}  "
-            f"{sa:.4e}  {so:.4e}  {sw:.4e}  {sf:.4e}"
-            for k, (p, gm, sp, sa, so, sw, sf) in enumerate(zip(
-                self.phases, self.gamma, self.shift_spread_s, self.s_active_f0,
-                self.s_active_offset, self.s_white, self.s_flicker)))
-        return f"""{ESTIMATE_LABEL}
-Phase noise at {self.offset_hz:.4g} Hz offset: {self.dbc_hz:.2f} dBc/Hz (estimate;
-white {self.dbc_hz_white:.2f}, white + flicker through the dc term
-{self.dbc_hz_flicker_dc:.2f}, white + flicker bound {self.dbc_hz:.2f}).
-Oscillation (reference run, schematic): f0 = {self.f0_hz:.6e} Hz, V0 = {self.v0:.5f} V
-differential peak, C_tank = {self.ctank:.4e} F, q_max = {self.qmax:.4e} C.
-Injection dq = {self.dq:.4e} C ({self.dq / self.qmax:.3g} q_max) at {len(self.phases)} phases ({self.mode} runs);
-halved at phase {self.k_lin}: Gamma {self.gamma[self.k_lin]:+.5f} at dq, {self.gamma_half:+.5f}
-at dq/2; linearity ratio {self.linearity:.4f} (must lie in 0.9 .. 1.1).
-{self.notes}
-Noise: .noise at frozen operating points (an approximation of cyclostationary
-noise); frozen nodes: {", ".join(self.frozen_nodes)} (tank nodes through noiseless
-{R_SENSE} Ohm, others through {L_FREEZE} H); resonator alone: {self.s_resonator_f0:.4e} A^2/Hz at f0.
-  k  phase   Gamma   spread_fs  S_act(f0)   S_act(off)  S_white     S_flick_x  (A^2/Hz)
-{g}
-ngspice runs (one at a time): {len(self.runs)}; CPU {self.cpu_s:.1f} s.
-"""
+class NoiseSpectrum:
+    """One .noise output: frequencies, total density (V/sqrt(Hz) at the
+    output) and each device's total and flicker part."""
+    freq: np.ndarray
+    total: np.ndarray
+    device: dict          # name -> total density per frequency
+    flicker: dict         # name -> flicker density per frequency (0 if none)
 
 
-def estimate(circuit_text, ctank, offset_hz, folder, ngspice=("ngspice", "-b"),
-             t_settle=100e-9, kick_v=0.2, freeze_nodes=(), spiceinit_lines=(),
-             steps_per_period=200, n_wait=10, n_meas=10, dq_frac=1e-2,
-             pulse_frac=0.02, timeout_s=None):
-    """Run the estimate; return an IsfResult and write isf_report.txt.
-
-    circuit_text: see the module's docstring.  ctank: the tank's differential
-    capacitance (F); q_max = ctank * V0 with V0 measured in the reference run.
-    folder: run folder (made if missing); ngspice runs in its subfolder
-    isf_runs with a .spiceinit of `set num_threads=1` and spiceinit_lines
-    (a .spiceinit already in folder is left alone).  t_settle: time to settle
-    after a differential kick of ctank * kick_v; the reference period is the
-    first whole period after it.  Injections last pulse_frac of a period; the
-    phase is read over n_meas crossings after n_wait periods.
-    """
-    if not ctank > 0 or not offset_hz > 0 or not t_settle > 0:
-        raise IsfError("ctank, offset and t_settle must be > 0")
-    circ, folder, runner, saves = _setup(circuit_text, folder, ngspice,
-                                         freeze_nodes, spiceinit_lines,
-                                         timeout_s)
-    kick = _pulse("Iisf_kick", ctank * kick_v, 20e-12, 40e-12)
-
-    # pilot: settle, frequency
-    step0 = t_settle / 20000
-    pilot = _read_tran(runner, "pilot",
-                       _tran_deck(circ.full, saves, kick, None, step0,
-                                  t_settle, 0.0, step0), saves, t_settle)
-    vd0 = pilot["v(tank_p)"] - pilot["v(tank_n)"]
-    f_pilot = measure.frequency(pilot["time"], vd0, periods=20)
-    period = 1 / f_pilot
-
-    # reference run, same deck as the injected ones but for the pulse
-    tmax = period / steps_per_period
-    tstop = t_settle + (n_wait + n_meas + 4) * period
-    tstart = max(t_settle - 30 * period, 0.0)
-    ref_deck = _tran_deck(circ.full, saves, kick, None, tmax, tstop, tstart, tmax)
-    ref = _read_tran(runner, "ref", ref_deck, saves, tstop)
-    t = ref["time"]
-    vd = ref["v(tank_p)"] - ref["v(tank_n)"]
-    before = t <= t_settle
-    v0 = measure.sustained(t[before], vd[before], periods=20)
-    f0 = measure.frequency(t[before], vd[before], periods=20)
-    period = 1 / f0
-    tz = measure.crossings(t, vd, 0.0, "rise")
-    tz = tz[tz >= t_settle]
-    if len(tz) < 2:
-        raise IsfError("reference run: no whole period after t_settle")
-    t_zero, period_ref = tz[0], tz[1] - tz[0]
-    qmax = ctank * v0
-    dq = dq_frac * qmax
-    width = pulse_frac * period_ref
-    t_from = t_zero + (1 + n_wait) * period_ref
-    phases = 2 * np.pi * np.arange(N_PHASES) / N_PHASES
-
-    def shift(k, charge, name):
-        tk = t_zero + phases[k] / (2 * np.pi) * period_ref
-        deck = _tran_deck(circ.full, saves, kick,
-                          _pulse("Iisf_inj", charge, tk, width),
-                          tmax, tstop, tstart, tmax)
-        d = _read_tran(runner, name, deck, saves, tstop)
-        return _shift(t, vd, d["time"], d["v(tank_p)"] - d["v(tank_n)"],
-                      t_from, n_meas, period_ref)
-
-    dphi, spread = [], []
-    for k in range(N_PHASES):
-        a, b = shift(k, dq, f"inj{k}")
-        dphi.append(a)
-        spread.append(b)
-    gamma = isf_from_shifts(phases, dphi, dq, qmax)
-    k_lin = int(np.argmax(np.abs(gamma)))
-    a, _ = shift(k_lin, dq / 2, f"inj{k_lin}_half")
-    gamma_half = a * qmax / (dq / 2)
-    if gamma_half == 0:
-        raise IsfError("no phase shift at dq/2")
-    linearity = float(gamma[k_lin] / gamma_half)
-
-    return _finish(runner, circ, folder, saves, t, ref, t_zero, period_ref,
-                   phases, gamma, np.array(spread), k_lin, gamma_half,
-                   linearity, f0, v0, ctank, qmax, dq, offset_hz)
+def noise_spectrum(path):
+    """Read a noise1 plot written by `write`: group each device's parts
+    (onoise_<dev>_<part>) under its total (onoise_<dev>), checking that the
+    parts' squares add up to the total's and the totals' to the output's."""
+    raw = read_raw_ascii(path)
+    named = {}
+    for n, v in raw:
+        named.setdefault(n.lower(), []).append(v)
+    if "frequency" not in named or "onoise_spectrum" not in named:
+        raise IsfError(f"{path}: no frequency or onoise_spectrum")
+    freq = named["frequency"][0]
+    total = named["onoise_spectrum"][0]
+    names = sorted(n for n in named if n.startswith("onoise_")
+                   and n != "onoise_spectrum")
+    tops = [n for n in names
+            if not any(n.startswith(m + "_") for m in names if m != n)]
+    device, flicker = {}, {}
+    for t in tops:
+        if len(named[t]) != 1:
+            raise IsfError(f"{path}: device noise {t} given twice")
+        tot = named[t][0]
+        parts = [(m[len(t) + 1:], v) for m in names if m.startswith(t + "_")
+                 for v in named[m]]
+        if parts:
+            sq = sum(v ** 2 for _, v in parts)
+            if not np.allclose(sq, tot ** 2, rtol=0.02, atol=1e-40):
+                raise IsfError(f"{path}: the parts of {t} do not add up to it")
+        flk = sum((v ** 2 for m, v in parts if FLICKER_NAME.search(m)),
+                  np.zeros_like(tot))
+        device[t[len("onoise_"):]] = tot
+        flicker[t[len("onoise_"):]] = np.sqrt(flk)
+    if not device and np.any(total > 0):
+        raise IsfError(f"{path}: no device noise (points per summary unset?)")
+    sq = sum((v ** 2 for v in device.values()), np.zeros_like(total))
+    if not np.allclose(sq, total ** 2, rtol=0.02, atol=1e-40):
+        raise IsfError(f"{path}: the devices' noise does not add up to the "
+                       "output's")
+    return NoiseSpectrum(freq, total, device, flicker)
 
 
-def _setup(circuit_text, folder, ngspice, freeze_nodes, spiceinit_lines,
-           timeout_s):
-    """Check the circuit and the freeze nodes; make the run folder, its
-    .spiceinit and the runner.  A freeze node with a dot (a node inside an
-    instance, xdut.xcore.gn1) must start with an instance name of the
-    circuit; the runs then fail if ngspice does not know the node (its
-    v() is saved and read, and its frozen value is checked)."""
-    circ = split_circuit(circuit_text)
-    for n in freeze_nodes:
-        if not re.fullmatch(r"[A-Za-z0-9_.]+", n):
-            raise IsfError(f"freeze node {n!r} is not a node name")
-        head = n.split(".")[0] if "." in n else n
-        pat = (rf"^\s*{re.escape(head)}\s" if "." in n else
-               rf"(?<![\w.]){re.escape(n)}(?![\w.])")
-        if not re.search(pat, circ.active, re.I | re.M):
-            raise IsfError(f"freeze node {n} is not in the circuit")
-    folder = os.path.abspath(folder)
-    runs = os.path.join(folder, "isf_runs")     # its own .spiceinit lives here
-    os.makedirs(runs, exist_ok=True)
-    with open(os.path.join(runs, ".spiceinit"), "w") as f:
-        f.write("\n".join(["set num_threads=1", *spiceinit_lines]) + "\n")
-    cmd = shlex.split(ngspice) if isinstance(ngspice, str) else list(ngspice)
-    runner = Runner(runs, cmd, timeout_s)
-    saves = ["tank_p", "tank_n"] + [n.lower() for n in freeze_nodes]
-    return circ, folder, runner, saves
+def match_device(devices, path):
+    """The one device noise name that holds the instance path (dot-delimited,
+    case-insensitive): n.xdut.xcore.xp1.nsg13_lv_pmos holds xdut.xcore.xp1."""
+    pat = re.compile(r"(^|\.)" + re.escape(path.lower()) + r"(\.|$)")
+    hits = [d for d in devices if pat.search(d.lower())]
+    if len(hits) != 1:
+        raise IsfError(f"device {path}: {len(hits)} noise entries match "
+                       f"({', '.join(hits[:4])})")
+    return hits[0]
 
 
-def _finish(runner, circ, folder, saves, t, ref, t_zero, period_ref, phases,
-            gamma, spread, k_lin, gamma_half, linearity, f0, v0, ctank, qmax,
-            dq, offset_hz, mode="separate", gamma_half_all=None, notes=""):
-    """Frozen-point noise runs, the formula, the report; raises on a
-    linearity ratio outside 0.9 .. 1.1 (after writing the report)."""
-    # frozen operating points: sampled node voltages at each phase of the
-    # reference run's period that starts at t_zero
-    targets = []
-    for k in range(N_PHASES):
-        tk = t_zero + phases[k] / (2 * np.pi) * period_ref
-        targets.append({n: float(np.interp(tk, t, ref[f"v({n})"]))
-                        for n in saves})
-    s_off, s_f0 = _run_noise(runner, "noise_active", circ.active, targets,
-                             saves[2:], offset_hz, f0)
-    zero = [{"tank_p": 0.0, "tank_n": 0.0}]
-    r_off, r_f0 = _run_noise(runner, "noise_resonator", circ.resonator, zero,
-                             [], offset_hz, f0)
-    s_white = s_f0 + r_f0[0]
-    s_flicker = np.clip(s_off - s_f0, 0.0, None)
-    lw, ldc, lb = phase_noise_parts(phases, gamma, s_white, qmax, offset_hz,
-                                    s_flicker)
-    res = IsfResult(
-        f0_hz=f0, v0=v0, ctank=ctank, qmax=qmax, offset_hz=offset_hz, dq=dq,
-        phases=phases, gamma=gamma, shift_spread_s=np.asarray(spread),
-        k_lin=k_lin, gamma_half=gamma_half, linearity=linearity,
-        frozen_nodes=saves, s_active_f0=s_f0, s_active_offset=s_off,
-        s_resonator_f0=float(r_f0[0]), s_white=s_white, s_flicker=s_flicker,
-        l_white=lw, l_flicker_dc=ldc, l_flicker_bound=lb,
-        dbc_hz=10 * math.log10(lw + lb), dbc_hz_white=10 * math.log10(lw),
-        dbc_hz_flicker_dc=10 * math.log10(lw + ldc),
-        cpu_s=runner.cpu_s, runs=list(runner.runs), mode=mode,
-        gamma_half_all=gamma_half_all, notes=notes)
-    with open(os.path.join(folder, "isf_report.txt"), "w") as f:
-        f.write(res.report())
-    if not 0.9 <= linearity <= 1.1:
-        raise IsfError(f"linearity ratio {linearity:.4f} outside 0.9 .. 1.1 "
-                       "(see isf_report.txt)")
-    return res
-
-
-# ---------------------------------------------------------- sequential mode
+# ---------------------------------------------------------- sequential runs
 
 def _matched(cz_ref, cz_inj, idx, period, name):
     """The injected run's rising crossing nearest each reference crossing
@@ -768,42 +696,214 @@ def read_sequential(t_ref, vd_ref, t_inj, vd_inj, j0, n_gap, n_read, n_inj,
                              np.array(peak), np.array(resid))
 
 
-def estimate_sequential(circuit_text, ctank, offset_hz, folder,
-                        ngspice=("ngspice", "-b"), f_min_hz=None,
-                        t_settle=30e-9, tmax=2e-12, kick_q=None, kick_v=0.2,
-                        freeze_nodes=(), spiceinit_lines=(), n_gap=9,
-                        n_read=3, dq_frac=1e-2, pulse_frac=0.02,
-                        max_window_drift=0.05, timeout_s=None):
-    """The estimate with sequential injections (3 transient runs in all).
+def state_difference(t_ref, vd_ref, t_run, vd_run, t_from, t_to):
+    """Relative frequency difference of a run against the reference over
+    [t_from, t_to] (both from their rising crossings there): the check that
+    two runs oscillate in one state before anything sets them apart."""
+    out = []
+    for t, vd in ((t_ref, vd_ref), (t_run, vd_run)):
+        c = measure.crossings(t, vd, 0.0, "rise")
+        c = c[(c >= t_from) & (c <= t_to)]
+        if len(c) < 6:
+            raise IsfError("fewer than 5 periods to compare two runs' states")
+        out.append((len(c) - 1) / (c[-1] - c[0]))
+    return float((out[1] - out[0]) / out[0])
 
-    1. Reference run (also the pilot): a differential kick of charge kick_q
-       (default ctank * kick_v; 0 for none, when the circuit starts itself),
-       t_settle to settle, then 12 n_gap + 3 periods at f_min_hz, the lowest
-       frequency the run is sized for (a slower oscillation fails).  It must
-       be a sustained oscillation over the 20 periods before t_settle and
-       over the injection window; f0 and V0 come from the injection window.
-    2. One injected run: the 12 injections (dq = dq_frac q_max at phases
-       2 pi k / 12), injection k in the reference period that starts at the
-       rising crossing j0 + k n_gap (j0: the first after t_settle), at phase
-       phi_k of that period.  The times come from the reference run, so the
-       earlier injections' accumulated shift (about dq / q_max rad each)
-       moves the phase at which a later one lands; the largest such
-       deviation is reported.  Shifts are read as in read_sequential.
-    3. The same run with every injection halved: linearity = rms Gamma at
-       dq over rms Gamma at dq/2, must lie within 0.9 .. 1.1.
-    Checks that fail the estimate: a reading before the first injection
-    (gap 0) that is not ~0 (over 0.1 dq / q_max: the runs differ before any
-    injection), and a phase that still moves inside a reading window (its
-    spread over the window above max_window_drift dq / q_max, as when an
-    amplitude disturbance that turns into phase, through AM-to-PM, has not
-    died out).  The amplitude disturbance itself (largest just after an
-    injection, largest left in a reading window) is reported, not judged: a
-    tank without AM-to-PM (the known-answer tank, whose amplitude settles
-    over ~10 periods) keeps its phase while its amplitude recovers.
 
-    ctank: F, or a function of f0 (Hz) giving F (a tank capacitance
-    measured from the reference run's frequency).  tmax: largest time step
-    (s); fewer than 50 steps a period fails.  Other arguments as estimate().
+def window_end(t_settle, n_entries, n_gap, f_min_hz):
+    """End of the injection window (s): the reference run covers this long
+    for the slowest oscillation it is sized for (f_min_hz); a segment of the
+    caller's own (extra_lines) may start here."""
+    return t_settle + (n_entries * N_PHASES * n_gap + 4) / f_min_hz
+
+
+# ---------------------------------------------------------- frozen noise
+
+def _noise_deck(circuit, entries, freeze, quiet, targets, weights, f_off, f0,
+                control_lines, weighted=True):
+    """Frozen-operating-point deck (see the module's docstring)."""
+    t0 = targets[0]
+    # the configuration's header may select KLU for the transients; KLU breaks
+    # .noise, and a later '.option sparse' selects Sparse 1.3 again
+    lines = ["* isf driver: frozen operating points, .noise", circuit, ".option sparse"]
+    for j, n in enumerate(entries):
+        lines += [f"Risf_e{j} {n} isf_e{j} {R_SENSE} noisy=0",
+                  f"Visf_e{j} isf_e{j} 0 dc {t0[n]:.9e}"
+                  + (" ac 1" if j == 0 else "")]
+    for j, n in enumerate(freeze):
+        lines += [f"Lisf_x{j} {n} isf_x{j} {L_FREEZE}",
+                  f"Visf_x{j} isf_x{j} 0 dc {t0[n]:.9e}"]
+    if weighted:
+        prev = "0"
+        for j, n in enumerate(entries):
+            lines.append(f"Eisf_w{j} isf_w{j} {prev} {n} isf_e{j} 0")
+            prev = f"isf_w{j}"
+    lines += [".control", "set filetype=ascii", *control_lines]
+    shown = list(entries) + list(freeze) + list(quiet)
+    srcs = ([f"visf_e{j}" for j in range(len(entries))]
+            + [f"visf_x{j}" for j in range(len(freeze))])
+    held = list(entries) + list(freeze)
+    for k, tg in enumerate(targets):
+        for n, s in zip(held, srcs):
+            lines.append(f"alter {s} dc = {tg[n]:.9e}")
+        lines.append("op")
+        lines.append(f"echo isf_op {k} " + " ".join(
+            "0" if n == "0" else f"$&v({n})" for n in shown))
+        outs = []
+        if weighted:
+            for j in range(len(entries)):
+                lines.append(f"alter eisf_w{j} gain = "
+                             f"{weights[k][j] / R_SENSE:.9e}")
+            outs.append((f"v(isf_w{len(entries) - 1})", f"w_{k}"))
+        for j, n in enumerate(entries):
+            outs.append((f"v({n},isf_e{j})", f"e{j}_{k}"))
+        for out, tag in outs:
+            lines += [f"noise {out} visf_e0 lin 2 {f_off:.9e} {f0:.9e} 1",
+                      "setplot previous", f"write noise_{tag}.raw",
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), shown
+
+
+def run_noise(runner, name, circuit, entries, freeze, quiet, targets,
+              weights, f_off, f0, control_lines, weighted=True):
+    """Run the frozen deck; per phase: ({node: V at the operating point},
+    W spectrum or None, [spectrum at each entry's sense])."""
+    tags = ([f"w_{k}" for k in range(len(targets))] if weighted else []) + [
+        f"e{j}_{k}" for k in range(len(targets)) for j in range(len(entries))]
+    for tag in tags:
+        p = os.path.join(runner.folder, f"noise_{tag}.raw")
+        if os.path.exists(p):
+            os.remove(p)
+    deck, shown = _noise_deck(circuit, entries, freeze, quiet, targets,
+                              weights, f_off, f0, control_lines, weighted)
+    log = runner.run(name, deck)
+    ops = {}
+    for m in re.finditer(r"^isf_op (\d+) (.*)$", log, re.M):
+        try:
+            ops[int(m.group(1))] = [float(v) for v in m.group(2).split()]
+        except ValueError:
+            raise IsfError(f"{name}: unparsed operating point {m.group(0)!r}") from None
+    out = []
+    for k, tg in enumerate(targets):
+        if k not in ops or len(ops[k]) != len(shown):
+            raise IsfError(f"{name}: no operating point printed for phase {k}")
+        volts = dict(zip(shown, ops[k]))
+        for n in list(entries) + list(freeze):
+            if abs(volts[n] - tg[n]) > 1e-3:
+                raise IsfError(f"{name}: phase {k}: {n} sits at {volts[n]:.4g} V, "
+                               f"frozen at {tg[n]:.4g} V")
+
+        def spec(tag):
+            path = os.path.join(runner.folder, f"noise_{tag}.raw")
+            s = noise_spectrum(path)
+            os.replace(path, os.path.join(runner.folder, f"{name}_{tag}.raw"))
+            if len(s.freq) != 2 or not (
+                    np.isclose(s.freq[0], f_off, rtol=1e-6)
+                    and np.isclose(s.freq[1], f0, rtol=1e-6)):
+                raise IsfError(f"{name}: {tag}: noise at the wrong frequencies")
+            return s
+
+        w = spec(f"w_{k}") if weighted else None
+        es = [spec(f"e{j}_{k}") for j in range(len(entries))]
+        out.append((volts, w, es))
+    return out
+
+
+# ====================================================================== driver
+
+@dataclass
+class IsfResult:
+    f0_hz: float
+    v0: float
+    ctank: float
+    qmax: float
+    offset_hz: float
+    dq: float
+    phases: np.ndarray
+    entries: list
+    gammas: dict
+    gammas_half: dict
+    linearity: float
+    state_diff: dict
+    sources: list                  # SourcePart, largest first
+    l_resonator: float
+    l_white: float
+    l_flicker: float
+    dbc_white: float
+    dbc_flicker: float
+    dbc_hz: float
+    cpu_s: float
+    cpu_by_run: dict
+    runs: list
+    ref: dict                      # the reference run's data (time, v(...))
+    t_window_end: float
+    direct_check: dict = field(default_factory=dict)
+    notes: str = ""
+
+    def top(self, part, n=8):
+        key = (lambda s: s.l_white) if part == "white" else (
+            lambda s: s.l_flicker)
+        return sorted(self.sources, key=key, reverse=True)[:n]
+
+    def report(self):
+        g = "\n".join(
+            f"  {k:2d}  {np.degrees(p):6.1f}  " + "  ".join(
+                f"{self.gammas[e][k]:+.4f}" for e in self.entries)
+            for k, p in enumerate(self.phases))
+        db = lambda x: f"{10 * math.log10(x):8.2f}" if x > 0 else "    -inf"
+        rows = "\n".join(
+            f"  {s.name:48s} {s.kind:8s} {db(s.l_white)} {db(s.l_flicker)} "
+            f"({s.method})" for s in sorted(
+                self.sources, key=lambda s: s.l_white + s.l_flicker,
+                reverse=True)[:40])
+        cpu = ", ".join(f"{k} {v:.1f} s" for k, v in self.cpu_by_run.items())
+        return f"""{ESTIMATE_LABEL}
+Phase noise at {self.offset_hz:.4g} Hz offset (estimate): white {self.dbc_white:.2f} dBc/Hz,
+ISF flicker {self.dbc_flicker:.2f} dBc/Hz, white + ISF flicker {self.dbc_hz:.2f} dBc/Hz.
+Oscillation (reference run): f0 = {self.f0_hz:.6e} Hz, V0 = {self.v0:.5f} V
+differential peak, C_tank = {self.ctank:.4e} F, q_max = {self.qmax:.4e} C.
+Injection dq = {self.dq:.4e} C ({self.dq / self.qmax:.3g} q_max), {len(self.phases)} phases at each
+entry node ({", ".join(self.entries)}); linearity (rms Gamma at dq / at dq/2) {self.linearity:.4f}.
+Two-run states: frequency against the reference before the first injection:
+{", ".join(f"{k} {100 * v:+.5f} %" for k, v in self.state_diff.items())}.
+{self.notes}
+Gamma per phase (k, degrees, then {", ".join(self.entries)}):
+{g}
+Resonator (white, between tank_p and tank_n): {db(self.l_resonator)} dBc/Hz.
+Sources (dBc/Hz: white, flicker; flicker at the dc term for direct sources,
+at its bound through the circuit), largest 40:
+{rows}
+ngspice runs (one at a time): {len(self.runs)}; CPU {self.cpu_s:.1f} s ({cpu}).
+"""
+
+
+def estimate(circuit_text, entries, ctank, offset_hz, folder, *, f_min_hz,
+             kick_q, direct=None, freeze_nodes=(), control_lines=(),
+             spiceinit_lines=(), ngspice=("ngspice", "-b"), t_settle=30e-9,
+             tmax=2e-12, n_gap=9, n_read=3, dq_frac=1e-2, pulse_frac=0.02,
+             extra_lines="", t_extra=0.0, extra_saves=(), dq_scale=None,
+             through=None, sign_db=20.0, max_window_drift=0.05,
+             max_state_diff=1e-4, min_steps=50, timeout_s=None):
+    """The estimate (see the module's docstring); an IsfResult, and
+    isf_report.txt in folder.
+
+    entries: entry nodes (tank_p and tank_n among them; a node inside an
+    instance as xdut.xcore.tail).  ctank: F, or a function of f0 giving F.
+    kick_q: charge of the differential kick that starts the oscillation.
+    direct: {device instance path: (a, b)} for the direct sources (see the
+    docstring); a and b entry nodes, other top-level nodes held quiet (rails,
+    ideal sources) or "0".  freeze_nodes: held at DC in the noise runs.
+    control_lines: .control lines before every analysis.  f_min_hz: the
+    lowest frequency the schedule is sized for.  extra_lines: sources of the
+    caller's own (in every transient deck); the reference run then runs
+    t_extra past the injection window (window_end), for the caller's own
+    segment.  extra_saves: more nodes saved in the transient runs.
+    dq_scale: {entry: factor} on dq_frac q_max for that entry node (a node of
+    small capacitance, such as a tail, needs a smaller charge to stay
+    linear).  through: {device path: (a, b)} of devices through the circuit
+    whose dc term may be signed by an AC run (see the docstring); those whose
+    bound is within sign_db of the largest flicker part are.
     """
     if not offset_hz > 0 or not t_settle > 0 or not tmax > 0:
         raise IsfError("offset, t_settle and tmax must be > 0")
@@ -812,193 +912,405 @@ def estimate_sequential(circuit_text, ctank, offset_hz, folder,
     if not (isinstance(n_gap, int) and isinstance(n_read, int) and n_read >= 2
             and n_gap >= n_read + 3):
         raise IsfError("need n_read >= 2 and n_gap >= n_read + 3")
-    if kick_q is None:
-        if callable(ctank):
-            raise IsfError("give kick_q when ctank is a function of f0")
-        kick_q = ctank * kick_v
-    circ, folder, runner, saves = _setup(circuit_text, folder, ngspice,
-                                         freeze_nodes, spiceinit_lines,
-                                         timeout_s)
-    kick = _pulse("Iisf_kick", kick_q, 20e-12, 40e-12) if kick_q else ""
+    if not (kick_q and math.isfinite(kick_q)):
+        raise IsfError("kick_q must be a non-zero charge")
+    entries = [e.lower() for e in entries]
+    if "tank_p" not in entries or "tank_n" not in entries or len(
+            set(entries)) != len(entries):
+        raise IsfError("entries must hold tank_p and tank_n, each node once")
+    direct = {k: (a.lower(), b.lower()) for k, (a, b) in (direct or {}).items()}
+    freeze = [n.lower() for n in freeze_nodes]
+    circ = split_circuit(circuit_text)
+    quiet = sorted({n for ab in direct.values() for n in ab
+                    if n not in entries})
+    for n in entries + freeze + quiet + [n.lower() for n in extra_saves]:
+        _check_node(circ.active, n, "node")
+    for n in set(freeze) & set(entries):
+        raise IsfError(f"{n} is both an entry and a freeze node")
+    through = {k: (a.lower(), b.lower()) for k, (a, b) in (through or {}).items()}
+    for a, b in through.values():
+        for n in (a, b):
+            _check_node(circ.active, n, "node")
+    scale = {e: 1.0 for e in entries}
+    for e, v in (dq_scale or {}).items():
+        if e.lower() not in scale or not (0 < v <= 1):
+            raise IsfError(f"dq_scale: {e} {v} (an entry node, 0 < factor <= 1)")
+        scale[e.lower()] = float(v)
+    runner = make_runner(folder, ngspice, spiceinit_lines, timeout_s)
+    folder = os.path.abspath(folder)
+    saves = entries + freeze + [n.lower() for n in extra_saves
+                                if n.lower() not in entries + freeze]
+    kick = pulse("Iisf_kick", "tank_n", "tank_p", kick_q, 40e-12, 40e-12)
+    n_inj = len(entries) * N_PHASES
 
-    # 1. reference run
-    t_ref_stop = t_settle + (N_PHASES * n_gap + 3) / f_min_hz
-    ref = _read_tran(runner, "ref", _tran_deck(circ.full, saves, kick, None,
-                                               tmax, t_ref_stop, 0.0, tmax),
-                     saves, t_ref_stop)
+    # 0. pilot: settle, then the times of the injections.  The reference
+    # run carries the same pulses at zero charge: every pulse is a
+    # breakpoint, and a breakpoint alone moves the phase of an LC tank
+    # integrated by gear on a 4 ps grid by about 0.6 mrad (seen on the IP at
+    # code 63: a third of a shift at 1e-2 q_max at the tail), so the
+    # reference must hold the same breakpoints for the shifts to be the
+    # charges' alone.
+    t_win = window_end(t_settle, len(entries), n_gap, f_min_hz)
+    t_pilot = t_settle + 24 / f_min_hz
+    pil = read_tran(runner, "pilot",
+                    tran_deck(circ.full, saves, kick + "\n" + extra_lines,
+                              tmax, t_pilot, control_lines), saves, t_pilot)
+    tp, vp = pil["time"], pil["v(tank_p)"] - pil["v(tank_n)"]
+    czp = measure.crossings(tp, vp, 0.0, "rise")
+    after = np.nonzero(czp >= t_settle)[0]
+    if len(after) == 0 or after[0] < 21:
+        raise measure.NotSustained("pilot run: no crossing after t_settle, or "
+                                   "fewer than 21 before it")
+    t_j0 = czp[after[0]]
+    before = tp <= t_j0 + (czp[after[0] + 1] - t_j0) / 8 if len(
+        after) > 1 else tp <= t_j0
+    measure.sustained(tp[before], vp[before], periods=20)
+    v0_p = measure.sustained(tp, vp, periods=20)
+    f_p = measure.frequency(tp, vp, periods=20)
+    if f_p < f_min_hz:
+        raise IsfError(
+            f"pilot run: the oscillation ({f_p:.4g} Hz) is slower than "
+            f"f_min_hz = {f_min_hz:.4g} Hz; the injection schedule does not fit")
+    if 1 / f_p / tmax < min_steps:
+        raise IsfError(f"tmax {tmax:.3g} s gives {1 / f_p / tmax:.0f} steps a "
+                       f"period (fewer than {min_steps})")
+    c_p = float(ctank(f_p)) if callable(ctank) else float(ctank)
+    if not (c_p > 0 and math.isfinite(c_p)):
+        raise IsfError("ctank must be > 0")
+    dq = dq_frac * c_p * v0_p
+    phases = 2 * np.pi * np.arange(N_PHASES) / N_PHASES
+    width = pulse_frac / f_p
+    t_inj, node_inj = [], []
+    for i in range(n_inj):
+        e, k = divmod(i, N_PHASES)
+        t_inj.append(t_j0 + (i * n_gap + k / N_PHASES) / f_p)
+        node_inj.append(entries[e])
+
+    def pulses(size):
+        return "\n".join(pulse(f"Iisf_inj{i}", "0", node_inj[i],
+                               size * scale[node_inj[i]] * dq, t_inj[i],
+                               width) for i in range(n_inj))
+
+    # 1. reference run: the pulses at zero charge
+    t_ref_stop = t_win + t_extra
+    ref = read_tran(runner, "ref",
+                    tran_deck(circ.full, saves, kick + "\n" + extra_lines
+                              + "\n" + pulses(0.0), tmax, t_ref_stop,
+                              control_lines),
+                    saves, t_ref_stop)
     t = ref["time"]
     vd = ref["v(tank_p)"] - ref["v(tank_n)"]
     cz = measure.crossings(t, vd, 0.0, "rise")
-    after = np.nonzero(cz >= t_settle)[0]
-    if len(after) == 0:
-        raise measure.NotSustained("reference run: no crossing after t_settle")
-    j0 = int(after[0])
-    before = t <= cz[j0] + (cz[j0 + 1] - cz[j0]) / 8
-    measure.sustained(t[before], vd[before], periods=20)
-    last = j0 + N_PHASES * n_gap
-    if last + 1 > len(cz) - 1:
+    j0 = int(np.argmin(np.abs(cz - t_j0)))
+    jp = int(after[0])
+    if j0 != jp or abs(cz[j0 - 1] - czp[jp - 1]) > 1e-4 / f_p:
+        raise IsfError("the reference run differs from the pilot before the "
+                       "first injection")
+    last = j0 + n_inj * n_gap
+    if last + 1 > len(cz) - 1 or cz[last + 1] > t_win:
         raise IsfError(
             f"reference run: the oscillation is slower than f_min_hz = "
             f"{f_min_hz:.4g} Hz; the injection schedule does not fit")
     m = (cz[j0 + 1] - cz[j0]) / 8              # the window holds both end crossings
     win = (t >= cz[j0] - m) & (t <= cz[last + 1] + m)
-    v0 = measure.sustained(t[win], vd[win], periods=N_PHASES * n_gap)
-    f0 = measure.frequency(t[win], vd[win], periods=N_PHASES * n_gap)
+    v0 = measure.sustained(t[win], vd[win], periods=n_inj * n_gap)
+    f0 = measure.frequency(t[win], vd[win], periods=n_inj * n_gap)
     period = 1 / f0
-    if period / tmax < 50:
-        raise IsfError(f"tmax {tmax:.3g} s gives {period / tmax:.0f} steps a "
-                       "period (fewer than 50)")
     c = float(ctank(f0)) if callable(ctank) else float(ctank)
     if not (c > 0 and math.isfinite(c)):
         raise IsfError("ctank must be > 0")
     qmax = c * v0
-    dq = dq_frac * qmax
-    phases = 2 * np.pi * np.arange(N_PHASES) / N_PHASES
-    width = pulse_frac * period
-    t_inj = np.array([cz[j0 + k * n_gap] + phases[k] / (2 * np.pi) *
-                      (cz[j0 + k * n_gap + 1] - cz[j0 + k * n_gap])
-                      for k in range(N_PHASES)])
+    # where the injections landed in the reference run (phase of their
+    # period, against 2 pi k / N): the pilot's frequency is extrapolated
+    land = []
+    for i in range(n_inj):
+        a, b = cz[j0 + i * n_gap], cz[j0 + i * n_gap + 1]
+        x = (t_inj[i] - a) / (b - a) - (i % N_PHASES) / N_PHASES
+        land.append(x - round(x))
+    land = 360 * np.array(land)
+    if np.abs(land).max() > 15:
+        raise IsfError(f"an injection landed {np.abs(land).max():.1f} deg from "
+                       "its phase (the pilot's frequency is off): raise t_settle")
     t_stop = cz[last] + period / 4
 
-    def injected(scale, name):
-        pulses = "\n".join(_pulse(f"Iisf_inj{k}", scale * dq, tk, width)
-                           for k, tk in enumerate(t_inj))
-        d = _read_tran(runner, name,
-                       _tran_deck(circ.full, saves, kick, pulses, tmax,
-                                  t_stop, 0.0, tmax), saves, t_stop)
-        return read_sequential(t, vd, d["time"],
-                               d["v(tank_p)"] - d["v(tank_n)"], j0, n_gap,
-                               n_read, N_PHASES, name)
+    def injected(size, name):
+        d = read_tran(runner, name,
+                      tran_deck(circ.full, saves,
+                                kick + "\n" + extra_lines + "\n" + pulses(size),
+                                tmax, t_stop, control_lines), saves, t_stop)
+        vdi = d["v(tank_p)"] - d["v(tank_n)"]
+        diff = state_difference(t, vd, d["time"], vdi, cz[j0 - 21],
+                                cz[j0 - 1])
+        return diff, read_sequential(t, vd, d["time"], vdi, j0, n_gap,
+                                     n_read, n_inj, name)
 
     # 2. and 3. the injected runs
-    full = injected(1.0, "inj_seq")
-    half = injected(0.5, "inj_seq_half")
-    gamma = isf_from_shifts(phases, full.shifts, dq, qmax)
-    gamma_half = isf_from_shifts(phases, half.shifts, dq / 2, qmax)
-    k_lin = int(np.argmax(np.abs(gamma)))
-    rms_h = float(np.sqrt(np.mean(gamma_half ** 2)))
+    diff_full, full = injected(1.0, "inj")
+    diff_half, half = injected(0.5, "inj_half")
+    state = {"inj": diff_full, "inj_half": diff_half}
+    gam = np.concatenate([isf_from_shifts(
+        phases, full.shifts[j * N_PHASES:(j + 1) * N_PHASES],
+        scale[e] * dq, qmax) for j, e in enumerate(entries)])
+    gam_h = np.concatenate([isf_from_shifts(
+        phases, half.shifts[j * N_PHASES:(j + 1) * N_PHASES],
+        scale[e] * dq / 2, qmax) for j, e in enumerate(entries)])
+    gammas = {e: gam[j * N_PHASES:(j + 1) * N_PHASES]
+              for j, e in enumerate(entries)}
+    gammas_half = {e: gam_h[j * N_PHASES:(j + 1) * N_PHASES]
+                   for j, e in enumerate(entries)}
+    rms_h = float(np.sqrt(np.mean(gam_h ** 2)))
     if rms_h == 0:
         raise IsfError("no phase shift at dq/2")
-    linearity = float(np.sqrt(np.mean(gamma ** 2)) / rms_h)
+    linearity = float(np.sqrt(np.mean(gam ** 2)) / rms_h)
     unit = dq / qmax
     base = max(abs(full.readings[0]), abs(half.readings[0]))
-    resid = float(full.amp_residual.max() / full.amp_peak.max())
-    drift = float(max(full.window_ptp.max(), half.window_ptp.max() * 2) / unit)
-    dev = full.readings[:-1]                 # phase advance before injection k
-    notes = f"""Sequential injections: {N_PHASES} in one run, {n_gap} reference periods apart
-(injection k in the period from rising crossing j0 + {n_gap} k, j0 the first after
-t_settle = {t_settle:.4g} s, times from the reference run), read as the mean phase
-over the {n_read} crossings before the next injection; 3 transient runs, tmax {tmax:.3g} s
+    sc = np.repeat([scale[e] for e in entries], N_PHASES)
+    sc = np.concatenate([[1.0], sc])            # gap 0 lies before any injection
+    drift = float(max((full.window_ptp / sc).max(),
+                      (half.window_ptp * 2 / sc).max()) / unit)
+    # a window's spread is judged against its own charge, with a floor: the
+    # phase read on a 4 ps grid carries a pattern of about 0.05 mrad peak to
+    # peak over 3 crossings, whatever the charge
+    moving = bool(np.any(full.window_ptp > np.maximum(
+        max_window_drift * unit * sc, PTP_FLOOR)) or np.any(
+        half.window_ptp > np.maximum(max_window_drift * unit * sc / 2, PTP_FLOOR)))
+    dev = full.readings[:-1]
+    lin_e = ", ".join(
+        f"{e} {np.sqrt(np.mean(gammas[e] ** 2)) / max(np.sqrt(np.mean(gammas_half[e] ** 2)), 1e-300):.4f}"
+        for e in entries)
+    notes = f"""Sequential injections: {n_inj} in one run ({N_PHASES} at each entry node, in the
+order {", ".join(entries)}), {n_gap} reference periods apart, read as the mean phase over the
+{n_read} crossings before the next injection; a pilot and 3 transient runs, tmax {tmax:.3g} s
 ({period / tmax:.0f} steps a period); reference run {t_ref_stop:.4g} s, injected runs {t_stop:.4g} s.
 Before the first injection the runs differ by {base:.2e} rad (limit {0.1 * unit:.2e}).
-Earlier injections moved the phase at which injection k landed by up to
-{np.abs(dev).max():.4f} rad ({np.degrees(np.abs(dev).max()):.2f} deg): Gamma is sampled there, not at 2 pi k / 12.
+Injections landed within {np.abs(land).max():.2f} deg of their phases in the reference run
+(times from the pilot's frequency); earlier injections moved the phase at which
+injection k landed by up to {np.abs(dev).max():.4f} rad ({np.degrees(np.abs(dev).max()):.2f} deg) more.
+The reference run carries the same pulses at zero charge (their breakpoints alone move the phase).
 Amplitude disturbance: largest just after an injection {1e3 * full.amp_peak.max():.3f} mV, largest in a
-reading window {1e3 * full.amp_residual.max():.3f} mV ({100 * resid:.1f} % of it; reported, not judged).
-Largest phase spread inside a reading window: {full.window_ptp.max():.2e} rad at dq,
-{half.window_ptp.max():.2e} rad at dq/2: {drift:.4f} of dq / q_max (limit {max_window_drift}).
-Gamma at dq/2, per phase: {" ".join(f"{g:+.4f}" for g in gamma_half)}
-linearity = rms Gamma at dq / rms Gamma at dq/2 = {linearity:.4f}; at phase {k_lin}:
-{gamma[k_lin]:+.5f} / {gamma_half[k_lin]:+.5f} = {gamma[k_lin] / gamma_half[k_lin]:.4f}."""
+reading window {1e3 * full.amp_residual.max():.3f} mV (reported, not judged).
+Largest phase spread inside a reading window: {drift:.4f} of its dq / q_max (limit {max_window_drift},
+or {PTP_FLOOR:g} rad for a small charge).
+Linearity per entry node: {lin_e}; charge per entry node (of dq):
+{", ".join(f"{e} {scale[e]:g}" for e in entries)}."""
+    for k, v in state.items():
+        if abs(v) > max_state_diff:
+            raise IsfError(
+                f"{k}: oscillates {100 * v:+.4f} % off the reference run before "
+                f"the first injection (limit {100 * max_state_diff:.3f} %): the "
+                "runs are not in one state")
     if base > 0.1 * unit:
         raise IsfError(f"the injected runs differ from the reference by "
                        f"{base:.3g} rad before any injection")
-    if drift > max_window_drift:
+    if moving:
         raise IsfError(f"the phase still moves inside a reading window "
-                       f"({drift:.3f} of dq / q_max, limit {max_window_drift})"
-                       ": raise n_gap")
-    spread = full.window_ptp[1:] * period / (2 * np.pi)
-    return _finish(runner, circ, folder, saves, t, ref, cz[j0],
-                   cz[j0 + 1] - cz[j0], phases, gamma, spread, k_lin,
-                   float(gamma_half[k_lin]), linearity, f0, v0, c, qmax, dq,
-                   offset_hz, mode="sequential", gamma_half_all=gamma_half,
-                   notes=notes)
+                       f"({drift:.3f} of its dq / q_max, limit {max_window_drift}"
+                       f", or {PTP_FLOOR:g} rad): raise n_gap")
+
+    # 4. frozen operating points: the reference period that starts at cz[j0]
+    targets = []
+    for k in range(N_PHASES):
+        tk = cz[j0] + phases[k] / (2 * np.pi) * (cz[j0 + 1] - cz[j0])
+        targets.append({n: float(np.interp(tk, t, ref[f"v({n})"]))
+                        for n in entries + freeze})
+    weights = [[gammas[e][k] for e in entries] for k in range(N_PHASES)]
+    act = run_noise(runner, "noise_active", circ.active + "\n" + extra_lines,
+                    entries, freeze,
+                    quiet, targets, weights, offset_hz, f0, control_lines)
+    reso = run_noise(runner, "noise_resonator", circ.resonator,
+                     ["tank_p", "tank_n"], [], [],
+                     [{"tank_p": 0.0, "tank_n": 0.0}], None, offset_hz, f0,
+                     (), weighted=False)
+    sp, sn = (reso[0][2][0].total[1] / R_SENSE) ** 2, (
+        reso[0][2][1].total[1] / R_SENSE) ** 2
+    if not np.isclose(sp, sn, rtol=0.01):
+        raise IsfError("the resonator's noise is not a current between "
+                       "tank_p and tank_n (its two senses differ)")
+    den = _den(qmax, offset_hz)
+    g_res = gammas["tank_n"] - gammas["tank_p"]
+    l_res = float(np.mean(g_res ** 2) * sp / den)
+
+    sources = _sources(act, entries, direct, gammas)
+    parts = combine(phases, gammas, qmax, offset_hz, sources)
+    if through:
+        sources, parts, sign_note = _sign_pass(
+            runner, circ.active + "\n" + extra_lines, entries, freeze,
+            targets, weights, offset_hz, f0, control_lines, gammas, qmax,
+            phases, sources, parts, through, sign_db)
+        notes += "\n" + sign_note
+    # self-check of the conventions: a direct source's density at W is
+    # (Gamma_b - Gamma_a)^2 times its own
+    w_white = {d: np.array([a[1].device[d][1] ** 2 for a in act])
+               for d in act[0][1].device}
+    total_w = float(np.mean([a[1].total[1] ** 2 for a in act]) / den)
+    checks = []
+    for s, pt in zip(sources, parts):
+        if s.kind == "direct" and pt.l_white > 1e-3 * total_w:
+            at_w = float(np.mean(w_white[s.name]) / den)
+            checks.append((s.name, at_w / pt.l_white))
+    bad = [(n, r) for n, r in checks if not 0.98 <= r <= 1.02]
+    l_white = sum(p.l_white for p in parts) + l_res
+    l_flk = sum(p.l_flicker for p in parts)
+    notes += "\nDirect sources, density at W over (Gamma_b - Gamma_a)^2 S (must be 1): " + (
+        ", ".join(f"{n} {r:.4f}" for n, r in checks) or "none large enough")
+    order = sorted(parts, key=lambda s: s.l_white + s.l_flicker, reverse=True)
+    res = IsfResult(
+        f0_hz=f0, v0=v0, ctank=c, qmax=qmax, offset_hz=offset_hz, dq=dq,
+        phases=phases, entries=entries, gammas=gammas,
+        gammas_half=gammas_half, linearity=linearity, state_diff=state,
+        sources=order, l_resonator=l_res, l_white=l_white, l_flicker=l_flk,
+        dbc_white=10 * math.log10(l_white),
+        dbc_flicker=10 * math.log10(l_flk) if l_flk > 0 else -math.inf,
+        dbc_hz=10 * math.log10(l_white + l_flk), cpu_s=runner.cpu_s,
+        cpu_by_run=dict(runner.cpu_by_run), runs=list(runner.runs), ref=ref,
+        t_window_end=t_win, direct_check=dict(checks), notes=notes)
+    with open(os.path.join(folder, "isf_report.txt"), "w") as f:
+        f.write(res.report())
+    if bad:
+        raise IsfError("a direct source's density at W does not match its "
+                       f"own through Gamma_b - Gamma_a: {bad[:3]} (see "
+                       "isf_report.txt)")
+    if not 0.9 <= linearity <= 1.1:
+        raise IsfError(f"linearity ratio {linearity:.4f} outside 0.9 .. 1.1 "
+                       "(see isf_report.txt)")
+    return res
 
 
-# ====================================================================== command
+def _sign_deck(circuit, entries, freeze, nodes, volts, targets, weights,
+               f_off, control_lines):
+    """Frozen points again; at each, a unit AC current at f_off into each
+    node in turn, and the transfer to W (the weights as in the noise deck)."""
+    t0 = targets[0]
+    # Sparse 1.3, as in the noise deck: the frozen operating points did not
+    # converge with the configuration's KLU ("too many iterations")
+    lines = ["* isf driver: frozen operating points, AC transfer to W", circuit,
+             ".option sparse"]
+    for j, n in enumerate(entries):
+        lines += [f"Risf_e{j} {n} isf_e{j} {R_SENSE} noisy=0",
+                  f"Visf_e{j} isf_e{j} 0 dc {t0[n]:.9e}"]
+    for j, n in enumerate(freeze):
+        lines += [f"Lisf_x{j} {n} isf_x{j} {L_FREEZE}",
+                  f"Visf_x{j} isf_x{j} 0 dc {t0[n]:.9e}"]
+    prev = "0"
+    for j, n in enumerate(entries):
+        lines.append(f"Eisf_w{j} isf_w{j} {prev} {n} isf_e{j} 0")
+        prev = f"isf_w{j}"
+    for j, n in enumerate(nodes):
+        lines.append(f"Iisf_s{j} 0 {n} dc 0 ac 0")
+    lines += [".control", *control_lines]
+    srcs = ([f"visf_e{j}" for j in range(len(entries))]
+            + [f"visf_x{j}" for j in range(len(freeze))])
+    held = list(entries) + list(freeze)
+    out = f"v(isf_w{len(entries) - 1})"
+    for k, tg in enumerate(targets):
+        for n, s in zip(held, srcs):
+            lines.append(f"alter {s} dc = {tg[n]:.9e}")
+        for j in range(len(entries)):
+            lines.append(f"alter eisf_w{j} gain = {weights[k][j] / R_SENSE:.9e}")
+        lines.append("op")
+        lines.append(f"echo isf_v {k} " + " ".join(
+            "0" if n == "0" else f"$&v({n})" for n in volts))
+        for j in range(len(nodes)):
+            lines += [f"alter @iisf_s{j}[acmag] = 1",
+                      f"ac lin 1 {f_off:.9e} {f_off:.9e}",
+                      f"let isf_re = real({out})", f"let isf_im = imag({out})",
+                      f"echo isf_ac {k} {j} $&isf_re $&isf_im",
+                      "destroy all", f"alter @iisf_s{j}[acmag] = 0"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(
-        prog="python -m nyatank.isf",
-        description="Phase-noise estimate (ISF by charge injection, .noise at "
-                    "frozen operating points).")
-    ap.add_argument("--circuit", required=True, help="circuit text file")
-    ap.add_argument("--ctank", required=True, type=float,
-                    help="differential tank capacitance, F")
-    ap.add_argument("--offset", type=float, default=1e6, help="offset, Hz")
-    ap.add_argument("--dir", required=True, help="run folder")
-    ap.add_argument("--ngspice", default="ngspice -b", help="ngspice command")
-    ap.add_argument("--tsettle", type=float, default=100e-9,
-                    help="settling time after the kick, s")
-    ap.add_argument("--kick", type=float, default=0.2,
-                    help="kick, V differential (charge ctank * kick)")
-    ap.add_argument("--freeze", default="",
-                    help="extra nodes to freeze, comma-separated")
-    ap.add_argument("--spiceinit", default=None,
-                    help="file whose lines go into each run's .spiceinit "
-                         "(osdi lines, for instance)")
-    ap.add_argument("--steps-per-period", type=int, default=200,
-                    help="largest time step of the injection runs, per period")
-    ap.add_argument("--n-wait", type=int, default=10,
-                    help="periods between the injection and the phase reading")
-    ap.add_argument("--n-meas", type=int, default=10,
-                    help="crossings averaged for the phase reading")
-    ap.add_argument("--timeout", type=float, default=None,
-                    help="seconds per ngspice run (none by default)")
-    ap.add_argument("--sequential", action="store_true",
-                    help="sequential injections (3 transient runs); needs --fmin")
-    ap.add_argument("--fmin", type=float, default=None,
-                    help="sequential: lowest expected frequency, Hz (sizes "
-                         "the reference run)")
-    ap.add_argument("--tmax", type=float, default=2e-12,
-                    help="sequential: largest time step, s")
-    ap.add_argument("--n-gap", type=int, default=9,
-                    help="sequential: reference periods between injections")
-    ap.add_argument("--n-read", type=int, default=3,
-                    help="sequential: crossings averaged per reading")
-    a = ap.parse_args(argv)
-    freeze = [n.strip() for n in a.freeze.split(",") if n.strip()]
-    try:
-        for path in (a.circuit, a.spiceinit):
-            if path is not None and not os.path.isfile(path):
-                raise IsfError(f"{path}: no such file")
-        with open(a.circuit) as f:
-            text = f.read()
-        init = []
-        if a.spiceinit:
-            with open(a.spiceinit) as f:
-                init = [ln.rstrip("\n") for ln in f]
-        if a.sequential:
-            r = estimate_sequential(
-                text, a.ctank, a.offset, a.dir, ngspice=a.ngspice,
-                f_min_hz=a.fmin, t_settle=a.tsettle, tmax=a.tmax,
-                kick_v=a.kick, freeze_nodes=freeze, spiceinit_lines=init,
-                n_gap=a.n_gap, n_read=a.n_read, timeout_s=a.timeout)
+
+def _sign_pass(runner, circuit, entries, freeze, targets, weights, f_off, f0,
+               control_lines, gammas, qmax, phases, sources, parts, through,
+               sign_db):
+    """Sign the dc term of the listed sources through the circuit whose
+    bound is within sign_db of the largest flicker part (see the docstring)."""
+    top = max([p.l_flicker for p in parts] + [0.0])
+    limit = top * 10 ** (-sign_db / 10)
+    devices = [s.name for s in sources]
+    pick = {}
+    for path, (a, b) in through.items():
+        d = match_device(devices, path)
+        i = devices.index(d)
+        if sources[i].kind != "through":
+            raise IsfError(f"{path} is listed as direct and through")
+        if parts[i].l_flicker_bound >= limit and parts[i].l_flicker_bound > 0:
+            pick[d] = (a, b)
+    if not pick:
+        return sources, parts, "AC phase: no source through the circuit near the largest."
+    nodes = sorted({n for ab in pick.values() for n in ab
+                    if n != "0" and n not in entries})
+    volts = sorted({n for ab in pick.values() for n in ab})
+    deck = _sign_deck(circuit, entries, freeze, nodes, volts, targets,
+                      weights, f_off, control_lines)
+    log = runner.run("sign_ac", deck)
+    h, v = {}, {}
+    for m in re.finditer(r"^isf_ac (\d+) (\d+) (\S+) (\S+)\s*$", log, re.M):
+        try:
+            h[(int(m.group(1)), int(m.group(2)))] = complex(
+                float(m.group(3)), float(m.group(4)))
+        except ValueError:
+            raise IsfError(f"sign_ac: unparsed {m.group(0)!r}") from None
+    for m in re.finditer(r"^isf_v (\d+) (.*)$", log, re.M):
+        try:
+            v[int(m.group(1))] = dict(zip(volts, (float(x) for x in m.group(2).split())))
+        except ValueError:
+            raise IsfError(f"sign_ac: unparsed {m.group(0)!r}") from None
+    n = len(targets)
+    for k in range(n):
+        if k not in v or len(v[k]) != len(volts) or any(
+                (k, j) not in h for j in range(len(nodes))):
+            raise IsfError(f"sign_ac: phase {k} not printed")
+
+    def trans(node, k):
+        if node == "0":
+            return 0j
+        if node in entries:
+            return complex(gammas[node][k])
+        return h[(k, nodes.index(node))]
+
+    rows = []
+    for d, (a, b) in pick.items():
+        i = devices.index(d)
+        hk = np.array([trans(b, k) - trans(a, k) for k in range(n)])
+        if np.any(np.abs(hk) == 0):
+            raise IsfError(f"{d}: no transfer to W at some phase")
+        s = sources[i]
+        sources[i] = Source(s.name, s.kind, s.s_white, s.s_flicker,
+                            (a, b), np.array([v[k][a] if a != "0" else 0.0 for k in range(n)]),
+                            np.array([v[k][b] if b != "0" else 0.0 for k in range(n)]),
+                            hk / np.abs(hk))
+        rows.append(d)
+    parts = combine(phases, gammas, qmax, f_off, sources)
+    return sources, parts, ("AC phase (signed dc term) for: " + ", ".join(rows)
+                            + f"; transfer nodes {', '.join(nodes)}.")
+
+
+def _sources(act, entries, direct, gammas):
+    """The Source list from the frozen runs: each device once."""
+    devices = list(act[0][1].device)
+    for a in act:
+        if list(a[1].device) != devices or any(
+                list(e.device) != devices for e in a[2]):
+            raise IsfError("the noise runs do not list the same devices")
+    named = {}
+    for path, (a, b) in direct.items():
+        d = match_device(devices, path)
+        if d in named:
+            raise IsfError(f"device {d} listed twice as direct")
+        named[d] = (a, b)
+    out = []
+    for d in devices:
+        if d in named:
+            a, b = named[d]
+            j = entries.index(a) if a in entries else entries.index(b)
+            sw = np.array([(x[2][j].device[d][1] / R_SENSE) ** 2 for x in act])
+            sf = np.array([(x[2][j].flicker[d][0] / R_SENSE) ** 2 for x in act])
+            out.append(Source(d, "direct", sw, sf, (a, b),
+                              np.array([x[0][a] if a != "0" else 0.0 for x in act]),
+                              np.array([x[0][b] if b != "0" else 0.0 for x in act])))
         else:
-            r = estimate(text, a.ctank, a.offset, a.dir, ngspice=a.ngspice,
-                         t_settle=a.tsettle, kick_v=a.kick,
-                         freeze_nodes=freeze, spiceinit_lines=init,
-                         steps_per_period=a.steps_per_period,
-                         n_wait=a.n_wait, n_meas=a.n_meas,
-                         timeout_s=a.timeout)
-    except (IsfError, measure.MeasureError) as e:
-        print(f"isf: FAILED, no estimate: {e}", file=sys.stderr)
-        return 1
-    print(f"report: {os.path.join(os.path.abspath(a.dir), 'isf_report.txt')}")
-    print(f"{ESTIMATE_LABEL}, phase noise at {a.offset:.4g} Hz offset "
-          "(white + flicker bound):")
-    print(f"dbc_hz = {r.dbc_hz:.2f}")
-    print("ISF estimate, white part alone:")
-    print(f"dbc_hz_white = {r.dbc_hz_white:.2f}")
-    print("ISF estimate, flicker through Gamma's dc term (one sign per source):")
-    print(f"dbc_hz_flicker_dc = {r.dbc_hz_flicker_dc:.2f}")
-    print("ISF estimate's linearity check, shift per charge at dq over dq/2:")
-    print(f"linearity_ratio = {r.linearity:.4f}")
-    print("Oscillation of the estimator's reference run (schematic):")
-    print(f"f0_ghz = {r.f0_hz / 1e9:.5f}")
-    print(f"v0_v = {r.v0:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+            sw = np.array([x[1].device[d][1] ** 2 for x in act])
+            sf = np.array([x[1].flicker[d][0] ** 2 for x in act])
+            out.append(Source(d, "through", sw, sf))
+    return out

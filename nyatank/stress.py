@@ -155,7 +155,7 @@ def deck(header, netlist, devs, code, vtune):
         *[f"VC{b} CS{b} 0 {{vdd*{(code >> b) & 1}}}\nRC{b} CS{b} CODE{b} 1k" for b in range(6)],
         "XDUT VDD 0 EN IBIAS VTUNE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 "
         "DIVI_P DIVI_N DIVQ_P DIVQ_N nyatank",
-        ".ic v(xdut.xana.tank_p)=0.9 v(xdut.xana.tank_n)=0.5 v(divq_p)={vdd} v(divq_n)={0.66*vdd}",
+        ".ic v(xdut.xana.tank_p)={vdd-0.3} v(xdut.xana.tank_n)={vdd-0.8} v(divq_p)={vdd} v(divq_n)={0.66*vdd}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(nets + ["xdut.xana.tank_p", "xdut.xana.tank_n"]),
         f"alterparam vtune={vtune}", "reset",

@@ -1,8 +1,11 @@
-"""Tests of nyatank.isf: the formula on made-up ISFs, the known-answer tank in
-ngspice against Leeson (written here, independently of isf.py), and failures
-that must raise."""
+"""Tests of nyatank.isf: the formula on made-up ISFs and sources, the reading
+of injected runs and of ngspice's noise files, the known-answer tank in
+ngspice against Leeson (written here, independently of isf.py), a tank with
+two unequal flicker sources, each noisy in its own half-cycle, whose dc
+terms are written here, and failures that must raise."""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -11,6 +14,7 @@ import pytest
 from nyatank import isf, measure
 
 PH = 2 * np.pi * np.arange(12) / 12
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 # ------------------------------------------------------------ pure functions
@@ -38,7 +42,6 @@ def test_white_part_of_a_cosine_isf():
 
 
 def test_cyclostationary_white_part():
-    # noise only where Gamma is largest counts more than noise where it is 0
     q, f = 2e-12, 1e6
     at_peak = np.where(np.abs(np.cos(PH)) > 0.99, 1e-22, 0.0)     # phases 0, 6
     at_zero = np.where(np.abs(np.cos(PH)) < 0.01, 1e-22, 0.0)     # phases 3, 9
@@ -52,12 +55,9 @@ def test_cyclostationary_white_part():
 def test_flicker_through_the_dc_term():
     q, f, sf = 2e-12, 1e6, 1e-21
     den = 2 * q * q * (2 * math.pi * f) ** 2
-    # a symmetric ISF has no dc term: no flicker through it; the bound is
-    # (mean |cos|)^2 = (7.4641/12)^2 of the stationary density
     lw, ldc, lb = isf.phase_noise_parts(PH, np.cos(PH), 0.0, q, f, sf)
     assert lw == 0.0 and ldc == pytest.approx(0.0, abs=1e-40)
     assert lb == pytest.approx((7.464101615 / 12) ** 2 * sf / den, rel=1e-8)
-    # Gamma = 0.3 + cos: c0 = 0.3, L = c0^2 S_f / (2 q^2 dw^2)
     lw, ldc, lb = isf.phase_noise_parts(PH, 0.3 + np.cos(PH), 0.0, q, f, sf)
     assert ldc == pytest.approx(0.09 * sf / den, rel=1e-9)
     assert lb >= ldc
@@ -67,12 +67,153 @@ def test_flicker_through_the_dc_term():
         isf.phase_noise_dbc(PH, np.cos(PH), 0.0, q, f)          # no noise at all
 
 
+def half_cycle_sources(ka=4.0, kb=1.0):
+    """Two direct sources, A from rail 'r' into tank_p, B into tank_n, each
+    a flicker current alpha = sqrt(k) (1 + sin(phi - 30 deg)) or its
+    mirror, noisy in its own half-cycle; single-ended ISFs cos/2, -cos/2."""
+    g = {"tank_p": np.cos(PH) / 2, "tank_n": -np.cos(PH) / 2}
+    ia = 1 + np.sin(PH - np.pi / 6)
+    ib = 1 + np.sin(PH + np.pi - np.pi / 6)
+    one = np.ones(12)
+    a = isf.Source("A", "direct", 0 * one, ka * ia ** 2, ("r", "tank_p"),
+                   one, 0 * one)
+    b = isf.Source("B", "direct", 0 * one, kb * ib ** 2, ("r", "tank_n"),
+                   one, 0 * one)
+    return g, a, b
+
+
+def test_two_unequal_sources_each_in_its_half_cycle():
+    q, f = 1.0, 1 / (2 * math.pi)                # den = 2
+    g, a, b = half_cycle_sources()
+    pa, pb = isf.combine(PH, g, q, f, [a, b])
+    # A: c = mean(cos/2 * 2 (1 + sin(phi - 30))) = mean(cos sin(phi - 30)) =
+    # -sin(30)/2 = -1/4;  B, mirrored, the same with sqrt(1/4) of A's size
+    assert pa.l_flicker == pytest.approx(0.25 ** 2 / 2, rel=1e-9)
+    assert pb.l_flicker == pytest.approx(0.125 ** 2 / 2, rel=1e-9)
+    assert pa.method == "dc term"
+    # the summed density through a differential ISF (the old estimate) loses
+    # it: for equal sources it is exactly zero
+    g2, a2, b2 = half_cycle_sources(1.0, 1.0)
+    summed = isf.phase_noise_parts(PH, np.cos(PH), 0.0, q, f,
+                                   (a2.s_flicker + b2.s_flicker) / 4)[1]
+    assert summed == pytest.approx(0.0, abs=1e-30)
+    both = sum(p.l_flicker for p in isf.combine(PH, g2, q, f, [a2, b2]))
+    assert both == pytest.approx(2 * 0.125 ** 2 / 2, rel=1e-9)
+    # the bound is larger: mean(|cos| (1 + sin(phi - 30)))
+    assert pa.l_flicker_bound > 2 * pa.l_flicker
+    # the order of the sources does not change them
+    pb2, pa2 = isf.combine(PH, g, q, f, [b, a])
+    assert (pa2.l_flicker, pb2.l_flicker) == (pa.l_flicker, pb.l_flicker)
+
+
+def test_direct_source_keeps_the_sign_of_its_current():
+    q, f = 1.0, 1 / (2 * math.pi)
+    g = {"tank_p": np.cos(PH) / 2, "tank_n": -np.cos(PH) / 2}
+    # a current that reverses with cos: its flicker reverses too, so the dc
+    # term is mean(cos/2 * cos) = 1/4; without the sign it would be 0
+    cur = np.cos(PH)
+    s = isf.Source("R", "direct", np.zeros(12), cur ** 2, ("r", "tank_p"),
+                   cur, np.zeros(12))
+    p, = isf.combine(PH, g, q, f, [s])
+    assert p.l_flicker == pytest.approx(0.25 ** 2 / 2, rel=1e-9)
+    # between two entry nodes: Gamma_b - Gamma_a; a to b and b to a the same
+    s2 = isf.Source("S", "direct", np.full(12, 2.0), np.zeros(12),
+                    ("tank_p", "tank_n"), np.ones(12), np.zeros(12))
+    p2, = isf.combine(PH, g, q, f, [s2])
+    assert p2.l_white == pytest.approx(np.mean(np.cos(PH) ** 2) * 2 / 2)
+    # a source through the circuit: its flicker at its bound
+    t = isf.Source("T", "through", np.zeros(12), (np.cos(PH) / 2) ** 2)
+    pt, = isf.combine(PH, g, q, f, [t])
+    assert pt.method == "bound"
+    assert pt.l_flicker == pytest.approx(np.mean(np.abs(np.cos(PH)) / 2) ** 2 / 2)
+    with pytest.raises(isf.IsfError, match="entry"):
+        isf.combine(PH, g, q, f, [isf.Source("X", "direct", np.zeros(12),
+                                             np.zeros(12), ("r", "s"),
+                                             np.ones(12), np.zeros(12))])
+    with pytest.raises(isf.IsfError):
+        isf.combine(PH, g, q, f, [isf.Source("Y", "other", np.zeros(12),
+                                             np.zeros(12))])
+
+
+# ------------------------------------------------------------ noise files
+
+def test_noise_spectrum_groups_devices():
+    s = isf.noise_spectrum(os.path.join(CASES, "isf_noise_two_sources.raw"))
+    assert sorted(s.device) == ["ra", "rb"]
+    assert np.allclose(s.freq, [1e6, 2.516044747e9])
+    assert s.flicker["ra"][0] == pytest.approx(4.261231265376763e-12)
+    assert s.device["rb"][1] == pytest.approx(3.265779046399185e-13)
+    assert isf.match_device(s.device, "ra") == "ra"
+    with pytest.raises(isf.IsfError):
+        isf.match_device(s.device, "rc")
+
+
+def _raw(names, rows):
+    head = ["Title: t", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}",
+            "Variables:"] + [f"\t{i}\t{n}\tvoltage-density" for i, n in enumerate(names)]
+    vals = ["Values:"]
+    for k, r in enumerate(rows):
+        vals.append(f" {k}\t{r[0]:.9e}")
+        vals += [f"\t{x:.9e}" for x in r[1:]]
+    return "\n".join(head + vals) + "\n"
+
+
+def test_noise_spectrum_names_with_spaces_and_twin_parts(tmp_path):
+    # a poly resistor's parts carry spaces; a PSP device gives two parts
+    # both named _flicker: each counts
+    names = ["frequency", "onoise_n.x.nr1", "onoise_n.x.nr1_body 1/f noise",
+             "onoise_n.x.nr1_body thermal noise", "onoise_n.m.nsg13_lv_nmos",
+             "onoise_n.m.nsg13_lv_nmos_flicker", "onoise_n.m.nsg13_lv_nmos_flicker",
+             "onoise_n.m.nsg13_lv_nmos_idid", "onoise_spectrum"]
+    r1 = [3.0, 4.0]                     # parts, total 5
+    m = [1.0, 2.0, 2.0]                 # total 3
+    row = [1e6, 5.0, *r1, 3.0, *m, math.sqrt(34.0)]
+    p = tmp_path / "n.raw"
+    p.write_text(_raw(names, [row, [2e9] + row[1:]]))
+    s = isf.noise_spectrum(str(p))
+    assert s.flicker["n.x.nr1"][0] == pytest.approx(3.0)
+    assert s.flicker["n.m.nsg13_lv_nmos"][0] == pytest.approx(math.sqrt(5.0))
+    assert isf.match_device(s.device, "m") == "n.m.nsg13_lv_nmos"
+    # parts that do not add up, and devices that do not add up, fail
+    bad = list(row)
+    bad[2] = 1.0
+    p.write_text(_raw(names, [bad, [2e9] + bad[1:]]))
+    with pytest.raises(isf.IsfError, match="do not add up"):
+        isf.noise_spectrum(str(p))
+    bad = list(row)
+    bad[-1] = 9.0
+    p.write_text(_raw(names, [bad, [2e9] + bad[1:]]))
+    with pytest.raises(isf.IsfError, match="add up"):
+        isf.noise_spectrum(str(p))
+
+
+def test_garbled_noise_files_fail(tmp_path):
+    with pytest.raises(isf.IsfError, match="no such file"):
+        isf.read_raw_ascii(str(tmp_path / "missing.raw"))
+    good = open(os.path.join(CASES, "isf_noise_two_sources.raw")).read()
+    p = tmp_path / "n.raw"
+    p.write_text(good.replace("1.283596636442011e-11", "1.28x"))
+    with pytest.raises(isf.IsfError, match="not a number"):
+        isf.read_raw_ascii(str(p))
+    p.write_text(good.rsplit("\n", 3)[0])                    # cut short
+    with pytest.raises(isf.IsfError, match="values"):
+        isf.read_raw_ascii(str(p))
+    p.write_text(good.replace("Values:", "Vals:"))
+    with pytest.raises(isf.IsfError, match="raw"):
+        isf.read_raw_ascii(str(p))
+    p.write_text(good.replace("onoise_spectrum", "onoise_x"))
+    with pytest.raises(isf.IsfError, match="onoise_spectrum"):
+        isf.noise_spectrum(str(p))
+
+
 # ------------------------------------------------------------ known answer
 
 K = 1.380649e-23
 T_KELVIN = 300.15            # ngspice's default 27 C, set in the deck too
-L_H, C_F, R_OHM, VS, V0 = 1e-9, 4e-12, 500.0, 0.1, 0.5
-R_CM = 1e6                   # noiseless common-mode references, each node
+L_H, C_F, CG, R_OHM, VS, V0 = 1e-9, 3.5e-12, 1e-12, 500.0, 0.1, 0.5
+CD = C_F + CG / 2            # differential capacitance: C1 + Cg/2
+R_CM = 10e3                  # noiseless common-mode references, each node
 
 
 def limiter_gain():
@@ -85,7 +226,7 @@ def limiter_gain():
     return g_loss * V0 / i1
 
 
-def tank_text():
+def tank_text(extra=""):
     g1 = limiter_gain()
     return f"""* ideal differential LC tank: the only noise is R1
 .temp 27
@@ -94,78 +235,112 @@ L1 tank_p tank_n {L_H}
 C1 tank_p tank_n {C_F}
 R1 tank_p tank_n {R_OHM}
 * isf: resonator end
+* capacitance to ground, for single-ended injection
+Cgp tank_p 0 {CG}
+Cgn tank_n 0 {CG}
 * noiseless limiting negative conductance, sized for V0 = {V0} V
 Bneg tank_p tank_n I = -{g1:.9e}*{VS}*tanh(v(tank_p,tank_n)/{VS})
 Rcp tank_p 0 {R_CM} noisy=0
 Rcn tank_n 0 {R_CM} noisy=0
-"""
+{extra}"""
 
 
 def leeson_dbc(offset):
     """Leeson with F = 1: L = 2kT/P_sig * (w0 / (2 Q dw))^2, P_sig = V0^2/(2R),
     Q = w0 R C; w0 cancels."""
-    w0 = 1 / math.sqrt(L_H * C_F)
+    w0 = 1 / math.sqrt(L_H * CD)
     p_sig = V0 ** 2 / (2 * R_OHM)
-    q = w0 * R_OHM * C_F
+    q = w0 * R_OHM * CD
     dw = 2 * math.pi * offset
     return 10 * math.log10(2 * K * T_KELVIN / p_sig * (w0 / (2 * q * dw)) ** 2)
 
 
 def test_leeson_form():
-    # the same figure as kT / (R C^2 V0^2 dw^2)
     dw = 2 * math.pi * 1e6
-    direct = 10 * math.log10(K * T_KELVIN / (R_OHM * C_F ** 2 * V0 ** 2 * dw ** 2))
+    direct = 10 * math.log10(K * T_KELVIN / (R_OHM * CD ** 2 * V0 ** 2 * dw ** 2))
     assert leeson_dbc(1e6) == pytest.approx(direct, abs=1e-9)
 
 
+def run_tank(tmp_path, text=None, **kw):
+    args = dict(f_min_hz=2.3e9, kick_q=CD * 0.2, t_settle=30e-9, tmax=2e-12)
+    args.update(kw)
+    return isf.estimate(text or tank_text(), ["tank_p", "tank_n"], CD, 1e6,
+                        str(tmp_path), **args)
+
+
 def test_known_answer_tank(tmp_path):
-    res = isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                       t_settle=30e-9)
+    res = run_tank(tmp_path / "run")
     expect = leeson_dbc(1e6)
-    print(f"\nISF estimate {res.dbc_hz:.3f} dBc/Hz, Leeson F=1 {expect:.3f}, "
-          f"difference {res.dbc_hz - expect:+.3f} dB, linearity "
+    print(f"\nISF estimate {res.dbc_white:.3f} dBc/Hz, Leeson F=1 {expect:.3f}, "
+          f"difference {res.dbc_white - expect:+.3f} dB, linearity "
           f"{res.linearity:.4f}, CPU {res.cpu_s:.1f} s")
-    assert res.dbc_hz == pytest.approx(expect, abs=0.5)
+    assert res.dbc_white == pytest.approx(expect, abs=0.5)
+    assert res.l_flicker == 0.0
     assert res.v0 == pytest.approx(V0, rel=0.01)
-    assert res.f0_hz == pytest.approx(1 / (2 * math.pi * math.sqrt(L_H * C_F)), rel=0.01)
-    # the ISF of the tank, phase 0 at the rising zero crossing: cos(phi)
-    assert res.gamma[0] == pytest.approx(1.0, abs=0.05)
-    assert res.gamma[6] == pytest.approx(-1.0, abs=0.05)
-    assert abs(res.gamma[3]) < 0.05 and abs(res.gamma[9]) < 0.05
-    assert 0.9 <= res.linearity <= 1.1
-    # the noise is the resistor's, 4kT/R, and nothing else
-    assert res.s_resonator_f0 == pytest.approx(4 * K * T_KELVIN / R_OHM, rel=1e-3)
-    assert np.all(res.s_active_f0 < 1e-3 * res.s_resonator_f0)
+    assert res.f0_hz == pytest.approx(1 / (2 * math.pi * math.sqrt(L_H * CD)), rel=0.01)
+    # single-ended ISFs, phase 0 at the rising zero crossing: +-cos/2
+    assert np.allclose(res.gammas["tank_p"], np.cos(PH) / 2, atol=0.03)
+    assert np.allclose(res.gammas["tank_n"], -np.cos(PH) / 2, atol=0.03)
+    assert np.allclose(res.gammas_half["tank_p"], np.cos(PH) / 2, atol=0.03)
+    assert 0.95 <= res.linearity <= 1.05
+    assert all(abs(v) < 1e-6 for v in res.state_diff.values())
+    # the noise is the resistor's, 4kT/R, through Gamma_n - Gamma_p = -cos
+    assert res.l_resonator == pytest.approx(res.l_white, rel=1e-9)
+    assert [r for r in res.runs if not r.startswith("noise")] == [
+        "pilot", "ref", "inj", "inj_half"]
     assert res.cpu_s < 60
     assert (tmp_path / "run" / "isf_report.txt").read_text().startswith("ISF estimate")
 
 
-def test_command_line_prints_labelled_estimate(tmp_path, capsys):
-    circ = tmp_path / "tank.cir"
-    circ.write_text(tank_text())
-    rc = isf.main(["--circuit", str(circ), "--ctank", str(C_F), "--offset",
-                   "1e6", "--dir", str(tmp_path / "run"), "--tsettle", "30e-9"])
-    out = capsys.readouterr().out.splitlines()
-    assert rc == 0
-    i = [k for k, ln in enumerate(out) if ln.startswith("dbc_hz =")]
-    assert len(i) == 1 and "ISF estimate" in out[i[0] - 1]
-    assert float(out[i[0]].split("=")[1]) == pytest.approx(leeson_dbc(1e6), abs=0.5)
-    assert any(ln.startswith("linearity_ratio =") for ln in out)
+TH = math.radians(30)        # lag of the sources' drive
+RQ, RA, VOFF = 1e3, 1e5, 0.15
+KFA, KFB = 4e-4, 1e-4        # unequal
 
 
-def test_command_line_sequential(tmp_path, capsys):
-    circ = tmp_path / "tank.cir"
-    circ.write_text(tank_text())
-    base = ["--circuit", str(circ), "--ctank", str(C_F), "--dir",
-            str(tmp_path / "run"), "--tsettle", "30e-9", "--sequential"]
-    assert isf.main(base) == 1                       # no --fmin: fails
-    assert "fmin" in capsys.readouterr().err.lower().replace("f_min_hz", "fmin")
-    assert isf.main(base + ["--fmin", "2.3e9"]) == 0
-    out = capsys.readouterr().out.splitlines()
-    i = [k for k, ln in enumerate(out) if ln.startswith("dbc_hz =")]
-    assert len(i) == 1 and "ISF estimate" in out[i[0] - 1]
-    assert float(out[i[0]].split("=")[1]) == pytest.approx(leeson_dbc(1e6), abs=0.5)
-    assert "Sequential" in (tmp_path / "run" / "isf_report.txt").read_text()
+def two_source_text():
+    """Two flicker resistors (R model kf, af = 2: S = kf I^2 / f), RA from a
+    quiet node xa into tank_p and RB from xb into tank_n; xa = VOFF + a
+    copy of tank_p lagged 30 deg by an RC (buffered, so nothing loads the
+    tank but the 100 kOhm resistors), xb the same from tank_n.  Each current
+    is one-signed and largest in its own half-cycle."""
+    w0 = 1 / math.sqrt(L_H * CD)
+    cq = math.tan(TH) / (w0 * RQ)
+    out = []
+    for s, node, kf in (("a", "tank_p", KFA), ("b", "tank_n", KFB)):
+        out += [f"Eq{s} qi{s} 0 {node} 0 1", f"Rq{s} qi{s} q{s} {RQ} noisy=0",
+                f"Cq{s} q{s} 0 {cq:.6e}", f"Ex{s} x{s}0 0 q{s} 0 1",
+                f"Vx{s} x{s} x{s}0 dc {VOFF}", f"R{s} x{s} {node} {RA} rf{s}",
+                f".model rf{s} R(kf={kf} af=2)"]
+    return tank_text("\n".join(out) + "\n")
+
+
+def test_two_unequal_sources_in_ngspice(tmp_path):
+    """Known dc term: I_A = (xa - v_p)/RA, v_p = (V0/2) sin phi, xa = VOFF +
+    cos(TH) (V0/2) sin(phi - TH); Gamma_p = cos(phi)/2, so
+    mean(Gamma_p I_A) = -V0 sin(2 TH) / (16 RA), c_A = sqrt(kf_A / f) times
+    that; B mirrors A with kf_B."""
+    res = run_tank(tmp_path / "run", two_source_text(),
+                   direct={"ra": ("xa", "tank_p"), "rb": ("xb", "tank_n")},
+                   freeze_nodes=["qa", "qb"])
+    den = 2 * (CD * V0) ** 2 * (2 * math.pi * 1e6) ** 2
+    m = V0 * math.sin(2 * TH) / (16 * RA)
+    la, lb = KFA / 1e6 * m * m / den, KFB / 1e6 * m * m / den
+    got = {s.name: s for s in res.sources}
+    print(f"\nflicker A {10 * math.log10(got['ra'].l_flicker):.2f} (known "
+          f"{10 * math.log10(la):.2f}), B {10 * math.log10(got['rb'].l_flicker):.2f} "
+          f"({10 * math.log10(lb):.2f}), total {res.dbc_flicker:.2f} "
+          f"({10 * math.log10(la + lb):.2f}) dBc/Hz")
+    assert 10 * math.log10(got["ra"].l_flicker / la) == pytest.approx(0, abs=0.3)
+    assert 10 * math.log10(got["rb"].l_flicker / lb) == pytest.approx(0, abs=0.3)
+    assert res.dbc_flicker == pytest.approx(10 * math.log10(la + lb), abs=0.3)
+    assert got["ra"].kind == "direct" and got["ra"].method == "dc term"
+    # the bound is over 3 dB above: taking it would be caught
+    assert got["ra"].l_flicker_bound > 2 * la
+    # the white part stays the tank's (plus the 100 kOhm resistors', 0.04 dB)
+    assert res.dbc_white == pytest.approx(leeson_dbc(1e6), abs=0.5)
+    # the self-check: each direct source's density at W over (G_b - G_a)^2 S
+    assert res.direct_check["ra"] == pytest.approx(1.0, abs=0.005)
+    assert res.direct_check["rb"] == pytest.approx(1.0, abs=0.005)
 
 
 # ------------------------------------------------------------ failures
@@ -177,46 +352,35 @@ def fake_ngspice(tmp_path, body):
     return [sys.executable, str(p)]
 
 
-def test_garbled_ngspice_output_raises(tmp_path):
+def test_garbled_missing_short_or_crashed_runs_raise(tmp_path):
     cmd = fake_ngspice(tmp_path, "open('tran.txt','w').write("
                        "'time v(tank_p) v(tank_n)\\n0 1 x\\n1 2 3\\n')\n")
     with pytest.raises(measure.MeasureError):
-        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                     ngspice=cmd, t_settle=30e-9)
-
-
-def test_missing_ngspice_output_raises(tmp_path):
+        run_tank(tmp_path / "a", ngspice=cmd)
     cmd = fake_ngspice(tmp_path, "pass\n")
     with pytest.raises(measure.MeasureError, match="no such file"):
-        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                     ngspice=cmd, t_settle=30e-9)
-
-
-def test_short_ngspice_output_raises(tmp_path):
-    # a run that stopped early (a good file, but short of tstop)
+        run_tank(tmp_path / "b", ngspice=cmd)
     cmd = fake_ngspice(tmp_path, "open('tran.txt','w').write("
                        "'time v(tank_p) v(tank_n)\\n0 0 0\\n1e-9 0.1 -0.1\\n')\n")
     with pytest.raises(isf.IsfError, match="stopped"):
-        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                     ngspice=cmd, t_settle=30e-9)
-
-
-def test_ngspice_crash_raises(tmp_path):
+        run_tank(tmp_path / "c", ngspice=cmd)
     cmd = fake_ngspice(tmp_path, "sys.exit(3)\n")
     with pytest.raises(isf.IsfError, match="exit 3"):
-        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                     ngspice=cmd, t_settle=30e-9)
+        run_tank(tmp_path / "d", ngspice=cmd)
     with pytest.raises(isf.IsfError, match="not found"):
-        isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                     ngspice=["/nonexistent/ngspice"], t_settle=30e-9)
+        run_tank(tmp_path / "e", ngspice=["/nonexistent/ngspice"])
 
 
 def test_dead_tank_raises(tmp_path):
-    # no negative conductance: the kick rings down, no estimate
     text = "\n".join(ln for ln in tank_text().splitlines()
                      if not ln.startswith("Bneg"))
     with pytest.raises(measure.NotSustained):
-        isf.estimate(text, C_F, 1e6, str(tmp_path / "run"), t_settle=30e-9)
+        run_tank(tmp_path / "run", text)
+
+
+def test_slower_than_f_min_raises(tmp_path):
+    with pytest.raises(isf.IsfError, match="slower than f_min"):
+        run_tank(tmp_path / "run", f_min_hz=3.5e9)
 
 
 @pytest.mark.parametrize("change, match", [
@@ -229,8 +393,21 @@ def test_dead_tank_raises(tmp_path):
 ])
 def test_bad_circuit_raises(tmp_path, change, match):
     with pytest.raises(isf.IsfError, match=match):
-        isf.estimate(change(tank_text()), C_F, 1e6, str(tmp_path / "run"),
-                     t_settle=30e-9)
+        run_tank(tmp_path / "run", change(tank_text()))
+
+
+def test_bad_nodes_and_arguments_raise(tmp_path):
+    with pytest.raises(isf.IsfError, match="not in the circuit"):
+        run_tank(tmp_path / "a", freeze_nodes=["xdut.xcore.gn1"])
+    with pytest.raises(isf.IsfError, match="not a node name"):
+        run_tank(tmp_path / "b", freeze_nodes=["v(a)"])
+    with pytest.raises(isf.IsfError, match="entries"):
+        isf.estimate(tank_text(), ["tank_p"], CD, 1e6, str(tmp_path / "c"),
+                     f_min_hz=2.3e9, kick_q=1e-13)
+    with pytest.raises(isf.IsfError, match="kick_q"):
+        run_tank(tmp_path / "d", kick_q=0.0)
+    with pytest.raises(isf.IsfError, match="not in the circuit"):
+        run_tank(tmp_path / "e", direct={"r9": ("nosuch", "tank_p")})
 
 
 def test_split_circuit_keeps_the_parts_apart():
@@ -241,15 +418,14 @@ def test_split_circuit_keeps_the_parts_apart():
     assert ".temp 27" in c.resonator and ".temp 27" in c.active
 
 
-# ------------------------------------------------------------ sequential mode
+# ------------------------------------------------------------ sequential reading
 
 def sequential_trace(shifts, amp_kicks=None, f=2.5e9, n_gap=9, j0=25,
                      pts=200.3, a=0.5, tau_periods=2.0):
     """A reference sine and an 'injected' one whose phase steps by
     shifts[k] (rad, advance > 0) in the middle of the period that starts at
-    rising crossing j0 + k n_gap (crossing 0 is at t = 1/f: the trace starts
-    on one), and whose amplitude steps by amp_kicks[k] (V) there, dying out
-    with tau_periods.  Returns t, v_ref, v_inj."""
+    rising crossing j0 + k n_gap, and whose amplitude steps by amp_kicks[k]
+    (V) there, dying out with tau_periods.  Returns t, v_ref, v_inj."""
     n_per = j0 + len(shifts) * n_gap + 4
     t = np.arange(int(n_per * pts)) / (f * pts)
     ph = np.zeros_like(t)
@@ -259,18 +435,16 @@ def sequential_trace(shifts, amp_kicks=None, f=2.5e9, n_gap=9, j0=25,
         ph += np.where(t >= tk, s, 0.0)
         if amp_kicks is not None:
             am += np.where(t >= tk, amp_kicks[k] * np.exp(-(t - tk) * f / tau_periods), 0.0)
-    # phase 0 at a rising zero crossing: sin
     return t, a * np.sin(2 * np.pi * f * t), (a + am) * np.sin(2 * np.pi * f * t + ph)
 
 
 def test_read_sequential_gives_each_shift():
-    shifts = 0.01 * np.cos(PH) + 0.002          # unequal, both signs
+    shifts = np.concatenate([0.01 * np.cos(PH) + 0.002, -0.004 * np.sin(PH)])
     t, vr, vi = sequential_trace(shifts)
-    r = isf.read_sequential(t, vr, t, vi, 25, 9, 3, 12)
+    r = isf.read_sequential(t, vr, t, vi, 25, 9, 3, 24)
     assert r.readings[0] == pytest.approx(0.0, abs=1e-6)
     assert np.allclose(r.shifts, shifts, atol=2e-5)
-    # an advance (earlier crossings) is positive: the sign is not swapped
-    assert r.shifts[0] > 0 and r.shifts[6] < 0
+    assert r.shifts[0] > 0 and r.shifts[6] < 0      # an advance is positive
     assert r.window_ptp.max() < 1e-5
 
 
@@ -278,14 +452,9 @@ def test_read_sequential_sees_the_amplitude_disturbance():
     kicks = np.where(np.arange(12) == 4, 5e-3, 1e-3)
     t, vr, vi = sequential_trace(np.zeros(12), kicks, tau_periods=2.0)
     r = isf.read_sequential(t, vr, t, vi, 25, 9, 3, 12)
-    # largest just after injection 4: the period that starts half a period
-    # after it holds exp(-1/2) of the kick, as the mean of its peak and
-    # trough; in its reading window (periods from 5.5 to 8.5 after it),
-    # exp(-6/2) is left
     assert int(np.argmax(r.amp_peak)) == 4
     assert r.amp_peak[4] == pytest.approx(5e-3 * math.exp(-0.5), rel=0.1)
     assert r.amp_residual[4] == pytest.approx(5e-3 * math.exp(-3.0), rel=0.2)
-    assert r.amp_residual[4] < 0.1 * r.amp_peak[4]
 
 
 def test_read_sequential_fails_on_a_short_or_lost_run():
@@ -293,7 +462,6 @@ def test_read_sequential_fails_on_a_short_or_lost_run():
     t, vr, vi = sequential_trace(shifts)
     with pytest.raises(isf.IsfError, match="schedule"):
         isf.read_sequential(t, vr, t, vi, 25, 10, 3, 12)     # does not fit
-    # a run in another state (a different frequency) from the start
     t2, _, vi2 = sequential_trace(shifts, f=2.53e9)
     with pytest.raises(isf.IsfError, match="before the first injection"):
         isf.read_sequential(t, vr, t2, vi2, 25, 9, 3, 12)
@@ -304,83 +472,47 @@ def test_read_sequential_fails_on_a_short_or_lost_run():
         isf.read_sequential(t, vr, t, vi, 25, 5, 3, 12)
 
 
-def test_known_answer_tank_sequential(tmp_path):
-    """The sequential mode on the ideal tank: Leeson within 0.5 dB, and the
-    separate-run mode's answer within 0.1 dB and its Gamma within 0.03."""
-    seq = isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "seq"),
-                                  f_min_hz=2.3e9, t_settle=30e-9, tmax=2e-12)
-    sep = isf.estimate(tank_text(), C_F, 1e6, str(tmp_path / "sep"),
-                       t_settle=30e-9)
-    expect = leeson_dbc(1e6)
-    print(f"\nsequential {seq.dbc_hz:.3f} dBc/Hz (linearity {seq.linearity:.4f},"
-          f" CPU {seq.cpu_s:.1f} s), separate runs {sep.dbc_hz:.3f} (CPU "
-          f"{sep.cpu_s:.1f} s), Leeson F=1 {expect:.3f}; largest Gamma "
-          f"difference {np.abs(seq.gamma - sep.gamma).max():.4f}")
-    assert seq.dbc_hz == pytest.approx(expect, abs=0.5)
-    assert seq.dbc_hz == pytest.approx(sep.dbc_hz, abs=0.1)
-    assert np.allclose(seq.gamma, sep.gamma, atol=0.03)
-    assert np.allclose(seq.gamma, np.cos(PH), atol=0.05)
-    assert np.allclose(seq.gamma_half_all, np.cos(PH), atol=0.05)
-    assert 0.95 <= seq.linearity <= 1.05
-    assert seq.v0 == pytest.approx(V0, rel=0.01)
-    assert seq.mode == "sequential"
-    assert [r for r in seq.runs if not r.startswith("noise")] == [
-        "ref", "inj_seq", "inj_seq_half"]
-    rep = (tmp_path / "seq" / "isf_report.txt").read_text()
-    assert rep.startswith("ISF estimate") and "Sequential injections" in rep
+def test_state_difference_sees_a_run_in_another_state():
+    # design review L7: two runs 0.4 % apart must be told apart; 1e-6 not
+    t, vr, _ = sequential_trace(np.zeros(12))
+    ti, _, vi = sequential_trace(np.zeros(12), f=2.5e9 * 1.004)
+    d = isf.state_difference(t, vr, ti, vi, 2e-9, 10e-9)
+    assert d == pytest.approx(0.004, rel=1e-3)
+    ti, _, vi = sequential_trace(np.zeros(12), f=2.5e9 * (1 + 1e-6))
+    assert abs(isf.state_difference(t, vr, ti, vi, 2e-9, 10e-9)) < 2e-6
+    ti, _, vi = sequential_trace(np.zeros(12), f=2.5e9 * (1 - 1e-3))
+    assert isf.state_difference(t, vr, ti, vi, 2e-9, 10e-9) < -9e-4
+    with pytest.raises(isf.IsfError):
+        isf.state_difference(t, vr, t, vi, 2e-9, 2.5e-9)
 
 
-def test_sequential_ctank_from_f0(tmp_path):
-    # C measured from f0 and the tank's L gives back the known answer
-    seq = isf.estimate_sequential(
-        tank_text(), lambda f0: 1 / ((2 * math.pi * f0) ** 2 * L_H), 1e6,
-        str(tmp_path / "seq"), f_min_hz=2.3e9, t_settle=30e-9, tmax=2e-12,
-        kick_q=C_F * 0.2)
-    assert seq.ctank == pytest.approx(C_F, rel=0.01)
-    assert seq.dbc_hz == pytest.approx(leeson_dbc(1e6), abs=0.5)
-    with pytest.raises(isf.IsfError, match="kick_q"):
-        isf.estimate_sequential(tank_text(), lambda f0: C_F, 1e6,
-                                str(tmp_path / "x"), f_min_hz=2.3e9)
-
-
-def test_sequential_catches_phase_still_moving(tmp_path):
+def test_phase_still_moving_is_caught(tmp_path):
     # a cubic charge (amplitude-dependent capacitance: AM-to-PM) on a tank
     # whose amplitude settles over ~10 periods: 9 periods apart, the phase
     # still moves in the reading windows
-    text = tank_text() + ("Bam tank_p tank_n I = ddt(1.0e-12*v(tank_p,tank_n)"
-                          "*v(tank_p,tank_n)*v(tank_p,tank_n))\n")
+    text = tank_text("Bam tank_p tank_n I = ddt(1.0e-12*v(tank_p,tank_n)"
+                     "*v(tank_p,tank_n)*v(tank_p,tank_n))\n")
     with pytest.raises(isf.IsfError, match="still moves"):
-        isf.estimate_sequential(text, C_F, 1e6, str(tmp_path / "run"),
-                                f_min_hz=2.0e9, t_settle=30e-9, tmax=2e-12)
+        run_tank(tmp_path / "run", text, f_min_hz=2.0e9)
 
 
-def test_sequential_fails_when_slower_than_f_min(tmp_path):
-    with pytest.raises(isf.IsfError, match="slower than f_min"):
-        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                                f_min_hz=3.5e9, t_settle=30e-9, tmax=2e-12)
-
-
-def test_sequential_dead_tank_and_garbled_output_raise(tmp_path):
-    text = "\n".join(ln for ln in tank_text().splitlines()
-                     if not ln.startswith("Bneg"))
-    with pytest.raises(measure.NotSustained):
-        isf.estimate_sequential(text, C_F, 1e6, str(tmp_path / "run"),
-                                f_min_hz=2.3e9, t_settle=30e-9, tmax=2e-12)
-    cmd = fake_ngspice(tmp_path, "open('tran.txt','w').write("
-                       "'time v(tank_p) v(tank_n)\\n0 1 x\\n1 2 3\\n')\n")
-    with pytest.raises(measure.MeasureError):
-        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                                ngspice=cmd, f_min_hz=2.3e9, t_settle=30e-9)
-    cmd = fake_ngspice(tmp_path, "sys.exit(2)\n")
-    with pytest.raises(isf.IsfError, match="exit 2"):
-        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                                ngspice=cmd, f_min_hz=2.3e9, t_settle=30e-9)
-
-
-def test_freeze_node_inside_an_instance_must_name_an_instance(tmp_path):
-    with pytest.raises(isf.IsfError, match="not in the circuit"):
-        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                                f_min_hz=2.3e9, freeze_nodes=["xdut.xcore.gn1"])
-    with pytest.raises(isf.IsfError, match="not a node name"):
-        isf.estimate_sequential(tank_text(), C_F, 1e6, str(tmp_path / "run"),
-                                f_min_hz=2.3e9, freeze_nodes=["v(a)"])
+def test_source_through_the_circuit_signed_by_its_ac_phase(tmp_path):
+    """RB listed as a source through the circuit: its flicker is at its bound
+    unless its AC phase is read, which gives the same dc term as when it is
+    direct (its transfer to W is Gamma_n)."""
+    den = 2 * (CD * V0) ** 2 * (2 * math.pi * 1e6) ** 2
+    m = V0 * math.sin(2 * TH) / (16 * RA)
+    lb = KFB / 1e6 * m * m / den
+    bound = run_tank(tmp_path / "b", two_source_text(),
+                     direct={"ra": ("xa", "tank_p")}, freeze_nodes=["qa", "qb"])
+    rb = next(s for s in bound.sources if s.name == "rb")
+    assert rb.kind == "through" and rb.method == "bound"
+    assert rb.l_flicker > 2 * lb
+    signed = run_tank(tmp_path / "s", two_source_text(),
+                      direct={"ra": ("xa", "tank_p")}, freeze_nodes=["qa", "qb"],
+                      through={"rb": ("xb", "tank_n")})
+    rb = next(s for s in signed.sources if s.name == "rb")
+    assert rb.method == "dc term (AC phase)"
+    assert 10 * math.log10(rb.l_flicker / lb) == pytest.approx(0, abs=0.3)
+    assert rb.l_flicker_bound == pytest.approx(
+        next(s for s in bound.sources if s.name == "rb").l_flicker_bound, rel=1e-6)

@@ -1,140 +1,286 @@
-"""Tests of nyatank.pn: the circuit it hands the estimator (from made-up
-SIGNOFF_* files), the coil and tank-capacitance arithmetic, and the inputs
-that must fail.  No ngspice run here (the whole IP takes minutes)."""
+"""Tests of nyatank.pn: the bench circuit it builds (from made-up SIGNOFF_*
+files and the project's own blocks), the core's devices found by their
+nodes (also under other names, as in an extracted core), the row's figure,
+the printed figures, and the inputs that must fail.  One small ngspice run
+(an operating point of the bench circuit) checks that the pushed sources sit
+in series where they should; the whole estimate takes minutes and is not run
+here."""
 
 import math
 import os
+import re
+import subprocess
 
 import pytest
 
-from nyatank import isf, pn
+from nyatank import codemap, isf, pn
 
+ROOT = pn.ROOT
 TOP_TEXT = open(pn.TOP).read()
+HELD_TEXT = open(pn.HELD).read()
+BLOCKS = ["bias", "core", "capbank", "varbank", "buffer", "divider"]
+NETLIST = "\n".join(open(os.path.join(ROOT, "spice", f"{b}.spice")).read()
+                    for b in BLOCKS)
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 @pytest.fixture
-def signoff_files(tmp_path):
+def files(tmp_path):
     header = tmp_path / "header.spice"
-    coil = tmp_path / "coil.spice"
-    coil.write_text(".subckt coil P N\nL1 P mid 1.2n\nR1 mid N 1.02\n"
-                    "R2 P N 407\n.ends coil\n")
     header.write_text("* tt vtune=0.6\n.temp 25\n.param vdd=1.2\n"
-                      f'.include "{coil}"\n')
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n.subckt core TP TN VDD VSS IREF EN\n.ends core\n")
-    return header, netlist
+                      f'.include "{ROOT}/spice/coil.spice"\n')
+    return header, tmp_path / "pn_cells.spice"
 
 
-def _code_lines(text):
-    return [ln for ln in text.splitlines() if not ln.startswith("*")]
+def build(files, code=0, vtune=0.6, netlist=NETLIST, top=TOP_TEXT, held=HELD_TEXT):
+    header, cells = files
+    return pn.bench(str(header), netlist, str(cells), top, held, code, vtune)
 
 
-def test_circuit_text_holds_includes_markers_and_harness(signoff_files):
-    header, netlist = signoff_files
-    text = pn.circuit_text(str(header), str(netlist), TOP_TEXT, 0, 0.6)
-    lines = text.splitlines()
-    assert f'.include "{header}"' in lines and f'.include "{netlist}"' in lines
+def _lines(text):
+    return [ln for ln in text.splitlines() if ln and not ln.startswith("*")]
+
+
+def test_bench_circuit(files):
+    b = build(files, 63, 1.0)
+    lines = b.text.splitlines()
+    assert f'.include "{files[0]}"' in lines and f'.include "{files[1]}"' in lines
     # the resonator is the coil alone, on the tank nets
-    b = lines.index("* isf: resonator begin")
-    e = lines.index("* isf: resonator end")
-    assert lines[b + 1:e] == ["Xcoil tank_p tank_n coil"]
-    # the top without its coil, tank nets as its last ports
-    assert ".subckt nyatank_isf VDD VSS EN IBIAS VTUNE" in text
-    assert "+ TANK_P TANK_N" in lines
-    i = next(k for k, ln in enumerate(lines) if ln.startswith(".subckt nyatank_isf"))
-    j = next(k for k in range(i, len(lines)) if lines[k].startswith(".ends"))
-    assert not any("coil" in ln.lower().split() for ln in lines[i:j]
-                   if not ln.startswith("*"))
-    assert "+ DIVI_P DIVI_N DIVQ_P DIVQ_N tank_p tank_n nyatank_isf" in lines
-    # the harness: VTUNE at the point, EN and IBIAS, 50 fF loads, latches' start
-    assert "VVT VTS 0 0.6" in lines and "RVT VTS VTUNE 1k" in lines
-    assert "VEN ENS 0 {vdd}" in lines and "IB 0 IBIAS 100u" in lines
-    for n in ("DIVI_P", "DIVI_N", "DIVQ_P", "DIVQ_N"):
-        assert any(ln.split()[1:] == [n, "0", "50f"] for ln in lines)
-    assert any(ln.startswith(".ic v(divq_p)=") and "v(divq_n)=" in ln for ln in lines)
-    # code 0: every code pin low
-    for b in range(6):
-        assert f"VC{b} CS{b} 0 {{vdd*0}}" in lines
-    # the estimator accepts it, and its parts are apart
-    c = isf.split_circuit(text)
-    assert "Xcoil tank_p tank_n coil" in c.full
+    i, j = lines.index("* isf: resonator begin"), lines.index("* isf: resonator end")
+    assert lines[i + 1:j] == ["Xcoil tank_p tank_n coil"]
+    # the analog top without its coil, the decode held at the code
+    assert any(ln.startswith("XDUT VDD 0 EN IBIAS VTUNE") and ln.endswith(
+        "tank_p tank_n nyatank_pn") for ln in lines)
+    assert any(ln.startswith("XDEC CODE0") and " VOBD " in ln
+               and ln.endswith("decode_held code=63") for ln in lines)
+    top = pn.subckt(b.text, "nyatank_pn")
+    assert not any("coil" in ln.lower().split() for ln in top[1])
+    assert codemap.held_spice().splitlines()[0] in lines
+    # the harness: VTUNE behind its push and 1 kOhm, code pins, loads, latches
+    assert "VVT VTS0 0 1.0" in lines and "Epsh_vtune VTS VTS0 psh_vtune 0 1" in lines
+    assert "RVT VTS VTUNE 1k" in lines and "Epsh_vob VOBD VOB psh_vob 0 1" in lines
+    assert all(f"VC{k} CS{k} 0 {{vdd*1}}" in lines for k in range(6))
+    assert sum(ln.endswith(" 0 50f") and ln.startswith("CL") for ln in lines) == 4
+    assert any(ln.startswith(".ic v(divq_p)=") for ln in lines)
+    # the estimator accepts it; its parts are apart
+    c = isf.split_circuit(b.text)
     assert "Xcoil" not in c.active and "XDUT" in c.active
-    reso = _code_lines(c.resonator)
-    assert "Xcoil tank_p tank_n coil" in reso and not any(
-        ln.startswith(("XDUT", "VDD", "VVT", "IB ")) for ln in reso)
+    assert not any(ln.startswith(("XDUT", "VDD")) for ln in _lines(c.resonator))
 
 
-def test_circuit_text_code_bits_in_order(signoff_files):
-    header, netlist = signoff_files
-    lines = pn.circuit_text(str(header), str(netlist), TOP_TEXT, 63, 1.0).splitlines()
-    assert all(f"VC{b} CS{b} 0 {{vdd*1}}" in lines for b in range(6))
-    assert "VVT VTS 0 1.0" in lines
-    # code 5 = CODE0 and CODE2 high: not the reversed order (CODE5, CODE3)
-    lines = pn.circuit_text(str(header), str(netlist), TOP_TEXT, 5, 0.2).splitlines()
-    high = [b for b in range(6) if f"VC{b} CS{b} 0 {{vdd*1}}" in lines]
-    assert high == [0, 2]
-    assert "RC0 CS0 CODE0 1k" in lines
-
-
-def test_frozen_nodes_are_in_the_circuit(signoff_files, tmp_path):
-    header, netlist = signoff_files
-    text = pn.circuit_text(str(header), str(netlist), TOP_TEXT, 0, 0.6)
-    # each frozen node is xdut.<instance of the top>.<node of that block>
-    blocks = {"xcore": "core.spice", "xbuf": "buffer.spice"}
-    assert sorted(pn.FREEZE) == ["xdut.xbuf.gn", "xdut.xbuf.gp",
-                                 "xdut.xcore.gn1", "xdut.xcore.gn2"]
-    for n in pn.FREEZE:
-        top, inst, node = n.split(".")
-        assert top == "xdut"
-        assert any(ln.lower().startswith(inst + " ") for ln in TOP_TEXT.splitlines())
-        block = open(os.path.join(pn.ROOT, "spice", blocks[inst])).read().lower()
-        assert any(node in ln.split()[1:3] for ln in block.splitlines()
-                   if ln.startswith("x"))
-    assert any(ln.startswith("XDUT ") for ln in text.splitlines())
-    # the estimator's own check of the names passes
-    isf._setup(text, str(tmp_path / "run"), ("ngspice", "-b"), pn.FREEZE, (), None)
-
-
-def test_missing_signoff_files_fail(signoff_files, tmp_path):
-    header, netlist = signoff_files
-    with pytest.raises(pn.PnError, match="SIGNOFF_HEADER"):
-        pn.circuit_text(str(tmp_path / "nope.spice"), str(netlist), TOP_TEXT, 0, 0.6)
-    with pytest.raises(pn.PnError, match="SIGNOFF_NETLIST"):
-        pn.circuit_text(str(header), str(tmp_path / "nope.spice"), TOP_TEXT, 0, 0.6)
+def test_code_bits_and_bad_inputs(files, tmp_path):
+    lines = build(files, 0).text.splitlines()
+    assert all(f"VC{k} CS{k} 0 {{vdd*0}}" in lines for k in range(6))
+    b = pn.bench(str(files[0]), NETLIST, str(files[1]), TOP_TEXT, HELD_TEXT, 0, 0.2)
+    assert any(ln.endswith("decode_held code=0") for ln in b.text.splitlines())
     with pytest.raises(pn.PnError, match="code"):
-        pn.circuit_text(str(header), str(netlist), TOP_TEXT, 64, 0.6)
+        build(files, 64)
     with pytest.raises(pn.PnError, match="tuning voltage"):
-        pn.circuit_text(str(header), str(netlist), TOP_TEXT, 0, float("nan"))
+        build(files, 0, float("nan"))
+    with pytest.raises(pn.PnError, match="SIGNOFF_HEADER"):
+        pn.bench(str(tmp_path / "nope"), NETLIST, str(files[1]), TOP_TEXT,
+                 HELD_TEXT, 0, 0.6)
+    # a held decode that is not the code map's fails
+    with pytest.raises(pn.PnError, match="decode_held"):
+        build(files, held=HELD_TEXT.replace("RBON1 hBON1 BON1 340", "RBON1 hBON1 BON1 34"))
 
 
-@pytest.mark.parametrize("unset, match", [
-    ("SIGNOFF_HEADER", "SIGNOFF_HEADER"), ("SIGNOFF_NETLIST", "SIGNOFF_NETLIST"),
-    ("SIGNOFF_DIR", "SIGNOFF_DIR"), ("SIGNOFF_VTUNE", "SIGNOFF_VTUNE")])
-def test_command_fails_without_its_inputs(signoff_files, tmp_path, monkeypatch,
-                                          capsys, unset, match):
-    header, netlist = signoff_files
-    env = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
-           "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VTUNE": "0.6"}
-    for k, v in env.items():
+def test_entry_direct_freeze_and_kit_fix(files):
+    b = build(files)
+    assert b.entries == ["tank_p", "tank_n", "xdut.xcore.tail"]
+    # the direct sources: the pairs and the tail, with their channel nodes
+    assert b.direct == {
+        "xdut.xcore.xp1": ("tank_p", "vdd"), "xdut.xcore.xp2": ("tank_n", "vdd"),
+        "xdut.xcore.xn1": ("tank_p", "xdut.xcore.tail"),
+        "xdut.xcore.xn2": ("tank_n", "xdut.xcore.tail"),
+        "xdut.xcore.xmt": ("xdut.xcore.tail", "0")}
+    assert b.freeze == ["xdut.xcore.gn1", "xdut.xcore.gn2", "xdut.xbuf.gp",
+                        "xdut.xbuf.gn"]
+    # the core's and the bias block's other devices, with their channel
+    # nodes at the top level (a port is its parent's net, VSS is ground)
+    assert b.through["xdut.xcore.xmb"] == ("xdut.xcore.vbn", "0")
+    assert b.through["xdut.xcore.xrf"] == ("xdut.icore", "xdut.xcore.vgt")
+    assert b.through["xdut.xcore.xrb"] == ("vdd", "xdut.xcore.vbn")
+    assert b.through["xdut.xbias.xn0"] == ("ibias", "0")
+    assert any("vob" in ab for ab in b.through.values())
+    assert not set(b.through) & set(b.direct)
+    # every varactor instance of the varbank gets the well diode's vj
+    assert b.control[0].split()[2:] == ["xvm"] + [f"xv{k}" for k in range(1, 8)]
+    assert b.control[1].strip() == "altermod xdut.xvar.$isfv:dsubw vj=0.3357"
+    # the pushed points and their densities
+    names = [p.name for p in b.pushes]
+    # code 0: every off-bias output is low, so VOB reaches nothing
+    assert names == ["gp1", "gp2", "gn1", "gn2", "vbn", "tail_gate", "vtune"]
+    assert [p.name for p in build(files, 63).pushes][-1] == "vob"
+    d = {p.name: [(x.output, x.device) for x in p.densities] for p in b.pushes}
+    assert d["tail_gate"] == [("v(xdut.xcore.vgt)", None),
+                              ("v(xdut.xcore.tail)", "xdut.xcore.xmt")]
+    assert d["gn1"] == [("v(xdut.xcore.gn1,xdut.xcore.vbn)", None),
+                        ("v(xdut.xcore.tail)", "xdut.xcore.xn1")]
+    assert d["vbn"] == [("v(xdut.xcore.vbn)", None)]
+    assert d["gp2"] == [("v(tank_n)", "xdut.xcore.xp2")]
+    assert d["vtune"] == [("v(vtune)", None)]
+    d63 = {p.name: [(x.output, x.device) for x in p.densities] for p in build(files, 63).pushes}
+    assert d63["vob"] == [("v(vob)", None)]
+    # the series sources: the PMOS gates from the other tank node (a port of
+    # the core, so its top-level net), the NMOS gates with the vbn push too
+    e = [ln for ln in b.text.splitlines() if ln.startswith("Epsh_")]
+    assert "Epsh_gp1 xdut.xcore.isf_p1 tank_n psh_gp1 0 1" in e
+    assert "Epsh_tail_gate xdut.xcore.isf_tg xdut.xcore.vgt psh_tail_gate 0 1" in e
+    assert "Epsh_gn1 xdut.xcore.isf_g1 xdut.xcore.isf_g1v psh_gn1 0 1" in e
+    assert "Epsh_vbn1 xdut.xcore.isf_g1v xdut.xcore.gn1 psh_vbn 0 1" in e
+
+
+def core_lines():
+    head, body = pn.subckt(NETLIST, "core")
+    return head, body
+
+
+def test_core_devices_found_by_their_nodes():
+    head, body = core_lines()
+    cm = pn.rewrite_core(head, body)
+    assert cm.groups == {"tail_gate": ["XMT"], "gn1": ["XN1"], "gn2": ["XN2"],
+                         "gp1": ["XP1"], "gp2": ["XP2"]}
+    assert sorted(cm.gate_res) == ["XRG1", "XRG2"]
+    new = {ln.split()[0]: ln.split()[1:5] for ln in cm.body}
+    assert new["XMT"] == ["TAIL", "isf_tg", "VSS", "VSS"]
+    assert new["XP1"] == ["TP", "isf_p1", "VDD", "VDD"]
+    assert new["XN2"] == ["TN", "isf_g2", "TAIL", "VSS"]
+    assert new["XMB"][1] == "VGT"             # the VBN leg keeps its gate
+
+
+def test_core_found_under_other_names_and_order():
+    # an extracted core: devices renamed, fingers apart, lines in another
+    # order; net names kept
+    head, body = core_lines()
+    ren = []
+    for k, ln in enumerate(reversed(body)):
+        w = ln.split()
+        if w[0] in ("XP1", "XMT"):
+            ren.append(" ".join([f"X{k}_a"] + w[1:]))
+            ren.append(" ".join([f"X{k}_b"] + w[1:]))
+        else:
+            ren.append(" ".join([f"X{k}"] + w[1:]))
+    cm = pn.rewrite_core(head, ren)
+    assert len(cm.groups["gp1"]) == 2 and len(cm.groups["tail_gate"]) == 2
+    assert all(len(v) == 1 for k, v in cm.groups.items() if k not in ("gp1", "tail_gate"))
+    assert set(cm.direct) == {n for v in cm.groups.values() for n in v}
+
+
+def test_core_without_a_group_or_with_a_taken_name_fails():
+    head, body = core_lines()
+    with pytest.raises(pn.PnError, match="tail_gate"):
+        pn.rewrite_core(head, [ln for ln in body if not ln.startswith("XMT")])
+    with pytest.raises(pn.PnError, match="gp2"):
+        pn.rewrite_core(head, [ln for ln in body if not ln.startswith("XP2")])
+    with pytest.raises(pn.PnError, match="bias resistors"):
+        pn.rewrite_core(head, [ln for ln in body if not ln.startswith("XRG")])
+    with pytest.raises(pn.PnError, match="already exists"):
+        pn.rewrite_core(head, body + ["CX isf_tg VSS 1f"])
+    with pytest.raises(pn.PnError, match="TP"):
+        pn.rewrite_core([".subckt", "core", "TN", "VDD", "VSS"], body)
+    with pytest.raises(pn.PnError, match="core"):
+        pn.netlist_with_core(NETLIST.replace(".subckt core", ".subckt kore"))
+
+
+def test_analog_top():
+    t = pn.analog_top(TOP_TEXT)
+    assert t.inst["core"] == "xcore" and t.inst["buffer"] == "xbuf"
+    assert t.inst["varbank"] == "xvar"
+    head, body = pn.subckt(t.text, "nyatank_pn")
+    assert head[-2:] == ["TANK_P", "TANK_N"]
+    assert not any(ln.lower().startswith("xcoil") for ln in body)
+    with pytest.raises(pn.PnError, match="0 coil"):
+        pn.analog_top(TOP_TEXT.replace("xcoil TANK_P TANK_N coil\n", ""))
+    with pytest.raises(pn.PnError, match="unexpected coil"):
+        pn.analog_top(TOP_TEXT.replace("xcoil TANK_P TANK_N coil",
+                                       "xcoil TANK_N TANK_P coil"))
+    with pytest.raises(pn.PnError, match="nyatank_ana"):
+        pn.analog_top(TOP_TEXT.replace(".subckt nyatank_ana", ".subckt nyatank_x"))
+
+
+def test_row_figure_takes_the_worse_flicker_part():
+    assert pn.row_figure(1e-12, 3e-12, 2e-12) == pytest.approx(4e-12)
+    assert pn.row_figure(1e-12, 2e-12, 3e-12) == pytest.approx(4e-12)
+    assert pn.row_figure(1e-12, 0.0, 0.0) == pytest.approx(1e-12)
+    with pytest.raises(pn.PnError):
+        pn.row_figure(1e-12, float("nan"), 1e-12)
+    with pytest.raises(pn.PnError):
+        pn.row_figure(0.0, 1e-12, 1e-12)
+    with pytest.raises(pn.PnError):
+        pn.row_figure(1e-12, -1e-12, 1e-12)
+
+
+def test_bench_operating_point_has_its_pushes_in_series(files, tmp_path):
+    """ngspice, operating point only (under a second): with every push at 0
+    each pushed gate sits on its node; +10 mV on one push moves that gate
+    alone by 10 mV; the core is at its symmetric operating point."""
+    header = tmp_path / "hdr.spice"
+    m = f"{PDK}/ihp-sg13g2/libs.tech/ngspice/models"
+    header.write_text("\n".join(
+        [f".lib {m}/cornerMOSlv.lib mos_tt", f".lib {m}/cornerMOShv.lib mos_tt",
+         f".lib {m}/cornerRES.lib res_typ", f".lib {m}/cornerCAP.lib cap_typ",
+         ".option reltol=1e-4 method=gear rshunt=1e9", ".temp 25",
+         ".param vdd=1.2", f'.include "{ROOT}/spice/coil.spice"',
+         f'.include "{ROOT}/spice/sizes.spice"', ""]))
+    cells = tmp_path / "pn_cells.spice"
+    kit = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    b = pn.bench(str(header), NETLIST, str(cells), TOP_TEXT, HELD_TEXT, 63, 0.6)
+    cells.write_text(f'.include "{kit}"\n' + b.cells)
+    from nyatank import push
+    probe = ("v(tank_p) v(tank_n) v(xdut.xcore.isf_p1) v(xdut.xcore.isf_tg) "
+             "v(xdut.xcore.vgt) v(xdut.xcore.isf_g1) v(xdut.xcore.gn1)")
+    deck = "\n".join([b.text, push.quiet_sources(b.pushes), ".control",
+                      *b.control, "op", f"print {probe}",
+                      "alter vpsh_tail_gate dc = 0.01", "op", f"print {probe}",
+                      ".endc", ".end", ""])
+    (tmp_path / "op.cir").write_text(deck)
+    runner = isf.make_runner(str(tmp_path), "ngspice -b", [
+        "set ng_nomodcheck"] + [f"osdi '{PDK}/ihp-sg13g2/libs.tech/ngspice/osdi/{o}'"
+                                for o in pn.OSDI])
+    log = runner.run("op", deck)
+    vals = [dict(re.findall(r"^(v\([^)]*\)) = (\S+)", blk, re.M))
+            for blk in log.split("Doing analysis")[1:]]
+    a, z = ({k: float(v) for k, v in x.items()} for x in vals)
+    assert 0.45 < a["v(tank_p)"] < 0.8 and a["v(tank_p)"] == pytest.approx(a["v(tank_n)"], abs=1e-4)
+    assert a["v(xdut.xcore.isf_p1)"] == pytest.approx(a["v(tank_n)"], abs=1e-9)
+    assert a["v(xdut.xcore.isf_tg)"] == pytest.approx(a["v(xdut.xcore.vgt)"], abs=1e-9)
+    assert a["v(xdut.xcore.isf_g1)"] == pytest.approx(a["v(xdut.xcore.gn1)"], abs=1e-9)
+    assert z["v(xdut.xcore.isf_tg)"] - z["v(xdut.xcore.vgt)"] == pytest.approx(0.01, abs=1e-9)
+    assert z["v(xdut.xcore.isf_g1)"] == pytest.approx(z["v(xdut.xcore.gn1)"], abs=1e-9)
+    # more tail current pulls the tank's common mode down
+    assert z["v(tank_p)"] < a["v(tank_p)"] - 1e-3
+
+
+# ------------------------------------------------------------ the command
+
+@pytest.fixture
+def env(files, tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    e = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(files[0]),
+         "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VTUNE": "0.6"}
+    for k, v in e.items():
         monkeypatch.setenv(k, v)
+    return e
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                   "SIGNOFF_DIR", "SIGNOFF_VTUNE"])
+def test_command_fails_without_its_inputs(env, monkeypatch, capsys, unset):
     monkeypatch.delenv(unset)
     assert pn.main(["--code", "0"]) == 1
     out = capsys.readouterr()
-    assert match in out.err and "dbc_hz" not in out.out
+    assert unset in out.err and "dbc_hz" not in out.out
 
 
-def test_command_fails_on_missing_files_and_bad_vtune(signoff_files, tmp_path,
-                                                      monkeypatch, capsys):
-    header, netlist = signoff_files
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+def test_command_fails_on_missing_files_and_bad_vtune(env, monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_VTUNE", "0.6")
     assert pn.main(["--code", "63"]) == 1
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_HEADER", env["SIGNOFF_HEADER"])
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     assert pn.main(["--code", "63"]) == 1
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", env["SIGNOFF_NETLIST"])
     monkeypatch.setenv("SIGNOFF_VTUNE", "0.6 V")
     assert pn.main(["--code", "63"]) == 1
     assert "dbc_hz" not in capsys.readouterr().out
@@ -142,54 +288,45 @@ def test_command_fails_on_missing_files_and_bad_vtune(signoff_files, tmp_path,
         pn.main(["--code", "31"])           # the benches are codes 0 and 63
 
 
-def test_command_prints_labelled_figures(signoff_files, tmp_path, monkeypatch,
-                                         capsys):
-    header, netlist = signoff_files
-    for k, v in {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
-                 "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VTUNE": "0.2"}.items():
-        monkeypatch.setenv(k, v)
+def test_command_prints_labelled_figures(env, monkeypatch, capsys):
     seen = {}
 
-    class Fake:
-        dbc_hz, dbc_hz_flicker_dc, dbc_hz_white = -110.5, -113.25, -115.0
-        linearity, f0_hz, v0, ctank, cpu_s = 1.012, 2.29e9, 0.66, 4.0e-12, 400.0
+    class FakeIsf:
+        linearity, f0_hz, v0, ctank = 1.012, 2.29e9, 0.66, 4.0e-12
+        state_diff = {"inj": 2e-7, "inj_half": -3e-7}
 
     def fake_run(code, folder, hdr, net, vtune):
-        seen.update(code=code, folder=folder, header=hdr, netlist=net, vtune=vtune)
-        return Fake()
+        seen.update(code=code, folder=folder, vtune=vtune)
+        return pn.PnResult(FakeIsf(), [], 1e-12, 2e-12, 3e-12,
+                           pn.row_figure(1e-12, 2e-12, 3e-12), 100.0)
 
     monkeypatch.setattr(pn, "run", fake_run)
     assert pn.main(["--code", "0"]) == 0
-    assert seen == {"code": 0, "folder": str(tmp_path / "run"), "header": str(header),
-                    "netlist": str(netlist), "vtune": 0.2}
+    assert seen == {"code": 0, "folder": env["SIGNOFF_DIR"], "vtune": 0.6}
     out = capsys.readouterr().out.splitlines()
     figs = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in out if " = " in ln}
-    # the row's figure (dbc_hz) is the flicker-through-dc estimate; the bound is beside it
-    assert figs == {"dbc_hz": -113.25, "dbc_hz_flicker_bound": -110.5,
-                    "dbc_hz_white": -115.0, "linearity": 1.012, "f0_ghz": 2.29,
-                    "v0_v": 0.66, "ctank_pf": 4.0, "cpu_s": 400.0}
-    for name in ("dbc_hz", "dbc_hz_flicker_bound", "dbc_hz_white"):
+    db = lambda x: round(10 * math.log10(x), 2)
+    assert figs == {"dbc_hz": db(4e-12), "dbc_hz_white": -120.0,
+                    "dbc_hz_flicker_isf": db(2e-12), "dbc_hz_flicker_push": db(3e-12),
+                    "linearity": 1.012, "state_diff_pct": 0.00003,
+                    "f0_ghz": 2.29, "v0_v": 0.66, "ctank_pf": 4.0, "cpu_s": 100.0}
+    for name in ("dbc_hz", "dbc_hz_white", "dbc_hz_flicker_isf", "dbc_hz_flicker_push"):
         i = next(k for k, ln in enumerate(out) if ln.startswith(name + " = "))
-        assert "ISF estimate, not a simulated spectrum" in out[i - 1]
-    # the label lines carry no 'name = number' of their own
-    assert all("=" not in ln for ln in out if ln.startswith("ISF"))
+        assert "ESTIMATE" in out[i - 1]
+    assert all("=" not in ln for ln in out if ln.startswith("Phase-noise ESTIMATE"))
 
 
 def test_coil_values_and_tank_capacitance():
-    hdr = open(os.path.join(pn.ROOT, "spice", "coil.spice")).read()
+    hdr = open(os.path.join(ROOT, "spice", "coil.spice")).read()
     l_h, rs, rp = pn.coil_values(hdr)
     assert (l_h, rs, rp) == (pytest.approx(1.2e-9), pytest.approx(1.02),
                              pytest.approx(407.0))
-    # no series loss: C = 1 / (w0^2 L) (w0 = 2 pi f0, not f0)
     f0 = 2.5e9
     assert pn.ctank_from_f0(f0, 1.2e-9, 0.0) == pytest.approx(
         1 / ((2 * math.pi * f0) ** 2 * 1.2e-9), rel=1e-12)
-    assert pn.ctank_from_f0(f0, 1.2e-9, 0.0) == pytest.approx(3.3774e-12, rel=1e-4)
-    # 1.02 Ohm in series lowers it by 1 / (1 + (Rs / wL)^2): 0.27 % here
     ratio = pn.ctank_from_f0(f0, 1.2e-9, 1.02) / pn.ctank_from_f0(f0, 1.2e-9, 0.0)
     wl = 2 * math.pi * f0 * 1.2e-9
     assert ratio == pytest.approx(1 / (1 + (1.02 / wl) ** 2), rel=1e-12)
-    assert 0.99 < ratio < 0.999
 
 
 @pytest.mark.parametrize("text", [
@@ -202,25 +339,3 @@ def test_coil_values_and_tank_capacitance():
 def test_garbled_coil_fails(text):
     with pytest.raises(pn.PnError):
         pn.coil_values(text)
-
-
-def test_top_without_coil():
-    out = pn.top_without_coil(TOP_TEXT)
-    assert ".subckt nyatank_isf" in out and "coil\n" not in out.lower().replace(
-        "coil instance", "")
-    lines = out.splitlines()
-    i = next(k for k, ln in enumerate(lines) if ln.startswith(".subckt"))
-    j = lines.index("+ TANK_P TANK_N")
-    assert all(ln.startswith("+") for ln in lines[i + 1:j + 1])    # in the header
-    assert sum(1 for ln in lines if ln.lower().startswith("xcore tank_p tank_n")) == 1
-    with pytest.raises(pn.PnError, match="0 coil"):
-        pn.top_without_coil(TOP_TEXT.replace("xcoil TANK_P TANK_N coil\n", ""))
-    with pytest.raises(pn.PnError, match="2 coil"):
-        pn.top_without_coil(TOP_TEXT.replace(
-            "xcoil TANK_P TANK_N coil\n",
-            "xcoil TANK_P TANK_N coil\nxcoil TANK_P TANK_N coil\n"))
-    with pytest.raises(pn.PnError, match="unexpected coil"):
-        pn.top_without_coil(TOP_TEXT.replace("xcoil TANK_P TANK_N coil",
-                                             "xcoil TANK_N TANK_P coil"))
-    with pytest.raises(pn.PnError, match="nyatank"):
-        pn.top_without_coil(TOP_TEXT.replace(".ends nyatank", ""))
