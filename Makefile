@@ -7,7 +7,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff crossings clean
+.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff crossings cpu results clean
 
 all: test
 
@@ -77,6 +77,16 @@ signoff: venv gds extract
 # (outside CI); writes runs/crossings.md.
 crossings: venv gds extract
 	python crossings/run.py
+
+# The tests with each bench's CPU per corner read from /proc while they run
+# (nyatank/cpuwatch.py): runs/cpu.md, generated, committed with its generator.
+cpu:
+	PYTHONPATH=$(CURDIR) $(PY) -m nyatank.cpuwatch runs/cpu.md -- $(MAKE) test
+
+# The table of every row's figure at each corner from the last sign-off run
+# of signoff/nyatank.toml (nyatank/results.py): runs/results.md, generated.
+results: venv
+	python -m nyatank.results build/signoff/nyatank runs/results.md
 
 clean:
 	rm -rf build

@@ -1,52 +1,290 @@
-Design review: cases from a second review of the plan
-=====================================================
+Design review: the project's table
+==================================
 
-Cases found by reading the plan and the specification. Each entry says, in
-this project's words, what could go wrong, what now covers it, and its state.
+The one table of every finding of the design reviews (design review of the
+plan: R1 to R10 serious, M1 to M7 lesser; the second review of the plan:
+cases 1 to 3; review of the first landing: L1 to L8; review of the proposed
+fixes: P1 to P5), with the failing case, its severity, the fix or the reason
+for none, the test or run that covers it, and its status.
 
-1. Overlap can pass on a model whose span is wrong
---------------------------------------------------
+"Row" is a [[spec]] row of ``signoff/nyatank.toml`` or its locked limits,
+run by ``signoff run signoff/nyatank.toml`` at every corner unless named.
+Figures in this table name their run; the README's table gives every row at
+every corner from the clean-clone CI run. Since issue 6 every locked
+transistor row runs on the extracted core and band bank (``make extract``)
+with the other blocks as schematics. The severities of R and M are the
+plan review's headings (serious, lesser); those of cases 1 to 3 are this
+project's own reading.
 
-The overlap row is judged on the model, and the model's agreement row is
-checked at 0.6 V only in effect: a model that keeps the right centre
-frequencies but twice the true span would report ample overlap while the
-transistors' curves no longer meet. The Kvco and step rows are ratios, so a
-common loss of slope does not show in them either.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 20 14
 
-State: not built yet (the model bench is in ``signoff/pending``). Its
-description there carries the rule: the model bench also runs the eight
-codes and their upper neighbours on transistors at 0.2 and 1.0 V at every
-corner and reports the smaller of the model's and the transistors'
-overlap. Meanwhile the kvco bench prints, at each of the eight codes and
-every corner, an estimated span (0.8 V times Kvco at 0.6 V) and the step
-bench the step, on transistors.
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - R1
+     - The DC-coupled NP stack does not fit 1.08 V at slow_cold; the tail
+       starves.
+     - serious
+     - PMOS pair DC cross-coupled, NMOS pair cross-coupled through cap_cmim
+       with rppd gate bias from VBN (spice/core.spice; doc/design-notes.md).
+     - headroom bench; row tail_headroom (slow_cold, >= 2.45 mA); start-up
+       and range rows at slow_cold.
+     - Done.
+   * - R2
+     - An 8 ns code walk neither settles nor measures.
+     - serious
+     - Band walk over the 14 codes beside every band boundary, 50 ns holds;
+       its post script fails a hold under 5 tau_slowest + 20 periods; chain
+       31 to 32 while running at every corner.
+     - rows function_band_walk (tt), function (chain).
+     - Done; the full 64-code walk (make walk) is not built (pending).
+   * - R3
+     - The bank could not be biased from its controls.
+     - serious
+     - Decode gives every control in both polarities; off switch nodes on the
+       off-bias rail VOB (L3).
+     - row decode_truth (64 codes, transistors); unit_cv prints each node's
+       DC.
+     - Done.
+   * - R4
+     - Bias currents flowed the wrong way.
+     - serious
+     - PMOS turn-round in the bias block.
+     - row supply_current; headroom bench's tail current.
+     - Done.
+   * - R5
+     - Phase-noise formula 3 dB good; budget far from its own Leeson check.
+     - serious
+     - 2 q_max^2 dw^2 with one-sided densities (nyatank/isf.py).
+     - tests/test_isf.py: ideal tank against Leeson with F = 1 written in the
+       test, within 0.5 dB; linearity printed by every estimate.
+     - Done.
+   * - R6
+     - The overlap margin was claimed, not shown.
+     - serious
+     - The model's overlap row, with the transistors' overlap beside it
+       (case 1).
+     - row overlap (model).
+     - Open: the model is the next issue's (signoff/pending). The kvco
+       bench prints a span estimate at each code, the step bench each step.
+   * - R7
+     - Switch off/on did not give the budgeted residual.
+     - serious
+     - Switch widths from the sizing; the drawn bank's own row.
+     - rows unit_off_on (element bench), bank_off_on (signoff/capbank.toml,
+       drawn and extracted, <= 0.25).
+     - Open for the smallest slice (7,0): 0.41 to 0.45 (signoff/pending);
+       every other size 0.10 to 0.17; the drawn bank as a whole passes.
+   * - R8
+     - A core that does not oscillate could still pass.
+     - serious
+     - nyatank/measure.py reads frequency only from a sustained oscillation;
+       t90 after >= 40 dB of growth.
+     - tests/test_measure.py: ring-down and noise-only traces fail.
+     - Done.
+   * - R9
+     - The varactor's window moves with the tank's common mode.
+     - serious
+     - kvco bench prints the tank common mode and span estimate at each code.
+     - kvco bench; varactor_cv (row varactor_slope).
+     - Built; the overlap judgement waits for the model (R6).
+   * - R10
+     - Varactor units' transmission gates nearly off at slow_cold.
+     - serious
+     - Long-channel gates (spice/varbank.spice).
+     - row tuning_pole (>= 10 MHz); kvco_settled (L5).
+     - Done at every corner, slow included since L4.
+   * - M1
+     - A mismatch-free divider has a symmetric latch state.
+     - lesser
+     - .ic on the divider's latches in every whole-IP deck.
+     - divider rows at every corner, 20 mismatch samples.
+     - Done.
+   * - M2
+     - o21ai and nand3 exist only in _1.
+     - lesser
+     - Gates drive inner nodes; sized inverters drive the loads.
+     - decode_truth row; chain row.
+     - Done.
+   * - M3
+     - w taken at band ends, not centres.
+     - lesser
+     - nyatank/sizing.py sizes w at band centres.
+     - tests/test_sizing.py; step rows.
+     - Done.
+   * - M4
+     - Kvco corner term and step product.
+     - lesser
+     - Rows at every corner.
+     - kvco_ratio, step_ratio, boundary_step_ratio.
+     - Done (figures in the README's table).
+   * - M5
+     - A master-slave divider's duty does not follow its input's.
+     - lesser
+     - Duty measured at the divider's output.
+     - divider_duty row, 20 mismatch samples at tt with seeds.
+     - Done.
+   * - M6
+     - The varactor table is per test structure.
+     - lesser
+     - Varactors sized from a C-V bench.
+     - varactor_cv (row varactor_slope).
+     - Done.
+   * - M7
+     - The code register lives in the soft control block.
+     - lesser
+     - rtl/nyatank_ctrl.sv with its reset test.
+     - logic rows.
+     - Open: the logic is the next issue's (signoff/pending).
+   * - Case 1
+     - Overlap can pass on a model whose span is wrong.
+     - high (project's reading)
+     - The model bench also runs the eight codes and their upper neighbours
+       on transistors at 0.2 and 1.0 V and reports the smaller overlap.
+     - overlap row.
+     - Open: the model is not built (signoff/pending, item model).
+   * - Case 2
+     - The divider can free-run and still show a good duty.
+     - high (project's reading)
+     - The divider bench prints duty only when f_tank/f_DIVI and f_tank/f_DIVQ
+       both lie in 1.99 to 2.01; ratio also at code 0, 0.2 V.
+     - rows divider_ratio_top, divider_ratio_low.
+     - Done.
+   * - Case 3
+     - The step row never measures a band-boundary step.
+     - medium (project's reading)
+     - benches/step_boundary.sp: the seven steps 7->8 to 55->56.
+     - row boundary_step_ratio (<= 1.6).
+     - Done.
+   * - L1
+     - The flicker term cancels by symmetry; tail and common-mode noise
+       dropped.
+     - high
+     - ISFs at each entry node (tank_p, tank_n, tail) from 36 injections in
+       one run and one halved run; each device's density from .noise at 12
+       frozen points; sources through the circuit signed by their AC phase
+       where within 10 dB of the largest flicker part; flicker also by
+       pushing after each filter; the row takes the worse flicker part.
+     - rows phase_noise_code0/63 (every corner and VTUNE point, each
+       printing white, ISF flicker, pushing flicker and the row's figure);
+       tests/test_isf.py (two unequal one-sided sources with a known dc
+       term), tests/test_push.py (34 dB lower through a 20 kHz RC).
+     - Done, except code 63 at fast, 0.2 V, where the estimator refuses its
+       reading (signoff/pending; doc/failures.md item 30).
+   * - L2
+     - The bias chain's flicker through the 35:1 mirror sets the phase noise
+       at code 63.
+     - high
+     - 330 kOhm rhigh and 8 pF MIM between the mirror diode and the tail and
+       VBN-leg gates (24 dB at 1 MHz), with a timed pre-charge (P1).
+     - pushing part at tail_gate and vbn in every phase-noise run; start-up
+       rows.
+     - Done; figures in the README's table.
+   * - L3
+     - Off bank switches see 1.77 V gate to drain at fast.
+     - high
+     - Off-bias rail VOB (about 0.69 VDD, bias block) for the off switch
+       nodes; drivers of the off controls on VOB.
+     - stress bench (every sg13_lv device's peak |V_GS|, |V_GD|, |V_DS|),
+       row device_stress (<= 1.65 V); off/on, on-Q and step rows re-run.
+     - Done.
+   * - L4
+     - The slow corner (105 C) was not simulated.
+     - high
+     - The kit's change (IHP Open PDK change "Bring svaricap nwell-psub diode
+       vj parameter in size to allow 125degC"): vj = 0.3357 V on every
+       varactor's dsubw after every reset, in every deck and script; stand-in
+       configuration removed.
+     - every locked row at slow.
+     - Done.
+   * - L5
+     - Kvco read before the tuning port settled.
+     - medium
+     - Both VTUNE values in one run, the upper window 25 ns (5 tau at the
+       slowest corner) after the step; slope factor refitted.
+     - row kvco_settled (two later windows agree within 0.5%).
+     - Done.
+   * - L6
+     - CI does not fit a two-core machine; the decode costs 70% of a
+       held-code run.
+     - medium
+     - Held decode (VCVS at the code map's levels through the drivers'
+       output resistance) in held-code benches; KLU for transients; shorter
+       settled windows; CPU read per bench (make cpu, runs/cpu.md).
+     - rows held_decode_levels (64-code DC), held_decode_frequency (codes 0,
+       27, 63 both ways); the clean-clone CI run's CPU (README).
+     - Open: the whole CI is over its 180 CPU-minute budget (README).
+   * - L7
+     - Two oscillation states at code 63.
+     - medium
+     - Defined starts (tank .ic centred on the common mode, divider .ic,
+       rshunt), zero-charge pulses in the reference run; the estimator
+       refuses runs over 0.01% apart.
+     - state_diff_pct printed by every phase-noise run; a rerun of the
+       landed estimator (doc/failures.md item 15).
+     - Not reproduced; cause not found (doc/failures.md item 15).
+   * - L8
+     - Two review files and two document folders.
+     - low
+     - This one table; one folder, doc/.
+     - this file.
+     - Done.
+   * - P1
+     - The bias filter breaks start-up; the bench can't see it.
+     - high
+     - Timed pre-charge from a replica ten times the mirror diode at 1 mA
+       through a 40/0.3 um switch with a half-size dummy; EN low pulls both
+       sides down; no comparator, so no loop.
+     - start-up bench against the settled enabled state; row
+       slow_node_error (<= 5 mV); startup rows.
+     - Done.
+   * - P2
+     - Pushing at IBIAS can't credit the filter and misses VOB.
+     - high
+     - Pushing after the last filter on each path (tail gate through a
+       series source, VBN, each core gate, VOB, VTUNE), densities from .noise
+       with every filter in place.
+     - phase-noise rows (push_report.txt); tests/test_push.py.
+     - Done.
+   * - P3
+     - The new phase-noise method breaks the CPU budget unless cheap.
+     - high
+     - One sequential injection run and one halved run, pushing as a
+       staircase inside the reference run, decode held.
+     - cpu_s printed by each phase-noise run; runs/cpu.md.
+     - Built; the phase-noise benches are still the largest share of CI's
+       CPU (README).
+   * - P4
+     - Held and transistor decode compared at codes 0 and 63 only.
+     - medium
+     - Held levels from nyatank/codemap.py alone; 64-code DC check; code 27
+       in the both-ways bench.
+     - rows held_decode_levels, held_decode_frequency.
+     - Done.
+   * - P5
+     - Kvco from two runs is within the solver's scatter.
+     - medium
+     - Both VTUNE values in one run with the same largest step.
+     - row kvco_settled.
+     - Done.
 
-2. The divider can free-run and still show a good duty cycle
-------------------------------------------------------------
-
-A CML master-slave loop with a weak clock oscillates by itself. Its output
-then has a steady amplitude and a duty near 50%, so a duty check alone
-passes while the ratio is wrong. The divider's block bench confirmed the
-free-running mode: with no clock it runs near 3 GHz at about 0.12 V
-(schematic, tt), and it locks only above 0.2 to 0.3 V of clock drive.
-
-State: fixed in the measurement. The divider bench reads f_tank/f_DIVI and
-f_tank/f_DIVQ over the same window and prints the duty only when both lie in
-1.99 to 2.01; otherwise it prints no duty and fails. The same ratio is
-checked at code 0 and VTUNE = 0.2 V (the lowest swing). Both ratios are
-goals of the project's configuration, at every corner.
-
-3. The step row never measures a band-boundary step
+Notes on the cases of the second review of the plan
 ---------------------------------------------------
 
-The eight measured steps all lie inside a band, but a boundary step is a small
-difference of large capacitances and carries the largest error: a band unit a
-few percent off makes one boundary step about half its neighbours, which the
-in-band steps do not see.
+Case 1. The overlap row is judged on the model; a model with the right
+centre frequencies but twice the true span would report ample overlap while
+the transistors' curves no longer meet, and the Kvco and step rows are
+ratios, blind to a common loss of slope.
 
-State: fixed with a bench of its own. ``benches/step_boundary.sp`` measures
-the seven steps 7->8 to 55->56 on transistors at every corner; their max/min
-is a goal held to the step row's 1.6, and a step of zero or less fails. They
-are a separate bench, not part of the step bench's figure, because one run
-per code on the whole IP would take the step bench past its ten-minute CPU
-budget.
+Case 2. A CML master-slave loop with a weak clock oscillates by itself (the
+divider's block bench: near 3 GHz at about 0.12 V with no clock, schematic,
+tt), so a duty check alone passes while the ratio is wrong.
+
+Case 3. A boundary step is a small difference of large capacitances: a band
+unit a few percent off makes one boundary step about half its neighbours,
+which the in-band steps do not see.

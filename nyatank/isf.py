@@ -132,6 +132,12 @@ class IsfError(RuntimeError):
     """The estimate could not be made (a crash, a failed measure, a bad file)."""
 
 
+class WindowMoving(IsfError):
+    """The phase still moved inside a reading window: the injections were
+    too close together for the circuit's amplitude to recover (the caller
+    may run the estimate again with a larger n_gap)."""
+
+
 # ====================================================================== formula
 
 def _check_phases(phases):
@@ -1103,7 +1109,7 @@ Linearity per entry node: {lin_e}; charge per entry node (of dq):
         raise IsfError(f"the injected runs differ from the reference by "
                        f"{base:.3g} rad before any injection")
     if moving:
-        raise IsfError(f"the phase still moves inside a reading window "
+        raise WindowMoving(f"the phase still moves inside a reading window "
                        f"({drift:.3f} of its dq / q_max, limit {max_window_drift}"
                        f", or {PTP_FLOOR:g} rad): raise n_gap")
 

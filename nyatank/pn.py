@@ -45,12 +45,12 @@ Direct sources (their noise current flows between entry nodes or rails):
 the PMOS pair (tank node to VDD), the NMOS pair (tank node to the tail), the
 tail (tail to VSS), every finger of them.  Everything else reaches the
 entry nodes through the circuit and is taken at its bound (any sign of its
-modulation over the cycle).  The estimator can sign the dc term of such
-sources by their AC phase at the frozen points (nyatank.isf, `through`); the
-bench does not ask for it: it took 67 to 77 s a point, a fifth of the
-bench, and the row takes the worse of the ISF and the pushing flicker parts,
-of which pushing was the worse at both codes at tt (schematic and extracted
-runs), so the bound costs the row nothing there.
+modulation over the cycle), except those whose bound lies within SIGN_DB
+of the largest flicker part: their dc term is signed by their AC phase at
+the frozen points (nyatank.isf, `through`).  Without it (the full run of
+2026-12-23) the VBN leg's device, taken at its bound, set the ISF flicker
+part at code 63, tt (-112.5 dBc/Hz against -118.8 by pushing), and the row
+takes the worse of the two.
 Freeze nodes (coupled to the tank through capacitors): the core's NMOS gates
 and the buffer's gates.
 
@@ -86,6 +86,7 @@ ctank_pf, cpu_s.  Any failure exits non-zero with no figure.
 import argparse
 import math
 import os
+import resource
 import re
 import sys
 from dataclasses import dataclass, field
@@ -106,13 +107,24 @@ OFFSET_HZ = 1e6
 # V0 at tt: 4.0 pF * 0.66 V at code 0, 2.1 pF * 0.88 V at code 63).
 F_MIN_HZ = {0: 2.1e9, 63: 2.85e9}
 KICK_Q = {0: 2.6e-12, 63: 1.9e-12}
-T_SETTLE = 12e-9      # s: 4x the core gates' 3 ns coupling time constant (the
-                      # reference run's 20 periods before it must be sustained)
+T_SETTLE = {0: 20e-9, 63: 12e-9}  # s: at least 4x the core gates' 3 ns
+                      # coupling time constant (the reference run's 20 periods
+                      # before it must be sustained); at 12 ns code 0 was not
+                      # settled at slow (amplitude 5.5 % apart between periods)
+                      # and slow_cold (envelope drift 1.1 %): full run of
+                      # 2026-12-23, doc/failures.md
 TMAX = {0: 7e-12, 63: 5.5e-12}   # 62 and 58 steps a period at tt (at least 50:
                       # checked); both injected runs and the reference share the
                       # grid, so its error is common to the phase readings
 N_GAP = 6             # reference periods between injections (n_read + 3; at 9
                       # the phase moved 0.7 % of a reading's limit inside a window)
+N_GAP_RETRY = 9       # where the phase still moves inside a reading window at
+                      # N_GAP (seen at the fast corner, 0.06 to 0.35 of the
+                      # limit's charge), the estimate runs once more at this gap
+SIGN_DB = 10.0        # sources through the circuit whose flicker bound lies
+                      # within this of the largest flicker part are signed by
+                      # their AC phase at the frozen points (one AC run a
+                      # phase for their nodes); the rest stay at their bound
 DQ_TAIL = 0.25        # the tail's charge, of 1e-2 q_max: its node holds about
                       # 0.2 pF, and the full charge read 7 % low against the
                       # half (linearity 0.926 at code 63, tt)
@@ -610,12 +622,24 @@ class PnResult:
     l_flicker_push: float
     l_row: float
     cpu_s: float
+    retried: str = ""           # why the estimate ran a second time, if it did
 
     @property
     def dbc(self):
         f = lambda x: 10 * math.log10(x) if x > 0 else -math.inf
         return {"white": f(self.l_white), "flicker_isf": f(self.l_flicker_isf),
                 "flicker_push": f(self.l_flicker_push), "row": f(self.l_row)}
+
+
+def source_of(netlist_path):
+    """Which blocks of the netlist are extracted (signoff writes each drawn
+    block's extracted netlist under a '* NAME, extracted' comment)."""
+    with open(netlist_path) as f:
+        text = f.read()
+    drawn = re.findall(r"^\* (\w+), extracted", text, re.M)
+    if not drawn:
+        return "schematic"
+    return "extracted " + " and ".join(drawn) + ", the other blocks schematic"
 
 
 def row_figure(l_white, l_flicker_isf, l_flicker_push):
@@ -631,6 +655,7 @@ def row_figure(l_white, l_flicker_isf, l_flicker_push):
 def run(code, folder, header, netlist, vtune, timeout_s=1800):
     """Build the circuit, run the ISF estimate with the pushing staircase in
     its reference run, and the pushing densities; returns a PnResult."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for p, what in ((header, "SIGNOFF_HEADER"), (netlist, "SIGNOFF_NETLIST")):
         if not p or not os.path.isfile(p):
             raise PnError(f"{what}: no such file {p!r}")
@@ -652,17 +677,28 @@ def run(code, folder, header, netlist, vtune, timeout_s=1800):
     init = ["set ng_nomodcheck", "set norefvalue"] + [
         f"osdi '{os.path.join(PDK_ROOT, 'ihp-sg13g2/libs.tech/ngspice/osdi', o)}'"
         for o in OSDI]
-    t_win = isf.window_end(T_SETTLE, len(b.entries), N_GAP, F_MIN_HZ[code])
-    lines, windows, t_end = push.staircase(
-        b.pushes, t_win, max(BASE_READ, READ_PERIODS / F_MIN_HZ[code]))
-    r = isf.estimate(
-        b.text, b.entries, lambda f0: ctank_from_f0(f0, l_h, rs), OFFSET_HZ,
-        folder, f_min_hz=F_MIN_HZ[code], kick_q=KICK_Q[code],
-        direct=b.direct, through=None, dq_scale={b.entries[2]: DQ_TAIL},
-        freeze_nodes=b.freeze, control_lines=b.control,
-        spiceinit_lines=init, t_settle=T_SETTLE, tmax=TMAX[code],
-        n_gap=N_GAP, n_read=N_READ, extra_lines=lines,
-        t_extra=t_end - t_win + 2 / F_MIN_HZ[code], timeout_s=timeout_s)
+    def estimate(n_gap):
+        t_win = isf.window_end(T_SETTLE[code], len(b.entries), n_gap,
+                               F_MIN_HZ[code])
+        lines, windows, t_end = push.staircase(
+            b.pushes, t_win, max(BASE_READ, READ_PERIODS / F_MIN_HZ[code]))
+        r = isf.estimate(
+            b.text, b.entries, lambda f0: ctank_from_f0(f0, l_h, rs), OFFSET_HZ,
+            folder, f_min_hz=F_MIN_HZ[code], kick_q=KICK_Q[code],
+            direct=b.direct, through=b.through, sign_db=SIGN_DB,
+            dq_scale={b.entries[2]: DQ_TAIL},
+            freeze_nodes=b.freeze, control_lines=b.control,
+            spiceinit_lines=init, t_settle=T_SETTLE[code], tmax=TMAX[code],
+            n_gap=n_gap, n_read=N_READ, extra_lines=lines,
+            t_extra=t_end - t_win + 2 / F_MIN_HZ[code], timeout_s=timeout_s)
+        return r, windows
+
+    retried = ""
+    try:
+        r, windows = estimate(N_GAP)
+    except isf.WindowMoving as e:
+        retried = (f"at n_gap {N_GAP}: {e}; run again at n_gap {N_GAP_RETRY}")
+        r, windows = estimate(N_GAP_RETRY)
     vd = r.ref["v(tank_p)"] - r.ref["v(tank_n)"]
     slopes = push.read_staircase(r.ref["time"], vd, b.pushes, windows)
     runner = isf.make_runner(folder, "ngspice -b", init, timeout_s)
@@ -671,10 +707,11 @@ def run(code, folder, header, netlist, vtune, timeout_s=1800):
     pp = push.parts(slopes, noises, OFFSET_HZ)
     l_push = sum(p.l for p in pp)
     l_row = row_figure(r.l_white, r.l_flicker, l_push)
-    cpu = r.cpu_s + runner.cpu_s
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     with open(os.path.join(folder, "push_report.txt"), "w") as f:
         f.write(push.report(pp, OFFSET_HZ))
-    return PnResult(r, pp, r.l_white, r.l_flicker, l_push, l_row, cpu)
+    return PnResult(r, pp, r.l_white, r.l_flicker, l_push, l_row, cpu, retried)
 
 
 def main(argv=None):
@@ -699,7 +736,7 @@ def main(argv=None):
         print(f"pn: FAILED, no estimate: {e}", file=sys.stderr)
         return 1
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    where = f"code {a.code}, VTUNE {vtune} V, corner {corner}, schematic"
+    where = f"code {a.code}, VTUNE {vtune} V, corner {corner}, {source_of(netlist)}"
     r = res.isf
     d = res.dbc
     print(f"reports: {os.path.join(os.path.abspath(folder), 'isf_report.txt')}, "
@@ -709,8 +746,9 @@ def main(argv=None):
     print(f"dbc_hz = {d['row']:.2f}")
     print(f"{est} white part (ISFs at the tank and tail, .noise at frozen points)")
     print(f"dbc_hz_white = {d['white']:.2f}")
-    print(f"{est} flicker part through each source's ISF dc term (bound for "
-          "sources through the circuit)")
+    print(f"{est} flicker part through each source's ISF dc term (sources "
+          f"through the circuit signed by their AC phase where within {SIGN_DB:g} dB "
+          "of the largest, the rest at their bound)")
     print(f"dbc_hz_flicker_isf = {d['flicker_isf']:.2f}")
     print(f"{est} flicker part by pushing (after each filter, densities from .noise)")
     print(f"dbc_hz_flicker_push = {d['flicker_push']:.2f}")
@@ -719,7 +757,9 @@ def main(argv=None):
     print("Two-run state check: largest frequency difference of the injected "
           "runs against the reference before the first injection, % (limit 0.01)")
     print(f"state_diff_pct = {100 * max(abs(v) for v in r.state_diff.values()):.5f}")
-    print("Oscillation of the estimator's reference run (schematic):")
+    if res.retried:
+        print(f"note: the estimate ran twice: {res.retried}")
+    print(f"Oscillation of the estimator's reference run ({source_of(netlist)}):")
     print(f"f0_ghz = {r.f0_hz / 1e9:.5f}")
     print(f"v0_v = {r.v0:.4f}")
     print(f"ctank_pf = {r.ctank * 1e12:.4f}")

@@ -54,19 +54,19 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     wrote a file named `startup_code`. Cause: `$c.txt` is not expanded as
     `$c` followed by `.txt`. Fix: the runs are written out one by one.
 12. **The kit's varactor stops ngspice at 105 C.** Symptom: at the slow
-    corner (ss, 1.08 V, 105 C) every deck with the varbank stops with
-    "timestep too small" at `xdut.xvar.xvm:dsubw`, and AC gives NaN
+    corner (ss, 1.08 V, 105 C) every deck with the varbank stopped with
+    "timestep too small" at `xdut.xvar.xvm:dsubw`, and AC gave NaN
     capacitance. Cause: in sg13_hv_svaricap the well-substrate diode `dsubw`
     has vj = 0.1 V; under ngspice's default diode temperature scaling
     (tlevc = 0) vj falls through zero at 52.5 C (-0.21 V at 105 C, computed
     from ngspice's formula), and a reverse bias beyond |vj| gives NaN (scratch
-    runs of the device alone, mos_ss). Fix: none in the IP, which keeps the
-    kit's device and model. The locked rows at the slow corner stay pending
-    (signoff/pending); the configuration signoff/slow_standin.toml runs the
-    range and divider figures at that corner with `altermod ...:dsubw
-    tlevc=1` on each varactor instance (its cj then scales by the model's own
-    cta, vj stays 0.1 V; identical to the kit's at 27 C to every printed
-    digit, and the tank's differential C does not see the diode).
+    runs of the device alone, mos_ss). First answer: a stand-in
+    configuration with tlevc = 1 ran range and divider at slow. Fix: the
+    kit's own change (IHP Open PDK change "Bring svaricap nwell-psub diode vj
+    parameter in size to allow 125degC"): `altermod` sets vj = 0.3357 V on
+    every varactor instance's dsubw after every reset, in every deck and
+    script that simulates the varactor, at every corner; the stand-in is
+    gone and every locked row runs at slow.
 13. **Phase-noise estimator logs flooded.** Symptom: ngspice printed
     "Reference value" progress lines. Fix: `set norefvalue` in the runs'
     .spiceinit.
@@ -79,13 +79,26 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     takes the dc-term figure, the plan's method (architecture section 3): a
     core device's noise current enters the tank with one sign over the
     cycle (its drain is on a tank node); the bound is printed beside it.
-15. **Two oscillation states at code 63 in the estimator's runs.** Symptom:
-    the halved-injection run oscillated 0.4% faster than the reference from
-    its first nanosecond (3.1170 against 3.1047 GHz, VTUNE 0.2 V), and runs
-    at 2.5 ps and 4 ps steps differ by 0.16% in f0. Cause: not found
-    (suspects: the time step's effect on the integration of a 3 GHz tank, the
-    divider's start). Fix: none yet; the estimator refuses such a pair of runs
-    ("not in one state") rather than reading a wrong phase.
+15. **Two oscillation states at code 63 in the estimator's runs (design
+    review L7).** Symptom: in the estimator's development, the
+    halved-injection run oscillated 0.4% faster than the reference from its
+    first nanosecond (3.1170 against 3.1047 GHz, VTUNE 0.2 V), and runs at
+    2.5 ps and 4 ps steps differed by 0.16% in f0. Search: the landed
+    estimator of commit bc00964 was run again at tt, code 63 (a git worktree,
+    `signoff sim ... pn_code63 --corner tt`, 2026-12-23): at 0.2, 0.6 and
+    1.0 V its reference, injected and halved runs have the same frequency
+    to five digits before the first injection (3.11287, 3.12600 and 3.14717
+    GHz over 1 to 3 ns), and the current estimator printed a state
+    difference of 0 at every point of the full run. The case's two figures
+    match neither (3.11287 GHz at 0.2 V); a 4 ps against a 2.5 ps largest
+    step moves f0 by 0.16%, the same size. Cause: not found; no run here
+    shows two states, and the likeliest cause, two runs with different
+    largest steps, is not proven. What stands: every kicked deck now gives
+    the tank nodes (centred on the common mode) and the divider's latches a
+    defined start, every node has a DC path (rshunt), the reference run
+    carries the injections' pulses at zero charge (the same breakpoints),
+    and the estimator refuses a pair of runs more than 0.01% apart before
+    the first injection (printed as state_diff_pct).
 16. **Band-walk holds shorter than the rule.** Symptom: the first full run's
     band walk printed tau_slowest 7.8 ns (band unit 1's switch node) while
     each code was held 30 ns, under 5 tau + 20 periods. Cause: the node's
@@ -120,6 +133,90 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     pico-numbers; `meas` result lines were judged as figures. Fix: `gt`/`lt`,
     tags starting with a letter, `meas` output sent to a file of its own.
 
+21. **Held decode did not reach an operating point.** Symptom: the first
+    held-code decks, with the decode's outputs as behavioural sources whose
+    value followed the code, stopped in the operating point at some codes.
+    Cause: not separated. Fix: each held output is a linear VCVS from VDD
+    (or VOB for the off-bias outputs) with a gain taken from the instance's
+    `code` parameter, behind the driver's output resistance, generated by
+    nyatank.codemap (benches/decode_held.spice); the 64-code DC check
+    (held_dc) and the three-code frequency check (held_check) compare it with
+    the transistor decode.
+22. **Off-bias rail droop in code changes.** Symptom: at slow_cold the
+    decode-truth bench read off-bias outputs under their level soon after a
+    code change, and the band walk's switch nodes settled more slowly than
+    the walk's holds allowed. Cause: the off-bias rail VOB (a resistive divider) took the
+    switching charge of every band unit's off driver at once. Fix: VOB
+    stiffer (16 pF of MIM and MOS capacitance, 1.3 kOhm divider), stronger
+    band-unit off drivers, and 10 ns holds in the decode-truth bench.
+23. **Bank bias resistors sized on the MIM alone.** Symptom: switch-node time
+    constants on the extracted bank over the 3 to 4 ns the sizing aimed at.
+    Cause: the resistor was set from the element's MIM, while the node also
+    carries the switch's junctions, the resistor's own capacitance and the
+    wiring. Fix: nyatank/sizing.py sets R = 3 ns / (C_MIM + C_parasitic), with
+    its test.
+24. **Finger-per-device extraction took four times the CPU.** Symptom: the
+    range bench at tt on Magic's netlist took 130 s against 32 s on the
+    schematic. Cause: one device a finger (core 199, bank 186 devices).
+    First fix, one device of the summed width with ng fingers: the drains'
+    capacitance came out 24% low (scratch AC run of four 5 um fingers), as
+    the model takes the given junction areas per finger pair. Fix: fingers
+    merged into one finger with m = their number (layout/extracted.py).
+25. **Kick against the common mode.** Symptom: kicked decks needed long
+    runs before their envelope settled. Cause: the kick set both tank nodes away from
+    the tank's common mode, so a slow common-mode transient rode on the
+    start. Fix: `.ic` of VDD - 0.3 V and VDD - 0.8 V, centred on the common
+    mode; the envelope settles in about 10 ns and the runs are shorter.
+26. **KLU breaks .noise.** Symptom: with KLU selected in the configuration's
+    options, the noise decks' .noise aborted and the frozen operating points
+    took too many iterations. Fix: the transients keep KLU (a third less CPU
+    for the same figures); the noise and sign decks select Sparse 1.3 after
+    the circuit (`.option sparse`), and the estimator refuses a circuit that
+    selects KLU inline.
+27. **Pre-charge left the slow node short.** Symptom: after the pre-charge
+    pulse the tail mirror's slow node (VGT) lay 26 mV under the replica at
+    slow_cold with a 20/0.13 um switch, and drifted by 3 to 4.5 mV through a
+    1 MOhm filter resistor at 105 C. Causes: at slow_cold the series switch
+    passes 0.56 V with its gate at 1.08 V, barely above threshold; the
+    devices on VGT leak 2 to 4.5 nA of gate current, dropped across the
+    filter resistor; the switch's channel charge is left on VGT as it opens.
+    Fix: a 40/0.3 um switch (L = 0.3 um has the lower threshold in this kit),
+    a 10 uA trickle through the replica while enabled so that the open switch
+    sees V_GS = -0.35 V, a 330 kOhm filter resistor, and a half-size dummy on
+    PRE's complement (spice/core.spice). Slow-node error row: at most 5 mV.
+28. **Phase noise took most of CI's CPU.** Symptom: the estimator at three
+    entry nodes took about 190 to 290 CPU-seconds a point, 24 points. Fix:
+    all injections of all entry nodes in one sequential run and one halved
+    run, pushing as a staircase of offsets in one run, 12 ns settling, 6
+    periods between injections and 3 read, the decode held, and the signing
+    of through-sources off (their density stays in the white part).
+
+29. **Phase-noise estimate at 12 ns settling at code 0.** Symptom: in the
+    full run of 2026-12-23 the estimator refused code 0 at slow (amplitude
+    5.2 to 5.5% apart between periods) and slow_cold (envelope drift 1.03
+    to 1.10%) after 12 ns. Cause: the settling was tried at code 63 and tt;
+    code 0 grows more slowly. Fix: 20 ns at code 0 (12 ns at code 63).
+30. **Phase reading still moving at the fast corner.** Symptom: the
+    estimator refused code 63 at fast (and code 0 at fast, 0.2 and 1.0 V)
+    with "the phase still moves inside a reading window" (0.06 to 0.35 of
+    the limit's charge, limit 0.05). At 0.2 V, code 63, the window spreads
+    are about 0.25 mrad from the eighth injection on, at every entry node,
+    in the full and the halved run in proportion to their charge, and they
+    fall only from 0.139 to 0.121 of the limit when the injections are 9
+    periods apart instead of 6. Cause: not separated; the spread behaves as
+    a small frequency offset of the injected run that the injections build
+    up, as a slow node of the IP shifted by each injection would give.
+    Fix so far: the estimate runs again at 9 periods where it refuses at 6
+    (`signoff sim` at fast, 2026-12-23: code 0 then reads at 0.2 and 1.0 V,
+    code 63 at 0.6 and 1.0 V); code 63 at fast, 0.2 V stays unmeasured and
+    listed in signoff/pending.
+31. **The layout fault was not caught in CI.** Symptom: the CI run of the
+    previous landing failed: "no item of spec:range_high went from pass to
+    fail". Cause: the fault's build was `make gds`, but the rows simulate
+    the extracted netlist (build/extracted/), which that build did not
+    remake, so the fault's run used the clean bank. Fix: `make gds extract`
+    as the fault's build; code 63 at 1.0 V then reads 2.960 GHz at slow
+    (3.072 clean) in the faults check.
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
