@@ -2,7 +2,8 @@
 * 32 and 63, each from enable. One run a code: EN rises at 2 ns through its kit
 * buffer with no kick; the tank starts from a seeded noise current (trrandom,
 * 23 ps steps, a fixed 2 uA sigma, as in chain.sp); VTUNE is 0.55 V until
-* 40 ns, then 0.65 V (500 ps edge behind the 1 kOhm source) to 58 ns.
+* 40 ns, then 0.65 V (500 ps edge behind the 1 kOhm source) to 75 ns, read
+* from 65 ns (5 tau of the tuning port after the step).
 * nyatank.post prints, for each code, the frequency at 0.55 and 0.65 V (each
 * over 20 periods of a sustained oscillation), Kvco between them, and the
 * supply current (VDD plus IBIAS) over the last 20 periods.
@@ -28,20 +29,20 @@ reset
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xana.xvar.$v:dsubw vj=0.3357
 end
-tran 5p 58n
+tran 5p 75n
 wrdata typical_code0.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) i(vdd)
 alterparam code=32
 reset
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xana.xvar.$v:dsubw vj=0.3357
 end
-tran 5p 58n
+tran 5p 75n
 wrdata typical_code32.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) i(vdd)
 alterparam code=63
 reset
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xana.xvar.$v:dsubw vj=0.3357
 end
-tran 5p 58n
+tran 5p 75n
 wrdata typical_code63.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) i(vdd)
 .endc

@@ -6,7 +6,8 @@ runs COMMAND (for example `make test`) and, every half second, reads the
 user + system CPU time of it and each of its descendant processes from
 /proc/PID/stat, with the process's working folder.  A process working in
 build/signoff/NAME/spec/BENCH/FOLDER (or below it) counts to BENCH and to the
-corner named by FOLDER without its '_vtune_X' suffix; any other process counts
+corner named by FOLDER without its '_vtune_X' suffix (mismatch samples,
+CORNER_sample_N, to 'CORNER samples'); any other process counts
 to 'other' (signoff itself, the builds, DRC, LVS and extraction, pytest).  A
 process's figure is its last reading, so up to half a second of a process's
 end is missed; the whole run's CPU is taken exactly from the operating
@@ -58,7 +59,7 @@ def bench_corner(path):
     if not m:
         return "other", ""
     corner = re.sub(r"_vtune_[0-9.]+$", "", m.group(2))
-    return m.group(1), corner
+    return m.group(1), re.sub(r"_sample_[0-9]+$", " samples", corner)
 
 
 def snapshot(root_pid):
@@ -93,7 +94,8 @@ def table(readings, total_cpu, wall):
         cells[(b, c)] = cells.get((b, c), 0.0) + cpu
         if c and c not in corners:
             corners.append(c)
-    order = [c for c in ("tt", "slow", "fast", "slow_cold") if c in corners]
+    order = [c for c in ("tt", "slow", "fast", "slow_cold", "tt samples")
+             if c in corners]
     order += sorted(c for c in corners if c not in order)
     benches = sorted({b for b, _ in cells if b != "other"}) + ["other"]
     lines = ["| bench | " + " | ".join(order) + " | sum |",

@@ -339,6 +339,9 @@ def vdd_column(data, name):
 
 
 TYPICAL_STEP = 40e-9   # typical.sp: VTUNE steps from 0.55 to 0.65 V here; EN rose at 2 ns
+TYPICAL_SETTLE = 25e-9  # the upper window starts 5 tau of the tuning port after the step
+                        # (tau <= 4.9 ns, tuning_port bench), as in the kvco bench (L5);
+                        # 8 ns read Kvco 37.6 to 41.6 MHz/V at tt against 44 to 46
 
 
 def bench_typical():
@@ -349,7 +352,7 @@ def bench_typical():
         t = data["time"]
         vd = column(data, "tank_p") - column(data, "tank_n")
         f_lo = measure.frequency(*window(t, vd, stop=TYPICAL_STEP))
-        f_hi = measure.frequency(*window(t, vd, start=TYPICAL_STEP + 8e-9))
+        f_hi = measure.frequency(*window(t, vd, start=TYPICAL_STEP + TYPICAL_SETTLE))
         say(f"f_mhz_code{code}_vt0p55", f_lo / 1e6)
         say(f"f_mhz_code{code}_vt0p65", f_hi / 1e6)
         say(f"kvco_mhz_v_code{code}", measure.kvco(f_hi, f_lo, 0.1) / 1e6)

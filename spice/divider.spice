@@ -17,7 +17,10 @@
 * with 8u pairs, 450 Ohm loads and a 0.42 V differential clock (420 Ohm
 * buffer loads) had too little loop gain and its outputs decayed to zero at
 * tt, 3.2 GHz. Pairs went to 12u, loads to 526 Ohm and the buffer's loads to
-* 604 Ohm together (not one at a time).
+* 604 Ohm together (not one at a time). At the crossing of ss devices with
+* bcs passives (1.08 V, 105 C; make crossings) 526 Ohm loads left too little
+* loop gain: at code 0, 0.2 V, the divider sat in its symmetric state with
+* both outputs at 0.915 V. The loads went to about 610 Ohm (16 % more).
 .subckt divider CKP CKN IP IN QP QN VDD VSS IREF EN
 
 * --- master latch (Q), transparent at CKP high ---
@@ -25,8 +28,8 @@
 * tail, so the other latch's ~0.45 V swing steers it fully; min L for speed.
 XM1 QN IN SM VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XM2 QP IP SM VSS sg13_lv_nmos w=12u l=0.13u ng=6
-* hold pair 12u / 0.13u: gm/I ~10 /V at this density gives gm*R ~ 2.5 with
-* the 526 Ohm loads, enough to hold the state at the slow corners.
+* hold pair 12u / 0.13u: gm/I ~10 /V at this density gives gm*R ~ 2.9 with
+* the 610 Ohm loads, enough to hold the state at the slow corners.
 XM3 QN QP HM VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XM4 QP QN HM VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * clock pair 12u / 0.13u (6 fingers): a switch driven by the buffer's
@@ -36,12 +39,12 @@ XM6 HM CKN TM VSS sg13_lv_nmos w=12u l=0.13u ng=6
 * tail 80u / 0.5u in 40 fingers = 10 x the diode: 1.0 mA when saturated
 * (V_DS,sat ~0.15 V at 12.5 uA/um).
 XM7 TM IREF VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40
-* loads rppd 2u x 3.8u = 526 Ohm (typ): ~0.45 V single-ended swing at
-* ~0.9 mA; with ~100 fF per output (50 fF load, two 12u gates, drains)
-* tau ~ 53 ps, 2.8 tau in the 150 ps half-period at 3.3 GHz (the schematic
-* still divides at 4.0 GHz at slow).
-XRM1 VDD QP VSS rppd w=2u l=3.8u
-XRM2 VDD QN VSS rppd w=2u l=3.8u
+* loads rppd 2u x 4.4u = about 610 Ohm (typ; 2u x 3.8u gave 526): ~0.5 V
+* single-ended swing at ~0.9 mA; with ~100 fF per output (50 fF load, two
+* 12u gates, drains) tau ~ 61 ps, 2.5 tau in the 150 ps half-period at
+* 3.3 GHz (divider rows met at all four corners, code 63 at 1.0 V).
+XRM1 VDD QP VSS rppd w=2u l=4.4u
+XRM2 VDD QN VSS rppd w=2u l=4.4u
 
 * --- slave latch (I), transparent at CKN high ---
 XS1 IN QP SS VSS sg13_lv_nmos w=12u l=0.13u ng=6
@@ -51,8 +54,8 @@ XS4 IP IN HS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XS5 SS CKN TS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XS6 HS CKP TS VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XS7 TS IREF VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40
-XRS1 VDD IP VSS rppd w=2u l=3.8u
-XRS2 VDD IN VSS rppd w=2u l=3.8u
+XRS1 VDD IP VSS rppd w=2u l=4.4u
+XRS2 VDD IN VSS rppd w=2u l=4.4u
 
 * estimated wire load: each output's route to the other latch and the pin
 CWQP QP VSS 3f

@@ -36,6 +36,7 @@ def test_bench_corner():
     assert cw.bench_corner(f"{root}/pn_code0/slow_cold_vtune_0.2/isf_runs") == \
         ("pn_code0", "slow_cold")
     assert cw.bench_corner(f"{root}/range/fast") == ("range", "fast")
+    assert cw.bench_corner(f"{root}/divider/tt_sample_12") == ("divider", "tt samples")
     assert cw.bench_corner("/w/build/signoff/nyatank/drc") == ("other", "")
 
 
@@ -53,7 +54,7 @@ def test_table_sums_in_both_orders():
 
 
 def test_busy_child_counted(tmp_path):
-    folder = tmp_path / "build/signoff/n/spec/busy/tt"
+    folder = tmp_path / "build/signoff/n/spec/cpuwatch_test/tt"
     folder.mkdir(parents=True)
     out = tmp_path / "cpu.md"
     code = ("import os, time\nos.chdir(%r)\nt = time.process_time()\n"
@@ -61,7 +62,7 @@ def test_busy_child_counted(tmp_path):
     rc = cw.main([str(out), "--", sys.executable, "-c", code])
     assert rc == 0
     text = out.read_text()
-    row = [l for l in text.splitlines() if l.startswith("| busy |")][0]
+    row = [l for l in text.splitlines() if l.startswith("| cpuwatch_test |")][0]
     cpu = float(row.split("|")[2])
     assert 1.0 <= cpu <= 2.5          # 1.5 s less at most one sampling gap
 

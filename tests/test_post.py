@@ -210,8 +210,12 @@ def test_band_walk_counts_and_hold(monkeypatch, tmp_path, capsys):
 
 def test_typical_known_answer(monkeypatch, tmp_path, capsys):
     for code, f_lo in ((0, 2.30e9), (32, 2.72e9), (63, 3.12e9)):
-        tank_file(tmp_path / f"typical_code{code}.txt", f_lo, t_stop=58e-9, f2=f_lo + 4.2e6,
-                  t_switch=post.TYPICAL_STEP + 0.25e-9, extra=lambda t, ph: {"i(vdd)": -6.5e-3 + 0 * t})
+        # the tuning port still moving 20 ns after the step: a reading before it
+        # settles would give 30 MHz/V, the settled one 42
+        tank_file(tmp_path / f"typical_code{code}.txt", f_lo, t_stop=75e-9, f2=f_lo + 3.0e6,
+                  t_switch=post.TYPICAL_STEP + 0.25e-9, f3=f_lo + 4.2e6,
+                  t_switch3=post.TYPICAL_STEP + 20e-9,
+                  extra=lambda t, ph: {"i(vdd)": -6.5e-3 + 0 * t})
     code, v = run(monkeypatch, tmp_path, capsys, "typical")
     assert code == 0
     assert v["f_mhz_code32_vt0p55"] == pytest.approx(2720.0, abs=0.05)

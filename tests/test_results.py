@@ -13,7 +13,9 @@ def make_run(tmp_path, a, b, report=True):
     for folder, text in (("tt", "f_ghz = 2.30\n"),
                          ("slow_vtune_0.2", f"f_ghz = {a}\nt_ns = 30\n"),
                          ("slow_vtune_1.0", f"f_ghz = {b}\nt_ns = 40\n"),
-                         ("fast", "other = 1\n")):
+                         ("fast", "other = 1\n"),
+                         ("tt_sample_1", "f_ghz = 2.5\n"),
+                         ("tt_sample_2", "f_ghz = 2.1\n")):
         d = run / "spec" / "bench" / folder
         d.mkdir(parents=True)
         (d / "post.log").write_text(text)
@@ -36,9 +38,10 @@ def test_worst_per_corner_both_orders(tmp_path, a, b):
     run, cfgs = make_run(tmp_path, a, b)
     t = rs.table(run, cfgs)
     # max row: the larger at slow; min row: the smaller; fast printed no value
-    assert "| low | <= 2.4 | 2.3 | 2.21 | no value |  | pass |" in t
-    assert "| high | >= 2.25 | 2.3 | 2.2 | no value |  | fail |" in t
-    assert "| band | >= 20 and <= 50 | no value | 30 to 40 | no value |  | not listed |" in t
+    # samples in their own column, not in the nominal tt one
+    assert "| low | <= 2.4 | 2.3 | 2.21 | no value |  | 2.5 | pass |" in t
+    assert "| high | >= 2.25 | 2.3 | 2.2 | no value |  | 2.1 | fail |" in t
+    assert "| band | >= 20 and <= 50 | no value | 30 to 40 | no value |  | no value | not listed |" in t
     assert "verdict OPEN" in t
 
 

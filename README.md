@@ -7,139 +7,213 @@ holds Kvco and the frequency step each within 1.6:1 over the band by
 switched-capacitor compensation: a MOS-varactor bank switched by the band
 (MSB) code raises the tuning slope at the low bands, and a gain-interval bank
 on the LSBs reuses band capacitors to even out the step. Supply 1.08 to
-1.32 V, -40 to 105 C. This is the first cut: every block is hand-written
-SPICE with first-cut transistors; the layout, the 64-code model and the logic
-are not built yet (see signoff/pending).
+1.32 V, -40 to 105 C. The core and the band-select bank are drawn
+(layout/core.py, layout/capbank.py) and every locked transistor row is judged
+on their extracted netlists; the other blocks are hand-written SPICE. The
+64-code model, the control logic and its flow are not built yet (see
+signoff/pending).
 
 ```
  CODE<5:3> --> decode (sg13g2 cells) -- BON/BOFF 1..7 --> capbank: 7 band units ---+
- CODE<2:0> -->  thermometer, NOR     -- LON/LOFF 0..2 -->  + 3 LSB units           |
-                slices, both         -- SON/SOFF kj  -->  + 21 slices (reuse)      |
-                polarities           -- VON/VOFF 1..7 --> varbank: main + 7 units -+ TANK_P/N
+ CODE<2:0> -->  thermometer, NOR     -- LON/LOFF 0..2 -->  + 3 LSB units           |  (drawn,
+                slices, both         -- SON/SOFF kj  -->  + 21 slices (reuse)      |   extracted)
+                polarities; off      -- VON/VOFF 1..7 --> varbank: main + 7 units -+ TANK_P/N
+                outputs on VOB                                                     |
  VTUNE ----------------------------------------------------^                       +- coil (1.2 nH, Q 10)
- IBIAS, EN --> bias -- ICORE --> core: NP pair (NMOS cap-coupled) + NMOS tail ----+
-                    -- IBUF  --> buffer (CML) <-------------------------------------+
-                    -- IDIV  --> divider (CML master-slave /2) --> DIVI_P/N, DIVQ_P/N (50 fF each)
+ IBIAS, EN --> bias -- ICORE, IPRE, PRE --> core: NP pair (NMOS cap-coupled), -----+  (core drawn,
+           |                                NMOS tail; mirror gate through         |   extracted)
+           |                                330 kOhm / 8 pF, timed pre-charge      |
+           |        -- VOB (off-bias rail, ~0.69 VDD) --> off switch nodes, off drivers
+           |        -- IBUF  --> buffer (CML) <------------------------------------+
+           |        -- IDIV  --> divider (CML master-slave /2) --> DIVI_P/N, DIVQ_P/N (50 fF each)
 ```
 
 ## Results
 
-Figures from the schematic (first-cut transistors, estimated wire loads), from
-the full run `signoff run signoff/nyatank.toml` at commit b7368fc (2026-12-23), its spec/ folders; the
-slow column from `signoff run signoff/slow_standin.toml` of the same commit.
-At the slow corner (ss, 1.08 V, 105 C) the kit's varactor model stops ngspice,
-so the locked rows there are open (signoff/pending); "stand-in" is the
-stand-in configuration, whose varactor well diode is mended (docs/failures.md,
-item 12). Phase noise is an ISF estimate, not a simulated spectrum (white noise
-plus flicker through the dc term of the ISF; the bound for any sign of each
-source's modulation is 19 to 22 dB higher: -98.1 to -106.0 dBc/Hz).
+Every figure below is from the clean-clone CI run of commit ce46c2f
+(`.ci/run` with an empty HOME on 8 cores, 2026-12-23), its
+build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
+Source: the core and the band bank **extracted** from their drawn layouts
+(`make extract`), the bias, varactor bank, decode, buffer and divider
+**schematic**; rows of one block alone (unit_cv, varactor_cv, headroom,
+tuning_port) run that block's schematic, and the drawn blocks' own rows are
+in signoff/core.toml and signoff/capbank.toml (both SIGNOFF PASS in that
+run). Each cell is the worst value at that corner over its VTUNE points
+(0.2 and 1.0 V, or 0.2, 0.6 and 1.0 V for phase noise); "tt samples" are the
+divider's 20 mismatch samples. "signoff" is the row's verdict in that run;
+"not listed" marks the stretch rows, which signoff reports as notes. The run
+ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 
-| row (limit) | tt | slow_cold | fast | slow |
+| row | limit | tt | slow | fast | slow_cold | tt samples | signoff |
+|---|---|---|---|---|---|---|---|
+| range_low | <= 2.4 | 2.28273 | 2.20352 | 2.36549 | 2.20404 |  | pass |
+| range_high | >= 3 | 3.137 | 3.07159 | 3.19941 | 3.07741 |  | pass |
+| kvco_ratio | <= 1.6 | 1.04873 | 1.05908 | 1.03766 | 1.04475 |  | pass |
+| step_ratio | <= 1.6 | 1.1359 | 1.15245 | 1.11752 | 1.15681 |  | pass |
+| kvco_ratio_stretch | <= 1.35 | 1.04873 | 1.05908 | 1.03766 | 1.04475 |  | not listed |
+| overlap | >= 20 |  |  |  |  |  | fail |
+| model_agreement | <= 1.5 |  |  |  |  |  | fail |
+| phase_noise_code0 | <= -105 | -122.64 | -118.46 | -120.53 | -124.51 |  | pass |
+| phase_noise_code63 | <= -105 | -116.65 | -114.5 | no value | -117.48 |  | error |
+| phase_noise_code0_stretch | <= -112 | -122.64 | -118.46 | -120.53 | -124.51 |  | not listed |
+| phase_noise_code63_stretch | <= -112 | -116.65 | -114.5 | no value | -117.48 |  | not listed |
+| startup_code0 | <= 50 | 20.2768 | 42.6406 | 10.9958 | 27.7324 |  | pass |
+| startup_code63 | <= 50 | 10.7405 | 18.624 | 5.36653 | 16.0211 |  | pass |
+| divider_duty | >= 47 and <= 53 | 49.9993 | 50.0001 | 49.9968 | 50.0001 | 49.7533 to 50.3066 | pass |
+| divider_duty_mismatch | >= 47 and <= 53 | 49.9993 | 50.0001 | 49.9968 | 50.0001 | 49.7533 to 50.3066 | pass |
+| supply_current | <= 10 | 6.81838 |  |  |  |  | pass |
+| function | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 2 |  | pass |
+| function_band_walk | <= 0 | 0 |  |  |  |  | pass |
+| logic_bench | <= 0 |  |  |  |  |  | fail |
+| logic_reset | <= 0 |  |  |  |  |  | fail |
+| logic_setup_slow | >= 0 |  |  |  |  |  | fail |
+| logic_hold_slow | >= 0 |  |  |  |  |  | fail |
+| logic_setup_fast | >= 0 |  |  |  |  |  | fail |
+| logic_hold_fast | >= 0 |  |  |  |  |  | fail |
+| logic_routed | <= 0 |  |  |  |  |  | fail |
+| divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 2 | 2 to 2.00001 | pass |
+| divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2 | 1.99999 |  | pass |
+| boundary_step_ratio | <= 1.6 | 1.16486 | 1.27455 | 1.12981 | 1.26661 |  | pass |
+| decode_truth | <= 0 | 0 | 0 | 0 | 0 |  | pass |
+| tuning_pole | >= 10 | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
+| tail_headroom | >= 2.45 |  |  |  | 2.83177 |  | pass |
+| device_stress | <= 1.65 | 1.2236 | 1.0985 | 1.3424 | 1.1096 |  | pass |
+| slow_node_error | <= 5 | 1.50761 | 2.1855 | 0.507612 | 1.19017 |  | pass |
+| kvco_settled | <= 0.5 | 0.1658 | 0.106807 | 0.192465 | 0.103488 |  | pass |
+| held_decode_levels | <= 0.05 | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
+| held_decode_frequency | <= 0.05 | 0.00676314 | 0.0110127 | 0.00976305 | 0.0171131 |  | pass |
+| unit_off_on | <= 0.2 | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail |
+| unit_on_q | >= 40 | 43.8114 | 27.3875 | 60.8293 | 33.3043 |  | pass |
+| varactor_slope | >= 0.18 | 0.400519 | 0.368502 | 0.432992 | 0.400249 |  | pass |
+
+Phase noise is an ESTIMATE, not a simulated spectrum: white noise through
+the ISFs at the tank and tail nodes (each device's density from .noise at
+12 frozen points), flicker both through each source's ISF dc term and by
+pushing each bias node after its last filter, the row taking white plus the
+worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
+1.0 V, same run):
+
+| code | white | ISF flicker | pushing flicker | row's figure |
 |---|---|---|---|---|
-| f, code 0 at 0.2 V (<= 2.4 GHz) | 2.284 | 2.205 | 2.367 | stand-in 2.205 |
-| f, code 63 at 1.0 V (>= 3.0 GHz) | 3.143 | 3.075 | 3.215 | stand-in 3.070 |
-| Kvco max/min at 0.6 V, eight codes (<= 1.6; stretch 1.35) | 1.087 | 1.040 | 1.173 | open |
-| step max/min at 0.6 V, eight codes (<= 1.6) | 1.163 | 1.159 | 1.168 | open |
-| band-boundary step max/min, 7->8 ... 55->56 (project row, <= 1.6) | 1.148 | 1.082 | 1.206 | open |
-| phase noise at 1 MHz, code 0, VTUNE 0.2/0.6/1.0 V (<= -105; stretch -112 at tt) | -124.9 / -124.8 / -124.7 | -125.3 / -125.3 / no figure (a) | -125.6 / no figure (a) / -125.4 | open |
-| phase noise at 1 MHz, code 63 (<= -105; stretch -112 at tt) | -119.0 / -118.9 / -118.8 | -121.3 / -121.4 / -121.3 | -118.2 / -118.0 / -118.0 | open |
-| start-up t90, code 0, VTUNE 0.2 / 1.0 V (<= 50 ns) | 20.8 / 20.6 | 23.6 / 22.2 | 14.8 / 14.4 | open |
-| start-up t90, code 63 (<= 50 ns) | 11.5 / 11.3 | 12.2 / 12.0 | 9.4 / 9.3 | open |
-| divider duty at code 63, 1.0 V, 50 fF (47 to 53%) | 50.00 | 50.00 | 50.00 | stand-in 50.00 |
-| divider duty, 20 mismatch samples at tt, 3 sigma (47 to 53%) | 49.64 to 50.37 | | | |
-| divider ratio f_tank/f_DIVI at code 63 / code 0 (project rows, 1.99 to 2.01) | 2.000 / 2.000 | 2.000 / 2.000 | 2.000 / 2.000 | stand-in 2.000 / 2.000 |
-| supply current, worst of codes 0 and 63, VTUNE 0.2 / 1.0 V (<= 10 mA at tt) | 6.64 / 6.64 | | | |
-| function: f_tank/f_DIVI after 31 -> 32 while running (1.99 to 2.01) | 2.000 (f_tank 2.719 GHz) | 2.000 | 2.000 | open |
-| band walk, non-rising steps over 14 codes (0, tt) | 0 | | | |
-| decode truth table, errors over 64 codes (project row, 0) | 0 | 0 | 0 | 0 |
-| tail current at slow_cold, oscillating (project row, >= 2.45 mA) | | 2.92 | | |
-| tuning port pole (project row, >= 10 MHz) | 34.7 MHz | 36.3 MHz | 32.8 MHz | open |
-| switched unit off/on, worst size (project row, <= 0.20) | 0.40 (b) | 0.38 | 0.42 | 0.38 |
-| switched unit on-Q at 2.28 GHz, worst size (project row, >= 40 at tt) | 43.5 | 32.9 | 60.4 | 27.1 |
-| overlap (model), model agreement | not built | | | |
+| 0 | -125.04 / -125.03 / -124.94 | -129.46 / -129.32 / -128.39 | -127.31 / -127.26 / -126.50 | -123.02 / -122.99 / -122.64 |
+| 63 | -121.33 / -121.35 / -121.16 | -121.47 / -121.70 / -121.09 | -118.55 / -118.78 / -118.55 | -116.71 / -116.87 / -116.65 |
 
-(a) the estimator could not read one of ngspice's printed operating points
-(ngspice's notes on stderr landed inside it); nyatank/isf.py now reads stdout
-alone, and the clean-clone CI run at commit 349e07c gave -125.3 (slow_cold,
-1.0 V) and -125.6 dBc/Hz (fast, 0.6 V) there. (b) the smallest slice (7,0); every other size is 0.16 or less.
-
-The main job (`make typical`: `signoff sim signoff/typical.toml typical
---corner tt`, tt, schematic, at commit 78ea724, which made each code start from
-enable): each code starts from enable (EN edge, no kick) and oscillates;
-frequency rises with code and with VTUNE:
-
-| code | f at VTUNE 0.55 / 0.65 V (MHz) | Kvco (MHz/V) | supply current (mA) |
-|---|---|---|---|
-| 0 | 2295.7 / 2299.8 | 41.5 | 6.63 |
-| 32 | 2717.1 / 2721.4 | 42.9 | 6.62 |
-| 63 | 3124.1 / 3128.6 | 45.5 | 6.59 |
+Code 63 at fast, 0.2 V has no figure: the estimator refuses its reading
+(signoff/pending; doc/failures.md, item 30). Other figures of that run: the
+device stress row's worst is 1.342 V at fast (376 devices); the band walk's
+slowest switch node settles with tau 7.9 ns (holds 50 ns); the start-up
+slow node's error at most 2.19 mV (slow). The crossings of the
+specification's ranges are in runs/crossings.md (`make crossings`, outside
+CI).
 
 ## What it needs
 
 - `signoff`, the project's sign-off command (on this machine's PATH). It judges
   every row of the specification over the corners. **Only a last line
-  `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` means all that failed is on the
-  pending list (signoff/pending); `SIGNOFF FAIL` is a failure.
-- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+  `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN` (exit 0) means all that
+  failed is on the pending list (signoff/pending, printed whole by the tests);
+  `SIGNOFF FAIL` is a failure.
+- ngspice 45, Magic, Netgen and KLayout (for `signoff extract` and the
+  drawn blocks' DRC and LVS), and the IHP SG13G2 kit under `$PDK_ROOT`
+  (ihp-sg13g2).
 - Debian's make and python3-venv (installed by the commands below when run as
-  root); Python packages from requirements.txt go into build/venv.
+  root); Python packages from requirements.txt (gdstk, NumPy, pytest) go into
+  build/venv.
 
 ## Two commands
 
 On a fresh machine, from a clone, each does all its set-up:
 
     make typical    # the main job at the typical corner: the whole circuit at
-                    # codes 0, 32 and 63, printing frequencies, Kvco and current
+                    # codes 0, 32 and 63 from enable, printing frequencies,
+                    # Kvco and supply current
     make test       # the tests: pytest, then `signoff run` whole on each
                     # configuration in signoff/ (prints signoff/pending)
 
-`.ci/run` installs what it uses and calls `make test`.
+`.ci/run` installs what it uses and calls `make test`. Other targets: `make
+gds` and `make extract` (the drawn blocks and their extracted netlists,
+which both commands make first), `make layout-png`, `make crossings` (the
+specification's range crossings, outside CI, runs/crossings.md), `make cpu`
+(the tests with each bench's CPU, runs/cpu.md), `make results` (the table
+above from the last run, runs/results.md).
+
+The main job (`make typical`, `signoff sim signoff/nyatank.toml typical
+--corner tt`, working tree after commit ce46c2f, 2026-12-23; extracted core
+and bank, other blocks schematic): each code starts from enable (EN edge at
+2 ns, no kick), VTUNE 0.55 V, then 0.65 V from 40 ns, read from 65 ns:
+
+| code | f at VTUNE 0.55 / 0.65 V (MHz) | Kvco (MHz/V) | supply current (mA) |
+|---|---|---|---|
+| 0 | 2294.3 / 2298.8 | 44.7 | 6.82 |
+| 32 | 2712.9 / 2716.7 | 37.5 | 6.82 |
+| 63 | 3119.7 / 3122.9 | 33.0 | 6.79 |
+
+Here the IP is 38 to 73 ns out of enable, and at codes 32 and 63 the
+frequency still drifts down over the run (at code 63, 3123.4 MHz read 8 ns
+after the step against 3122.9 read 25 ns after it), so these Kvco figures
+are lower than the kvco row's, which the kvco bench reads from a settled
+state (46.0 to 48.2 MHz/V at tt over its eight codes, VTUNE 0.55 to 0.65 V, same CI run).
 
 ## Layout of the project
 
 - `spice/`: one block a file (core, capbank, varbank, decode, buffer, divider,
-  bias), the coil model, the top `nyatank.spice`, and `sizes.spice`, the size
-  table generated by `nyatank/sizing.py` (`make sizes`).
-- `benches/`: plain ngspice decks; `ip_harness.spice` and `ip_codes.spice` feed
-  the whole IP through real source impedances.
+  bias), the coil model, the top `nyatank.spice` (nyatank: the analog part
+  nyatank_ana and the decode), and `sizes.spice`, the size table generated by
+  `nyatank/sizing.py` (`make sizes`).
+- `layout/`: `core.py` and `capbank.py` (gdstk, the kit's PCells through
+  KLayout), `extracted.py` (Magic's fingers merged into one device with a
+  multiplier), `png.py`; PNGs in doc/ (doc/layout_core.png,
+  doc/layout_capbank.png).
+- `benches/`: plain ngspice decks; `ip_harness.spice`, `ip_codes.spice` feed
+  the whole IP through real source impedances; `ip_held.spice` and
+  `decode_held.spice` (generated by nyatank/codemap.py) hold the decode's
+  outputs at the code map's levels for the held-code benches.
 - `nyatank/`: Python product code: `measure.py` (frequency, Kvco, step, duty,
-  t90, only from a sustained oscillation), `isf.py` and `pn.py` (the
-  phase-noise estimate), `sizing.py`, `codemap.py`, and the benches' post
-  scripts. Tests in `tests/`.
-- `signoff/nyatank.toml`: benches, cells and spice settings; it includes
-  `signoff/nyatank.limits.toml`, the specification's locked limits.
-- `docs/`: design notes, the review table, design failures;
-  `doc/design_review.rst`: cases from the second review of the plan.
+  t90, only from a sustained oscillation), `isf.py`, `push.py` and `pn.py` (the
+  phase-noise estimate), `stress.py` (device voltage stress), `sizing.py`,
+  `codemap.py`, `cpuwatch.py`, `results.py` and the benches' post scripts.
+  Tests in `tests/`.
+- `signoff/nyatank.toml`: benches, cells, faults and spice settings; it
+  includes `signoff/nyatank.limits.toml`, the specification's locked limits.
+  `signoff/core.toml` and `signoff/capbank.toml`: the drawn blocks, each with
+  DRC, LVS and one row.
+- `doc/`: design notes, design failures (doc/failures.md), the review table
+  (doc/design_review.rst), layout PNGs. `runs/`: recorded results.
 
-## CPU time of each bench
+## CPU time
 
-Seconds from each run's deck to its last log line in the full run named
-above (8 runs at a time on 8 cores, one thread each, so close to its CPU
-time), in minutes. At the slow corner every whole-IP run stops within seconds
-(the varactor model); its stand-in takes 1.1 minutes. The whole run took 37
-minutes on 8 cores (2238 s wall, 15173 s CPU), over CI's 30-minute aim; the
-whole of `.ci/run` on a clean clone with an empty HOME took 40 minutes at
-commit 349e07c (2390 s wall, 13892 s CPU) and 37 minutes at commit 288d560
-(2199 s wall, 12442 s CPU; the nyatank run alone 1834 s), and 35 minutes at
-commit 274329a (2118 s wall, 11814 s CPU), each ending SIGNOFF OPEN for
-nyatank and PASS for slow_standin and typical.
+The clean-clone CI run of commit ce46c2f (`.ci/run` with an empty HOME, 8
+cores, 2026-12-23) took **314.3 CPU-minutes** (user + system of all its
+processes) and **48.8 minutes** of wall time. Both are over the budget of
+180 CPU-minutes and 30 minutes on 8 cores (design review L6): on a two-core
+machine the run would take about 160 minutes, past CI's 120. This is open:
+the phase-noise benches take half of it. Each bench's CPU in that run, in
+CPU-seconds, read from /proc every half second by `make cpu`
+(nyatank/cpuwatch.py; its whole table, with each mismatch sample apart, is
+runs/cpu.md):
 
-| bench | tt | slow_cold |
-|---|---|---|
-| range | 1.1 | 1.0 |
-| kvco | 8.2 | 7.8 |
-| step | 8.3 | 8.6 |
-| step_boundary | 7.1 | 7.1 |
-| startup (each VTUNE point) | 5.3 / 5.6 | 5.4 / 5.3 |
-| divider (and each of 20 mismatch samples at tt) | 0.7 (0.6 to 0.8) | 0.7 |
-| divider_low | 0.6 | 0.9 |
-| current (each VTUNE point, tt only) | 0.9 / 1.0 | |
-| chain | 3.3 | 3.4 |
-| band_walk (tt only) | 8.9 with 30 ns holds; 12.7 with the 50 ns holds now in the deck (clean-clone CI run at 349e07c): over the 10-minute aim | |
-| pn_code0 (each VTUNE point) | 5.3 to 5.6 | 5.9 to 6.2 |
-| pn_code63 (each VTUNE point) | 4.6 to 5.1 | 4.6 to 4.9 |
-| decode_truth | 0.4 | 0.4 |
-| headroom (slow_cold only) | | 0.4 |
-| tuning_port | 0.9 | 1.8 |
-| unit_cv, varactor_cv | under 0.1 | under 0.1 |
-| typical (signoff/typical.toml, tt only; from enable) | 6.3 (a `signoff sim` beside a CI run) | |
+| bench | tt | slow | fast | slow_cold | sum |
+|---|---|---|---|---|---|
+| pn_code63 (3 VTUNE points) | 939 | 984 | 1933 | 924 | 4781 |
+| pn_code0 (3 VTUNE points) | 960 | 957 | 1616 | 878 | 4411 |
+| startup (2 VTUNE points) | 374 | 357 | 393 | 411 | 1534 |
+| kvco | 315 | 303 | 314 | 319 | 1251 |
+| step | 241 | 235 | 253 | 249 | 978 |
+| band_walk (tt only) | 851 | | | | 851 |
+| step_boundary | 180 | 180 | 186 | 196 | 742 |
+| chain | 169 | 158 | 171 | 174 | 671 |
+| held_check | 136 | 136 | 135 | 145 | 552 |
+| divider (and 20 mismatch samples at tt, 370 s) | 15 | 16 | 16 | 19 | 436 |
+| tuning_port | 157 | 72 | 60 | 83 | 371 |
+| stress | 77 | 84 | 82 | 83 | 326 |
+| held_dc | 53 | 49 | 44 | 47 | 193 |
+| range | 37 | 34 | 36 | 35 | 142 |
+| current (tt only) | 138 | | | | 138 |
+| decode_truth | 25 | 26 | 27 | 28 | 106 |
+| divider_low | 17 | 17 | 17 | 16 | 68 |
+| headroom (slow_cold only) | | | | 37 | 37 |
+| varactor_cv, unit_cv, capbank_cv, core_gneg | | | | | 21 |
+| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 1141 |
+
+At fast the phase-noise points where the reading still moved ran the
+estimate twice (doc/failures.md, item 30), hence their double CPU.

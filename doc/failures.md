@@ -217,6 +217,25 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     remake, so the fault's run used the clean bank. Fix: `make gds extract`
     as the fault's build; code 63 at 1.0 V then reads 2.960 GHz at slow
     (3.072 clean) in the faults check.
+32. **Main job's Kvco read before the tuning port settled.** Symptom:
+    `make typical` printed Kvco 41.6 / 39.3 / 37.6 MHz/V at codes 0, 32, 63
+    (tt) against 46.0 to 48.2 from the kvco bench. Cause: its upper window
+    started 8 ns after the VTUNE step, under 2 tau of the tuning port (L5's
+    case, in the main job). Fix: read from 25 ns after the step (run to 75
+    ns): code 0 then reads 44.7 MHz/V; codes 32 and 63 read 37.5 and 33.0,
+    as the IP, 38 to 73 ns out of enable, still drifts (code 63 at 0.65 V:
+    3123.4 MHz 8 ns after the step, 3122.9 MHz 25 ns after). Left: the main
+    job starts from enable by design; the Kvco rows are the kvco bench's.
+33. **Divider dead at a crossing.** Symptom: `make crossings` (2026-12-23):
+    divider_low at x_ss_bcs (ss devices, 1.08 V, 105 C, bcs passives)
+    printed no ratio ("periods spread 568 %"): the tank oscillated (0.51 V
+    differential, 2.2 GHz) while both divider outputs sat at 0.915 V. Cause:
+    the bcs corner's lower rppd loads, with ss devices hot at the lowest
+    supply, left the latches too little loop gain, and a divider without
+    mismatch stays in its symmetric state (M1). Fix: the divider's loads 2u
+    x 4.4u (about 610 Ohm, 16 % more); divider_low then divides at all four
+    crossings and divider and divider_low rows hold at the four corners
+    (`signoff sim`, same day).
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
