@@ -23,13 +23,15 @@ def make_run(tmp_path, a, b, report=True):
         (run / "report.json").write_text(json.dumps({
             "verdict": "OPEN", "checks": {"spec": {"items": [
                 {"name": "low", "status": "pass"},
-                {"name": "high", "status": "fail"}]}}}))
+                {"name": "high", "status": "fail"},
+                {"name": "band", "status": "error", "text": "no value", "pending": "not built"}]}}}))
     else:
         (run / "report.json").write_text(json.dumps({"checks": {}}))
     cfg = tmp_path / "rows.toml"
     cfg.write_text('[[spec]]\nname = "low"\nfigure = "bench.f_ghz"\nmax = 2.4\n'
                    '[[spec]]\nname = "high"\nfigure = "bench.f_ghz"\nmin = 2.25\n'
-                   '[[spec]]\nname = "band"\nfigure = "bench.t_ns"\nmin = 20\nmax = 50\n')
+                   '[[spec]]\nname = "band"\nfigure = "bench.t_ns"\nmin = 20\nmax = 50\n'
+                   '[[spec]]\nname = "tt_only"\nfigure = "bench.f_ghz"\nmax = 2.4\ncorners = ["tt"]\n')
     return str(run), [str(cfg)]
 
 
@@ -41,7 +43,8 @@ def test_worst_per_corner_both_orders(tmp_path, a, b):
     # samples in their own column, not in the nominal tt one
     assert "| low | <= 2.4 | 2.3 | 2.21 | no value |  | 2.5 | pass |" in t
     assert "| high | >= 2.25 | 2.3 | 2.2 | no value |  | 2.1 | fail |" in t
-    assert "| band | >= 20 and <= 50 | no value | 30 to 40 | no value |  | no value | not listed |" in t
+    assert "| band | >= 20 and <= 50 | no value | 30 to 40 | no value |  | no value | error, pending |" in t
+    assert "| tt_only | <= 2.4 | 2.3 | 2.21 (not judged) | no value (not judged) |  | 2.5 |" in t
     assert "verdict OPEN" in t
 
 

@@ -30,7 +30,7 @@ signoff/pending).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit ce46c2f
+Every figure below is from the clean-clone CI run of commit 6f2a644
 (`.ci/run` with an empty HOME on 8 cores, 2026-12-23), its
 build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
@@ -40,50 +40,53 @@ tuning_port) run that block's schematic, and the drawn blocks' own rows are
 in signoff/core.toml and signoff/capbank.toml (both SIGNOFF PASS in that
 run). Each cell is the worst value at that corner over its VTUNE points
 (0.2 and 1.0 V, or 0.2, 0.6 and 1.0 V for phase noise); "tt samples" are the
-divider's 20 mismatch samples. "signoff" is the row's verdict in that run;
-"not listed" marks the stretch rows, which signoff reports as notes. The run
+divider's 20 mismatch samples. "signoff" is the row's verdict in that run
+(", pending": the row is on signoff/pending with its reason); "not listed"
+marks the stretch rows, which signoff reports as notes; "(not judged)" marks
+a value at a corner that the row does not name (its bench ran there for
+another row). The run
 ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 
 | row | limit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|
 | range_low | <= 2.4 | 2.28273 | 2.20352 | 2.36549 | 2.20404 |  | pass |
 | range_high | >= 3 | 3.137 | 3.07159 | 3.19941 | 3.07741 |  | pass |
-| kvco_ratio | <= 1.6 | 1.04873 | 1.05908 | 1.03766 | 1.04475 |  | pass |
-| step_ratio | <= 1.6 | 1.1359 | 1.15245 | 1.11752 | 1.15681 |  | pass |
-| kvco_ratio_stretch | <= 1.35 | 1.04873 | 1.05908 | 1.03766 | 1.04475 |  | not listed |
-| overlap | >= 20 |  |  |  |  |  | fail |
-| model_agreement | <= 1.5 |  |  |  |  |  | fail |
+| kvco_ratio | <= 1.6 | 1.04869 | 1.05907 | 1.03766 | 1.04474 |  | pass |
+| step_ratio | <= 1.6 | 1.1359 | 1.15246 | 1.11752 | 1.15681 |  | pass |
+| kvco_ratio_stretch | <= 1.35 | 1.04869 | 1.05907 | 1.03766 | 1.04474 |  | not listed |
+| overlap | >= 20 |  |  |  |  |  | fail, pending |
+| model_agreement | <= 1.5 |  |  |  |  |  | fail, pending |
 | phase_noise_code0 | <= -105 | -122.64 | -118.46 | -120.53 | -124.51 |  | pass |
-| phase_noise_code63 | <= -105 | -116.65 | -114.5 | no value | -117.48 |  | error |
-| phase_noise_code0_stretch | <= -112 | -122.64 | -118.46 | -120.53 | -124.51 |  | not listed |
-| phase_noise_code63_stretch | <= -112 | -116.65 | -114.5 | no value | -117.48 |  | not listed |
-| startup_code0 | <= 50 | 20.2768 | 42.6406 | 10.9958 | 27.7324 |  | pass |
-| startup_code63 | <= 50 | 10.7405 | 18.624 | 5.36653 | 16.0211 |  | pass |
-| divider_duty | >= 47 and <= 53 | 49.9993 | 50.0001 | 49.9968 | 50.0001 | 49.7533 to 50.3066 | pass |
-| divider_duty_mismatch | >= 47 and <= 53 | 49.9993 | 50.0001 | 49.9968 | 50.0001 | 49.7533 to 50.3066 | pass |
-| supply_current | <= 10 | 6.81838 |  |  |  |  | pass |
+| phase_noise_code63 | <= -105 | -116.65 | -114.5 | no value | -117.48 |  | error, pending |
+| phase_noise_code0_stretch | <= -112 | -122.64 | -118.46 (not judged) | -120.53 (not judged) | -124.51 (not judged) |  | not listed |
+| phase_noise_code63_stretch | <= -112 | -116.65 | -114.5 (not judged) | no value (not judged) | -117.48 (not judged) |  | not listed |
+| startup_code0 | <= 50 | 20.2773 | 42.6415 | 10.996 | 27.7314 |  | pass |
+| startup_code63 | <= 50 | 10.7406 | 18.6241 | 5.36653 | 16.0211 |  | pass |
+| divider_duty | >= 47 and <= 53 | 49.9992 | 50.0001 | 49.9965 | 50.0001 | 49.7708 to 50.2907 | pass |
+| divider_duty_mismatch | >= 47 and <= 53 | 49.9992 | 50.0001 | 49.9965 | 50.0001 | 49.7708 to 50.2907 | pass |
+| supply_current | <= 10 | 6.81525 |  |  |  |  | pass |
 | function | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 2 |  | pass |
 | function_band_walk | <= 0 | 0 |  |  |  |  | pass |
-| logic_bench | <= 0 |  |  |  |  |  | fail |
-| logic_reset | <= 0 |  |  |  |  |  | fail |
-| logic_setup_slow | >= 0 |  |  |  |  |  | fail |
-| logic_hold_slow | >= 0 |  |  |  |  |  | fail |
-| logic_setup_fast | >= 0 |  |  |  |  |  | fail |
-| logic_hold_fast | >= 0 |  |  |  |  |  | fail |
-| logic_routed | <= 0 |  |  |  |  |  | fail |
+| logic_bench | <= 0 |  |  |  |  |  | fail, pending |
+| logic_reset | <= 0 |  |  |  |  |  | fail, pending |
+| logic_setup_slow | >= 0 |  |  |  |  |  | fail, pending |
+| logic_hold_slow | >= 0 |  |  |  |  |  | fail, pending |
+| logic_setup_fast | >= 0 |  |  |  |  |  | fail, pending |
+| logic_hold_fast | >= 0 |  |  |  |  |  | fail, pending |
+| logic_routed | <= 0 |  |  |  |  |  | fail, pending |
 | divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 2 | 2 to 2.00001 | pass |
 | divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2 | 1.99999 |  | pass |
-| boundary_step_ratio | <= 1.6 | 1.16486 | 1.27455 | 1.12981 | 1.26661 |  | pass |
+| boundary_step_ratio | <= 1.6 | 1.16487 | 1.27455 | 1.12981 | 1.26662 |  | pass |
 | decode_truth | <= 0 | 0 | 0 | 0 | 0 |  | pass |
 | tuning_pole | >= 10 | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
 | tail_headroom | >= 2.45 |  |  |  | 2.83177 |  | pass |
-| device_stress | <= 1.65 | 1.2236 | 1.0985 | 1.3424 | 1.1096 |  | pass |
-| slow_node_error | <= 5 | 1.50761 | 2.1855 | 0.507612 | 1.19017 |  | pass |
-| kvco_settled | <= 0.5 | 0.1658 | 0.106807 | 0.192465 | 0.103488 |  | pass |
+| device_stress | <= 1.65 | 1.2235 | 1.0985 | 1.3424 | 1.1096 |  | pass |
+| slow_node_error | <= 5 | 1.50748 | 2.18553 | 0.507644 | 1.19014 |  | pass |
+| kvco_settled | <= 0.5 | 0.165546 | 0.106811 | 0.192472 | 0.103302 |  | pass |
 | held_decode_levels | <= 0.05 | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
-| held_decode_frequency | <= 0.05 | 0.00676314 | 0.0110127 | 0.00976305 | 0.0171131 |  | pass |
-| unit_off_on | <= 0.2 | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail |
-| unit_on_q | >= 40 | 43.8114 | 27.3875 | 60.8293 | 33.3043 |  | pass |
+| held_decode_frequency | <= 0.05 | 0.00676288 | 0.0110134 | 0.00976323 | 0.0171126 |  | pass |
+| unit_off_on | <= 0.2 | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail, pending |
+| unit_on_q | >= 40 | 43.8114 | 27.3875 (not judged) | 60.8293 (not judged) | 33.3043 (not judged) |  | pass |
 | varactor_slope | >= 0.18 | 0.400519 | 0.368502 | 0.432992 | 0.400249 |  | pass |
 
 Phase noise is an ESTIMATE, not a simulated spectrum: white noise through
@@ -95,16 +98,21 @@ worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
 
 | code | white | ISF flicker | pushing flicker | row's figure |
 |---|---|---|---|---|
-| 0 | -125.04 / -125.03 / -124.94 | -129.46 / -129.32 / -128.39 | -127.31 / -127.26 / -126.50 | -123.02 / -122.99 / -122.64 |
-| 63 | -121.33 / -121.35 / -121.16 | -121.47 / -121.70 / -121.09 | -118.55 / -118.78 / -118.55 | -116.71 / -116.87 / -116.65 |
+| 0 | -125.04 / -125.03 / -124.94 | -129.46 / -129.33 / -128.38 | -127.31 / -127.26 / -126.50 | -123.02 / -122.99 / -122.64 |
+| 63 | -121.33 / -121.35 / -121.17 | -121.47 / -121.70 / -121.09 | -118.55 / -118.78 / -118.55 | -116.71 / -116.87 / -116.65 |
 
 Code 63 at fast, 0.2 V has no figure: the estimator refuses its reading
 (signoff/pending; doc/failures.md, item 30). Other figures of that run: the
 device stress row's worst is 1.342 V at fast (376 devices); the band walk's
 slowest switch node settles with tau 7.9 ns (holds 50 ns); the start-up
-slow node's error at most 2.19 mV (slow). The crossings of the
-specification's ranges are in runs/crossings.md (`make crossings`, outside
-CI).
+slow node's error at most 2.19 mV. The crossings of the
+specification's ranges are in runs/crossings.md (`make crossings` at commit
+6f2a644, outside CI): every block's shortest bench runs at all four; the
+divider, dead at ss devices with bcs passives before that commit, now
+divides there (doc/failures.md, item 33); the bank's element bench misses
+off/on for the smallest slice (as at the four corners) and on-Q 40, a
+figure the plan sets at tt alone, at three of the four (33.2 to 36.5), both
+in signoff/pending.
 
 ## What it needs
 
@@ -182,11 +190,12 @@ state (46.0 to 48.2 MHz/V at tt over its eight codes, VTUNE 0.55 to 0.65 V, same
 
 ## CPU time
 
-The clean-clone CI run of commit ce46c2f (`.ci/run` with an empty HOME, 8
-cores, 2026-12-23) took **314.3 CPU-minutes** (user + system of all its
-processes) and **48.8 minutes** of wall time. Both are over the budget of
+The clean-clone CI run of commit 6f2a644 (`.ci/run` with an empty HOME, 8
+cores, 2026-12-23) took **285.4 CPU-minutes** (user + system of all its
+processes) and **43.2 minutes** of wall time (a `make crossings` at the
+lowest priority, nice 19, shared the machine with it). Both are over the budget of
 180 CPU-minutes and 30 minutes on 8 cores (design review L6): on a two-core
-machine the run would take about 160 minutes, past CI's 120. This is open:
+machine the run would take about 143 minutes, past CI's 120. This is open:
 the phase-noise benches take half of it. Each bench's CPU in that run, in
 CPU-seconds, read from /proc every half second by `make cpu`
 (nyatank/cpuwatch.py; its whole table, with each mismatch sample apart, is
@@ -194,26 +203,26 @@ runs/cpu.md):
 
 | bench | tt | slow | fast | slow_cold | sum |
 |---|---|---|---|---|---|
-| pn_code63 (3 VTUNE points) | 939 | 984 | 1933 | 924 | 4781 |
-| pn_code0 (3 VTUNE points) | 960 | 957 | 1616 | 878 | 4411 |
-| startup (2 VTUNE points) | 374 | 357 | 393 | 411 | 1534 |
-| kvco | 315 | 303 | 314 | 319 | 1251 |
-| step | 241 | 235 | 253 | 249 | 978 |
-| band_walk (tt only) | 851 | | | | 851 |
-| step_boundary | 180 | 180 | 186 | 196 | 742 |
-| chain | 169 | 158 | 171 | 174 | 671 |
-| held_check | 136 | 136 | 135 | 145 | 552 |
-| divider (and 20 mismatch samples at tt, 370 s) | 15 | 16 | 16 | 19 | 436 |
-| tuning_port | 157 | 72 | 60 | 83 | 371 |
-| stress | 77 | 84 | 82 | 83 | 326 |
-| held_dc | 53 | 49 | 44 | 47 | 193 |
-| range | 37 | 34 | 36 | 35 | 142 |
-| current (tt only) | 138 | | | | 138 |
-| decode_truth | 25 | 26 | 27 | 28 | 106 |
-| divider_low | 17 | 17 | 17 | 16 | 68 |
-| headroom (slow_cold only) | | | | 37 | 37 |
-| varactor_cv, unit_cv, capbank_cv, core_gneg | | | | | 21 |
-| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 1141 |
+| pn_code63 (3 VTUNE points) | 923 | 850 | 1748 | 855 | 4376 |
+| pn_code0 (3 VTUNE points) | 858 | 839 | 1482 | 829 | 4008 |
+| startup (2 VTUNE points) | 355 | 345 | 357 | 343 | 1401 |
+| kvco | 258 | 252 | 262 | 263 | 1035 |
+| step | 202 | 199 | 206 | 211 | 818 |
+| band_walk (tt only) | 817 |  |  |  | 817 |
+| step_boundary | 170 | 169 | 175 | 182 | 696 |
+| chain | 155 | 146 | 159 | 157 | 616 |
+| held_check | 135 | 123 | 130 | 125 | 514 |
+| divider (and 20 mismatch samples at tt, 293 s) | 14 | 17 | 15 | 16 | 356 |
+| tuning_port | 143 | 63 | 55 | 80 | 341 |
+| stress | 75 | 77 | 76 | 77 | 304 |
+| held_dc | 47 | 44 | 39 | 39 | 169 |
+| current (tt only) | 125 |  |  |  | 125 |
+| range | 30 | 29 | 28 | 29 | 115 |
+| decode_truth | 24 | 23 | 25 | 24 | 95 |
+| divider_low | 18 | 17 | 17 | 17 | 69 |
+| headroom (slow_cold only) |  |  |  | 34 | 34 |
+| varactor_cv, unit_cv, capbank_cv, core_gneg, cpuwatch's own test | | | | | 18 |
+| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 1104 |
 
 At fast the phase-noise points where the reading still moved ran the
 estimate twice (doc/failures.md, item 30), hence their double CPU.
