@@ -26,6 +26,8 @@ import subprocess
 import sys
 import time
 
+from nyatank.results import corner_of
+
 SPEC = re.compile(r"/build/signoff/[^/]+/spec/([^/]+)/([^/]+)")
 TICK = os.sysconf("SC_CLK_TCK")
 
@@ -58,8 +60,7 @@ def bench_corner(path):
     m = SPEC.search(path)
     if not m:
         return "other", ""
-    corner = re.sub(r"_vtune_[0-9.]+$", "", m.group(2))
-    return m.group(1), re.sub(r"_sample_[0-9]+$", " samples", corner)
+    return m.group(1), corner_of(m.group(2))
 
 
 def snapshot(root_pid):

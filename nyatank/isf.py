@@ -133,9 +133,8 @@ class IsfError(RuntimeError):
 
 
 class WindowMoving(IsfError):
-    """The phase still moved inside a reading window: the injections were
-    too close together for the circuit's amplitude to recover (the caller
-    may run the estimate again with a larger n_gap)."""
+    """The phase still moved inside a reading window by more than the limit
+    (the caller may run the estimate again with a larger n_gap)."""
 
 
 # ====================================================================== formula

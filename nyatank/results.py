@@ -69,8 +69,8 @@ def printed(path):
 
 
 def corner_of(folder):
-    """'slow' of slow_vtune_0.2; mismatch samples (tt_sample_7) go to a column
-    of their own ('tt samples')."""
+    """The corner of a bench's run folder: 'slow' of slow_vtune_0.2; mismatch
+    samples (tt_sample_7) go to a column of their own ('tt samples')."""
     c = re.sub(r"_vtune_[0-9.]+$", "", folder)
     return re.sub(r"_sample_[0-9]+$", " samples", c)
 

@@ -14,7 +14,6 @@ import pytest
 from nyatank import isf, measure
 
 PH = 2 * np.pi * np.arange(12) / 12
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 # ------------------------------------------------------------ pure functions
@@ -137,8 +136,30 @@ def test_direct_source_keeps_the_sign_of_its_current():
 
 # ------------------------------------------------------------ noise files
 
-def test_noise_spectrum_groups_devices():
-    s = isf.noise_spectrum(os.path.join(CASES, "isf_noise_two_sources.raw"))
+# Two resistors' noise as ngspice 45 printed it (.noise of the estimator's
+# frozen-point deck on two resistors ra and rb, ASCII raw file), written here as
+# numbers so that no simulator output is committed: frequency, then
+# inoise_spectrum, each device's total, 1/f and thermal parts, onoise_spectrum.
+TWO_SOURCES_NAMES = ["frequency", "inoise_spectrum", "onoise_ra", "onoise_ra_1overf",
+                     "onoise_ra_thermal", "onoise_rb", "onoise_rb_1overf",
+                     "onoise_rb_thermal", "onoise_spectrum"]
+TWO_SOURCES_ROWS = [
+    [1.000000000000000e+06, 1.662300060939291e-09, 4.266112370453884e-12,
+     4.261231265376763e-12, 2.040168138051517e-13, 1.283596636442011e-11,
+     1.283436198457448e-11, 2.029407732171928e-13, 1.352633532283834e-11],
+    [2.516044747000000e+09, 3.472094756127146e-11, 2.209972383536461e-13,
+     8.495245295579590e-14, 2.040168132697194e-13, 3.265779046399185e-13,
+     2.558674863697681e-13, 2.029407726845845e-13, 3.943258895367358e-13]]
+
+
+def two_sources_raw(tmp_path):
+    p = tmp_path / "isf_noise_two_sources.raw"
+    p.write_text(_raw(TWO_SOURCES_NAMES, TWO_SOURCES_ROWS))
+    return str(p)
+
+
+def test_noise_spectrum_groups_devices(tmp_path):
+    s = isf.noise_spectrum(two_sources_raw(tmp_path))
     assert sorted(s.device) == ["ra", "rb"]
     assert np.allclose(s.freq, [1e6, 2.516044747e9])
     assert s.flicker["ra"][0] == pytest.approx(4.261231265376763e-12)
@@ -191,9 +212,10 @@ def test_noise_spectrum_names_with_spaces_and_twin_parts(tmp_path):
 def test_garbled_noise_files_fail(tmp_path):
     with pytest.raises(isf.IsfError, match="no such file"):
         isf.read_raw_ascii(str(tmp_path / "missing.raw"))
-    good = open(os.path.join(CASES, "isf_noise_two_sources.raw")).read()
+    good = open(two_sources_raw(tmp_path)).read()
     p = tmp_path / "n.raw"
-    p.write_text(good.replace("1.283596636442011e-11", "1.28x"))
+    assert f"{1.283596636442011e-11:.9e}" in good
+    p.write_text(good.replace(f"{1.283596636442011e-11:.9e}", "1.28x"))
     with pytest.raises(isf.IsfError, match="not a number"):
         isf.read_raw_ascii(str(p))
     p.write_text(good.rsplit("\n", 3)[0])                    # cut short

@@ -197,9 +197,9 @@ lowest priority, nice 19, shared the machine with it). Both are over the budget 
 180 CPU-minutes and 30 minutes on 8 cores (design review L6): on a two-core
 machine the run would take about 143 minutes, past CI's 120. This is open:
 the phase-noise benches take half of it. Each bench's CPU in that run, in
-CPU-seconds, read from /proc every half second by `make cpu`
-(nyatank/cpuwatch.py; its whole table, with each mismatch sample apart, is
-runs/cpu.md):
+CPU-seconds, read from /proc every half second by nyatank/cpuwatch.py (the
+tool behind `make cpu`); the table below is copied from its output,
+runs/cpu.md, in the order of the sum, with the small benches in one row:
 
 | bench | tt | slow | fast | slow_cold | sum |
 |---|---|---|---|---|---|
