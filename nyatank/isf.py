@@ -577,15 +577,27 @@ def noise_spectrum(path):
     total = named["onoise_spectrum"][0]
     names = sorted(n for n in named if n.startswith("onoise_")
                    and n != "onoise_spectrum")
-    tops = [n for n in names
-            if not any(n.startswith(m + "_") for m in names if m != n)]
+    # a top is a name that no other name extends by "_..."; a name's parts
+    # are the names that extend it.  The prefixes of a name at its "_" are
+    # nested, so at most one of them is a top (linear in the names: a
+    # pairwise search took a second a file of 3781 names)
+    nameset = set(names)
+
+    def prefixes(n):
+        return [n[:i] for i, ch in enumerate(n) if ch == "_" and n[:i] in nameset]
+    tops = [n for n in names if not prefixes(n)]
+    topset = set(tops)
+    parts_of = {t: [] for t in tops}
+    for m in names:
+        for p in prefixes(m):
+            if p in topset:
+                parts_of[p].append(m)
     device, flicker = {}, {}
     for t in tops:
         if len(named[t]) != 1:
             raise IsfError(f"{path}: device noise {t} given twice")
         tot = named[t][0]
-        parts = [(m[len(t) + 1:], v) for m in names if m.startswith(t + "_")
-                 for v in named[m]]
+        parts = [(m[len(t) + 1:], v) for m in parts_of[t] for v in named[m]]
         if parts:
             sq = sum(v ** 2 for _, v in parts)
             if not np.allclose(sq, tot ** 2, rtol=0.02, atol=1e-40):
