@@ -1,7 +1,8 @@
 * chain: the main function of the whole circuit from rest. EN rises at 2 ns
 * through its kit buffer with the code pins at 31 and VTUNE at 0.6 V; no kick,
 * the tank starts from the circuit's own operating point and a seeded noise
-* current (trrandom, as in startup.sp, at a fixed 2 uA sigma); at 35 ns the
+* current (trrandom, as in startup.sp: 1.4 uA sigma every 47 ps, the density
+* of the 2 uA every 23 ps it had before, with half the breakpoints); at 35 ns the
 * code pins step to 32 (every bit flips, 100 ps edges behind 1 kOhm) while it
 * runs; after the bank has settled (5 tau of its slowest switch node, 20 ns)
 * the ratio f_tank / f_DIVI is read over the last 20 divider periods, both
@@ -13,9 +14,9 @@
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n code=31 code2=32 t_code=35n
 .ic v(divq_p)=1.2 v(divq_n)=0.8
-VRN RN 0 trrandom(2 23p 0 1 0)
+VRN RN 0 trrandom(2 47p 0 1 0)
 RRN RN 0 1k
-BNOISE xdut.xana.tank_p xdut.xana.tank_n I={2u}*v(RN)
+BNOISE xdut.xana.tank_p xdut.xana.tank_n I={1.4u}*v(RN)
 .control
 set wr_singlescale
 set wr_vecnames

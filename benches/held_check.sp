@@ -90,7 +90,7 @@ foreach code 0 27 63
     altermod xdut.xana.xvar.$v:dsubw vj=0.3357
     altermod xhld.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 20n
+  tran 5p 15n
   wrdata held_code{$code}.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(xhld.tank_p) v(xhld.tank_n)
 end
 .endc

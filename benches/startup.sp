@@ -24,14 +24,19 @@
 * converges at slow_cold with a guess at the tank's nodes (.nodeset).
 .include ip_held.spice
 .include ip_codes.spice
-.param vdd=1.2 t_en=2n sig=1u qkick=0
+.param vdd=1.2 t_en=2n sig=1u qkick=0 tsn=47.3p
 .ic v(divq_p)=1.2 v(divq_n)=0.8
 .nodeset v(xdut.tank_p)=0.5 v(xdut.tank_n)=0.5
 * The configuration selects KLU (a third less CPU in the transients); KLU
 * breaks .noise, so the control block selects Sparse 1.3 for the .noise alone
 * ('option sparse' there; the next reset brings the configuration's KLU back).
-* seeded noise: unit-sigma Gaussian samples every 23 ps (bandwidth 22 GHz; a step that no breakpoint of the deck falls on: a noise step on the EN edge stopped ngspice with "timestep too small"), scaled to a current
-VRN RN 0 trrandom(2 23p 0 1 0)
+* seeded noise: unit-sigma Gaussian samples every {tsn} (47.3 ps: bandwidth 10
+* GHz, over 3 f0; a step that no breakpoint of the deck falls on: a noise step
+* on the EN edge stopped ngspice with "timestep too small"), scaled to a
+* current. Every sample is a breakpoint that restarts the integration with a
+* small step: at 23 ps the runs averaged 2.9 ps steps against the 5 ps largest.
+* The settled run has no noise and sets tsn to 1 us (no sample inside it).
+VRN RN 0 trrandom(2 {tsn} 0 1 0)
 RRN RN 0 1k
 BNOISE xdut.tank_p xdut.tank_n I={sig}*v(RN)
 * the kick of the settled run: a 40 ps pulse of charge qkick into TANK_P
@@ -71,6 +76,7 @@ foreach code 0 63
   alterparam t_en=0
   alterparam sig=0
   alterparam qkick=1.6p
+  alterparam tsn=1u
   reset
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
@@ -81,6 +87,7 @@ foreach code 0 63
   alterparam t_en=2n
   alterparam sig=$sig_a
   alterparam qkick=0
+  alterparam tsn=47.3p
   reset
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357

@@ -18,7 +18,7 @@ foreach code 0 1 9 10 18 19 27 28 36 37 45 46 54 55 62 63
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 20n
+  tran 5p 15n
   wrdata step_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end
 .endc

@@ -20,7 +20,7 @@ foreach code 7 8 15 16 23 24 31 32 39 40 47 48 55 56
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 20n
+  tran 5p 15n
   wrdata bstep_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end
 .endc

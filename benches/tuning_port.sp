@@ -25,7 +25,8 @@
 *     and at 2 ns both controls swap with 100 ps edges (behind 1 kOhm) so it
 *     tunes at VTUNE = 0.6 V; t_settle_ns is from the middle of the edge to
 *     the last time the well is more than 1% of VTUNE (6 mV) from 0.6 V
-*     (checked to stay inside to the end of the 200 ns run), and
+*     (checked to stay inside to the end of the 100 ns run, over 10 times the
+*     7.7 ns seen at tt; 20 ps steps, 2 % of that), and
 *     w1_final_err_mv its error at the end.
 * The varactors' well diode gets the kit's fix before the first analysis
 * (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub
@@ -141,15 +142,15 @@ else
   let void = measure_failed_no_figure
 end
 * ---------- (c) parked to tuning ----------
-tran 10p 200n
+tran 20p 100n
 let err = abs(v(xs.xvar.w1) - 0.6)
 let tl = -1
 let emax = -1
 let efin = -1
 meas tran tl when err=6m cross=last >> meas.log
-meas tran efin find err at=200n >> meas.log
+meas tran efin find err at=100n >> meas.log
 if (tl gt 2n) and (efin ge 0)
-  meas tran emax max err from=$&tl to=200n >> meas.log
+  meas tran emax max err from=$&tl to=100n >> meas.log
   let ts = (tl - 2n)*1e9
   let ef = efin*1e3
   if emax le 6.01m
@@ -160,7 +161,7 @@ if (tl gt 2n) and (efin ge 0)
     let void = measure_failed_no_figure
   end
 else
-  echo "tuning_port: the well did not come within 1% of VTUNE in 200 ns"
+  echo "tuning_port: the well did not come within 1% of VTUNE in 100 ns"
   let void = measure_failed_no_figure
 end
 .endc

@@ -63,23 +63,30 @@ def window(t, *signals, start=None, stop=None):
     return (t[keep],) + tuple(s[keep] for s in signals)
 
 
-KVCO_STEP = 15e-9    # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge)
+KVCO_STEP = 50e-9    # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge). The
+                     # lower window ends here, over 5 tau of the bank's slowest switch node
+                     # (7.9 ns, band_walk) after the kick; read before 15 ns it was 99 and
+                     # 123 ppm low at codes 0 and 63 (tt), which read Kvco 5 and 8 % high;
+                     # before 40 ns it still moved 0.43 % of Kvco in 5 ns at slow, code 63
 KVCO_SETTLE = 25e-9  # the upper window starts this long after the step: 5 tau of the tuning
                      # port at its slowest corner (tuning_port: pole >= 32.8 MHz, tau <= 4.9 ns)
 KVCO_WINDOW = 10e-9  # each window: at least 20 periods at 2.2 GHz
 KVCO_LATER = (0, 63) # codes whose run goes on for a second, later upper window
+KVCO_EARLIER = 5e-9  # and whose lower window is read again, ending this much earlier
 
 
-def kvco_reading(t, vd, start):
-    """Kvco (Hz/V) between the 20 periods before the step and the window from `start`."""
-    f_lo = measure.frequency(*window(t, vd, stop=KVCO_STEP))
+def kvco_reading(t, vd, start, lo_stop=KVCO_STEP):
+    """Kvco (Hz/V) between the 20 periods before lo_stop (at most the step) and the window
+    from `start`."""
+    f_lo = measure.frequency(*window(t, vd, stop=lo_stop))
     f_hi = measure.frequency(*window(t, vd, start=start, stop=start + KVCO_WINDOW))
     return measure.kvco(f_hi, f_lo, 0.1)
 
 
 def bench_kvco():
-    """Kvco at 0.6 V, both VTUNE values in one run (kvco.sp); at codes 0 and 63 also from a
-    window 10 ns later, whose difference shows that the first was settled (design review L5)."""
+    """Kvco at 0.6 V, both VTUNE values in one run (kvco.sp); at codes 0 and 63 also with the
+    upper window 10 ns later and with the lower window 5 ns earlier: the larger difference shows
+    that both windows were settled (design review L5)."""
     values, settle = [], []
     for code in KVCO_CODES:
         t, vd, cm = tank(f"kvco_code{code}.txt")
@@ -89,7 +96,9 @@ def bench_kvco():
         if code in KVCO_LATER:
             k2 = kvco_reading(t, vd, KVCO_STEP + KVCO_SETTLE + KVCO_WINDOW)
             say(f"kvco_later_mhz_v_code{code}", k2 / 1e6)
-            settle.append(abs(k2 - k) / k * 100)
+            k3 = kvco_reading(t, vd, KVCO_STEP + KVCO_SETTLE, lo_stop=KVCO_STEP - KVCO_EARLIER)
+            say(f"kvco_earlier_mhz_v_code{code}", k3 / 1e6)
+            settle += [abs(k2 - k) / k * 100, abs(k3 - k) / k * 100]
         say(f"vcm_v_code{code}", float(np.mean(window(t, cm, start=10e-9)[1])))
         # span over 0.2 to 1.0 V estimated from the slope at 0.6 V (design review R6)
         say(f"span_est_mhz_code{code}", 0.8 * k / 1e6)

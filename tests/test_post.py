@@ -76,7 +76,7 @@ def test_kvco_known_answer_both_orders(monkeypatch, tmp_path, capsys, order):
     kv = {c: 40e6 + (c / 63 if order > 0 else 1 - c / 63) * 20e6 for c in post.KVCO_CODES}
     for c in post.KVCO_CODES:
         f_lo = 2.3e9 + c * 13e6
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=75e-9, f2=f_lo + 0.1 * kv[c],
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9, f2=f_lo + 0.1 * kv[c],
                   t_switch=post.KVCO_STEP + 0.25e-9)
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code == 0
@@ -94,7 +94,7 @@ def test_kvco_unsettled_reading_shows(monkeypatch, tmp_path, capsys, late_code, 
         f_lo = 2.3e9 + c * 13e6
         late = dict(f3=f_lo + 4.04e6, t_switch3=post.KVCO_STEP + post.KVCO_SETTLE + post.KVCO_WINDOW - 0.2e-9) \
             if c == late_code else {}
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=75e-9, f2=f_lo + 4e6,
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9, f2=f_lo + 4e6,
                   t_switch=post.KVCO_STEP + 0.25e-9, **late)
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code == 0
@@ -103,11 +103,33 @@ def test_kvco_unsettled_reading_shows(monkeypatch, tmp_path, capsys, late_code, 
     assert v[f"kvco_later_mhz_v_code{other}"] == pytest.approx(40.0, abs=0.02)
 
 
+@pytest.mark.parametrize("early_code,other", [(0, 63), (63, 0)])
+def test_kvco_unsettled_lower_window_shows(monkeypatch, tmp_path, capsys, early_code, other):
+    # at one of codes 0 and 63 the frequency before the step still rises by 100 kHz (2.5 % of
+    # 4 MHz) 10 ns before the step, just before the lower window: read 5 ns earlier, the window
+    # holds part of the rise and reads Kvco higher; the row's figure shows it, whichever code
+    for c in post.KVCO_CODES:
+        f_lo = 2.3e9 + c * 13e6
+        if c == early_code:
+            tank_file(tmp_path / f"kvco_code{c}.txt", f_lo - 100e3, t_stop=post.KVCO_STEP + 60e-9,
+                      f2=f_lo, t_switch=post.KVCO_STEP - 10e-9,
+                      f3=f_lo + 4e6, t_switch3=post.KVCO_STEP + 0.25e-9)
+        else:
+            tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9,
+                      f2=f_lo + 4e6, t_switch=post.KVCO_STEP + 0.25e-9)
+    code, v = run(monkeypatch, tmp_path, capsys, "kvco")
+    assert code == 0
+    assert v[f"kvco_mhz_v_code{early_code}"] == pytest.approx(40.0, abs=0.02)
+    assert v[f"kvco_earlier_mhz_v_code{early_code}"] > 40.15
+    assert v[f"kvco_earlier_mhz_v_code{other}"] == pytest.approx(40.0, abs=0.02)
+    assert v["settle_diff_pct"] > 0.35
+
+
 def test_kvco_short_run_fails(monkeypatch, tmp_path, capsys):
     # a run that ends before the later window of code 0 gives no figure
     for c in post.KVCO_CODES:
         f_lo = 2.3e9 + c * 13e6
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=55e-9 if c == 0 else 75e-9,
+        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 40e-9 if c == 0 else post.KVCO_STEP + 60e-9,
                   f2=f_lo + 4e6, t_switch=post.KVCO_STEP + 0.25e-9)
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code != 0 and "max_over_min" not in v
@@ -212,7 +234,7 @@ def test_typical_known_answer(monkeypatch, tmp_path, capsys):
     for code, f_lo in ((0, 2.30e9), (32, 2.72e9), (63, 3.12e9)):
         # the tuning port still moving 20 ns after the step: a reading before it
         # settles would give 30 MHz/V, the settled one 42
-        tank_file(tmp_path / f"typical_code{code}.txt", f_lo, t_stop=75e-9, f2=f_lo + 3.0e6,
+        tank_file(tmp_path / f"typical_code{code}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9, f2=f_lo + 3.0e6,
                   t_switch=post.TYPICAL_STEP + 0.25e-9, f3=f_lo + 4.2e6,
                   t_switch3=post.TYPICAL_STEP + 20e-9,
                   extra=lambda t, ph: {"i(vdd)": -6.5e-3 + 0 * t})

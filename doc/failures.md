@@ -236,6 +236,46 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     x 4.4u (about 610 Ohm, 16 % more); divider_low then divides at all four
     crossings and divider and divider_low rows hold at the four corners
     (`signoff sim`, same day).
+34. **CI over its CPU budget: time that bought nothing.** Symptom: the
+    clean-clone CI run of 6f2a644 took 285 CPU-minutes against 180; 1104
+    CPU-s of it belonged to no bench folder. Causes, each measured at tt
+    (2026-12-24): (a) the phase-noise bench's Python grouped each .noise
+    file's 3781 names by a pairwise prefix search, 1.0 s a file, 48 files a
+    point: about 50 s of Python a point, counted with the project's root as
+    its folder; (b) the seeded noise of the start-up and chain benches drew
+    a sample every 23 ps, and every sample is a breakpoint that restarts
+    the integration with a small step: 2.9 ps average steps against the 5 ps
+    largest, also in the settled run, whose noise is zero; (c) the tuning
+    port's settling ran 200 ns at 10 ps steps for a 7.7 ns settle; (d) the
+    step, step_boundary and held_check runs read their last 20 periods
+    after 20 ns, where neighbouring codes drift together (their frequency
+    differences at 9 ns and 20 ns agree to 2 ppm of f). Fixes: (a) a linear
+    grouping, 0.04 s a file, the same result on six files; (b) samples every
+    47.3 ps (bandwidth 10 GHz; the start-up's source is scaled to the tank's
+    .noise as before; chain's sigma 1.4 uA keeps its density), none in the
+    settled run: startup 345 to 232 CPU-s at slow (startup_code0 43.4 ns
+    against 42.6), chain 159 to 118 at fast; 47 ps stopped the calibration
+    run at slow with "timestep too small" at its last point, 47.3 ps did
+    not; (c) 100 ns at 20 ps steps: 140 to 29 CPU-s at tt, t_settle 7.6699
+    against 7.6698 ns; (d) 15 ns runs: step 199 to 165 CPU-s at slow, ratio
+    1.1515 against 1.1525. Tried and dropped: the phase-noise bench at 7.5
+    and 9.5 ps largest steps (43 to 46 a period): every point at tt refused
+    with the phase moving inside its windows (0.38 to 0.54 of the limit);
+    the step bench at reltol 1e-3 (44.2 against 46.0 CPU-s, the same f).
+35. **Kvco's lower window read before the bank settled.** Symptom: a run
+    held at 0.55 V for 60 ns (tt) read its 20 periods before 15 ns 99 ppm
+    (code 0) and 123 ppm (code 63) under the settled frequency, after the
+    amplitude had settled; the kvco bench read there, so its Kvco was 5 and
+    8 % high (46.0 to 48.2 MHz/V in the last CI run). The kvco_settled row
+    checked only the upper window. Cause: the frequency rises for 5 tau of
+    the bank's slowest switch node (7.9 ns, band_walk), not of the
+    amplitude. Fix: the lower window ends at 50 ns (40 ns still moved 0.43 %
+    of Kvco in 5 ns at slow, code 63), and at codes 0 and 63 Kvco is also
+    read with the lower window 5 ns earlier; kvco_settled takes the larger
+    of both differences. At 40 ns, tt: Kvco 43.8 to 44.4 MHz/V, ratio 1.015
+    (1.05 before). The sizing's slope factor was fitted to a reading of
+    44.20 and 44.10 at codes 0 and 63 and is left as it is.
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
