@@ -13,6 +13,10 @@
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
 * parameter in size to allow 125degC").
+* Trapezoidal integration at 8 ps largest steps (`option method=trap` after
+* each reset, which brings back the configuration's gear): f within 0.15 % of
+* a gear run at 2 ps, where gear at 5 ps reads 0.26 % low, for about 25 % less
+* CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
 .include ip_harness.spice
 .param vdd=1.2
 .ic v(xdut.xana.tank_p)={vdd-0.3} v(xdut.xana.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8
@@ -35,6 +39,7 @@ save xdut.xana.tank_p xdut.xana.tank_n xdut.xana.xcap.u1_a xdut.xana.xcap.l2_a x
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xana.xvar.$v:dsubw vj=0.3357
 end
-tran 5p 670n
+option method=trap
+tran 8p 670n
 wrdata band_walk.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(xdut.xana.xcap.u1_a) v(xdut.xana.xcap.l2_a) v(xdut.xana.xcap.s20_a) v(xdut.xana.xcap.s70_a)
 .endc

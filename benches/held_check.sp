@@ -14,6 +14,10 @@
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
 * parameter in size to allow 125degC"), in both copies.
+* Trapezoidal integration at 8 ps largest steps (`option method=trap` after
+* each reset, which brings back the configuration's gear): f within 0.15 % of
+* a gear run at 2 ps, where gear at 5 ps reads 0.26 % low, for about 25 % less
+* CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
 .include ../spice/nyatank.spice
 .include decode_held.spice
 .include ip_codes.spice
@@ -90,7 +94,8 @@ foreach code 0 27 63
     altermod xdut.xana.xvar.$v:dsubw vj=0.3357
     altermod xhld.xvar.$v:dsubw vj=0.3357
   end
-  tran 5p 15n
+  option method=trap
+  tran 8p 15n
   wrdata held_code{$code}.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(xhld.tank_p) v(xhld.tank_n)
 end
 .endc

@@ -21,6 +21,10 @@
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
 * parameter in size to allow 125degC").
+* Trapezoidal integration at 8 ps largest steps (`option method=trap` after
+* each reset, which brings back the configuration's gear): f within 0.15 % of
+* a gear run at 2 ps, where gear at 5 ps reads 0.26 % low, for about 25 % less
+* CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2
@@ -38,10 +42,11 @@ foreach code 0 9 18 27 36 45 54 63
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
+  option method=trap
   if ($code = 0) or ($code = 63)
-    tran 5p 95n
+    tran 8p 95n
   else
-    tran 5p 85n
+    tran 8p 85n
   end
   wrdata kvco_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end

@@ -48,6 +48,9 @@ def _is_number(text):
     return True
 
 
+REPEAT_ABS, REPEAT_REL = 1e-9, 1e-6   # a repeated row's values: within these of the row before
+
+
 def read_wrdata(path):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames).
 
@@ -86,8 +89,13 @@ def read_wrdata(path):
         rows.append(vals)
     data = np.array(rows)
     # ngspice writes a row again at a breakpoint: drop a row that repeats the
-    # one before it exactly. A time that repeats with other values still fails.
-    repeat = np.all(data[1:] == data[:-1], axis=1)
+    # one before it, its time exactly and every value within 1 nV + 1 ppm
+    # (with trapezoidal integration the run's last point is written twice,
+    # the values 1e-10 V apart). A time that repeats with other values fails.
+    same_t = data[1:, 0] == data[:-1, 0]
+    close = np.all(np.abs(data[1:, 1:] - data[:-1, 1:])
+                   <= REPEAT_ABS + REPEAT_REL * np.abs(data[:-1, 1:]), axis=1)
+    repeat = same_t & close
     data = data[np.insert(~repeat, 0, True)]
     scale = data[:, 0]
     if len(data) < 2:

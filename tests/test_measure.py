@@ -303,6 +303,18 @@ def test_read_wrdata_drops_exact_repeats(tmp_path):
     assert list(d["v(a)"]) == [1.0, 2.0, 3.0]
 
 
+def test_read_wrdata_drops_near_repeat_at_one_time(tmp_path):
+    # trapezoidal runs write their last point twice, the values 1e-10 V apart: dropped;
+    # 1e-5 V apart at one time is another value and fails
+    p = write(tmp_path / "r.txt",
+              "time v(a)\n0 1\n1e-12 0.9026290405\n1e-12 0.9026290404\n")
+    d = m.read_wrdata(p)
+    assert list(d["time"]) == [0.0, 1e-12]
+    p = write(tmp_path / "s.txt", "time v(a)\n0 1\n1e-12 0.90263\n1e-12 0.90264\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(p)
+
+
 def test_missing_wrdata_raises(tmp_path):
     with pytest.raises(m.MeasureError):
         m.read_wrdata(str(tmp_path / "nothing.txt"))

@@ -275,6 +275,25 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     of both differences. At 40 ns, tt: Kvco 43.8 to 44.4 MHz/V, ratio 1.015
     (1.05 before). The sizing's slope factor was fitted to a reading of
     44.20 and 44.10 at codes 0 and 63 and is left as it is.
+36. **Gear at 5 ps: slow and low.** Symptom: the frequency benches ran
+    at their 5 ps largest step on every step (4074 points in 20 ns) and
+    read f 0.15 % (code 0) and 0.26 % (code 63) under a gear run at 2 ps
+    (step deck, tt); 8 ps gear saved 18 % CPU but read 0.6 % low. Cause:
+    gear's phase error at 46 to 66 steps a period. Fix: the frequency and
+    start-up benches (kvco, step, step_boundary, held_check, band_walk,
+    startup, chain) select trapezoidal integration at 8 ps in their control
+    blocks: 0.08 to 0.16 % under the 2 ps gear run, steps within 0.06 MHz
+    of its 12.77 and 14.15 MHz, 22 % less CPU than gear at 5 ps. At every corner
+    (`signoff sim`, 2026-12-24) the rows held and moved little: kvco 290 CPU-s
+    a corner against 410 with gear (ratio 1.0209 against 1.0220 at slow),
+    step 104 against 165 to 211, step_boundary 91 against 170, held_check 69
+    against 123 to 135, band_walk 538 against 817 (tt, 0 non-rising steps,
+    tau 7.86 ns), startup 173 against 232 at slow (startup_code0 43.19 ns
+    against 43.44), chain 89 against 157 at slow_cold. A repeated last point
+    that trapezoidal runs write (values 1e-10 V apart) is dropped by
+    nyatank.measure like an exact repeat. The configuration keeps gear for
+    the rest (kit notes: PSP devices and "timestep too small"); the phase-
+    noise bench stays on gear, whose reading its own checks were sized on.
 
 ## Layout: capbank
 
