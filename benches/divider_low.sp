@@ -5,6 +5,10 @@
 * 30 ns). The code is held (ip_held). After the reset the varactors' well
 * diode gets the kit's fix (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring
 * svaricap nwell-psub diode vj parameter in size to allow 125degC").
+* Trapezoidal integration at 8 ps largest steps (`option method=trap` after
+* each reset, which brings back the configuration's gear): f within 0.15 % of
+* a gear run at 2 ps, where gear at 5 ps reads 0.26 % low, for about 25 % less
+* CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2
@@ -19,6 +23,7 @@ reset
 foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xvar.$v:dsubw vj=0.3357
 end
-tran 5p 30n
+option method=trap
+tran 8p 30n
 wrdata divider_code0.txt v(xdut.tank_p) v(xdut.tank_n) v(divi_p) v(divi_n) v(divq_p) v(divq_n)
 .endc

@@ -291,7 +291,10 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     tau 7.86 ns), startup 173 against 232 at slow (startup_code0 43.19 ns
     against 43.44), chain 89 against 157 at slow_cold. A repeated last point
     that trapezoidal runs write (values 1e-10 V apart) is dropped by
-    nyatank.measure like an exact repeat. The configuration keeps gear for
+    nyatank.measure like an exact repeat. Then range (range_low 2.367 GHz
+    at fast against 2.3655), divider (duty 49.771 to 50.291 % over the 20
+    samples at tt, against 49.77 to 50.29), divider_low and current (6.816
+    mA) too. The configuration keeps gear for
     the rest (kit notes: PSP devices and "timestep too small"); the phase-
     noise bench stays on gear, whose reading its own checks were sized on.
 
