@@ -25,10 +25,25 @@ into a segment of its own, such as a pushing staircase).  2: one run with
 every injection, N_PHASES per entry node, one
 after another n_gap reference periods apart (injection i = e N_PHASES + k at
 phase 2 pi k / N_PHASES of the reference period that starts at rising
-crossing j0 + i n_gap).  3: the same with every charge halved.  Each shift
-is the change of the phase against the reference run between the reading
-windows (the n_read crossings before each injection).  Linearity: rms Gamma
-at dq over rms Gamma at dq/2, within 0.9 .. 1.1.  Before the first injection
+crossing j0 + i n_gap).  3: the same with every charge halved.  The
+reading (read_runs): the phase of each injected run against the reference
+at every rising crossing (each placed on the cubic through the samples
+around it), both runs fitted together over their whole length by a step
+for each injection (its shift: the phase once settled) and a settle for
+each that dies with one time constant (the amplitude's return: AM to PM);
+only where that reading refuses, a second one (pick_reading) adds, at the
+entry nodes where the data ask for it and the two runs agree, a frequency
+offset per unit charge that lasts (a charge that moves a slow node).  (At
+code 63, tt, the offset that such a fit reads ends within about 40 ns, as
+a settle of the NMOS gates' bias and the tail: its phase belongs to Gamma
+at f_off, so it is not taken out where the first reading reads.)  The
+estimate refuses (WindowMoving; the caller
+may raise n_gap) where the fit leaves more than max_window_drift of the
+window's dq / q_max (or RESIDUAL_FLOOR) over a reading window (the n_read
+crossings before each next injection), or where the settle still to come
+after a gap is over that limit.  The frequency offsets are reported with
+what they would add at f_off if they lasted (fm_bound_db), not counted.
+Linearity: rms Gamma at dq over rms Gamma at dq/2, within 0.9 .. 1.1.  Before the first injection
 each injected run must oscillate at the reference run's frequency (within
 max_state_diff, 0.01 %) and in its phase: a run in another state is refused.
 
@@ -89,9 +104,15 @@ Approximations.  The noise is cyclostationary and a frozen point takes each
 device's density at the bias it has at that instant, with the free nodes at
 their DC solution (nodes coupled to the tank through capacitors are given
 as freeze nodes).  A device's transfer at f0 stands for all harmonics of the
-white part; the flicker part uses its transfer at f_off.  The ISF is read a
-few periods after each injection (n_gap - n_read periods): slower parts of
-the response (bias nodes that settle over tens of periods) are cut short.
+white part; the flicker part uses its transfer at f_off.  The ISF is the
+settled step of a model fitted over the n_gap periods after each injection:
+a part slower than the run's one settle time constant (the bias nodes'
+settle of about 10 ns) runs on into the next gaps and is read there, in the
+steps of the injections that follow (the sum of the steps keeps it; each
+step does not).  What the model cannot hold shows in its residual.  A
+frequency offset, as read with the offsets fitted, is reported (per entry
+node, Hz per unit dq / q_max) with what it would add at f_off if it lasted
+(FM), not added to the figure.
 Capacitance modulation (a bias node moving a varactor or a junction) is not a
 current into an entry node and is not seen here: nyatank.push measures it.
 
@@ -122,7 +143,13 @@ from nyatank import measure
 N_PHASES = 12
 R_SENSE = 1e-3               # Ohm, noiseless, between a held node and its source
 L_FREEZE = 1e3               # H: holds a freeze node at DC, open at 1 MHz and up
-PTP_FLOOR = 2e-4             # rad: a reading window's spread not judged below this
+PTP_FLOOR = 2e-4             # rad: the raw spread of a reading window (reported)
+RESIDUAL_FLOOR = 3e-4        # rad: what the reading's model leaves, and the settle
+                             # still to come, are not judged below this: ngspice's
+                             # Newton tolerance (reltol 1e-4) moves the phase of one
+                             # run against the other in jumps of 0.17 to 0.21 mrad,
+                             # the same in the full and the halved run (code 63,
+                             # fast, 0.6 V; doc/failures.md item 30)
 ESTIMATE_LABEL = ("ISF estimate (charge-injection ISFs at each entry node, "
                   ".noise at frozen operating points; not a measurement)")
 FLICKER_NAME = re.compile(r"flicker|1overf|1/f", re.I)
@@ -133,8 +160,9 @@ class IsfError(RuntimeError):
 
 
 class WindowMoving(IsfError):
-    """The phase still moved inside a reading window by more than the limit
-    (the caller may run the estimate again with a larger n_gap)."""
+    """The reading's model (step, settle, frequency offset) left more than
+    the limit in a reading window, or the settle still to come after a gap
+    is over it (the caller may run the estimate again with a larger n_gap)."""
 
 
 # ====================================================================== formula
@@ -653,64 +681,427 @@ def _period_amplitudes(t, vd, edges):
     return np.array(amps)
 
 
+def rising_crossings(t, v):
+    """Rising zero crossings of v, each placed on the cubic through the two
+    samples either side of it (linear where a crossing lacks a neighbour).
+    The same crossings, in the same order, as measure.crossings(t, v, 0,
+    "rise"), which checks the trace.  Linear interpolation on a grid of
+    about 57.5 steps a period gave the phase difference of two runs a
+    period-2 pattern of up to 0.4 mrad peak to peak that grows with their
+    phase offset (code 63, fast, 2026-12-23: doc/failures.md item 30)."""
+    lin = measure.crossings(t, v, 0.0, "rise")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    out = lin.copy()
+    ok = (idx >= 1) & (idx + 2 < len(t))
+    i = idx[ok]
+    if len(i) == 0:
+        return out
+    # the cubic through (t[i-1..i+2], v[i-1..i+2]) in Newton's form about
+    # t[i], all crossings at once; its root in [t[i], t[i+1]] by Newton's
+    # steps kept inside a bracket that shrinks (v[i] < 0 <= v[i+1])
+    x = [t[i + m] - t[i] for m in (-1, 0, 1, 2)]
+    y = [v[i + m] for m in (-1, 0, 1, 2)]
+    d1 = [(y[m + 1] - y[m]) / (x[m + 1] - x[m]) for m in range(3)]
+    d2 = [(d1[m + 1] - d1[m]) / (x[m + 2] - x[m]) for m in range(2)]
+    d3 = (d2[1] - d2[0]) / (x[3] - x[0])
+
+    def cubic(r):
+        # p(r) = y0 + d1 (r-x0) + d2 (r-x0)(r-x1) + d3 (r-x0)(r-x1)(r-x2),
+        # x1 = 0; and its derivative
+        a0, a2 = r - x[0], r - x[2]
+        p = y[0] + a0 * (d1[0] + r * (d2[0] + d3 * a2))
+        dp = d1[0] + r * (d2[0] + d3 * a2) + a0 * (d2[0] + d3 * a2 + d3 * r)
+        return p, dp
+
+    lo, hi = np.zeros(len(i)), x[2].copy()
+    r = lin[ok] - t[i]
+    for _ in range(60):
+        p, dp = cubic(r)
+        lo = np.where(p < 0, r, lo)
+        hi = np.where(p >= 0, r, hi)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            rn = r - p / dp
+        bad = ~np.isfinite(rn) | (rn < lo) | (rn > hi) | (dp <= 0)
+        rn = np.where(bad, (lo + hi) / 2, rn)
+        done = np.abs(rn - r) <= 1e-12 * x[2]
+        r = rn
+        if np.all(done):
+            break
+    out[ok] = t[i] + r
+    return out
+
+
 @dataclass
 class SequentialReading:
     """What one injected run gives (see read_sequential)."""
-    readings: np.ndarray      # accumulated phase advance (rad) in each gap, 0 .. N
-    shifts: np.ndarray        # phase advance of each injection (rad), N
+    readings: np.ndarray      # the model's phase advance (rad) just before each
+                              # injection, and at the last crossing: 0 .. N
+    shifts: np.ndarray        # each injection's settled phase step (rad), N
+    fm_hz: np.ndarray         # frequency offset per unit charge, per group (Hz)
+    tau_periods: float        # the settle's time constant (reference periods)
+    window_residual: np.ndarray  # spread of theta minus the model over each
+                              # reading window (rad), 0 .. N: judged
+    gap_residual: np.ndarray  # the same over all the crossings fitted in each
+                              # gap (rad), 0 .. N: reported
+    settle_left: np.ndarray   # the settle still to come after each gap's last
+                              # crossing (rad), N
     window_ptp: np.ndarray    # spread of the phase over each reading window (rad)
+    shifts_mean: np.ndarray   # the earlier reading: change of the mean phase over
+                              # the reading windows (rad), N, for comparison
     amp_peak: np.ndarray      # |amplitude change| just after each injection (V)
     amp_residual: np.ndarray  # |amplitude change| in the reading window after it (V)
+    fm_runs: np.ndarray = None  # each run's own offsets, per group (Hz per
+                              # unit charge; nan with one run)
+    fm_kept: list = None      # per group: its offset fitted in this reading
+    fm_asked: list = None     # per group: asked for (FM_SSE_DROP) and agreed
+                              # by the runs (FM_AGREE)
+    fm_all: np.ndarray = None  # the offsets with every group's fitted (Hz per
+                              # unit charge)
+    fm_drop: np.ndarray = None  # each group's offset, the others fitted: its
+                              # drop of the sum of squares (fraction)
+    shifts_all: np.ndarray = None  # the shifts with every group's offset fitted
+    with_offsets: object = None  # the reading with the offsets of fm_kept
+                              # (a SequentialReading), or None (see pick_reading)
+
+
+X_FIRST = 1.0    # periods: crossings closer than this after an injection are
+                 # not fitted (inside its period the phase still jumps)
+X_NEAR = 0.05    # periods: nor those this close before one (its pulse)
+TAU_GRID = np.geomspace(0.3, 40.0, 48)     # settle time constants tried (periods)
+FM_SSE_DROP = 0.05   # an offset is fitted only where it takes this much off the
+                 # sum of squares, the others fitted (one column of nothing takes
+                 # about 0.3 % off at 500 crossings).  Code 63: at tt, 0.2 V, 76,
+                 # 25 and 36 % (tank_p, tank_n, tail); at fast, 0.2 V, 17, 3 and
+                 # 2 %; at fast, 0.6 V, at most 1.4 %, where ngspice's jumps and a
+                 # slow settle at a few injections, read as an offset, moved the
+                 # tail's Gamma by 30 %
+FM_AGREE = 0.5   # the runs' offsets of a group (per unit charge) may differ by
+                 # this much of the shared one; over it, not resolved: ngspice's
+                 # jumps of 0.2 mrad (RESIDUAL_FLOOR) in a run of small charge
+                 # read as offsets of 1e6 Hz per unit dq / q_max at the tail
+                 # (code 63, fast, 0.6 V), the runs 3 to 10 times apart
+
+
+def _least_squares(a, y):
+    """Least squares by the normal equations on unit-norm columns (LAPACK's
+    SVD took 0.9 s a solve on a loaded 8-core machine with OpenBLAS's
+    threads, 80 solves a run; these take milliseconds)."""
+    norm = np.sqrt(np.sum(a * a, axis=0))
+    norm[norm == 0] = 1.0
+    b = a / norm
+    m = b.T @ b
+    m[np.diag_indices_from(m)] += 1e-12
+    p = np.linalg.solve(m, b.T @ y)
+    return p / norm
+
+
+def _design(x_rows, t_inj, period, tau, group, charge, n_groups, x_first):
+    """Columns of the model (see read_sequential): a constant, then for each
+    injection its step and its settle, then one frequency offset per group."""
+    n = len(t_inj)
+    a = np.zeros((len(x_rows), 1 + 2 * n + n_groups))
+    a[:, 0] = 1.0
+    for i in range(n):
+        x = (x_rows - t_inj[i]) / period
+        on = x > 0
+        a[on, 1 + i] = 1.0
+        a[on, 1 + n + i] = np.exp(-(x[on] - x_first) / tau)
+        a[on, 1 + 2 * n + group[i]] += charge[i] * x[on]
+    return a
 
 
 def read_sequential(t_ref, vd_ref, t_inj, vd_inj, j0, n_gap, n_read, n_inj,
-                    name="inj"):
-    """Read the phase shift of each of n_inj injections made one after
-    another.  Injection k falls in the reference period that starts at its
-    rising crossing j0 + k n_gap.  The reading of gap k (k = 0 .. n_inj) is
-    the mean phase advance of the injected run, -2 pi dt / T over its rising
-    crossings matched to the reference's j0 + k n_gap - n_read .. j0 + k n_gap
-    - 1 (gap 0 lies before any injection); the shift of injection k is
-    reading k+1 minus reading k.  Also gives, per injection, the largest
-    |change of the per-period amplitude| in the three periods from the one
-    it falls in, and the largest in the whole periods between the reading
-    crossings after it."""
-    cz = measure.crossings(t_ref, vd_ref, 0.0, "rise")
-    ci = measure.crossings(t_inj, vd_inj, 0.0, "rise")
+                    name="inj", inj_times=None, groups=None, charges=None):
+    """read_runs for one injected run."""
+    return read_runs(t_ref, vd_ref, [(name, t_inj, vd_inj, charges)], j0,
+                     n_gap, n_read, n_inj, inj_times, groups)[0]
+
+
+def read_runs(t_ref, vd_ref, runs, j0, n_gap, n_read, n_inj, inj_times=None,
+              groups=None):
+    """Read the phase step of each of n_inj injections made one after
+    another, in each of the injected runs (name, t, vd, charges): the same
+    schedule at other charges.  Injection k falls in the reference period
+    that starts at its rising crossing j0 + k n_gap (at inj_times[k] if
+    given, else mid-period).
+
+    The phase difference theta (advance > 0: -2 pi dt / T at each rising
+    crossing of an injected run matched to the reference's; crossings on
+    the cubic through the samples around them) is fitted over every crossing
+    from n_read before the first injection to the last, leaving out those
+    within X_FIRST periods after an injection and X_NEAR before one, by
+
+        theta(t) = c + sum_k u(t - t_k) [ s_k + a_k exp(-(x_k - 1) / tau)
+                                          + 2 pi F_g(k) q_k T x_k ]
+
+    x_k = (t - t_k) / T in periods: each injection gives a step s_k (the
+    settled phase step: its shift), a settle a_k that dies with one time
+    constant tau (the amplitude's return, AM to PM; chosen from TAU_GRID by
+    the least squares), and a frequency offset that lasts, F Hz per unit
+    charge q_k (charges[k], e.g. dq / q_max) for each group of injections
+    (groups[k], e.g. its entry node): a charge that moves a slow node.  c,
+    s_k and a_k are each run's own; tau and F, properties of the oscillator
+    per unit charge, are shared by the runs (fitted together: in a run of
+    small charge, ngspice's own jumps of 0.2 mrad let them wander).  Gives,
+    per run, the shifts s_k, F, tau, the spread of the residual over each
+    reading window (the n_read crossings before each next injection) and
+    over each gap's crossings, and the settle still to come after each
+    gap's last crossing, |a_k| exp(-(x_last - 1) / tau): the caller judges
+    them.  Also the earlier reading (the change of the mean phase over the
+    reading windows), the spread of theta over those windows, and, per
+    injection, the largest |change of the per-period amplitude| in the three
+    periods from the one it falls in, and the largest in the whole periods
+    between the reading crossings after it."""
+    cz = rising_crossings(t_ref, vd_ref)
     last = j0 + n_inj * n_gap
     if j0 - n_read < 0 or last + 1 > len(cz) - 1:
-        raise IsfError(f"{name}: the reference run does not hold the "
-                       "injection schedule")
+        raise IsfError(f"{runs[0][0] if runs else 'inj'}: the reference run "
+                       "does not hold the injection schedule")
     if n_gap < n_read + 3:
         raise IsfError("n_gap must exceed n_read by at least 3 periods")
+    if not runs:
+        raise IsfError("no injected run to read")
     period = float(np.mean(np.diff(cz[j0 - n_read:last + 1])))
     idx = np.arange(j0 - n_read, last + 1)
     pre = np.arange(j0 - n_read, j0)                   # before any injection
-    try:
-        _matched(cz, ci, pre, period, name)
-    except IsfError:
-        raise IsfError(
-            f"{name}: differs from the reference run before the first "
-            "injection (its crossings there are over a quarter period "
-            "away): the two runs are not in one state") from None
-    cm = _matched(cz, ci, idx, period, name)          # cm[i - idx[0]]
     local = np.diff(cz[idx[0]:last + 2])              # reference period at each
-    theta = -2 * np.pi * (cm - cz[idx]) / local
-    a_ref = _period_amplitudes(t_ref, vd_ref, cz[idx])
-    a_inj = _period_amplitudes(t_inj, vd_inj, cm)
-    da = np.abs(a_inj - a_ref)                        # per period idx[:-1]
-    readings, ptp, peak, resid = [], [], [], []
-    for k in range(n_inj + 1):
-        w = np.arange(j0 + k * n_gap - n_read, j0 + k * n_gap) - idx[0]
-        readings.append(theta[w].mean())
-        ptp.append(np.ptp(theta[w]))
-        if k > 0:
-            resid.append(da[w[:-1]].max())     # whole periods before the next
-            s = j0 + (k - 1) * n_gap - idx[0]
-            peak.append(da[s:s + 3].max())
-    readings = np.array(readings)
-    return SequentialReading(readings, np.diff(readings), np.array(ptp),
-                             np.array(peak), np.array(resid))
+    if inj_times is None:
+        inj_times = [(cz[j0 + k * n_gap] + cz[j0 + k * n_gap + 1]) / 2
+                     for k in range(n_inj)]
+    t_k = np.asarray(inj_times, dtype=float)
+    group = np.zeros(n_inj, dtype=int) if groups is None else np.asarray(groups)
+    if (t_k.shape != (n_inj,) or group.shape != (n_inj,)
+            or not np.all(np.isfinite(t_k))):
+        raise IsfError("injection times and groups must be finite, one each")
+    for k in range(n_inj):
+        a, b = cz[j0 + k * n_gap], cz[j0 + k * n_gap + 1]
+        if not a - X_NEAR * period <= t_k[k] < b:
+            raise IsfError(f"injection {k} is not in its period")
+    n_groups = int(group.max()) + 1
+    if group.min() < 0 or len(set(group.tolist())) != n_groups:
+        raise IsfError("groups must number 0 .. n-1, each used")
+    x_rec = np.full(len(idx), np.inf)                  # after the latest injection
+    x_next = np.full(len(idx), np.inf)                 # before the next one
+    for tk in t_k:
+        dx = (cz[idx] - tk) / period
+        x_rec = np.where(dx >= 0, np.minimum(x_rec, dx), x_rec)
+        x_next = np.where(dx < 0, np.minimum(x_next, -dx), x_next)
+    rows = (x_rec >= X_FIRST) & (x_next >= X_NEAR)
+    gap = np.searchsorted(t_k, cz[idx], side="right")  # 0 before any injection
+    for g in range(n_inj + 1):
+        if np.sum(rows & (gap == g)) < (3 if g == 0 else 2):
+            raise IsfError(f"too few crossings to read gap {g}")
+    xr = cz[idx][rows]
+    gr = gap[rows]
+    data = []
+    for name, t_inj, vd_inj, charges in runs:
+        ci = rising_crossings(t_inj, vd_inj)
+        try:
+            _matched(cz, ci, pre, period, name)
+        except IsfError:
+            raise IsfError(
+                f"{name}: differs from the reference run before the first "
+                "injection (its crossings there are over a quarter period "
+                "away): the two runs are not in one state") from None
+        cm = _matched(cz, ci, idx, period, name)      # cm[i - idx[0]]
+        theta = -2 * np.pi * (cm - cz[idx]) / local
+        q = np.ones(n_inj) if charges is None else np.asarray(charges, dtype=float)
+        if q.shape != (n_inj,) or not np.all(np.isfinite(q)) or np.any(q == 0):
+            raise IsfError(f"{name}: charges must be finite and non-zero, "
+                           "one each")
+        data.append((name, t_inj, vd_inj, cm, theta, q))
+    n_run = len(data)
+    own = 1 + 2 * n_inj                                # c, s_k, a_k of a run
+    y = np.concatenate([d[4][rows] for d in data])
+
+    def design(tau, kept, shared=True):
+        """Each run's own columns, then the offsets of the kept groups
+        (shared by the runs, or each run's own)."""
+        cols = [g for g in range(n_groups) if kept[g]]
+        n_fm = len(cols) * (1 if shared else n_run)
+        a = np.zeros((len(y), n_run * own + n_fm))
+        for r, d in enumerate(data):
+            blk = _design(xr, t_k, period, tau, group, d[5], n_groups, X_FIRST)
+            sl = slice(r * len(xr), (r + 1) * len(xr))
+            a[sl, r * own:(r + 1) * own] = blk[:, :own]
+            at = n_run * own + (0 if shared else r * len(cols))
+            a[sl, at:at + len(cols)] = blk[:, own:][:, cols]
+        return a
+
+    def fit_at(tau, kept):
+        a = design(tau, kept)
+        p = _least_squares(a, y)
+        return float(np.sum((y - a @ p) ** 2)), tau, p, a
+
+    def fit(kept):
+        """The least squares over TAU_GRID, then a golden-section search
+        between the best point's neighbours."""
+        res = [fit_at(tau, kept) for tau in TAU_GRID]
+        i = int(np.argmin([r[0] for r in res]))
+        lo, hi = TAU_GRID[max(i - 1, 0)], TAU_GRID[min(i + 1, len(TAU_GRID) - 1)]
+        best = res[i]
+        g = (math.sqrt(5) - 1) / 2
+        a_, b_ = hi - g * (hi - lo), lo + g * (hi - lo)
+        fa, fb = fit_at(a_, kept), fit_at(b_, kept)
+        for _ in range(12):
+            if fa[0] < fb[0]:
+                hi, b_, fb = b_, a_, fa
+                a_ = hi - g * (hi - lo)
+                fa = fit_at(a_, kept)
+            else:
+                lo, a_, fa = a_, b_, fb
+                b_ = lo + g * (hi - lo)
+                fb = fit_at(b_, kept)
+        for r in (fa, fb):
+            if r[0] < best[0]:
+                best = r
+        return best
+
+    # which offsets the data ask for: each group's drop of the sum of
+    # squares with every other group's fitted (its own, leaving it out and
+    # putting it back), and, with several runs, each run's own at the shared
+    # tau (an offset per unit charge is the same at every charge)
+    sse_all, tau_all, p_all, _ = fit([True] * n_groups)
+    fm_drop = np.array([1 - sse_all / max(fit([h != g for h in range(
+        n_groups)])[0], 1e-300) for g in range(n_groups)])
+    fm_all = p_all[n_run * own:] / (2 * np.pi * period)
+    shifts_all = [p_all[r * own + 1:r * own + 1 + n_inj] for r in range(n_run)]
+    fm_runs = np.full((n_run, n_groups), np.nan)
+    agree = [True] * n_groups
+    if n_run > 1:
+        pr = _least_squares(design(tau_all, [True] * n_groups, shared=False), y)
+        fm_runs = pr[n_run * own:].reshape(n_run, n_groups) / (2 * np.pi * period)
+        agree = [bool(np.ptp(fm_runs[:, g]) <= FM_AGREE * abs(fm_all[g]))
+                 for g in range(n_groups)]
+    kept = [bool(fm_drop[g] >= FM_SSE_DROP and agree[g]) for g in range(n_groups)]
+
+    def readings_of(kept):
+        """Each run's SequentialReading from the model with the offsets of
+        the kept groups."""
+        _, tau, p, a = fit(kept)
+        resid_all = y - a @ p
+        fm = np.zeros(n_groups)
+        fm[np.array(kept)] = p[n_run * own:] / (2 * np.pi * period)
+        out = []
+        for r, (name, t_inj, vd_inj, cm, theta, q) in enumerate(data):
+            pr = np.concatenate([p[r * own:(r + 1) * own],
+                                 fm * 2 * np.pi * period])
+            resid = resid_all[r * len(xr):(r + 1) * len(xr)]
+            # judged where the earlier reading was read: the last n_read
+            # crossings before each next injection; over the gap reported
+            window_residual = np.array([np.ptp(resid[gr == g][-n_read:])
+                                        for g in range(n_inj + 1)])
+            gap_residual = np.array([np.ptp(resid[gr == g])
+                                     for g in range(n_inj + 1)])
+            steps = pr[1:1 + n_inj]
+            settle = pr[1 + n_inj:1 + 2 * n_inj]
+            settle_left = np.empty(n_inj)
+            for k in range(n_inj):
+                x_last = (xr[gr == k + 1].max() - t_k[k]) / period
+                settle_left[k] = abs(settle[k]) * math.exp(
+                    -(x_last - X_FIRST) / tau)
+            model = _design(cz[idx], t_k, period, tau, group, q, n_groups,
+                            X_FIRST) @ pr
+            readings = [pr[0]] + [model[np.searchsorted(cz[idx], tk) - 1]
+                                  for tk in t_k[1:]]
+            readings.append(model[-1])
+            a_ref = _period_amplitudes(t_ref, vd_ref, cz[idx])
+            a_inj = _period_amplitudes(t_inj, vd_inj, cm)
+            da = np.abs(a_inj - a_ref)                # per period idx[:-1]
+            means, ptp, peak, amp_res = [], [], [], []
+            for k in range(n_inj + 1):
+                w = np.arange(j0 + k * n_gap - n_read, j0 + k * n_gap) - idx[0]
+                means.append(theta[w].mean())
+                ptp.append(np.ptp(theta[w]))
+                if k > 0:
+                    amp_res.append(da[w[:-1]].max())  # whole periods before the next
+                    s = j0 + (k - 1) * n_gap - idx[0]
+                    peak.append(da[s:s + 3].max())
+            out.append(SequentialReading(
+                np.array(readings), steps, fm.copy(), float(tau),
+                window_residual, gap_residual, settle_left, np.array(ptp),
+                np.diff(means), np.array(peak), np.array(amp_res),
+                fm_runs.copy(), list(kept), None, fm_all.copy(),
+                fm_drop.copy(), shifts_all[r]))
+        return out
+
+    # the reading without offsets; the one with the offsets the data ask for
+    # (and the runs agree on) beside it, for the caller to take where the
+    # first refuses (pick_reading)
+    out = readings_of([False] * n_groups)
+    alt = readings_of(kept) if any(kept) else [None] * n_run
+    for r, o in zip(out, alt):
+        r.fm_asked = list(kept)
+        r.with_offsets = o
+        if o is not None:
+            o.fm_asked = list(kept)
+    return out
+
+
+def window_moving(full, half, unit, sc, max_window_drift=0.05):
+    """The moving test on the two injected runs' readings (full charge and
+    halved): (moving, residual, settle), the largest residual of the fit
+    over a reading window and the largest settle still to come after a gap,
+    each as a fraction of its limit: max_window_drift of the charge that
+    the window follows (dq / q_max = unit, times sc per injection; before
+    the first injection, unit), or RESIDUAL_FLOOR.  Over 1 is moving."""
+    sc = np.asarray(sc, dtype=float)
+    out = []
+    for r, size in ((full, 1.0), (half, 0.5)):
+        n = len(r.shifts)
+        if sc.shape != (n,) or r.window_residual.shape != (n + 1,) or (
+                r.settle_left.shape != (n,)):
+            raise IsfError("the readings and the charges do not match")
+        lim_i = np.maximum(max_window_drift * unit * size * sc, RESIDUAL_FLOOR)
+        lim_g = np.concatenate([[max(max_window_drift * unit * size,
+                                     RESIDUAL_FLOOR)], lim_i])
+        vals = np.concatenate([r.window_residual / lim_g, r.settle_left / lim_i])
+        if not np.all(np.isfinite(vals)):
+            raise IsfError("a reading's residual or settle is not a number")
+        out.append(((r.window_residual / lim_g).max(),
+                    (r.settle_left / lim_i).max()))
+    resid = float(max(o[0] for o in out))
+    settle = float(max(o[1] for o in out))
+    return bool(resid > 1 or settle > 1), resid, settle
+
+
+def pick_reading(full, half, unit, sc, max_window_drift=0.05):
+    """The reading to take (read_runs' for the full and the halved run):
+    the one without offsets where it passes window_moving; else the one
+    with the offsets the data ask for and the runs agree on (with_offsets),
+    where that passes; else WindowMoving.  (full, half, residual, settle)."""
+    moving, resid, settle = window_moving(full, half, unit, sc,
+                                          max_window_drift)
+    if not moving:
+        return full, half, resid, settle
+    tried = ""
+    if full.with_offsets is not None and half.with_offsets is not None:
+        fo, ho = full.with_offsets, half.with_offsets
+        m2, r2, s2 = window_moving(fo, ho, unit, sc, max_window_drift)
+        if not m2:
+            return fo, ho, r2, s2
+        tried = f"; with the offsets the runs ask for, {r2:.3f} and {s2:.3f}"
+    raise WindowMoving(
+        f"the phase still moves inside a reading window: the fit leaves "
+        f"{resid:.3f} and the settle still to come is {settle:.3f} of the "
+        f"limit{tried} ({max_window_drift} of its dq / q_max, or "
+        f"{RESIDUAL_FLOOR:g} rad): raise n_gap")
+
+
+def fm_bound_db(fm_hz, gamma, offset_hz):
+    """What a frequency offset F (Hz per unit dq / q_max) that lasts beyond
+    1 / (2 pi f_off) adds to the white noise entering at a node whose ISF is
+    gamma, dB: a charge q moves the phase by Gamma q / q_max at once and then
+    at 2 pi F q / q_max rad/s, so at f_off the phase per charge is
+    (Gamma + F / (j f_off)) / q_max; the two terms are in quadrature and add
+    in power, 10 log10(1 + (F / f_off)^2 / mean(Gamma^2))."""
+    g = np.asarray(gamma, dtype=float)
+    ms = float(np.mean(g ** 2))
+    if not (ms > 0 and math.isfinite(fm_hz) and offset_hz > 0):
+        raise IsfError("fm_bound_db: needs a finite offset and a non-zero Gamma")
+    return 10 * math.log10(1 + (fm_hz / offset_hz) ** 2 / ms)
 
 
 def state_difference(t_ref, vd_ref, t_run, vd_run, t_from, t_to):
@@ -857,6 +1248,10 @@ class IsfResult:
     t_window_end: float
     direct_check: dict = field(default_factory=dict)
     notes: str = ""
+    fm_hz: dict = field(default_factory=dict)   # entry -> frequency offset per
+                                   # unit dq / q_max (Hz): fitted, all, runs,
+                                   # ss_drop, kept (see estimate's report)
+    reading: dict = field(default_factory=dict)  # the reading's checks (see estimate)
 
     def top(self, part, n=8):
         key = (lambda s: s.l_white) if part == "white" else (
@@ -1058,12 +1453,26 @@ def estimate(circuit_text, entries, ctank, offset_hz, folder, *, f_min_hz,
         vdi = d["v(tank_p)"] - d["v(tank_n)"]
         diff = state_difference(t, vd, d["time"], vdi, cz[j0 - 21],
                                 cz[j0 - 1])
-        return diff, read_sequential(t, vd, d["time"], vdi, j0, n_gap,
-                                     n_read, n_inj, name)
+        return diff, (name, d["time"], vdi,
+                      [size * scale[node_inj[i]] * dq / qmax
+                       for i in range(n_inj)])
 
-    # 2. and 3. the injected runs
-    diff_full, full = injected(1.0, "inj")
-    diff_half, half = injected(0.5, "inj_half")
+    # 2. and 3. the injected runs, read together (they share the settle's
+    # time constant and the frequency offset per unit charge)
+    diff_full, run_full = injected(1.0, "inj")
+    diff_half, run_half = injected(0.5, "inj_half")
+    full, half = read_runs(t, vd, [run_full, run_half], j0, n_gap, n_read,
+                           n_inj, t_inj, [i // N_PHASES for i in range(n_inj)])
+    unit = dq / qmax
+    sc = np.repeat([scale[e] for e in entries], N_PHASES)
+    try:
+        full, half, resid_fig, settle_fig = pick_reading(
+            full, half, unit, sc, max_window_drift)
+        moving = None
+    except WindowMoving as e:
+        moving = e               # raised below, after the states are checked
+        _, resid_fig, settle_fig = window_moving(full, half, unit, sc,
+                                                 max_window_drift)
     state = {"inj": diff_full, "inj_half": diff_half}
     gam = np.concatenate([isf_from_shifts(
         phases, full.shifts[j * N_PHASES:(j + 1) * N_PHASES],
@@ -1079,26 +1488,63 @@ def estimate(circuit_text, entries, ctank, offset_hz, folder, *, f_min_hz,
     if rms_h == 0:
         raise IsfError("no phase shift at dq/2")
     linearity = float(np.sqrt(np.mean(gam ** 2)) / rms_h)
-    unit = dq / qmax
     base = max(abs(full.readings[0]), abs(half.readings[0]))
-    sc = np.repeat([scale[e] for e in entries], N_PHASES)
-    sc = np.concatenate([[1.0], sc])            # gap 0 lies before any injection
-    drift = float(max((full.window_ptp / sc).max(),
-                      (half.window_ptp * 2 / sc).max()) / unit)
-    # a window's spread is judged against its own charge, with a floor: the
-    # phase read on a 4 ps grid carries a pattern of about 0.05 mrad peak to
-    # peak over 3 crossings, whatever the charge
-    moving = bool(np.any(full.window_ptp > np.maximum(
-        max_window_drift * unit * sc, PTP_FLOOR)) or np.any(
-        half.window_ptp > np.maximum(max_window_drift * unit * sc / 2, PTP_FLOOR)))
+    raw_spread = float(max((full.window_ptp[1:] / sc).max(),
+                           (half.window_ptp[1:] * 2 / sc).max()) / unit)
+    fm = {e: {"fitted": float(full.fm_hz[j]), "all": float(full.fm_all[j]),
+              "runs": (float(full.fm_runs[0, j]), float(full.fm_runs[1, j])),
+              "ss_drop": float(full.fm_drop[j]), "kept": bool(full.fm_kept[j]),
+              "asked": bool(full.fm_asked[j])}
+          for j, e in enumerate(entries)}
+    # what a lasting offset would add at f_off, from the offsets with every
+    # group's fitted (the largest the runs give); and how much the choice of
+    # offsets and the earlier reading move each entry's Gamma
+    fm_db = {e: fm_bound_db(fm[e]["all"], gammas[e], offset_hz) for e in entries}
+    # a flicker current of one sign and a steady modulation reaches the phase
+    # through Gamma's mean, and through F / (j f_off) beside it
+    fm_flicker_db = {e: 10 * math.log10(
+        1 + (fm[e]["all"] / offset_hz) ** 2
+        / max(float(np.mean(gammas[e])) ** 2, 1e-300)) for e in entries}
+    rms = lambda a: float(np.sqrt(np.mean(np.asarray(a) ** 2)))
+    mean_db, all_db = {}, {}
+    for j, e in enumerate(entries):
+        sl = slice(j * N_PHASES, (j + 1) * N_PHASES)
+        g_mean = full.shifts_mean[sl] * qmax / (scale[e] * dq)
+        g_all = full.shifts_all[sl] * qmax / (scale[e] * dq)
+        mean_db[e] = 20 * math.log10(rms(gammas[e]) / max(rms(g_mean), 1e-300))
+        all_db[e] = 20 * math.log10(rms(g_all) / max(rms(gammas[e]), 1e-300))
+    reading = {"residual": resid_fig, "settle_left": settle_fig,
+               "raw_spread": raw_spread, "tau_periods": full.tau_periods,
+               "gap_residual_rad": float(max(full.gap_residual.max(),
+                                             half.gap_residual.max())),
+               "fm_db": fm_db, "fm_flicker_db": fm_flicker_db,
+               "vs_mean_reading_db": mean_db,
+               "with_every_offset_db": all_db}
     dev = full.readings[:-1]
+    fm_lines = "\n".join(
+        f"  {e}: fitted {fm[e]['fitted']:+.3g} Hz ("
+        + ("asked for and agreed, fitted: the reading without offsets refused"
+           if fm[e]["kept"] else "asked for and agreed, not fitted: the reading "
+           "without offsets reads" if fm[e]["asked"] else "not asked for or not agreed")
+        + f"; it takes {100 * fm[e]['ss_drop']:.1f} % off the sum of squares, each run "
+        f"alone {fm[e]['runs'][0]:+.3g} / {fm[e]['runs'][1]:+.3g} Hz);\n"
+        f"    with every node's offset fitted {fm[e]['all']:+.3g} Hz: |F| / f_off "
+        f"{abs(fm[e]['all']) / offset_hz:.4f} against rms Gamma {rms(gammas[e]):.4f} "
+        f"(|mean Gamma| {abs(float(np.mean(gammas[e]))):.4f}): if it lasted, at most {fm_db[e]:+.3f} dB "
+        f"on the white noise entering there, {fm_flicker_db[e]:+.2f} dB on a one-signed flicker source there"
+        for e in entries)
     lin_e = ", ".join(
         f"{e} {np.sqrt(np.mean(gammas[e] ** 2)) / max(np.sqrt(np.mean(gammas_half[e] ** 2)), 1e-300):.4f}"
         for e in entries)
     notes = f"""Sequential injections: {n_inj} in one run ({N_PHASES} at each entry node, in the
-order {", ".join(entries)}), {n_gap} reference periods apart, read as the mean phase over the
-{n_read} crossings before the next injection; a pilot and 3 transient runs, tmax {tmax:.3g} s
-({period / tmax:.0f} steps a period); reference run {t_ref_stop:.4g} s, injected runs {t_stop:.4g} s.
+order {", ".join(entries)}), {n_gap} reference periods apart; a pilot and 3 transient runs, tmax
+{tmax:.3g} s ({period / tmax:.0f} steps a period); reference run {t_ref_stop:.4g} s, injected runs {t_stop:.4g} s.
+Reading (read_runs, pick_reading): the phase against the reference at every rising crossing
+(each on the cubic through the samples around it), both runs fitted together by a step and a
+settle for each injection with one settle time constant; where that refuses, with a lasting
+frequency offset per unit charge at the entry nodes whose offset the data ask for
+(FM_SSE_DROP) and the runs agree on (FM_AGREE).  The shift is the settled step.
+Settle time constant {full.tau_periods:.2f} periods; offsets {"fitted" if any(full.fm_kept) else "not fitted"}.
 Before the first injection the runs differ by {base:.2e} rad (limit {0.1 * unit:.2e}).
 Injections landed within {np.abs(land).max():.2f} deg of their phases in the reference run
 (times from the pilot's frequency); earlier injections moved the phase at which
@@ -1106,8 +1552,20 @@ injection k landed by up to {np.abs(dev).max():.4f} rad ({np.degrees(np.abs(dev)
 The reference run carries the same pulses at zero charge (their breakpoints alone move the phase).
 Amplitude disturbance: largest just after an injection {1e3 * full.amp_peak.max():.3f} mV, largest in a
 reading window {1e3 * full.amp_residual.max():.3f} mV (reported, not judged).
-Largest phase spread inside a reading window: {drift:.4f} of its dq / q_max (limit {max_window_drift},
-or {PTP_FLOOR:g} rad for a small charge).
+Largest residual of the fit over a reading window ({n_read} crossings before the next injection):
+{resid_fig:.3f} of the limit; largest settle still to come after a gap: {settle_fig:.3f} of the limit
+(limit {max_window_drift} of the window's dq / q_max, or {RESIDUAL_FLOOR:g} rad; over 1 refuses).
+Not judged: largest residual over a whole gap {1e3 * reading["gap_residual_rad"]:.3f} mrad; largest raw
+spread of a reading window {raw_spread:.4f} of its dq / q_max (the earlier test, limit {max_window_drift}).
+Frequency offset of the injected runs per unit dq / q_max at each entry node (Hz), and what
+it would add to the white noise entering there at {offset_hz:.3g} Hz if it lasted beyond
+1 / (2 pi f_off) (an FM term F / f_off beside Gamma, in quadrature; not counted in the
+figure; a node that lets the charge go within tau adds 2 pi F tau instead, far less; these
+runs do not tell a lasting offset from a settle of tens of periods):
+{fm_lines}
+Gamma rms against the earlier reading (change of the mean phase over the windows), dB:
+{", ".join(f"{e} {mean_db[e]:+.3f}" for e in entries)}; with every node's offset fitted, dB:
+{", ".join(f"{e} {all_db[e]:+.3f}" for e in entries)}.
 Linearity per entry node: {lin_e}; charge per entry node (of dq):
 {", ".join(f"{e} {scale[e]:g}" for e in entries)}."""
     for k, v in state.items():
@@ -1119,10 +1577,8 @@ Linearity per entry node: {lin_e}; charge per entry node (of dq):
     if base > 0.1 * unit:
         raise IsfError(f"the injected runs differ from the reference by "
                        f"{base:.3g} rad before any injection")
-    if moving:
-        raise WindowMoving(f"the phase still moves inside a reading window "
-                       f"({drift:.3f} of its dq / q_max, limit {max_window_drift}"
-                       f", or {PTP_FLOOR:g} rad): raise n_gap")
+    if moving is not None:
+        raise moving
 
     # 4. frozen operating points: the reference period that starts at cz[j0]
     targets = []
@@ -1180,7 +1636,8 @@ Linearity per entry node: {lin_e}; charge per entry node (of dq):
         dbc_flicker=10 * math.log10(l_flk) if l_flk > 0 else -math.inf,
         dbc_hz=10 * math.log10(l_white + l_flk), cpu_s=runner.cpu_s,
         cpu_by_run=dict(runner.cpu_by_run), runs=list(runner.runs), ref=ref,
-        t_window_end=t_win, direct_check=dict(checks), notes=notes)
+        t_window_end=t_win, direct_check=dict(checks), notes=notes,
+        fm_hz=fm, reading=reading)
     with open(os.path.join(folder, "isf_report.txt"), "w") as f:
         f.write(res.report())
     if bad:

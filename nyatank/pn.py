@@ -76,6 +76,18 @@ The tank capacitance for q_max is C = L / (Rs^2 + (w0 L)^2), the capacitance
 that resonates at f0 with the coil's L and series loss Rs (read from the
 coil's subcircuit in the header's includes).
 
+The ISF reading (nyatank.isf, read_runs and pick_reading): the phase of
+each injected run against the reference at every rising crossing, the full
+and the halved run fitted together by a settled step for each injection
+and a settle with one time constant (the amplitude's return, about 2
+periods); only where that refuses, also a lasting frequency offset per unit
+charge at the entry nodes where the data ask for it and both runs agree.
+The shift is the settled step.  The estimate refuses (isf.WindowMoving)
+where the fit leaves more than the limit in a reading window or the settle
+still to come after a gap is over it; the estimate then runs once more at
+N_GAP_RETRY periods between injections.  The frequency offsets, and what they would add at 1 MHz if
+they lasted, are printed as a note and in isf_report.txt (not a figure).
+
 Printed figures (each estimate after a line that says it is one):
 dbc_hz, dbc_hz_white, dbc_hz_flicker_isf, dbc_hz_flicker_push, linearity,
 state_diff_pct (largest frequency difference of the injected runs against
@@ -757,6 +769,19 @@ def main(argv=None):
     print("Two-run state check: largest frequency difference of the injected "
           "runs against the reference before the first injection, % (limit 0.01)")
     print(f"state_diff_pct = {100 * max(abs(v) for v in r.state_diff.values()):.5f}")
+    rd, fm = r.reading, r.fm_hz
+    print(f"note: the ISF reading (step, settle of {rd['tau_periods']:.2f} "
+          f"periods, offsets {'fitted' if any(v['kept'] for v in fm.values()) else 'not fitted'}) "
+          f"left {rd['residual']:.3f} "
+          f"of its limit in a reading window and {rd['settle_left']:.3f} of it "
+          "still to settle after a gap (over 1 refuses)")
+    print("note: frequency offset of the injected runs per unit dq/q_max, Hz "
+          "(fitted, or out; read with every node's fitted): " + ", ".join(
+              f"{e} " + (f"{v['fitted']:+.3g}" if v["kept"] else "out")
+              + f" ({v['all']:+.3g})" for e, v in fm.items())
+          + f"; if it lasted beyond 1/(2 pi f_off) it would add at most "
+          f"{max(rd['fm_db'].values()):+.2f} dB to the white noise entering "
+          "at one node (isf_report.txt)")
     if res.retried:
         print(f"note: the estimate ran twice: {res.retried}")
     print(f"Oscillation of the estimator's reference run ({source_of(netlist)}):")

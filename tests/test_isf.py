@@ -511,10 +511,11 @@ def test_state_difference_sees_a_run_in_another_state():
 def test_phase_still_moving_is_caught(tmp_path):
     # a cubic charge (amplitude-dependent capacitance: AM-to-PM) on a tank
     # whose amplitude settles over ~10 periods: 9 periods apart, the phase
-    # still moves in the reading windows
+    # still moves in the reading windows (the settle still to come after a
+    # gap is 9 times its limit)
     text = tank_text("Bam tank_p tank_n I = ddt(1.0e-12*v(tank_p,tank_n)"
                      "*v(tank_p,tank_n)*v(tank_p,tank_n))\n")
-    with pytest.raises(isf.IsfError, match="still moves"):
+    with pytest.raises(isf.WindowMoving, match="still moves"):
         run_tank(tmp_path / "run", text, f_min_hz=2.0e9)
 
 
@@ -538,3 +539,199 @@ def test_source_through_the_circuit_signed_by_its_ac_phase(tmp_path):
     assert 10 * math.log10(rb.l_flicker / lb) == pytest.approx(0, abs=0.3)
     assert rb.l_flicker_bound == pytest.approx(
         next(s for s in bound.sources if s.name == "rb").l_flicker_bound, rel=1e-6)
+
+
+# ------------------------------------------------------------ the reading's model
+
+F_REF = 2.5e9
+
+
+def fm_trace(steps, groups, charges, fm, settle=0.0, tau_periods=1.5,
+             wobble=None, n_gap=6, j0=25, pts=57.47):
+    """A reference sine with a third harmonic (so that a crossing is not a
+    straight line's) and an 'injected' copy whose phase, after injection k
+    (at phase k/12 of the period that starts at rising crossing j0 + k
+    n_gap), gains steps[k] (rad, advance > 0), a settle settle * steps[k]
+    exp(-x / tau_periods) (x periods after the injection), and a frequency
+    offset fm[groups[k]] * charges[k] Hz that lasts; wobble (amplitude rad,
+    period in periods, from injection k_from on) adds a phase oscillation
+    that no step, settle or offset explains.  About 57.5 samples a period,
+    as the estimator's runs at the fast corner.  Returns t, v_ref, v_inj,
+    the injection times."""
+    n = len(steps)
+    n_per = j0 + n * n_gap + 4
+    t = np.arange(int(n_per * pts)) / (F_REF * pts)
+    wave = lambda p: np.sin(p) + 0.08 * np.sin(3 * p)
+    p0 = 2 * np.pi * F_REF * t - 0.4
+    vr = wave(p0)
+    cz = isf.rising_crossings(t, vr)
+    t_k = np.array([cz[j0 + k * n_gap] + (k % 12) / 12 / F_REF for k in range(n)])
+    ph = np.zeros_like(t)
+    for k in range(n):
+        on = t > t_k[k]
+        x = (t[on] - t_k[k]) * F_REF
+        ph[on] += (steps[k] + settle * steps[k] * np.exp(-x / tau_periods)
+                   + 2 * np.pi * fm[groups[k]] * charges[k] * (t[on] - t_k[k]))
+    if wobble is not None:
+        amp, per, k_from = wobble
+        on = t > t_k[k_from]
+        ph[on] += amp * np.sin(2 * np.pi * (t[on] - t_k[k_from]) * F_REF / per)
+    return t, vr, wave(p0 + ph), t_k
+
+
+FM_STEPS = np.concatenate([0.004 * np.cos(PH) + 0.001,
+                           0.001 * np.sin(PH) - 0.0004])
+FM_GROUPS = [0] * 12 + [1] * 12
+FM_Q = np.array([0.01] * 12 + [0.0025] * 12)       # dq / q_max, as at the tail
+FM_HZ = (1.5e6, -2.0e6)                            # Hz per unit dq / q_max
+
+
+def read_fm(t, vr, vi, t_k, q=FM_Q, n_gap=6):
+    return isf.read_sequential(t, vr, t, vi, 25, n_gap, 3, len(t_k),
+                               inj_times=t_k, groups=FM_GROUPS, charges=q)
+
+
+def test_rising_crossings_on_the_cubic():
+    """Same crossings as the linear ones, in order; a crossing of a
+    distorted sine at 57.5 samples a period to within 2e-16 s, where the
+    line through two samples is up to 3.4e-15 s off, and that error depends on where
+    the crossing falls between samples: two runs 10 mrad apart read 0.07 mrad
+    of pattern linearly, 0.001 mrad on the cubic."""
+    t = np.arange(4000) / (F_REF * 57.47)
+    wave = lambda p: np.sin(p) + 0.08 * np.sin(3 * p)
+    for off in (0.0, 0.01):
+        v = wave(2 * np.pi * F_REF * t - 0.4 + off)
+        lin = measure.crossings(t, v, 0.0, "rise")
+        cub = isf.rising_crossings(t, v)
+        exact = (np.arange(len(cub)) + (0.4 - off) / (2 * np.pi)) / F_REF
+        assert len(cub) == len(lin)
+        assert np.max(np.abs(cub - exact)) < 2e-16
+        assert np.max(np.abs(lin - exact)) > 2e-15
+    a = lambda f: f(t, wave(2 * np.pi * F_REF * t - 0.4))
+    b = lambda f: f(t, wave(2 * np.pi * F_REF * t - 0.39))
+    lin = lambda t_, v_: measure.crossings(t_, v_, 0.0, "rise")
+    th_lin = -2 * np.pi * F_REF * (b(lin) - a(lin))
+    th_cub = -2 * np.pi * F_REF * (b(isf.rising_crossings) - a(isf.rising_crossings))
+    assert np.ptp(th_lin) > 5e-5
+    assert np.ptp(th_cub) < 2e-6
+    assert th_cub.mean() == pytest.approx(0.01, abs=1e-7)
+
+
+def read_pair(fm_full, fm_half=None, **kw):
+    """The full run and the halved one (half the steps, half the charges),
+    read together."""
+    fm_half = fm_full if fm_half is None else fm_half
+    t, vr, vf, t_k = fm_trace(FM_STEPS, FM_GROUPS, FM_Q, fm_full, **kw)
+    _, _, vh, _ = fm_trace(FM_STEPS / 2, FM_GROUPS, FM_Q / 2, fm_half, **kw)
+    return isf.read_runs(t, vr, [("inj", t, vf, FM_Q), ("inj_half", t, vh, FM_Q / 2)],
+                         25, 6, 3, 24, t_k, FM_GROUPS)
+
+
+def test_reading_models_steps_settle_and_a_frequency_offset():
+    """Known steps, a settle (a third of each step, back within 1.5
+    periods) and a frequency offset per unit charge that the injections
+    build up and that lasts (+1.5 MHz at the first node, -2 MHz at the
+    second, per unit dq / q_max), in a full and a halved run.  The reading
+    without offsets refuses, as the earlier check (the spread over a reading
+    window) would have; the one with the offsets the runs ask for gives each
+    step and each offset, where the earlier reading is off by the offset's
+    phase."""
+    full0, half0 = read_pair(FM_HZ, settle=-0.3)
+    sc = FM_Q / 0.01
+    assert isf.window_moving(full0, half0, 0.01, sc)[0]
+    full, half, resid, settle = isf.pick_reading(full0, half0, 0.01, sc)
+    assert resid < 0.1 and settle < 0.5
+    assert full is full0.with_offsets and half is half0.with_offsets
+    assert np.allclose(full.shifts, FM_STEPS, atol=5e-6)
+    assert np.allclose(half.shifts, FM_STEPS / 2, atol=5e-6)
+    assert full.shifts[0] > 0 and full.shifts[6] < 0      # an advance is positive
+    assert full.fm_kept == [True, True] and full0.fm_asked == [True, True]
+    assert full.fm_hz == pytest.approx(FM_HZ, rel=0.01)
+    assert full.fm_runs[1] == pytest.approx(FM_HZ, rel=0.02)
+    assert np.all(full.fm_drop > 2 * isf.FM_SSE_DROP)
+    assert full.tau_periods == pytest.approx(1.5, rel=0.02)
+    # the earlier reading and its check
+    old_limit = np.maximum(0.05 * 0.01 * np.concatenate([[1], sc]), isf.PTP_FLOOR)
+    assert np.any(full.window_ptp > old_limit)
+    assert np.max(np.abs(full.shifts_mean - FM_STEPS)) > 5e-4
+    # one run alone reads the same
+    t, vr, vi, t_k = fm_trace(FM_STEPS, FM_GROUPS, FM_Q, FM_HZ, settle=-0.3)
+    r = read_fm(t, vr, vi, t_k).with_offsets
+    assert np.allclose(r.shifts, FM_STEPS, atol=5e-6)
+    assert r.fm_hz == pytest.approx(FM_HZ, rel=0.01)
+
+
+def test_an_offset_not_needed_or_not_agreed_is_left_out():
+    """No offset: the reading without offsets reads, and the steps come
+    out.  An offset in the full run and none in the halved one is not one
+    per unit charge: not fitted, and the estimate refuses."""
+    full0, half0 = read_pair((0.0, 0.0), settle=-0.3)
+    full, half, _, _ = isf.pick_reading(full0, half0, 0.01, FM_Q / 0.01)
+    assert full is full0 and full.fm_kept == [False, False]
+    assert np.all(full.fm_hz == 0)
+    assert np.allclose(full.shifts, FM_STEPS, atol=5e-6)
+    full0, half0 = read_pair(FM_HZ, (0.0, 0.0), settle=-0.3)
+    assert full0.fm_asked == [False, False] and full0.with_offsets is None
+    with pytest.raises(isf.WindowMoving, match="still moves"):
+        isf.pick_reading(full0, half0, 0.01, FM_Q / 0.01)
+
+
+def test_reading_refuses_what_it_does_not_model():
+    """A phase that oscillates (0.5 mrad, every 2.5 periods, from the 8th
+    injection on) is not a step, a settle or an offset: the residual is
+    over its limit, with the offsets or without.  A settle slower than the
+    gap (10 periods, at 6 apart) leaves too much still to come."""
+    t, vr, vi, t_k = fm_trace(FM_STEPS, FM_GROUPS, FM_Q, FM_HZ,
+                              wobble=(5e-4, 2.5, 8))
+    r = read_fm(t, vr, vi, t_k)
+    assert r.with_offsets is not None
+    assert np.all(r.with_offsets.window_residual[:8] < 0.3 * isf.RESIDUAL_FLOOR)
+    with pytest.raises(isf.WindowMoving, match="with the offsets"):
+        isf.pick_reading(r, r, 0.01, FM_Q / 0.01)
+    moving, resid, _ = isf.window_moving(r.with_offsets, r.with_offsets,
+                                         0.01, FM_Q / 0.01)
+    assert moving and resid > 1
+    t, vr, vi, t_k = fm_trace(FM_STEPS, FM_GROUPS, FM_Q, (0.0, 0.0),
+                              settle=-0.5, tau_periods=10.0)
+    r = read_fm(t, vr, vi, t_k)
+    moving, _, settle = isf.window_moving(r, r, 0.01, FM_Q / 0.01)
+    assert moving and settle > 1
+    with pytest.raises(isf.WindowMoving):
+        isf.pick_reading(r, r, 0.01, FM_Q / 0.01)
+
+
+def test_reading_fails_on_garbled_input():
+    t, vr, vi, t_k = fm_trace(FM_STEPS, FM_GROUPS, FM_Q, FM_HZ)
+    bad = vi.copy()
+    bad[5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        read_fm(t, vr, bad, t_k)
+    with pytest.raises(isf.IsfError, match="not in its period"):
+        read_fm(t, vr, vi, t_k + 2 / F_REF)
+    with pytest.raises(isf.IsfError, match="charges"):
+        read_fm(t, vr, vi, t_k, q=np.where(np.arange(24) == 3, 0.0, FM_Q))
+    with pytest.raises(isf.IsfError, match="one each"):
+        read_fm(t, vr, vi, t_k[:-1])
+    with pytest.raises(isf.IsfError, match="groups"):
+        isf.read_sequential(t, vr, t, vi, 25, 6, 3, 24, inj_times=t_k,
+                            groups=[0] * 12 + [2] * 12, charges=FM_Q)
+    r = read_fm(t, vr, vi, t_k)
+    with pytest.raises(isf.IsfError, match="do not match"):
+        isf.window_moving(r, r, 0.01, np.ones(12))
+    r.window_residual[3] = np.nan
+    with pytest.raises(isf.IsfError, match="not a number"):
+        isf.window_moving(r, r, 0.01, FM_Q / 0.01)
+
+
+def test_fm_bound():
+    """F / f_off = 0.3 beside an ISF of rms 0.3: twice the power, +3.01 dB;
+    no offset, no change; a sign does not matter; no ISF fails."""
+    g = 0.3 * np.sqrt(2) * np.cos(PH)
+    assert isf.fm_bound_db(0.3e6, g, 1e6) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert isf.fm_bound_db(-0.3e6, g, 1e6) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert isf.fm_bound_db(0.0, g, 1e6) == 0.0
+    assert isf.fm_bound_db(0.6e6, g, 1e6) == pytest.approx(10 * math.log10(5), abs=1e-9)
+    with pytest.raises(isf.IsfError):
+        isf.fm_bound_db(1e5, np.zeros(12), 1e6)
+    with pytest.raises(isf.IsfError):
+        isf.fm_bound_db(float("nan"), g, 1e6)

@@ -294,6 +294,10 @@ def test_command_prints_labelled_figures(env, monkeypatch, capsys):
     class FakeIsf:
         linearity, f0_hz, v0, ctank = 1.012, 2.29e9, 0.66, 4.0e-12
         state_diff = {"inj": 2e-7, "inj_half": -3e-7}
+        fm_hz = {"tank_p": {"fitted": 1.06e5, "all": 7.2e4, "kept": True},
+                 "tank_n": {"fitted": 0.0, "all": -2.8e4, "kept": False}}
+        reading = {"tau_periods": 1.8, "residual": 0.27,
+                   "settle_left": 0.07, "fm_db": {"tank_p": 0.13, "tank_n": 0.02}}
 
     def fake_run(code, folder, hdr, net, vtune):
         seen.update(code=code, folder=folder, vtune=vtune)
@@ -314,6 +318,11 @@ def test_command_prints_labelled_figures(env, monkeypatch, capsys):
         i = next(k for k, ln in enumerate(out) if ln.startswith(name + " = "))
         assert "ESTIMATE" in out[i - 1]
     assert all("=" not in ln for ln in out if ln.startswith("Phase-noise ESTIMATE"))
+    notes = [ln for ln in out if ln.startswith("note:")]
+    assert any("0.270 of its limit" in ln and "0.070" in ln and "offsets fitted" in ln
+               for ln in notes)
+    assert any("tank_p +1.06e+05 (+7.2e+04), tank_n out (-2.8e+04)" in ln
+               and "at most +0.13 dB" in ln for ln in notes)
 
 
 def test_coil_values_and_tank_capacitance():

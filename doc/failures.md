@@ -210,6 +210,46 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     (`signoff sim` at fast, 2026-12-23: code 0 then reads at 0.2 and 1.0 V,
     code 63 at 0.6 and 1.0 V); code 63 at fast, 0.2 V stays unmeasured and
     listed in signoff/pending.
+    Third attempt (2026-12-24), a reading that models the phase between
+    injections. Causes found: (a) the crossings were placed on the line
+    between two samples; at 57.5 steps a period (fast) that line's error
+    alternates from crossing to crossing, and between two runs tens of mrad
+    apart it left a period-2 pattern of up to 0.4 mrad in their phase
+    difference, growing with it (hence "in proportion to the charge, from
+    the eighth injection on"); on the cubic through four samples it is gone
+    (the stored 0.2 V runs at 9 periods: 7 windows over the limit before,
+    0.30 of it at most after, the earlier test). The same line gives
+    pushing's baseline its "still moves" at fast, 0.2 V (63.5 kHz; 7.8 kHz
+    on the cubic, limit 47 kHz). (b) Each injection's phase settles with
+    the amplitude (AM to PM), time constant 1.7 to 2.4 periods; 3 to 5
+    periods after, up to 0.6 mrad of it was left. (c) ngspice's Newton
+    tolerance moves one run against the other in jumps of 0.17 to 0.21
+    mrad at random crossings, alike in the full and the halved run (fast,
+    0.6 V): a floor of any reading. No lasting frequency offset: after 12
+    injections at tank_p (tt, 0.2 V) and 400 quiet periods, the phase gained
+    1.5 mrad over 40 ns and then moved under 11 Hz, where the offset that a
+    fit of the injection runs reads (2e5 Hz per unit dq/q_max) would have
+    run at 24 kHz; VBN and the tail returned with about 10 ns. Lines
+    evaluated at the injection instant (the reading this attempt was set to
+    build) read the settle as an offset and lowered rms Gamma by 3 to 7 % at
+    9 periods apart and 12 to 25 % at 6 (stored 0.2 V runs). Fix: crossings on the cubic; the
+    full and the halved run fitted together by a step and a settle per
+    injection with one time constant, the shift the settled step; a lasting
+    offset per unit charge only where that refuses (and the data ask for it
+    at an entry node, and both runs agree); refused where the fit leaves
+    more than the limit in a reading window or the settle still to come
+    does (floor 0.3 mrad, the jumps). `signoff sim` at fast (build/pnh.toml):
+    code 63 reads at 6 periods at 1.0 V (-115.16 dBc/Hz, 315 against 720
+    CPU-s) and 0.2 V, but 0.2 V then fails in pushing on (a); 0.6 V still
+    refuses at 6 (a slower settle at a few injections, 1.31 of the limit)
+    and reads at 9 (-115.05). Code 0 reads at 6 at all three points. With
+    pushing on the cubic (a trial outside the tree) code 63, fast, 0.2 V
+    gives -114.68 dBc/Hz. At tt the rows move by at most 0.07 dB, the white
+    part by 0.13 to 0.19 dB, the ISF flicker part by 0.1 to 0.5 dB. Taking
+    the 10 ns settle out as an offset (tried) raised the ISF flicker part at
+    tt by 2.5 to 3 dB (the VBN leg's signed dc term follows the tank's mean
+    Gamma), which that settle's phase moves by up to a third. Pushing then
+    read its staircase on the same cubic crossings (nyatank.push).
 31. **The layout fault was not caught in CI.** Symptom: the CI run of the
     previous landing failed: "no item of spec:range_high went from pass to
     fail". Cause: the fault's build was `make gds`, but the rows simulate
