@@ -300,7 +300,9 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     against 7.6698 ns; (d) 15 ns runs: step 199 to 165 CPU-s at slow, ratio
     1.1515 against 1.1525. Tried and dropped: the phase-noise bench at 7.5
     and 9.5 ps largest steps (43 to 46 a period): every point at tt refused
-    with the phase moving inside its windows (0.38 to 0.54 of the limit);
+    with the phase moving inside its windows (0.38 to 0.54 of the limit),
+    and again with the cubic reading of item 30 (the fit left 2.0 to 3.8 of
+    the limit);
     the step bench at reltol 1e-3 (44.2 against 46.0 CPU-s, the same f).
 35. **Kvco's lower window read before the bank settled.** Symptom: a run
     held at 0.55 V for 60 ns (tt) read its 20 periods before 15 ns 99 ppm
