@@ -174,8 +174,9 @@ project's own reading.
        printing white, ISF flicker, pushing flicker and the row's figure);
        tests/test_isf.py (two unequal one-sided sources with a known dc
        term), tests/test_push.py (34 dB lower through a 20 kHz RC).
-     - Done, except code 63 at fast, 0.2 V, where the estimator refuses its
-       reading (signoff/pending; doc/failures.md item 30).
+     - Done. Code 63 at fast, 0.2 V reads since the reading's crossings
+       lie on the cubic through four samples and each injection's settle is
+       fitted (doc/failures.md item 30).
    * - L2
      - The bias chain's flicker through the 35:1 mirror sets the phase noise
        at code 63.
@@ -206,8 +207,12 @@ project's own reading.
      - Kvco read before the tuning port settled.
      - medium
      - Both VTUNE values in one run, the upper window 25 ns (5 tau at the
-       slowest corner) after the step; slope factor refitted.
-     - row kvco_settled (two later windows agree within 0.5%).
+       slowest corner) after the step; slope factor refitted. The lower
+       window too read early (before 15 ns, 99 to 123 ppm low, Kvco 5 to
+       8 % high): it now ends at 50 ns, past 5 tau of the bank's slowest
+       switch node (doc/failures.md item 35).
+     - row kvco_settled (the upper window 10 ns later and the lower window
+       5 ns earlier agree within 0.5%).
      - Done.
    * - L6
      - CI does not fit a two-core machine; the decode costs 70% of a

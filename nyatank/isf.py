@@ -1173,6 +1173,39 @@ def _noise_deck(circuit, entries, freeze, quiet, targets, weights, f_off, f0,
     return "\n".join(lines), shown
 
 
+def with_nodesets(runner, name, deck):
+    """The deck with a .nodeset for every node at its first operating point.
+
+    Each op, .noise and .ac of a frozen-point deck starts its operating point
+    from the junctions' initial guess, and the IP's took dynamic gmin stepping
+    every time (45 s of CPU for the 12 points' 60 operating points at code
+    63, tt).  A probe runs the deck's control lines up to its first `op` and
+    prints every node; the deck then carries those values as nodesets, which
+    only guide the first iterations: the 12 points' node voltages agreed to
+    the printed 6 digits, the densities within 0.22 %, in 8.1 s of CPU."""
+    head, sep, ctl = deck.partition("\n.control\n")
+    k = ctl.find("\nop\n")
+    if not sep or k < 0:
+        raise IsfError(f"{name}: no .control block with an op to probe")
+    probe = head + sep + ctl[:k] + "\nop\nprint all\n.endc\n.end\n"
+    log = runner.run(name + "_nodeset", probe)
+    sets = []
+    for m in re.finditer(r"^(\S+) = (\S+)$", log, re.M):
+        n, v = m.groups()
+        if "#" in n or "(" in n or "@" in n:
+            continue
+        try:
+            x = float(v)
+        except ValueError:
+            raise IsfError(f"{name}: unparsed node voltage {m.group(0)!r}") from None
+        if not math.isfinite(x):
+            raise IsfError(f"{name}: node {n} at {v}")
+        sets.append(f".nodeset v({n})={x:.9g}")
+    if not sets:
+        raise IsfError(f"{name}: the probe printed no node voltage")
+    return head + "\n" + "\n".join(sets) + sep + ctl
+
+
 def run_noise(runner, name, circuit, entries, freeze, quiet, targets,
               weights, f_off, f0, control_lines, weighted=True):
     """Run the frozen deck; per phase: ({node: V at the operating point},
@@ -1185,7 +1218,7 @@ def run_noise(runner, name, circuit, entries, freeze, quiet, targets,
             os.remove(p)
     deck, shown = _noise_deck(circuit, entries, freeze, quiet, targets,
                               weights, f_off, f0, control_lines, weighted)
-    log = runner.run(name, deck)
+    log = runner.run(name, with_nodesets(runner, name, deck))
     ops = {}
     for m in re.finditer(r"^isf_op (\d+) (.*)$", log, re.M):
         try:
@@ -1717,7 +1750,7 @@ def _sign_pass(runner, circuit, entries, freeze, targets, weights, f_off, f0,
     volts = sorted({n for ab in pick.values() for n in ab})
     deck = _sign_deck(circuit, entries, freeze, nodes, volts, targets,
                       weights, f_off, control_lines)
-    log = runner.run("sign_ac", deck)
+    log = runner.run("sign_ac", with_nodesets(runner, "sign_ac", deck))
     h, v = {}, {}
     for m in re.finditer(r"^isf_ac (\d+) (\d+) (\S+) (\S+)\s*$", log, re.M):
         try:

@@ -735,3 +735,40 @@ def test_fm_bound():
         isf.fm_bound_db(1e5, np.zeros(12), 1e6)
     with pytest.raises(isf.IsfError):
         isf.fm_bound_db(float("nan"), g, 1e6)
+
+
+class _ProbeRunner:
+    def __init__(self, log):
+        self.log, self.decks = log, []
+
+    def run(self, name, deck):
+        self.decks.append((name, deck))
+        return self.log
+
+
+def test_with_nodesets_known_answer():
+    deck = ("* t\nR1 a 0 1\n.control\naltermod x vj=0.3\nalter v1 dc = 1\nop\n"
+            "noise v(a) v1 lin 2 1e6 3e9 1\n.endc\n.end\n")
+    r = _ProbeRunner("Note: x\na = 5.000000e-01\nxdut.tail = 2.5e-01\n"
+                     "vdd#branch = -1e-03\n")
+    out = isf.with_nodesets(r, "noise_active", deck)
+    name, probe = r.decks[0]
+    assert name == "noise_active_nodeset"
+    assert probe.endswith("alter v1 dc = 1\nop\nprint all\n.endc\n.end\n")
+    assert "noise v(a)" not in probe
+    head, ctl = out.split("\n.control\n")
+    assert ".nodeset v(a)=0.5" in head and ".nodeset v(xdut.tail)=0.25" in head
+    assert "branch" not in head
+    assert ctl == deck.split("\n.control\n")[1]
+
+
+@pytest.mark.parametrize("deck,log", [
+    ("* t\nR1 a 0 1\n.control\nop\n.endc\n.end\n", "a = x\n"),          # not a number
+    ("* t\nR1 a 0 1\n.control\nop\n.endc\n.end\n", "a = nan\n"),        # not finite
+    ("* t\nR1 a 0 1\n.control\nop\n.endc\n.end\n", "no voltages\n"),    # nothing printed
+    ("* t\nR1 a 0 1\n.control\nac lin 1 1 1\n.endc\n.end\n", "a = 1\n"),  # no op
+    ("* t\nR1 a 0 1\nop\n.end\n", "a = 1\n"),                           # no control block
+])
+def test_with_nodesets_garbled_fails(deck, log):
+    with pytest.raises(isf.IsfError):
+        isf.with_nodesets(_ProbeRunner(log), "n", deck)

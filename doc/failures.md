@@ -339,6 +339,17 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     mA) too. The configuration keeps gear for
     the rest (kit notes: PSP devices and "timestep too small"); the phase-
     noise bench stays on gear, whose reading its own checks were sized on.
+37. **Every frozen operating point from scratch.** Symptom: the phase-noise
+    bench's frozen-point .noise deck took 45 CPU-s a point and its AC sign
+    deck 17 s, for 12 points. Cause: each op, .noise and .ac starts its
+    operating point from the junctions' initial guess, and the IP's went
+    into dynamic gmin stepping every time (58 of 60 in one deck). Fix: a
+    probe runs the deck up to its first op and prints every node; the deck
+    carries those as .nodeset (nyatank.isf.with_nodesets): 7.8 and 2.9 CPU-s
+    (code 63, tt; `signoff sim`, 2026-12-24), no gmin stepping, the three
+    points' figures as before to the printed 0.01 dB (-116.75, -116.91,
+    -116.72 dBc/Hz); on a stored deck the node voltages agreed to 6 digits
+    and every density within 0.22 %.
 
 ## Layout: capbank
 
