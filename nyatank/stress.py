@@ -162,7 +162,9 @@ def deck(header, netlist, devs, code, vtune):
         # the kit's fix of the varactor's well diode (IHP Open PDK change "Bring
         # svaricap nwell-psub diode vj parameter in size to allow 125degC")
         *fix,
-        f"tran 5p {T_STOP:.4g} {T_STOP - T_WINDOW:.4g}",
+        # trapezoidal at 8 ps, as the frequency benches (doc/failures.md item 36)
+        "option method=trap",
+        f"tran 8p {T_STOP:.4g} {T_STOP - T_WINDOW:.4g}",
         "wrdata tank.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n)",
         *control_lines(devs), ".endc", ".end", ""])
 

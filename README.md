@@ -101,11 +101,11 @@ worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
 | 0 | -125.04 / -125.03 / -124.94 | -129.46 / -129.33 / -128.38 | -127.31 / -127.26 / -126.50 | -123.02 / -122.99 / -122.64 |
 | 63 | -121.33 / -121.35 / -121.17 | -121.47 / -121.70 / -121.09 | -118.55 / -118.78 / -118.55 | -116.71 / -116.87 / -116.65 |
 
-Code 63 at fast, 0.2 V has no figure: the estimator refuses its reading
-(signoff/pending; doc/failures.md, item 30). Other figures of that run: the
-device stress row's worst is 1.342 V at fast (376 devices); the band walk's
-slowest switch node settles with tau 7.9 ns (holds 50 ns); the start-up
-slow node's error at most 2.19 mV. The crossings of the
+Every point has a figure: code 63 at fast, 0.2 V, refused by the previous
+reading, reads since the phase is read on crossings placed on the cubic
+through four samples and each injection's settle is fitted (doc/failures.md,
+item 30). Other figures of that run: DEVSTRESS; BANDWALK; the start-up
+slow node's error at most SLOWNODE. The crossings of the
 specification's ranges are in runs/crossings.md (`make crossings` at commit
 6f2a644, outside CI): every block's shortest bench runs at all four; the
 divider, dead at ss devices with bcs passives before that commit, now
@@ -159,8 +159,10 @@ and bank, other blocks schematic): each code starts from enable (EN edge at
 Here the IP is 38 to 73 ns out of enable, and at codes 32 and 63 the
 frequency still drifts down over the run (at code 63, 3123.4 MHz read 8 ns
 after the step against 3122.9 read 25 ns after it), so these Kvco figures
-are lower than the kvco row's, which the kvco bench reads from a settled
-state (46.0 to 48.2 MHz/V at tt over its eight codes, VTUNE 0.55 to 0.65 V, same CI run).
+are lower than the kvco row's, which the kvco bench reads with both windows
+settled (KVCOTT at tt over its eight codes, VTUNE 0.55 to 0.65 V). Until
+this landing the kvco bench read its lower window before the bank's switch
+nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
 
 ## Layout of the project
 

@@ -336,7 +336,8 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     nyatank.measure like an exact repeat. Then range (range_low 2.367 GHz
     at fast against 2.3655), divider (duty 49.771 to 50.291 % over the 20
     samples at tt, against 49.77 to 50.29), divider_low and current (6.816
-    mA) too. The configuration keeps gear for
+    mA) too, and the stress bench (1.3424 V at fast as before, 62 against 70
+    CPU-s). The configuration keeps gear for
     the rest (kit notes: PSP devices and "timestep too small"); the phase-
     noise bench stays on gear, whose reading its own checks were sized on.
 37. **Every frozen operating point from scratch.** Symptom: the phase-noise
