@@ -220,10 +220,16 @@ project's own reading.
      - medium
      - Held decode (VCVS at the code map's levels through the drivers'
        output resistance) in held-code benches; KLU for transients; shorter
-       settled windows; CPU read per bench (make cpu, runs/cpu.md).
+       settled windows; CPU read per bench (make cpu, runs/cpu.md); then
+       (doc/failures.md items 34 to 37) linear grouping of the noise files,
+       noise samples every 47.3 ps, trapezoidal integration at 8 ps in the
+       oscillation benches, nodesets for the frozen operating points, and
+       phase-noise readings that no longer retry at fast (item 30).
      - rows held_decode_levels (64-code DC), held_decode_frequency (codes 0,
        27, 63 both ways); the clean-clone CI run's CPU (README).
-     - Open: the whole CI is over its 180 CPU-minute budget (README).
+     - Open: the clean-clone CI run of 93c6a83 took 212.3 CPU-minutes and
+       33.7 minutes on 8 cores (285.4 and 43.2 at 6f2a644), over the 180 and
+       30 (README).
    * - L7
      - Two oscillation states at code 63.
      - medium

@@ -30,8 +30,8 @@ signoff/pending).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 6f2a644
-(`.ci/run` with an empty HOME on 8 cores, 2026-12-23), its
+Every figure below is from the clean-clone CI run of commit 93c6a83
+(`.ci/run` with an empty HOME on 8 cores, 2026-12-24), its
 build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
 (`make extract`), the bias, varactor bank, decode, buffer and divider
@@ -49,23 +49,23 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 
 | row | limit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 | 2.28273 | 2.20352 | 2.36549 | 2.20404 |  | pass |
-| range_high | >= 3 | 3.137 | 3.07159 | 3.19941 | 3.07741 |  | pass |
-| kvco_ratio | <= 1.6 | 1.04869 | 1.05907 | 1.03766 | 1.04474 |  | pass |
-| step_ratio | <= 1.6 | 1.1359 | 1.15246 | 1.11752 | 1.15681 |  | pass |
-| kvco_ratio_stretch | <= 1.35 | 1.04869 | 1.05907 | 1.03766 | 1.04474 |  | not listed |
+| range_low | <= 2.4 | 2.28411 | 2.20479 | 2.36699 | 2.20531 |  | pass |
+| range_high | >= 3 | 3.14038 | 3.07487 | 3.20299 | 3.08069 |  | pass |
+| kvco_ratio | <= 1.6 | 1.01768 | 1.02087 | 1.03535 | 1.06086 |  | pass |
+| step_ratio | <= 1.6 | 1.13556 | 1.15285 | 1.11855 | 1.15706 |  | pass |
+| kvco_ratio_stretch | <= 1.35 | 1.01768 | 1.02087 | 1.03535 | 1.06086 |  | not listed |
 | overlap | >= 20 |  |  |  |  |  | fail, pending |
 | model_agreement | <= 1.5 |  |  |  |  |  | fail, pending |
-| phase_noise_code0 | <= -105 | -122.64 | -118.46 | -120.53 | -124.51 |  | pass |
-| phase_noise_code63 | <= -105 | -116.65 | -114.5 | no value | -117.48 |  | error, pending |
-| phase_noise_code0_stretch | <= -112 | -122.64 | -118.46 (not judged) | -120.53 (not judged) | -124.51 (not judged) |  | not listed |
-| phase_noise_code63_stretch | <= -112 | -116.65 | -114.5 (not judged) | no value (not judged) | -117.48 (not judged) |  | not listed |
-| startup_code0 | <= 50 | 20.2773 | 42.6415 | 10.996 | 27.7314 |  | pass |
-| startup_code63 | <= 50 | 10.7406 | 18.6241 | 5.36653 | 16.0211 |  | pass |
-| divider_duty | >= 47 and <= 53 | 49.9992 | 50.0001 | 49.9965 | 50.0001 | 49.7708 to 50.2907 | pass |
-| divider_duty_mismatch | >= 47 and <= 53 | 49.9992 | 50.0001 | 49.9965 | 50.0001 | 49.7708 to 50.2907 | pass |
-| supply_current | <= 10 | 6.81525 |  |  |  |  | pass |
-| function | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 2 |  | pass |
+| phase_noise_code0 | <= -105 | -122.74 | -118.45 | -120.54 | -124.08 |  | pass |
+| phase_noise_code63 | <= -105 | -116.72 | -114.64 | -114.68 | -117.54 |  | pass |
+| phase_noise_code0_stretch | <= -112 | -122.74 | -118.45 (not judged) | -120.54 (not judged) | -124.08 (not judged) |  | not listed |
+| phase_noise_code63_stretch | <= -112 | -116.72 | -114.64 (not judged) | -114.68 (not judged) | -117.54 (not judged) |  | not listed |
+| startup_code0 | <= 50 | 20.2587 | 43.1873 | 11.2075 | 27.6471 |  | pass |
+| startup_code63 | <= 50 | 11.0863 | 18.5633 | 5.47778 | 16.1139 |  | pass |
+| divider_duty | >= 47 and <= 53 | 49.9998 | 50.0001 | 50.0009 | 50 | 49.7707 to 50.2906 | pass |
+| divider_duty_mismatch | >= 47 and <= 53 | 49.9998 | 50.0001 | 50.0009 | 50 | 49.7707 to 50.2906 | pass |
+| supply_current | <= 10 | 6.81646 |  |  |  |  | pass |
+| function | >= 1.99 and <= 2.01 | 2.00001 | 2 | 1.99999 | 2 |  | pass |
 | function_band_walk | <= 0 | 0 |  |  |  |  | pass |
 | logic_bench | <= 0 |  |  |  |  |  | fail, pending |
 | logic_reset | <= 0 |  |  |  |  |  | fail, pending |
@@ -74,17 +74,17 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 | logic_setup_fast | >= 0 |  |  |  |  |  | fail, pending |
 | logic_hold_fast | >= 0 |  |  |  |  |  | fail, pending |
 | logic_routed | <= 0 |  |  |  |  |  | fail, pending |
-| divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 2 | 2 to 2.00001 | pass |
-| divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2 | 1.99999 |  | pass |
-| boundary_step_ratio | <= 1.6 | 1.16487 | 1.27455 | 1.12981 | 1.26662 |  | pass |
+| divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2.00001 | 2 | 1.99999 to 2.00001 | pass |
+| divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2.00001 | 1.99999 |  | pass |
+| boundary_step_ratio | <= 1.6 | 1.1656 | 1.27331 | 1.13102 | 1.2634 |  | pass |
 | decode_truth | <= 0 | 0 | 0 | 0 | 0 |  | pass |
 | tuning_pole | >= 10 | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
 | tail_headroom | >= 2.45 |  |  |  | 2.83177 |  | pass |
 | device_stress | <= 1.65 | 1.2235 | 1.0985 | 1.3424 | 1.1096 |  | pass |
-| slow_node_error | <= 5 | 1.50748 | 2.18553 | 0.507644 | 1.19014 |  | pass |
-| kvco_settled | <= 0.5 | 0.165546 | 0.106811 | 0.192472 | 0.103302 |  | pass |
+| slow_node_error | <= 5 | 1.51411 | 2.19489 | 0.534232 | 1.20028 |  | pass |
+| kvco_settled | <= 0.5 | 0.169959 | 0.118113 | 0.199531 | 0.1168 |  | pass |
 | held_decode_levels | <= 0.05 | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
-| held_decode_frequency | <= 0.05 | 0.00676288 | 0.0110134 | 0.00976323 | 0.0171126 |  | pass |
+| held_decode_frequency | <= 0.05 | 0.00659237 | 0.0110668 | 0.0103151 | 0.016865 |  | pass |
 | unit_off_on | <= 0.2 | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail, pending |
 | unit_on_q | >= 40 | 43.8114 | 27.3875 (not judged) | 60.8293 (not judged) | 33.3043 (not judged) |  | pass |
 | varactor_slope | >= 0.18 | 0.400519 | 0.368502 | 0.432992 | 0.400249 |  | pass |
@@ -98,14 +98,16 @@ worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
 
 | code | white | ISF flicker | pushing flicker | row's figure |
 |---|---|---|---|---|
-| 0 | -125.04 / -125.03 / -124.94 | -129.46 / -129.33 / -128.38 | -127.31 / -127.26 / -126.50 | -123.02 / -122.99 / -122.64 |
-| 63 | -121.33 / -121.35 / -121.17 | -121.47 / -121.70 / -121.09 | -118.55 / -118.78 / -118.55 | -116.71 / -116.87 / -116.65 |
+| 0 | -125.14 / -125.14 / -125.09 | -129.66 / -129.73 / -129.02 | -127.30 / -127.27 / -126.52 | -123.08 / -123.07 / -122.74 |
+| 63 | -121.46 / -121.48 / -121.36 | -121.66 / -121.81 / -121.58 | -118.54 / -118.78 / -118.55 | -116.75 / -116.91 / -116.72 |
 
 Every point has a figure: code 63 at fast, 0.2 V, refused by the previous
 reading, reads since the phase is read on crossings placed on the cubic
 through four samples and each injection's settle is fitted (doc/failures.md,
-item 30). Other figures of that run: DEVSTRESS; BANDWALK; the start-up
-slow node's error at most SLOWNODE. The crossings of the
+item 30). Other figures of that run: the device stress row's worst is
+1.342 V at fast (376 devices); the band walk's slowest switch node settles
+with tau 7.9 ns (holds 50 ns); the start-up slow node's error is at most
+2.19 mV. The crossings of the
 specification's ranges are in runs/crossings.md (`make crossings` at commit
 6f2a644, outside CI): every block's shortest bench runs at all four; the
 divider, dead at ss devices with bcs passives before that commit, now
@@ -160,7 +162,7 @@ Here the IP is 38 to 73 ns out of enable, and at codes 32 and 63 the
 frequency still drifts down over the run (at code 63, 3123.4 MHz read 8 ns
 after the step against 3122.9 read 25 ns after it), so these Kvco figures
 are lower than the kvco row's, which the kvco bench reads with both windows
-settled (KVCOTT at tt over its eight codes, VTUNE 0.55 to 0.65 V). Until
+settled (43.8 to 44.6 MHz/V at tt over its eight codes, VTUNE 0.55 to 0.65 V). Until
 this landing the kvco bench read its lower window before the bank's switch
 nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
 
@@ -192,39 +194,49 @@ nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
 
 ## CPU time
 
-The clean-clone CI run of commit 6f2a644 (`.ci/run` with an empty HOME, 8
-cores, 2026-12-23) took **285.4 CPU-minutes** (user + system of all its
-processes) and **43.2 minutes** of wall time (a `make crossings` at the
-lowest priority, nice 19, shared the machine with it). Both are over the budget of
-180 CPU-minutes and 30 minutes on 8 cores (design review L6): on a two-core
-machine the run would take about 143 minutes, past CI's 120. This is open:
-the phase-noise benches take half of it. Each bench's CPU in that run, in
-CPU-seconds, read from /proc every half second by nyatank/cpuwatch.py (the
-tool behind `make cpu`); the table below is copied from its output,
-runs/cpu.md, in the order of the sum, with the small benches in one row:
+The clean-clone CI run of commit 93c6a83 (`.ci/run` with an empty HOME, 8
+cores, 2026-12-24, nothing else running) took **212.3 CPU-minutes** (user +
+system of all its processes) and **33.7 minutes** of wall time. Both are
+still over the budget of 180 CPU-minutes and 30 minutes on 8 cores (design
+review L6): on a two-core machine the run would take about 106 minutes,
+inside CI's 120, but the budget is not met, and this stays open. The run of
+6f2a644 took 285.4 CPU-minutes and 43.2 minutes; what went since is in
+doc/failures.md, items 30 and 34 to 37 (Python that grouped noise files
+pairwise, noise samples that were breakpoints, gear at 5 ps, operating
+points from scratch, phase-noise retries at fast). The only later commit,
+c5c27bc, moves the stress bench to the same integration (70 to 62 CPU-s at
+fast, one `signoff sim`). Each bench's CPU in that run, in CPU-seconds,
+read from /proc every half second by nyatank/cpuwatch.py (the tool behind
+`make cpu`); the table below is copied from its output, runs/cpu.md, in
+the order of the sum, with the small benches in one row:
 
 | bench | tt | slow | fast | slow_cold | sum |
 |---|---|---|---|---|---|
-| pn_code63 (3 VTUNE points) | 923 | 850 | 1748 | 855 | 4376 |
-| pn_code0 (3 VTUNE points) | 858 | 839 | 1482 | 829 | 4008 |
-| startup (2 VTUNE points) | 355 | 345 | 357 | 343 | 1401 |
-| kvco | 258 | 252 | 262 | 263 | 1035 |
-| step | 202 | 199 | 206 | 211 | 818 |
-| band_walk (tt only) | 817 |  |  |  | 817 |
-| step_boundary | 170 | 169 | 175 | 182 | 696 |
-| chain | 155 | 146 | 159 | 157 | 616 |
-| held_check | 135 | 123 | 130 | 125 | 514 |
-| divider (and 20 mismatch samples at tt, 293 s) | 14 | 17 | 15 | 16 | 356 |
-| tuning_port | 143 | 63 | 55 | 80 | 341 |
-| stress | 75 | 77 | 76 | 77 | 304 |
-| held_dc | 47 | 44 | 39 | 39 | 169 |
-| current (tt only) | 125 |  |  |  | 125 |
-| range | 30 | 29 | 28 | 29 | 115 |
-| decode_truth | 24 | 23 | 25 | 24 | 95 |
-| divider_low | 18 | 17 | 17 | 17 | 69 |
-| headroom (slow_cold only) |  |  |  | 34 | 34 |
+| pn_code63 (3 VTUNE points) | 756 | 776 | 1127 | 851 | 3510 |
+| pn_code0 (3 VTUNE points) | 789 | 755 | 752 | 733 | 3029 |
+| kvco | 322 | 301 | 334 | 340 | 1298 |
+| startup (2 VTUNE points) | 216 | 196 | 210 | 207 | 829 |
+| band_walk (tt only) | 635 |  |  |  | 635 |
+| step | 128 | 124 | 134 | 136 | 522 |
+| step_boundary | 102 | 99 | 106 | 115 | 422 |
+| chain | 110 | 95 | 108 | 106 | 419 |
+| held_check | 78 | 81 | 84 | 94 | 337 |
+| stress | 82 | 80 | 83 | 83 | 327 |
+| divider (and 20 mismatch samples at tt, 257 s) | 14 | 11 | 11 | 12 | 305 |
+| held_dc | 52 | 48 | 42 | 46 | 188 |
+| decode_truth | 28 | 25 | 27 | 27 | 107 |
+| current (tt only) | 98 |  |  |  | 98 |
+| tuning_port | 31 | 13 | 27 | 16 | 87 |
+| range | 21 | 21 | 22 | 22 | 86 |
+| divider_low | 12 | 12 | 13 | 13 | 50 |
+| headroom (slow_cold only) |  |  |  | 39 | 39 |
 | varactor_cv, unit_cv, capbank_cv, core_gneg, cpuwatch's own test | | | | | 18 |
-| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 1104 |
+| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 306 |
 
-At fast the phase-noise points where the reading still moved ran the
-estimate twice (doc/failures.md, item 30), hence their double CPU.
+At fast, code 63 at 0.6 V still runs the phase-noise estimate twice (the
+settle after a few injections is over its limit at 6 periods between
+injections; doc/failures.md, item 30). The same CPU per job varies by 10 to
+20 % between runs on this machine: kvco took 1110 CPU-s in a run of the
+same benches the hour before, beside other work. The wall time's tail is
+band_walk (about 10 minutes, one job), which signoff starts in the
+specification's row order, after the phase-noise and start-up rows.
