@@ -227,9 +227,9 @@ project's own reading.
        phase-noise readings that no longer retry at fast (item 30).
      - rows held_decode_levels (64-code DC), held_decode_frequency (codes 0,
        27, 63 both ways); the clean-clone CI run's CPU (README).
-     - Open: the clean-clone CI run of 93c6a83 took 212.3 CPU-minutes and
-       33.7 minutes on 8 cores (285.4 and 43.2 at 6f2a644), over the 180 and
-       30 (README).
+     - Open: the clean-clone CI run of bb282a5 took 214.3 CPU-minutes and
+       34.2 minutes on 8 cores (285.4 and 43.2 at 6f2a644), over the 180 and
+       30 (README; signoff/pending, ci_budget).
    * - L7
      - Two oscillation states at code 63.
      - medium

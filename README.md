@@ -30,7 +30,7 @@ signoff/pending).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 93c6a83
+Every figure below is from the clean-clone CI run of commit bb282a5
 (`.ci/run` with an empty HOME on 8 cores, 2026-12-24), its
 build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
@@ -80,7 +80,7 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 | decode_truth | <= 0 | 0 | 0 | 0 | 0 |  | pass |
 | tuning_pole | >= 10 | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
 | tail_headroom | >= 2.45 |  |  |  | 2.83177 |  | pass |
-| device_stress | <= 1.65 | 1.2235 | 1.0985 | 1.3424 | 1.1096 |  | pass |
+| device_stress | <= 1.65 | 1.2236 | 1.0986 | 1.3424 | 1.1103 |  | pass |
 | slow_node_error | <= 5 | 1.51411 | 2.19489 | 0.534232 | 1.20028 |  | pass |
 | kvco_settled | <= 0.5 | 0.169959 | 0.118113 | 0.199531 | 0.1168 |  | pass |
 | held_decode_levels | <= 0.05 | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
@@ -194,49 +194,49 @@ nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
 
 ## CPU time
 
-The clean-clone CI run of commit 93c6a83 (`.ci/run` with an empty HOME, 8
-cores, 2026-12-24, nothing else running) took **212.3 CPU-minutes** (user +
-system of all its processes) and **33.7 minutes** of wall time. Both are
-still over the budget of 180 CPU-minutes and 30 minutes on 8 cores (design
-review L6): on a two-core machine the run would take about 106 minutes,
-inside CI's 120, but the budget is not met, and this stays open. The run of
-6f2a644 took 285.4 CPU-minutes and 43.2 minutes; what went since is in
-doc/failures.md, items 30 and 34 to 37 (Python that grouped noise files
-pairwise, noise samples that were breakpoints, gear at 5 ps, operating
-points from scratch, phase-noise retries at fast). The only later commit,
-c5c27bc, moves the stress bench to the same integration (70 to 62 CPU-s at
-fast, one `signoff sim`). Each bench's CPU in that run, in CPU-seconds,
-read from /proc every half second by nyatank/cpuwatch.py (the tool behind
-`make cpu`); the table below is copied from its output, runs/cpu.md, in
-the order of the sum, with the small benches in one row:
+The clean-clone CI run of commit bb282a5 (`.ci/run` with an empty HOME, 8
+cores, 2026-12-24, nothing else running) took **214.3 CPU-minutes** (user +
+system of all its processes) and **34.2 minutes** of wall time; the run of
+93c6a83 the hour before (the same benches but stress on gear) took 212.3
+and 33.7. Both are over the budget of 180 CPU-minutes and 30 minutes on 8
+cores (design review L6): on a two-core machine the run would take about
+107 minutes, inside CI's 120, but the budget is not met, and this stays
+open (signoff/pending, ci_budget). The run of 6f2a644 took 285.4
+CPU-minutes and 43.2 minutes; what went since is in doc/failures.md, items
+30 and 34 to 37 (Python that grouped noise files pairwise, noise samples
+that were breakpoints, gear at 5 ps, operating points from scratch,
+phase-noise retries at fast). Each bench's CPU in the run of bb282a5, in
+CPU-seconds, read from /proc every half second by nyatank/cpuwatch.py (the
+tool behind `make cpu`); the table below is copied from its output,
+runs/cpu.md, in the order of the sum, with the small benches in one row:
 
 | bench | tt | slow | fast | slow_cold | sum |
 |---|---|---|---|---|---|
-| pn_code63 (3 VTUNE points) | 756 | 776 | 1127 | 851 | 3510 |
-| pn_code0 (3 VTUNE points) | 789 | 755 | 752 | 733 | 3029 |
-| kvco | 322 | 301 | 334 | 340 | 1298 |
-| startup (2 VTUNE points) | 216 | 196 | 210 | 207 | 829 |
-| band_walk (tt only) | 635 |  |  |  | 635 |
-| step | 128 | 124 | 134 | 136 | 522 |
-| step_boundary | 102 | 99 | 106 | 115 | 422 |
-| chain | 110 | 95 | 108 | 106 | 419 |
-| held_check | 78 | 81 | 84 | 94 | 337 |
-| stress | 82 | 80 | 83 | 83 | 327 |
-| divider (and 20 mismatch samples at tt, 257 s) | 14 | 11 | 11 | 12 | 305 |
-| held_dc | 52 | 48 | 42 | 46 | 188 |
-| decode_truth | 28 | 25 | 27 | 27 | 107 |
-| current (tt only) | 98 |  |  |  | 98 |
-| tuning_port | 31 | 13 | 27 | 16 | 87 |
-| range | 21 | 21 | 22 | 22 | 86 |
-| divider_low | 12 | 12 | 13 | 13 | 50 |
-| headroom (slow_cold only) |  |  |  | 39 | 39 |
-| varactor_cv, unit_cv, capbank_cv, core_gneg, cpuwatch's own test | | | | | 18 |
-| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 306 |
+| pn_code63 (3 VTUNE points) | 772 | 813 | 1163 | 881 | 3628 |
+| pn_code0 (3 VTUNE points) | 791 | 807 | 820 | 797 | 3214 |
+| kvco | 306 | 300 | 318 | 318 | 1242 |
+| startup (2 VTUNE points) | 213 | 198 | 228 | 216 | 855 |
+| band_walk (tt only) | 672 |  |  |  | 672 |
+| step | 119 | 114 | 123 | 124 | 480 |
+| chain | 104 | 93 | 103 | 103 | 403 |
+| step_boundary | 100 | 96 | 101 | 102 | 399 |
+| held_check | 88 | 80 | 88 | 99 | 356 |
+| divider (and 20 mismatch samples at tt, 250 s) | 12 | 12 | 12 | 13 | 299 |
+| stress | 54 | 50 | 62 | 53 | 219 |
+| held_dc | 51 | 56 | 52 | 47 | 206 |
+| decode_truth | 25 | 25 | 25 | 26 | 102 |
+| current (tt only) | 94 |  |  |  | 94 |
+| tuning_port | 29 | 12 | 26 | 16 | 83 |
+| range | 16 | 16 | 17 | 17 | 65 |
+| divider_low | 12 | 12 | 14 | 13 | 51 |
+| headroom (slow_cold only) |  |  |  | 33 | 33 |
+| varactor_cv, unit_cv, capbank_cv, core_gneg, cpuwatch's own test | | | | | 20 |
+| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 309 |
 
 At fast, code 63 at 0.6 V still runs the phase-noise estimate twice (the
 settle after a few injections is over its limit at 6 periods between
-injections; doc/failures.md, item 30). The same CPU per job varies by 10 to
-20 % between runs on this machine: kvco took 1110 CPU-s in a run of the
-same benches the hour before, beside other work. The wall time's tail is
-band_walk (about 10 minutes, one job), which signoff starts in the
-specification's row order, after the phase-noise and start-up rows.
+injections; doc/failures.md, item 30). The same job's CPU varies by 10 to
+20 % between runs on this machine (kvco: 1110, 1298 and 1242 CPU-s in three
+runs of the same deck). The wall time's tail is band_walk (about 10
+minutes, one job), which signoff starts in the specification's row order,
+after the phase-noise and start-up rows.
