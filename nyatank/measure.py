@@ -138,6 +138,58 @@ def crossings(t, v, level=0.0, edge="rise"):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+def rising_crossings(t, v):
+    """Rising zero crossings of v, each placed on the cubic through the two
+    samples either side of it (linear where a crossing lacks a neighbour).
+    The same crossings, in the same order, as crossings(t, v, 0, "rise"),
+    which checks the trace.  Linear interpolation on a grid of
+    about 57.5 steps a period gave the phase difference of two runs a
+    period-2 pattern of up to 0.4 mrad peak to peak that grows with their
+    phase offset (code 63, fast, 2026-12-23: doc/failures.md item 30)."""
+    lin = crossings(t, v, 0.0, "rise")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    out = lin.copy()
+    ok = (idx >= 1) & (idx + 2 < len(t))
+    i = idx[ok]
+    if len(i) == 0:
+        return out
+    # the cubic through (t[i-1..i+2], v[i-1..i+2]) in Newton's form about
+    # t[i], all crossings at once; its root in [t[i], t[i+1]] by Newton's
+    # steps kept inside a bracket that shrinks (v[i] < 0 <= v[i+1])
+    x = [t[i + m] - t[i] for m in (-1, 0, 1, 2)]
+    y = [v[i + m] for m in (-1, 0, 1, 2)]
+    d1 = [(y[m + 1] - y[m]) / (x[m + 1] - x[m]) for m in range(3)]
+    d2 = [(d1[m + 1] - d1[m]) / (x[m + 2] - x[m]) for m in range(2)]
+    d3 = (d2[1] - d2[0]) / (x[3] - x[0])
+
+    def cubic(r):
+        # p(r) = y0 + d1 (r-x0) + d2 (r-x0)(r-x1) + d3 (r-x0)(r-x1)(r-x2),
+        # x1 = 0; and its derivative
+        a0, a2 = r - x[0], r - x[2]
+        p = y[0] + a0 * (d1[0] + r * (d2[0] + d3 * a2))
+        dp = d1[0] + r * (d2[0] + d3 * a2) + a0 * (d2[0] + d3 * a2 + d3 * r)
+        return p, dp
+
+    lo, hi = np.zeros(len(i)), x[2].copy()
+    r = lin[ok] - t[i]
+    for _ in range(60):
+        p, dp = cubic(r)
+        lo = np.where(p < 0, r, lo)
+        hi = np.where(p >= 0, r, hi)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            rn = r - p / dp
+        bad = ~np.isfinite(rn) | (rn < lo) | (rn > hi) | (dp <= 0)
+        rn = np.where(bad, (lo + hi) / 2, rn)
+        done = np.abs(rn - r) <= 1e-12 * x[2]
+        r = rn
+        if np.all(done):
+            break
+    out[ok] = t[i] + r
+    return out
+
+
 # ---------------------------------------------------------------- envelope
 
 def envelope(t, vd):

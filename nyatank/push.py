@@ -150,11 +150,12 @@ def read_staircase(t, vd, pushes, windows, max_creep=0.1, floor=1.5e-5):
     """Each point's slopes from the staircase run (see the docstring).
     floor: the half-window frequencies of a steady run scatter by up to
     about 1e-5 f0 over 3 periods (the crossings' interpolation on the time
-    grid), so a creep under floor * f0 is not judged.  The crossings are
-    the cubic ones of nyatank.isf: placed on a straight line between two
-    samples, they made a steady baseline at code 63, fast, 0.2 V read a
-    creep of 63.5 kHz (7.8 kHz on the cubic; doc/failures.md item 30)."""
-    cz = isf.rising_crossings(t, vd)
+    grid), so a creep under floor * f0 is not judged.  The crossings lie
+    on the cubic (measure.rising_crossings): placed on a straight line
+    between two samples, they made a steady baseline at code 63, fast,
+    0.2 V read a creep of 63.5 kHz (7.8 kHz on the cubic; doc/failures.md
+    item 30)."""
+    cz = measure.rising_crossings(t, vd)
     base = [w for w in windows if w.name == "base"]
     if len(base) != 2:
         raise PushError("the staircase needs two baselines")

@@ -564,7 +564,7 @@ def fm_trace(steps, groups, charges, fm, settle=0.0, tau_periods=1.5,
     wave = lambda p: np.sin(p) + 0.08 * np.sin(3 * p)
     p0 = 2 * np.pi * F_REF * t - 0.4
     vr = wave(p0)
-    cz = isf.rising_crossings(t, vr)
+    cz = measure.rising_crossings(t, vr)
     t_k = np.array([cz[j0 + k * n_gap] + (k % 12) / 12 / F_REF for k in range(n)])
     ph = np.zeros_like(t)
     for k in range(n):
@@ -602,7 +602,7 @@ def test_rising_crossings_on_the_cubic():
     for off in (0.0, 0.01):
         v = wave(2 * np.pi * F_REF * t - 0.4 + off)
         lin = measure.crossings(t, v, 0.0, "rise")
-        cub = isf.rising_crossings(t, v)
+        cub = measure.rising_crossings(t, v)
         exact = (np.arange(len(cub)) + (0.4 - off) / (2 * np.pi)) / F_REF
         assert len(cub) == len(lin)
         assert np.max(np.abs(cub - exact)) < 2e-16
@@ -611,7 +611,7 @@ def test_rising_crossings_on_the_cubic():
     b = lambda f: f(t, wave(2 * np.pi * F_REF * t - 0.39))
     lin = lambda t_, v_: measure.crossings(t_, v_, 0.0, "rise")
     th_lin = -2 * np.pi * F_REF * (b(lin) - a(lin))
-    th_cub = -2 * np.pi * F_REF * (b(isf.rising_crossings) - a(isf.rising_crossings))
+    th_cub = -2 * np.pi * F_REF * (b(measure.rising_crossings) - a(measure.rising_crossings))
     assert np.ptp(th_lin) > 5e-5
     assert np.ptp(th_cub) < 2e-6
     assert th_cub.mean() == pytest.approx(0.01, abs=1e-7)

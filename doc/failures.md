@@ -276,7 +276,10 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     x 4.4u (about 610 Ohm, 16 % more); divider_low then divides at all four
     crossings and divider and divider_low rows hold at the four corners
     (`signoff sim`, same day).
-34. **CI over its CPU budget: time that bought nothing.** Symptom: the
+34. **CI over its CPU budget: time that bought nothing.** (Every run in
+    items 34 to 37 is a `signoff sim` of 2026-12-24, or a deck copied from
+    its run folder, on the extracted core and bank with the other blocks
+    schematic.) Symptom: the
     clean-clone CI run of 6f2a644 took 285 CPU-minutes against 180; 1104
     CPU-s of it belonged to no bench folder. Causes, each measured at tt
     (2026-12-24): (a) the phase-noise bench's Python grouped each .noise
