@@ -198,7 +198,9 @@ The clean-clone CI run of commit bb282a5 (`.ci/run` with an empty HOME, 8
 cores, 2026-12-24, nothing else running) took **214.3 CPU-minutes** (user +
 system of all its processes) and **34.2 minutes** of wall time; the run of
 93c6a83 the hour before (the same benches but stress on gear) took 212.3
-and 33.7. Both are over the budget of 180 CPU-minutes and 30 minutes on 8
+and 33.7, and a last clean-clone run of e6b53d5 (a moved function and
+docs later; `time bash .ci/run`, green) took 221.0 CPU-minutes (user 219.5
++ sys 1.5) and 34.1 minutes. All are over the budget of 180 CPU-minutes and 30 minutes on 8
 cores (design review L6): on a two-core machine the run would take about
 107 minutes, inside CI's 120, but the budget is not met, and this stays
 open (signoff/pending, ci_budget). The run of 6f2a644 took 285.4
