@@ -61,10 +61,13 @@ layout-png: gds
 typical: venv gds extract
 	signoff sim signoff/nyatank.toml typical --corner tt
 
-# The project's tests: pytest, then the sign-off run, whole, of every
-# configuration in signoff/. Only a last line SIGNOFF PASS is signed off;
-# SIGNOFF OPEN (exit 0) means all that failed is on signoff/pending.
-test: pytest signoff
+# The project's tests: pytest and the sign-off run, whole, of every
+# configuration in signoff/, side by side (pytest's single core for its 40 s
+# beside signoff's workers: the whole takes that much less wall time). Only a
+# last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means all that
+# failed is on signoff/pending. Either failing fails the target.
+test: venv
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: venv
 	python -m pytest -q tests

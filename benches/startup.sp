@@ -29,17 +29,21 @@
 * CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
 .include ip_held.spice
 .include ip_codes.spice
-.param vdd=1.2 t_en=2n sig=1u qkick=0 tsn=47.3p
+.param vdd=1.2 t_en=2n sig=1u qkick=0 tsn=94.6p
 .ic v(divq_p)=1.2 v(divq_n)=0.8
 .nodeset v(xdut.tank_p)=0.5 v(xdut.tank_n)=0.5
 * The configuration selects KLU (a third less CPU in the transients); KLU
 * breaks .noise, so the control block selects Sparse 1.3 for the .noise alone
 * ('option sparse' there; the next reset brings the configuration's KLU back).
-* seeded noise: unit-sigma Gaussian samples every {tsn} (47.3 ps: bandwidth 10
-* GHz, over 3 f0; a step that no breakpoint of the deck falls on: a noise step
-* on the EN edge stopped ngspice with "timestep too small"), scaled to a
-* current. Every sample is a breakpoint that restarts the integration with a
-* small step: at 23 ps the runs averaged 2.9 ps steps against the 5 ps largest.
+* seeded noise: unit-sigma Gaussian samples every {tsn} (94.6 ps: 10.6 GHz
+* samples, over 3 f0 at the fastest corner; the calibration run draws with the
+* same step, so the source is scaled to the tank's noise from .noise whatever
+* the samples' spectrum near f0; a step that no breakpoint of the deck falls
+* on: a noise step on the EN edge stopped ngspice with "timestep too small"),
+* scaled to a current. Every sample is a breakpoint that restarts the
+* integration with a small step: at 23 ps the runs averaged 2.9 ps steps
+* against the 5 ps largest; 94.6 ps took about 9 % less CPU than 47.3 ps, t90
+* within 0.6 ns at tt (doc/failures.md item 38).
 * The settled run has no noise and sets tsn to 1 us (no sample inside it).
 VRN RN 0 trrandom(2 {tsn} 0 1 0)
 RRN RN 0 1k
@@ -93,7 +97,7 @@ foreach code 0 63
   alterparam t_en=2n
   alterparam sig=$sig_a
   alterparam qkick=0
-  alterparam tsn=47.3p
+  alterparam tsn=94.6p
   reset
   foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
     altermod xdut.xvar.$v:dsubw vj=0.3357

@@ -30,7 +30,8 @@ The circuit (written to the run folder as pn_circuit.cir and pn_cells.spice):
     50 fF on each divider output; .ic on divq_p / divq_n for the divider's
     latches (design review M1).  The oscillation starts from the estimator's
     differential kick.
-  * every .control block applies the kit's fix of the varactor's well diode
+  * every .control block selects trapezoidal integration (TMAX) and applies
+    the kit's fix of the varactor's well diode
     (altermod <varactor>:dsubw vj=0.3357, IHP Open PDK change "Bring
     svaricap nwell-psub diode vj parameter in size to allow 125degC") to
     every sg13_hv_svaricap instance of the varbank, before its first analysis.
@@ -125,9 +126,18 @@ T_SETTLE = {0: 20e-9, 63: 12e-9}  # s: at least 4x the core gates' 3 ns
                       # settled at slow (amplitude 5.5 % apart between periods)
                       # and slow_cold (envelope drift 1.1 %): full run of
                       # 2026-12-23, doc/failures.md
-TMAX = {0: 7e-12, 63: 5.5e-12}   # 62 and 58 steps a period at tt (at least 50:
-                      # checked); both injected runs and the reference share the
-                      # grid, so its error is common to the phase readings
+TMAX = {0: 9.5e-12, 63: 7.5e-12}  # trapezoidal integration (`option method=trap`
+                      # before every analysis): 44 to 48 and 41 to 43 steps a
+                      # period over the corners (at least MIN_STEPS: checked);
+                      # both injected runs and the reference share the grid, so
+                      # its error is common to the phase readings.  Against gear
+                      # at 7 and 5.5 ps (the CI run of bb282a5) every row's
+                      # figure at tt moved 0.02 dB or less, the ISF reading left
+                      # less of its limit (code 63, fast, 0.6 V: 0.14 against
+                      # 0.84, so no second estimate), and an injected run took
+                      # 19 % less CPU (doc/failures.md item 38)
+MIN_STEPS = 40        # steps a period at least (checked with the pilot's
+                      # frequency)
 N_GAP = 6             # reference periods between injections (n_read + 3; at 9
                       # the phase moved 0.7 % of a reading's limit inside a window)
 N_GAP_RETRY = 9       # where the phase still moves inside a reading window at
@@ -519,7 +529,8 @@ def bench(header, netlist_text, cells_path, top_text, held_text, code, vtune):
     buf = top.inst["buffer"]
     freeze = [pre + "gn1", pre + "gn2", f"xdut.{buf}.gp", f"xdut.{buf}.gn"]
     var = top.inst["varbank"]
-    control = ["foreach isfv " + " ".join(varactors(netlist_text)),
+    control = ["option method=trap",
+               "foreach isfv " + " ".join(varactors(netlist_text)),
                f"  altermod xdut.{var}.$isfv:dsubw vj={VJ_FIX}", "end"]
     ctl = " ".join(controls)
     lines = [
@@ -701,7 +712,7 @@ def run(code, folder, header, netlist, vtune, timeout_s=1800):
             dq_scale={b.entries[2]: DQ_TAIL},
             freeze_nodes=b.freeze, control_lines=b.control,
             spiceinit_lines=init, t_settle=T_SETTLE[code], tmax=TMAX[code],
-            n_gap=n_gap, n_read=N_READ, extra_lines=lines,
+            n_gap=n_gap, n_read=N_READ, min_steps=MIN_STEPS, extra_lines=lines,
             t_extra=t_end - t_win + 2 / F_MIN_HZ[code], timeout_s=timeout_s)
         return r, windows
 

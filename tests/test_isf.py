@@ -314,6 +314,29 @@ def test_known_answer_tank(tmp_path):
     assert (tmp_path / "run" / "isf_report.txt").read_text().startswith("ISF estimate")
 
 
+def test_known_answer_tank_trapezoidal(tmp_path):
+    """The phase-noise bench's integration (nyatank.pn selects trapezoidal):
+    the same known answer.  (At 42 steps a period this ideal tank, whose
+    amplitude returns over about 10 periods, refuses with gear and with
+    trapezoidal alike: doc/failures.md item 38.)"""
+    res = run_tank(tmp_path / "run", control_lines=["option method=trap"])
+    expect = leeson_dbc(1e6)
+    print(f"\nISF estimate (trapezoidal) {res.dbc_white:.3f} dBc/Hz, Leeson F=1 "
+          f"{expect:.3f}, difference {res.dbc_white - expect:+.3f} dB")
+    assert res.dbc_white == pytest.approx(expect, abs=0.5)
+    assert res.f0_hz == pytest.approx(1 / (2 * math.pi * math.sqrt(L_H * CD)), rel=0.01)
+    assert np.allclose(res.gammas["tank_p"], np.cos(PH) / 2, atol=0.03)
+    assert np.allclose(res.gammas["tank_n"], -np.cos(PH) / 2, atol=0.03)
+    assert 0.95 <= res.linearity <= 1.05
+
+
+def test_fewer_steps_than_asked_are_refused(tmp_path):
+    f0 = 1 / (2 * math.pi * math.sqrt(L_H * CD))
+    with pytest.raises(isf.IsfError, match="steps a period"):
+        run_tank(tmp_path / "few", tmax=1 / (38 * f0), min_steps=40,
+                 control_lines=["option method=trap"])
+
+
 TH = math.radians(30)        # lag of the sources' drive
 RQ, RA, VOFF = 1e3, 1e5, 0.15
 KFA, KFB = 4e-4, 1e-4        # unequal

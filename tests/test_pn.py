@@ -104,9 +104,11 @@ def test_entry_direct_freeze_and_kit_fix(files):
     assert b.through["xdut.xbias.xn0"] == ("ibias", "0")
     assert any("vob" in ab for ab in b.through.values())
     assert not set(b.through) & set(b.direct)
-    # every varactor instance of the varbank gets the well diode's vj
-    assert b.control[0].split()[2:] == ["xvm"] + [f"xv{k}" for k in range(1, 8)]
-    assert b.control[1].strip() == "altermod xdut.xvar.$isfv:dsubw vj=0.3357"
+    # trapezoidal integration; every varactor instance of the varbank gets
+    # the well diode's vj
+    assert b.control[0] == "option method=trap"
+    assert b.control[1].split()[2:] == ["xvm"] + [f"xv{k}" for k in range(1, 8)]
+    assert b.control[2].strip() == "altermod xdut.xvar.$isfv:dsubw vj=0.3357"
     # the pushed points and their densities
     names = [p.name for p in b.pushes]
     # code 0: every off-bias output is low, so VOB reaches nothing

@@ -137,8 +137,9 @@ On a fresh machine, from a clone, each does all its set-up:
     make typical    # the main job at the typical corner: the whole circuit at
                     # codes 0, 32 and 63 from enable, printing frequencies,
                     # Kvco and supply current
-    make test       # the tests: pytest, then `signoff run` whole on each
-                    # configuration in signoff/ (prints signoff/pending)
+    make test       # the tests: pytest and, beside it, `signoff run` whole
+                    # on each configuration in signoff/ (prints
+                    # signoff/pending)
 
 `.ci/run` installs what it uses and calls `make test`. Other targets: `make
 gds` and `make extract` (the drawn blocks and their extracted netlists,
@@ -174,7 +175,8 @@ nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
   `nyatank/sizing.py` (`make sizes`).
 - `layout/`: `core.py` and `capbank.py` (gdstk, the kit's PCells through
   KLayout), `extracted.py` (Magic's fingers merged into one device with a
-  multiplier), `png.py`; PNGs in doc/ (doc/layout_core.png,
+  multiplier, coupling capacitors under 0.1 fF grounded at both ends),
+  `png.py`; PNGs in doc/ (doc/layout_core.png,
   doc/layout_capbank.png).
 - `benches/`: plain ngspice decks; `ip_harness.spice`, `ip_codes.spice` feed
   the whole IP through real source impedances; `ip_held.spice` and

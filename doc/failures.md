@@ -355,6 +355,67 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     -116.72 dBc/Hz); on a stored deck the node voltages agreed to 6 digits
     and every density within 0.22 %.
 
+38. **CI over its budget (design review L6).** Symptom: the
+    clean-clone CI runs of 93c6a83, bb282a5 and e6b53d5 took 212 to 221
+    CPU-minutes and 34 minutes against 180 and 30; the phase-noise benches
+    6842 of 12855 CPU-s (bb282a5), one point at code 63, fast, 0.6 V twice
+    over (the second estimate at n_gap 9, 621 s); band_walk, one 10-minute
+    job that signoff starts after every job of the rows before it (the
+    locked rows' order), ended the run. Causes and fixes (`signoff sim`,
+    2026-12-24, each against the CI run of bb282a5):
+    (a) The phase-noise bench integrated with gear at 7 and 5.5 ps. It now
+    selects trapezoidal integration at 9.5 and 7.5 ps (nyatank.pn: 44 to 48
+    and 41 to 43 steps a period; at least 40, checked). An injected run
+    took 46 CPU-s against 57 (code 0, tt) and 47 against 59 (code 63), side
+    by side. Code 0, tt: the rows -123.08, -123.09, -122.75 dBc/Hz against
+    -123.08, -123.07, -122.74; code 63, tt: -116.73, -116.90, -116.72
+    against -116.75, -116.91, -116.72 (white within 0.07 dB, ISF flicker
+    0.06 to 0.34 dB lower); code 63, fast: -114.65, -115.13, -115.11
+    against -114.68, -115.06 (second estimate), -115.17, the reading leaving
+    0.06 to 0.14 of its limit in a window (gear: 0.84 at 0.6 V), so no
+    second estimate. Item 34's refusals at 7.5 and 9.5 ps were gear's. The
+    known-answer tank reads Leeson within 0.01 dB with trapezoidal at 2 ps
+    (tests/test_isf.py); at 42 steps a period that ideal tank, whose
+    amplitude returns over 10 periods, refuses with gear and trapezoidal
+    alike (60 and 80 steps too), so the steps' evidence is the IP's own
+    comparison above.
+    (b) The bank's extracted netlist holds 2,419 capacitors, 1,596 of them
+    coupling capacitors under 0.1 fF (44 fF in all); each is a pair of
+    entries in the solver's matrix. layout/extracted.py now grounds coupling
+    under 0.1 fF at both ends (each net keeps its whole capacitance; 35 in
+    the core). Range bench, paired runs: 17.7 against 15.0 CPU-s at tt
+    (three each, one at a time), 74.9 against 67.8 over the four corners
+    side by side; range_low 2.36699 GHz at fast as before, range_high
+    3.07479 against 3.07487 at slow. Phase noise with (a) and (b): code 63,
+    tt, rows within 0.01 dB of (a) alone, 195 to 201 CPU-s a point against
+    257 (CI, gear); code 63, fast, -114.64, -115.12, -115.11 at 170 s a
+    point; code 0, slow_cold, -124.61, -124.69, -124.23 against -124.45,
+    -124.57, -124.08 at 168 s against 265 to 271. At a 1 fF threshold code
+    63 read 0.34 % high at tt, so coupling of that size stays.
+    (c) `make test` runs pytest beside the sign-off run (about 40 s of one
+    core).
+    (d) The start-up bench's seeded noise draws every 94.6 ps instead of
+    47.3 (each sample is a breakpoint; the calibration run draws with the
+    same step, so the source stays scaled to the tank's noise from .noise):
+    86 against 94 CPU-s a point; t90 at tt 19.70 and 19.17 ns (code 0, 0.2
+    and 1.0 V) against 20.26 and 19.31, code 63 11.09 and 10.90 against
+    11.08 and 10.84 (another draw of the seeded noise); slow, code 0, 41.34
+    and 38.84 ns (43.19 at 0.2 V in the CI run of bb282a5).
+    Tried and dropped: (e) the pushing staircase inside the injection window
+    (its sources in all three runs, so that their phase is common): the
+    first baseline still moved 48 to 94 kHz inside its window, from the end
+    of the pilot and again from 55 and 60 ns (tt): the zero-charge pulses'
+    breakpoints in the reference run move its phase inside the pushing
+    windows (the reason the reference carries them); (f) n_gap 5 with
+    n_read 2: the reading needs three crossings before the first injection
+    ("too few crossings to read gap 0"); (g) a stiffer off-bias rail (the
+    VOB divider at four times its current, scratch band-walk run 7 -> 8 at
+    tt): VOB fell 32 mV instead of 51 and was back by 60 ns, but band unit
+    1's node still took 7.7 ns to 63 % of its change, as before: its rhigh
+    (4.85 kOhm, measured) behind its inv_1 driver on VOB (2.1 kOhm) into
+    about 1.1 pF, so the band walk's 50 ns holds stay (a faster node needs
+    a stronger BOFF driver and a shorter rhigh: not built).
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
