@@ -221,15 +221,17 @@ project's own reading.
      - Held decode (VCVS at the code map's levels through the drivers'
        output resistance) in held-code benches; KLU for transients; shorter
        settled windows; CPU read per bench (make cpu, runs/cpu.md); then
-       (doc/failures.md items 34 to 37) linear grouping of the noise files,
-       noise samples every 47.3 ps, trapezoidal integration at 8 ps in the
-       oscillation benches, nodesets for the frozen operating points, and
-       phase-noise readings that no longer retry at fast (item 30).
+       (doc/failures.md items 34 to 38) linear grouping of the noise files,
+       sparser noise samples, trapezoidal integration at 8 ps in the
+       oscillation benches and at 9.5 and 7.5 ps in the phase-noise bench
+       (no second estimate at fast), nodesets for the frozen operating
+       points, coupling capacitors under 0.1 fF of the extracted netlists
+       grounded at both ends, pytest beside the sign-off run.
      - rows held_decode_levels (64-code DC), held_decode_frequency (codes 0,
        27, 63 both ways); the clean-clone CI run's CPU (README).
-     - Open: the clean-clone CI run of bb282a5 took 214.3 CPU-minutes and
-       34.2 minutes on 8 cores (285.4 and 43.2 at 6f2a644), over the 180 and
-       30 (README; signoff/pending, ci_budget).
+     - Done: the clean-clone CI run of 0cc689a took 154.3 CPU-minutes and
+       24.4 minutes on 8 cores, inside the 180 and 30 (214.3 and 34.2 at
+       bb282a5, 285.4 and 43.2 at 6f2a644; README, runs/cpu.md).
    * - L7
      - Two oscillation states at code 63.
      - medium

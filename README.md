@@ -30,7 +30,7 @@ signoff/pending).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit bb282a5
+Every figure below is from the clean-clone CI run of commit 0cc689a
 (`.ci/run` with an empty HOME on 8 cores, 2026-12-24), its
 build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
@@ -49,23 +49,23 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 
 | row | limit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 | 2.28411 | 2.20479 | 2.36699 | 2.20531 |  | pass |
-| range_high | >= 3 | 3.14038 | 3.07487 | 3.20299 | 3.08069 |  | pass |
-| kvco_ratio | <= 1.6 | 1.01768 | 1.02087 | 1.03535 | 1.06086 |  | pass |
-| step_ratio | <= 1.6 | 1.13556 | 1.15285 | 1.11855 | 1.15706 |  | pass |
-| kvco_ratio_stretch | <= 1.35 | 1.01768 | 1.02087 | 1.03535 | 1.06086 |  | not listed |
+| range_low | <= 2.4 | 2.28412 | 2.20479 | 2.36699 | 2.20531 |  | pass |
+| range_high | >= 3 | 3.14029 | 3.07479 | 3.20286 | 3.0806 |  | pass |
+| kvco_ratio | <= 1.6 | 1.01659 | 1.02182 | 1.03775 | 1.06133 |  | pass |
+| step_ratio | <= 1.6 | 1.13485 | 1.15217 | 1.11742 | 1.1564 |  | pass |
+| kvco_ratio_stretch | <= 1.35 | 1.01659 | 1.02182 | 1.03775 | 1.06133 |  | not listed |
 | overlap | >= 20 |  |  |  |  |  | fail, pending |
 | model_agreement | <= 1.5 |  |  |  |  |  | fail, pending |
-| phase_noise_code0 | <= -105 | -122.74 | -118.45 | -120.54 | -124.08 |  | pass |
-| phase_noise_code63 | <= -105 | -116.72 | -114.64 | -114.68 | -117.54 |  | pass |
-| phase_noise_code0_stretch | <= -112 | -122.74 | -118.45 (not judged) | -120.54 (not judged) | -124.08 (not judged) |  | not listed |
-| phase_noise_code63_stretch | <= -112 | -116.72 | -114.64 (not judged) | -114.68 (not judged) | -117.54 (not judged) |  | not listed |
-| startup_code0 | <= 50 | 20.2587 | 43.1873 | 11.2075 | 27.6471 |  | pass |
-| startup_code63 | <= 50 | 11.0863 | 18.5633 | 5.47778 | 16.1139 |  | pass |
-| divider_duty | >= 47 and <= 53 | 49.9998 | 50.0001 | 50.0009 | 50 | 49.7707 to 50.2906 | pass |
-| divider_duty_mismatch | >= 47 and <= 53 | 49.9998 | 50.0001 | 50.0009 | 50 | 49.7707 to 50.2906 | pass |
-| supply_current | <= 10 | 6.81646 |  |  |  |  | pass |
-| function | >= 1.99 and <= 2.01 | 2.00001 | 2 | 1.99999 | 2 |  | pass |
+| phase_noise_code0 | <= -105 | -122.75 | -118.54 | -120.52 | -124.23 |  | pass |
+| phase_noise_code63 | <= -105 | -116.73 | -114.66 | -114.64 | -117.52 |  | pass |
+| phase_noise_code0_stretch | <= -112 | -122.75 | -118.54 (not judged) | -120.52 (not judged) | -124.23 (not judged) |  | not listed |
+| phase_noise_code63_stretch | <= -112 | -116.73 | -114.66 (not judged) | -114.64 (not judged) | -117.52 (not judged) |  | not listed |
+| startup_code0 | <= 50 | 19.6953 | 41.3421 | 11.4412 | 26.9297 |  | pass |
+| startup_code63 | <= 50 | 11.0895 | 18.6086 | 6.17297 | 16.0973 |  | pass |
+| divider_duty | >= 47 and <= 53 | 50.0003 | 50.0001 | 50.0007 | 49.9997 | 49.7708 to 50.2905 | pass |
+| divider_duty_mismatch | >= 47 and <= 53 | 50.0003 | 50.0001 | 50.0007 | 49.9997 | 49.7708 to 50.2905 | pass |
+| supply_current | <= 10 | 6.81649 |  |  |  |  | pass |
+| function | >= 1.99 and <= 2.01 | 2.00001 | 1.99999 | 2.00001 | 2 |  | pass |
 | function_band_walk | <= 0 | 0 |  |  |  |  | pass |
 | logic_bench | <= 0 |  |  |  |  |  | fail, pending |
 | logic_reset | <= 0 |  |  |  |  |  | fail, pending |
@@ -74,17 +74,17 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 | logic_setup_fast | >= 0 |  |  |  |  |  | fail, pending |
 | logic_hold_fast | >= 0 |  |  |  |  |  | fail, pending |
 | logic_routed | <= 0 |  |  |  |  |  | fail, pending |
-| divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2.00001 | 2 | 1.99999 to 2.00001 | pass |
+| divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 1.99999 | 1.99999 to 2.00001 | pass |
 | divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2.00001 | 1.99999 |  | pass |
-| boundary_step_ratio | <= 1.6 | 1.1656 | 1.27331 | 1.13102 | 1.2634 |  | pass |
+| boundary_step_ratio | <= 1.6 | 1.16526 | 1.27155 | 1.13108 | 1.26164 |  | pass |
 | decode_truth | <= 0 | 0 | 0 | 0 | 0 |  | pass |
 | tuning_pole | >= 10 | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
-| tail_headroom | >= 2.45 |  |  |  | 2.83177 |  | pass |
-| device_stress | <= 1.65 | 1.2236 | 1.0986 | 1.3424 | 1.1103 |  | pass |
-| slow_node_error | <= 5 | 1.51411 | 2.19489 | 0.534232 | 1.20028 |  | pass |
-| kvco_settled | <= 0.5 | 0.169959 | 0.118113 | 0.199531 | 0.1168 |  | pass |
+| tail_headroom | >= 2.45 |  |  |  | 2.83186 |  | pass |
+| device_stress | <= 1.65 | 1.2233 | 1.0986 | 1.3422 | 1.1113 |  | pass |
+| slow_node_error | <= 5 | 1.51557 | 2.16049 | 0.522297 | 1.20068 |  | pass |
+| kvco_settled | <= 0.5 | 0.168646 | 0.152619 | 0.173254 | 0.118518 |  | pass |
 | held_decode_levels | <= 0.05 | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
-| held_decode_frequency | <= 0.05 | 0.00659237 | 0.0110668 | 0.0103151 | 0.016865 |  | pass |
+| held_decode_frequency | <= 0.05 | 0.00638425 | 0.0108733 | 0.00936266 | 0.0165426 |  | pass |
 | unit_off_on | <= 0.2 | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail, pending |
 | unit_on_q | >= 40 | 43.8114 | 27.3875 (not judged) | 60.8293 (not judged) | 33.3043 (not judged) |  | pass |
 | varactor_slope | >= 0.18 | 0.400519 | 0.368502 | 0.432992 | 0.400249 |  | pass |
@@ -98,16 +98,17 @@ worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
 
 | code | white | ISF flicker | pushing flicker | row's figure |
 |---|---|---|---|---|
-| 0 | -125.14 / -125.14 / -125.09 | -129.66 / -129.73 / -129.02 | -127.30 / -127.27 / -126.52 | -123.08 / -123.07 / -122.74 |
-| 63 | -121.46 / -121.48 / -121.36 | -121.66 / -121.81 / -121.58 | -118.54 / -118.78 / -118.55 | -116.75 / -116.91 / -116.72 |
+| 0 | -125.22 / -125.23 / -125.17 | -129.91 / -130.14 / -129.50 | -127.20 / -127.20 / -126.45 | -123.09 / -123.09 / -122.75 |
+| 63 | -121.53 / -121.53 / -121.44 | -121.89 / -121.95 / -121.93 | -118.49 / -118.75 / -118.52 | -116.74 / -116.91 / -116.73 |
 
-Every point has a figure: code 63 at fast, 0.2 V, refused by the previous
-reading, reads since the phase is read on crossings placed on the cubic
-through four samples and each injection's settle is fitted (doc/failures.md,
-item 30). Other figures of that run: the device stress row's worst is
-1.342 V at fast (376 devices); the band walk's slowest switch node settles
-with tau 7.9 ns (holds 50 ns); the start-up slow node's error is at most
-2.19 mV. The crossings of the
+Every point has a figure at the first estimate: the phase is read on
+crossings placed on the cubic through four samples, each injection's settle
+is fitted (doc/failures.md, item 30), and the runs are integrated
+trapezoidally at 9.5 and 7.5 ps (item 38); the reading left at most 0.13 of
+its limit in a window and 0.58 of it still to settle after a gap. Other
+figures of that run: the device stress row's worst is 1.342 V at fast (376
+devices); the band walk's slowest switch node settles with tau 7.9 ns (holds
+50 ns); the start-up slow node's error is at most 2.16 mV. The crossings of the
 specification's ranges are in runs/crossings.md (`make crossings` at commit
 6f2a644, outside CI): every block's shortest bench runs at all four; the
 divider, dead at ss devices with bcs passives before that commit, now
@@ -196,51 +197,48 @@ nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
 
 ## CPU time
 
-The clean-clone CI run of commit bb282a5 (`.ci/run` with an empty HOME, 8
-cores, 2026-12-24, nothing else running) took **214.3 CPU-minutes** (user +
-system of all its processes) and **34.2 minutes** of wall time; the run of
-93c6a83 the hour before (the same benches but stress on gear) took 212.3
-and 33.7, and a last clean-clone run of e6b53d5 (a moved function and
-docs later; `time bash .ci/run`, green) took 221.0 CPU-minutes (user 219.5
-+ sys 1.5) and 34.1 minutes. All are over the budget of 180 CPU-minutes and 30 minutes on 8
-cores (design review L6): on a two-core machine the run would take about
-107 minutes, inside CI's 120, but the budget is not met, and this stays
-open (signoff/pending, ci_budget). The run of 6f2a644 took 285.4
-CPU-minutes and 43.2 minutes; what went since is in doc/failures.md, items
-30 and 34 to 37 (Python that grouped noise files pairwise, noise samples
-that were breakpoints, gear at 5 ps, operating points from scratch,
-phase-noise retries at fast). Each bench's CPU in the run of bb282a5, in
-CPU-seconds, read from /proc every half second by nyatank/cpuwatch.py (the
-tool behind `make cpu`); the table below is copied from its output,
-runs/cpu.md, in the order of the sum, with the small benches in one row:
+The clean-clone CI run of commit 0cc689a (`.ci/run` with an empty HOME, 8
+cores, 2026-12-24, nothing else running; `/usr/bin/time` around
+nyatank/cpuwatch.py, green) took **154.3 CPU-minutes** (user 152.9 + system
+1.4, of all its processes) and **24.4 minutes** of wall time, inside the
+budget of 180 CPU-minutes and 30 minutes on 8 cores (design review L6); on a
+two-core machine it would take about 77 minutes, inside CI's 120. The run
+of bb282a5 took 214.3 and 34.2, that of 6f2a644 285.4 and 43.2; what went
+since is in doc/failures.md, items 30 and 34 to 38 (Python that grouped
+noise files pairwise, noise samples that were breakpoints, gear at 5 ps,
+operating points from scratch, phase-noise retries at fast, gear in the
+phase-noise bench, coupling capacitors under 0.1 fF in the solver's
+matrix). Each bench's CPU in the run of 0cc689a, in CPU-seconds, read from
+/proc every half second by nyatank/cpuwatch.py (the tool behind `make cpu`);
+the table below is copied from its output, runs/cpu.md, in the order of the
+sum, with the small benches in one row:
 
 | bench | tt | slow | fast | slow_cold | sum |
 |---|---|---|---|---|---|
-| pn_code63 (3 VTUNE points) | 772 | 813 | 1163 | 881 | 3628 |
-| pn_code0 (3 VTUNE points) | 791 | 807 | 820 | 797 | 3214 |
-| kvco | 306 | 300 | 318 | 318 | 1242 |
-| startup (2 VTUNE points) | 213 | 198 | 228 | 216 | 855 |
-| band_walk (tt only) | 672 |  |  |  | 672 |
-| step | 119 | 114 | 123 | 124 | 480 |
-| chain | 104 | 93 | 103 | 103 | 403 |
-| step_boundary | 100 | 96 | 101 | 102 | 399 |
-| held_check | 88 | 80 | 88 | 99 | 356 |
-| divider (and 20 mismatch samples at tt, 250 s) | 12 | 12 | 12 | 13 | 299 |
-| stress | 54 | 50 | 62 | 53 | 219 |
-| held_dc | 51 | 56 | 52 | 47 | 206 |
-| decode_truth | 25 | 25 | 25 | 26 | 102 |
-| current (tt only) | 94 |  |  |  | 94 |
-| tuning_port | 29 | 12 | 26 | 16 | 83 |
-| range | 16 | 16 | 17 | 17 | 65 |
-| divider_low | 12 | 12 | 14 | 13 | 51 |
-| headroom (slow_cold only) |  |  |  | 33 | 33 |
+| pn_code63 (3 VTUNE points) | 523 | 538 | 526 | 581 | 2168 |
+| pn_code0 (3 VTUNE points) | 491 | 495 | 551 | 525 | 2062 |
+| kvco | 248 | 236 | 251 | 257 | 992 |
+| startup (2 VTUNE points) | 164 | 149 | 167 | 184 | 665 |
+| band_walk (tt only) | 541 |  |  |  | 541 |
+| step | 96 | 91 | 101 | 98 | 387 |
+| chain | 90 | 81 | 87 | 93 | 350 |
+| step_boundary | 80 | 77 | 83 | 82 | 322 |
+| held_check | 68 | 71 | 72 | 72 | 283 |
+| divider (and 20 mismatch samples at tt, 201 s) | 9 | 9 | 10 | 10 | 239 |
+| stress | 46 | 44 | 46 | 48 | 185 |
+| held_dc | 42 | 49 | 45 | 45 | 181 |
+| decode_truth | 23 | 22 | 24 | 23 | 92 |
+| current (tt only) | 81 |  |  |  | 81 |
+| tuning_port | 27 | 11 | 25 | 15 | 77 |
+| range | 16 | 16 | 17 | 17 | 67 |
+| divider_low | 10 | 9 | 10 | 10 | 41 |
+| headroom (slow_cold only) |  |  |  | 27 | 27 |
 | varactor_cv, unit_cv, capbank_cv, core_gneg, cpuwatch's own test | | | | | 20 |
-| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 309 |
+| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 339 |
 
-At fast, code 63 at 0.6 V still runs the phase-noise estimate twice (the
-settle after a few injections is over its limit at 6 periods between
-injections; doc/failures.md, item 30). The same job's CPU varies by 10 to
-20 % between runs on this machine (kvco: 1110, 1298 and 1242 CPU-s in three
-runs of the same deck). The wall time's tail is band_walk (about 10
-minutes, one job), which signoff starts in the specification's row order,
-after the phase-noise and start-up rows.
+The same job's CPU varies by 10 to 20 % between runs on this machine (kvco:
+1110, 1298 and 1242 CPU-s in three runs of the same deck, before these
+changes). The wall time's tail is band_walk (about 9 minutes, one job),
+which signoff starts in the specification's row order, after the
+phase-noise and start-up rows: 14.4 minutes into this run's sign-off, 21.2
+in the run of bb282a5.
