@@ -110,8 +110,8 @@ figures of that run: the device stress row's worst is 1.342 V at fast (376
 devices); the band walk's slowest switch node settles with tau 7.9 ns (holds
 50 ns); the start-up slow node's error is at most 2.16 mV. The crossings of the
 specification's ranges are in runs/crossings.md (`make crossings` at commit
-6f2a644, outside CI): every block's shortest bench runs at all four; the
-divider, dead at ss devices with bcs passives before that commit, now
+5b21ef4, outside CI): every block's shortest bench runs at all four; the
+divider, dead at ss devices with bcs passives before commit 6f2a644,
 divides there (doc/failures.md, item 33); the bank's element bench misses
 off/on for the smallest slice (as at the four corners) and on-Q 40, a
 figure the plan sets at tt alone, at three of the four (33.2 to 36.5), both

@@ -342,7 +342,8 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     mA) too, and the stress bench (1.3424 V at fast as before, 62 against 70
     CPU-s). The configuration keeps gear for
     the rest (kit notes: PSP devices and "timestep too small"); the phase-
-    noise bench stays on gear, whose reading its own checks were sized on.
+    noise bench stayed on gear, whose reading its own checks were sized on
+    (until item 38).
 37. **Every frozen operating point from scratch.** Symptom: the phase-noise
     bench's frozen-point .noise deck took 45 CPU-s a point and its AC sign
     deck 17 s, for 12 points. Cause: each op, .noise and .ac starts its
