@@ -21,8 +21,7 @@ its frequency.  1: a reference run, the same with every injection's pulse
 at zero charge (a breakpoint alone moves the phase of a gear-integrated
 tank by about 0.6 mrad on a 4 ps grid, so the reference must hold the same
 breakpoints), through the injection window (and, if the caller asks, on
-past it, for sources of its own, such as a pushing staircase, which are in
-every run alike: extra_lines).  2: one run with
+into a segment of its own, such as a pushing staircase).  2: one run with
 every injection, N_PHASES per entry node, one
 after another n_gap reference periods apart (injection i = e N_PHASES + k at
 phase 2 pi k / N_PHASES of the reference period that starts at rising
@@ -142,7 +141,6 @@ import numpy as np
 from nyatank import measure
 
 N_PHASES = 12
-PILOT_PERIODS = 24           # the pilot runs this many periods of f_min past t_settle
 R_SENSE = 1e-3               # Ohm, noiseless, between a held node and its source
 L_FREEZE = 1e3               # H: holds a freeze node at DC, open at 1 MHz and up
 PTP_FLOOR = 2e-4             # rad: the raw spread of a reading window (reported)
@@ -1070,7 +1068,8 @@ def state_difference(t_ref, vd_ref, t_run, vd_run, t_from, t_to):
 
 def window_end(t_settle, n_entries, n_gap, f_min_hz):
     """End of the injection window (s): the reference run covers this long
-    for the slowest oscillation it is sized for (f_min_hz)."""
+    for the slowest oscillation it is sized for (f_min_hz); a segment of the
+    caller's own (extra_lines) may start here."""
     return t_settle + (n_entries * N_PHASES * n_gap + 4) / f_min_hz
 
 
@@ -1290,10 +1289,9 @@ def estimate(circuit_text, entries, ctank, offset_hz, folder, *, f_min_hz,
     ideal sources) or "0".  freeze_nodes: held at DC in the noise runs.
     control_lines: .control lines before every analysis.  f_min_hz: the
     lowest frequency the schedule is sized for.  extra_lines: sources of the
-    caller's own (in every transient deck, the same in each, so that what
-    they do to the phase is common to the runs that are compared); the
-    reference run runs t_extra past the injection window (window_end), for
-    what the caller reads from it.  extra_saves: more nodes saved in the transient runs.
+    caller's own (in every transient deck); the reference run then runs
+    t_extra past the injection window (window_end), for the caller's own
+    segment.  extra_saves: more nodes saved in the transient runs.
     dq_scale: {entry: factor} on dq_frac q_max for that entry node (a node of
     small capacitance, such as a tail, needs a smaller charge to stay
     linear).  through: {device path: (a, b)} of devices through the circuit
@@ -1346,7 +1344,7 @@ def estimate(circuit_text, entries, ctank, offset_hz, folder, *, f_min_hz,
     # reference must hold the same breakpoints for the shifts to be the
     # charges' alone.
     t_win = window_end(t_settle, len(entries), n_gap, f_min_hz)
-    t_pilot = t_settle + PILOT_PERIODS / f_min_hz
+    t_pilot = t_settle + 24 / f_min_hz
     pil = read_tran(runner, "pilot",
                     tran_deck(circ.full, saves, kick + "\n" + extra_lines,
                               tmax, t_pilot, control_lines), saves, t_pilot)

@@ -127,11 +127,12 @@ T_SETTLE = {0: 20e-9, 63: 12e-9}  # s: at least 4x the core gates' 3 ns
                       # and slow_cold (envelope drift 1.1 %): full run of
                       # 2026-12-23, doc/failures.md
 TMAX = {0: 9.5e-12, 63: 7.5e-12}  # trapezoidal integration (`option method=trap`
-                      # before every analysis): 44 to 48 and 41 to 43 steps a
+                      # before every analysis): 44 to 48 and 42 to 44 steps a
                       # period over the corners (at least MIN_STEPS: checked);
                       # both injected runs and the reference share the grid, so
                       # its error is common to the phase readings.  Against gear
-                      # at 7 and 5.5 ps (the CI run of bb282a5) every row's
+                      # at 7 and 5.5 ps (the CI run of bb282a5; extracted core
+                      # and bank, the other blocks schematic) every row's
                       # figure at tt moved 0.02 dB or less, the ISF reading left
                       # less of its limit (code 63, fast, 0.6 V: 0.14 against
                       # 0.84, so no second estimate), and an injected run took

@@ -363,10 +363,11 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     over (the second estimate at n_gap 9, 621 s); band_walk, one 10-minute
     job that signoff starts after every job of the rows before it (the
     locked rows' order), ended the run. Causes and fixes (`signoff sim`,
-    2026-12-24, each against the CI run of bb282a5):
+    2026-12-24, each against the CI run of bb282a5; every run on the
+    extracted core and bank with the other blocks schematic):
     (a) The phase-noise bench integrated with gear at 7 and 5.5 ps. It now
     selects trapezoidal integration at 9.5 and 7.5 ps (nyatank.pn: 44 to 48
-    and 41 to 43 steps a period; at least 40, checked). An injected run
+    and 42 to 44 steps a period; at least 40, checked). An injected run
     took 46 CPU-s against 57 (code 0, tt) and 47 against 59 (code 63), side
     by side. Code 0, tt: the rows -123.08, -123.09, -122.75 dBc/Hz against
     -123.08, -123.07, -122.74; code 63, tt: -116.73, -116.90, -116.72
@@ -411,7 +412,7 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     n_read 2: the reading needs three crossings before the first injection
     ("too few crossings to read gap 0"); (g) a stiffer off-bias rail (the
     VOB divider at four times its current, scratch band-walk run 7 -> 8 at
-    tt): VOB fell 32 mV instead of 51 and was back by 60 ns, but band unit
+    tt, from the deck and netlists of the CI run of bb282a5): VOB fell 32 mV instead of 51 and was back by 60 ns, but band unit
     1's node still took 7.7 ns to 63 % of its change, as before: its rhigh
     (4.85 kOhm, measured) behind its inv_1 driver on VOB (2.1 kOhm) into
     about 1.1 pF, so the band walk's 50 ns holds stay (a faster node needs
