@@ -7,7 +7,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff crossings cpu results clean
+.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff crossings cpu results walk datasheet logic flow clean
 
 all: test
 
@@ -90,6 +90,23 @@ cpu:
 # of signoff/nyatank.toml (nyatank/results.py): runs/results.md, generated.
 results: venv
 	python -m nyatank.results build/signoff/nyatank runs/results.md
+
+# The full 64-code walk on transistors at tt against the model (outside CI;
+# nyatank/walk.py, 192 runs in 4 ngspice processes, about 8 minutes on 4
+# cores): runs/walk.md, generated, committed with its generator. Failed runs
+# are recorded in it, not dropped.
+WALK_DIR := build/signoff/nyatank.sim.walk/spec/walk/tt
+walk: venv gds extract
+	signoff sim signoff/nyatank.toml walk --corner tt
+	cp $(WALK_DIR)/walk.md runs/walk.md
+
+# The RTL's bench and reset test in Icarus, and the stock flow on the control
+# block, alone (CI runs both through signoff's benches logic and flow).
+logic: venv
+	python -m nyatank.logic
+
+flow: venv
+	bash flow/run.sh
 
 clean:
 	rm -rf build

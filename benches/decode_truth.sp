@@ -3,7 +3,8 @@
 * Drives CODE0..5 from PWL sources through 1 kOhm with 200 ps edges, holds each
 * code 10 ns, and writes all 76 outputs plus the code pins and the supply at the
 * end of each hold into decode_truth.txt (in the run folder). The post script
-* nyatank/post_decode.py compares them with nyatank.codemap.controls.
+* nyatank/post_decode.py compares them with nyatank.codemap.controls and with
+* the RTL decode view's truth table (rtl/nyatank_decode.sv in Icarus, nyatank/rtl_truth.py).
 * Code order: 0 63 1 62 2 61 3 60 4 59 5 58 6 57 7 56 8 55 9 54 10 53 11 52 12 51 13 50 14 49 15 48 16 47 17 46 18 45 19 44 20 43 21 42 22 41 23 40 24 39 25 38 26 37 27 36 28 35 29 34 30 33 31 32
 * (0, 63, 1, 62, ...: every output switches both ways, many bits at once.)
 * Loads are the bank's estimated gate capacitances (the capbank and varbank are

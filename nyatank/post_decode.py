@@ -6,14 +6,18 @@ each of the 64 code holds, with v(vdd), the code pins v(c0)..v(c5) at the
 decode and its 76 outputs v(bon1) .. v(voff7).
 
 Each row's code is read from its pins; every output is compared with
-nyatank.codemap.controls(code): a 1 must be above 0.9 of its high level, a 0
-below 0.1 of it, anything between is an error. The high level is the row's
-own v(vdd), or its v(vob) for the off-bias outputs (nyatank.codemap.OFF_BIAS).
+nyatank.codemap.controls(code) and with the RTL decode's truth table
+(rtl/nyatank_decode.sv, run in Icarus by nyatank.rtl_truth at each call): a 1
+must be above 0.9 of its high level, a 0 below 0.1 of it, anything between is
+an error. The high level is the row's own v(vdd), or its v(vob) for the
+off-bias outputs (nyatank.codemap.OFF_BIAS). An output is one error if it
+differs from the code map, from the RTL, or from both.
 
 Prints `decode_errors = N` and `decode_codes_checked = M` (M is 64 when the
 table is whole). A missing, truncated or garbled file, a code pin between the
-rails, a repeated or missing code, or a supply that is not the corner's
-($SIGNOFF_VDD) exits non-zero with no figures.
+rails, a repeated or missing code, a supply that is not the corner's
+($SIGNOFF_VDD), or an RTL truth table that can't be made or read (no
+iverilog, a compilation error, a garbled log) exits non-zero with no figures.
 
 Run from the project root: python3 -m nyatank.post_decode
 It reads $SIGNOFF_DIR/decode_truth.txt, or ./decode_truth.txt if unset.
@@ -22,8 +26,9 @@ It reads $SIGNOFF_DIR/decode_truth.txt, or ./decode_truth.txt if unset.
 import os
 import sys
 
-from nyatank import measure
+from nyatank import measure, rtl_truth
 from nyatank.codemap import OFF_BIAS, OUTPUTS, controls
+from nyatank.logic import LogicError
 
 FILE = "decode_truth.txt"
 HI, LO = 0.9, 0.1            # share of vdd for a clean 1 and a clean 0
@@ -57,8 +62,10 @@ def level(v, vdd):
     return None
 
 
-def judge(names, rows, vdd_expected=None):
-    """Compare every output at every code with the code map.
+def judge(names, rows, rtl, vdd_expected=None):
+    """Compare every output at every code with the code map and with `rtl`, the
+    RTL decode's truth table ({code: {output: '0' | '1' | 'x' | 'z'}},
+    nyatank.rtl_truth.table()).
 
     Returns (errors, codes_checked, notes). Raises TableError where the table
     can't be judged.
@@ -94,11 +101,16 @@ def judge(names, rows, vdd_expected=None):
         if not 0.3 * vdd < vob < vdd:
             raise TableError(f"t = {row[0]:.4g} s: off-bias rail {vob:.4g} V is not between 0.3 VDD and VDD")
         want = controls(code)
+        if code not in rtl:
+            raise TableError(f"code {code} missing from the RTL truth table")
         for name in OUTPUTS:
             v = row[col[f"v({name.lower()})"]]
-            if level(v, vob if name in OFF_BIAS else vdd) != want[name]:
+            got = level(v, vob if name in OFF_BIAS else vdd)
+            r = rtl[code].get(name)
+            if got != want[name] or str(got) != r:
                 errors += 1
-                notes.append(f"decode error: code {code} {name} at {v:.3f} V, expected {want[name]}")
+                notes.append(f"decode error: code {code} {name} at {v:.3f} V, "
+                             f"expected {want[name]} (code map), {r} (RTL)")
     if seen != set(range(64)):
         raise TableError("not every code 0..63 was held")
     return errors, len(seen), notes
@@ -111,8 +123,9 @@ def main(argv=None):
     try:
         vdd_expected = float(vdd_env) if vdd_env else None
         names, rows = read_table(path)
-        errors, checked, notes = judge(names, rows, vdd_expected)
-    except (TableError, ValueError) as e:
+        rtl = rtl_truth.table(workdir=os.environ.get("SIGNOFF_DIR") or None)
+        errors, checked, notes = judge(names, rows, rtl, vdd_expected)
+    except (TableError, LogicError, ValueError, OSError) as e:
         print(f"post_decode: {e}", file=sys.stderr)
         return 1
     for n in notes[:20]:

@@ -418,6 +418,44 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     about 1.1 pF, so the band walk's 50 ns holds stay (a faster node needs
     a stronger BOFF driver and a shorter rhigh: not built).
 
+39. **The model's varactor runs: a whole bank a point.** Symptom: the
+    first cut of the model's varactor block (nyatank/blocks.py) ran 176
+    copies of the whole varactor bank (every unit parked, then each tuning
+    alone, 11 VTUNE points, two drive amplitudes) in one transient: 194 s at
+    tt (scratch run, 2026-12-24), against a CI budget of about 250 CPU-s a
+    corner for the whole model bench. Cause: each copy held all eight
+    varactors and 21 switch devices, though a point needs one part. Fix: the
+    bank's body is split into its parts (the main pair; each unit's varactor,
+    well switches and well load), each part driven alone, each unit parked
+    once (its well at VDD, where VTUNE does not reach): 8.5 s for the same
+    points at two amplitudes.
+40. **The model's swing off its grid at the slow corners.** Symptom: the
+    model bench at slow and slow_cold stopped with "code 0, 0.2 V: the
+    core's conductance does not cancel the loss even at 0.6 V" (scratch
+    runs, 2026-12-24). Cause: the core runs were driven at 0.6 to 1.4 V
+    differential peak, the swing that tt shows (0.63 V at code 0); at the
+    slow corners code 0 swings less. The model refuses to extrapolate, so it
+    stopped rather than guess. Fix: the core is driven from 0.15 to 1.4 V in
+    eight steps, the varactors at 0.15, 0.5, 0.9 and 1.4 V.
+41. **A planted fault that stopped the VCO.** Symptom: the first choice of
+    the circuit fault that moves the model (the main varactor pair's length
+    typed as its width, l = 8.8 um) gave no figure at all: range bench,
+    amplitude 0.06 V at tt and 0.13 V at slow (scratch runs on a patched
+    copy). Cause: eleven times the varactor's area, and its loss, is more
+    than the core can cancel, and the model then predicts no oscillation
+    either: it moves no figure, it only stops them. Fix: the planted fault
+    is another slip (the bias block's core mirror leg drawn as the buffer's,
+    tests/faults/bias_core_leg.patch), which keeps the VCO running at a
+    smaller swing and moves the model's swing and frequencies.
+42. **Stock flow stopped at the power grid on a tiny die.** Symptom: with
+    CORE_UTILIZATION = 30 (a 37.4 um core for 15 cells), the flow's
+    2_4_floorplan_pdn stopped with PDN-0185 "Insufficient width (37.44 um) to
+    add straps on layer TopMetal1". Cause: the ihp-sg13g2 platform's grid
+    puts TopMetal1 and TopMetal2 straps 13.6 um into the core and needs a
+    core about 54 um wide, however little logic there is. Fix: a fixed
+    DIE_AREA 100 x 100 um and CORE_AREA 17.76 18.90 82.08 79.38 (64 x 60 um on
+    the site and row grid) in flow/config.mk.
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
