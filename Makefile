@@ -100,6 +100,13 @@ walk: venv gds extract
 	signoff sim signoff/nyatank.toml walk --corner tt
 	cp $(WALK_DIR)/walk.md runs/walk.md
 
+# The datasheet (doc/datasheet.md and doc/plot_*.png, generated; nyatank/datasheet.py)
+# from the last whole sign-off run of signoff/nyatank.toml and the walk (make walk):
+#   make datasheet LABEL="signoff run of commit abc1234, 2026-12-24"
+datasheet: venv
+	@test -n "$(LABEL)" || { echo "datasheet: give LABEL=\"signoff run of commit ..., date\""; exit 1; }
+	python -m nyatank.datasheet build/signoff/nyatank doc/datasheet.md --walk runs/walk.md --label "$(LABEL)"
+
 # The RTL's bench and reset test in Icarus, and the stock flow on the control
 # block, alone (CI runs both through signoff's benches logic and flow).
 logic: venv
