@@ -42,7 +42,8 @@ project's own reading.
        its post script fails a hold under 5 tau_slowest + 20 periods; chain
        31 to 32 while running at every corner.
      - rows function_band_walk (tt), function (chain).
-     - Done; the full 64-code walk (make walk) is not built (pending).
+     - Done; the full 64-code walk is make walk (nyatank/walk.py; scratch
+       run at tt: 0 of 192 runs failed, worst 0.40 % from the model).
    * - R3
      - The bank could not be biased from its controls.
      - serious
@@ -70,8 +71,9 @@ project's own reading.
      - The model's overlap row, with the transistors' overlap beside it
        (case 1).
      - row overlap (model).
-     - Open: the model is the next issue's (signoff/pending). The kvco
-       bench prints a span estimate at each code, the step bench each step.
+     - Built (nyatank/model.py, nyatank/modelbench.py); scratch runs:
+       smallest overlap 115 to 152 % of a step over the four corners. Not
+       yet in a whole CI run.
    * - R7
      - Switch off/on did not give the budgeted residual.
      - serious
@@ -140,14 +142,17 @@ project's own reading.
      - lesser
      - rtl/nyatank_ctrl.sv with its reset test.
      - logic rows.
-     - Open: the logic is the next issue's (signoff/pending).
+     - Built (rtl/nyatank_ctrl.sv; nyatank/logic.py: failures 0, unknown
+       after reset 0, helper's runs). Not yet in a whole CI run.
    * - Case 1
      - Overlap can pass on a model whose span is wrong.
      - high (project's reading)
      - The model bench also runs the eight codes and their upper neighbours
        on transistors at 0.2 and 1.0 V and reports the smaller overlap.
      - overlap row.
-     - Open: the model is not built (signoff/pending, item model).
+     - Built: the bench prints model_overlap_pct, transistor_overlap_pct
+       and the smaller as min_overlap_pct (scratch runs). Not yet in a whole
+       CI run.
    * - Case 2
      - The divider can free-run and still show a good duty.
      - high (project's reading)

@@ -9,9 +9,19 @@ switched-capacitor compensation: a MOS-varactor bank switched by the band
 on the LSBs reuses band capacitors to even out the step. Supply 1.08 to
 1.32 V, -40 to 105 C. The core and the band-select bank are drawn
 (layout/core.py, layout/capbank.py) and every locked transistor row is judged
-on their extracted netlists; the other blocks are hand-written SPICE. The
-64-code model, the control logic and its flow are not built yet (see
-signoff/pending).
+on their extracted netlists; the other blocks are hand-written SPICE. Its
+views: SPICE (spice/), layout (layout/), the 64-code model (nyatank/model.py,
+from block runs at each corner: nyatank/blocks.py; its bench
+nyatank/modelbench.py; `make walk` for all 64 codes, runs/walk.md), RTL
+(rtl/nyatank_decode.sv, the decode's logic view; rtl/nyatank_ctrl.sv, the
+code register that a synthesizer instantiates; benches in Icarus,
+nyatank/logic.py) and the stock OpenROAD flow on the control block
+(flow/run.sh). The results table below is from the run of 0cc689a, before
+the model, logic and flow landed (commits 1b79d77, b13b3c5); their own
+figures so far are from scratch runs (model agreement 0.33 to 0.51 % and
+overlap 115 % or more over the four corners; walk at tt 0.40 % worst, no
+failed run; flow slacks 7.18 / 0.160 ns slow, 7.67 / 0.120 ns fast, 0
+violations), until a whole run records them.
 
 ```
  CODE<5:3> --> decode (sg13g2 cells) -- BON/BOFF 1..7 --> capbank: 7 band units ---+
@@ -127,8 +137,11 @@ in signoff/pending.
 - ngspice 45, Magic, Netgen and KLayout (for `signoff extract` and the
   drawn blocks' DRC and LVS), and the IHP SG13G2 kit under `$PDK_ROOT`
   (ihp-sg13g2).
+- Icarus Verilog (iverilog, vvp) for the logic's benches and the decode's
+  truth table; OpenROAD, Yosys and OpenROAD-flow-scripts ($FLOW_HOME, the
+  ihp-sg13g2 platform) for flow/run.sh.
 - Debian's make and python3-venv (installed by the commands below when run as
-  root); Python packages from requirements.txt (gdstk, NumPy, pytest) go into
+  root); Python packages from requirements.txt (gdstk, NumPy, Matplotlib, Pillow, pytest) go into
   build/venv.
 
 ## Two commands
