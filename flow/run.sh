@@ -39,8 +39,12 @@ fail() {
 
 # The stock flow, synthesis to the final report (RCX parasitics) and GDS.
 # make runs from $work, so that the tools' stray files land there and not
-# in $FLOW_HOME; at most 2 threads.
-(cd "$work" && make -f "$FLOW_HOME/Makefile" \
+# in $FLOW_HOME; at most 2 threads. The flow's make runs serially (-j1) and
+# outside any make that called this script (`make test` runs with -j2: its
+# MAKEFLAGS, passed down, made ORFS's make run steps side by side, and it
+# stopped with "No rule to make target .../2_1_floorplan.sdc"; doc/failures.md
+# item 43).
+(cd "$work" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/orfs" \
     NUM_CORES=2 finish) >> "$log" 2>&1 || fail "the ORFS flow"
 

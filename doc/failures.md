@@ -456,6 +456,16 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     DIE_AREA 100 x 100 um and CORE_AREA 17.76 18.90 82.08 79.38 (64 x 60 um on
     the site and row grid) in flow/config.mk.
 
+43. **The flow failed inside `make test`.** Symptom: the clean-clone CI run
+    of b13b3c5 (2026-12-24) gave no flow figure: ORFS stopped with "No rule
+    to make target .../2_1_floorplan.sdc", "Waiting for unfinished jobs",
+    while flow/run.sh run alone passed. Cause: `make test` runs with -j2,
+    and its MAKEFLAGS reached the flow's own make through signoff, which then
+    ran ORFS's steps side by side; the same stop came with MAKEFLAGS=-j2 set
+    by hand (scratch run). Fix: flow/run.sh runs the flow's make with
+    MAKEFLAGS, MFLAGS and MAKELEVEL unset and -j1; with MAKEFLAGS=-j2 set it
+    printed the same five figures as before (52 s).
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
