@@ -22,7 +22,7 @@ analysis serves every point (ngspice can't sweep an .ac or a .tran):
 3. varactors: the varactor bank with every unit parked and then each unit
    tuning alone, at each VTUNE of the grid, its tank nodes driven by a sine
    of differential peak A on the tank's common mode (from run 1): the
-   fundamental gives C and G with the tank's swing. Two amplitudes, so that
+   fundamental gives C and G with the tank's swing. Four amplitudes, so that
    the model can take each code's own swing.
 
 The varactors' well diode gets the kit's fix after the netlist is read (vj =
@@ -45,8 +45,8 @@ TOP = os.path.join(ROOT, "spice", "nyatank.spice")
 #: Differential peak amplitudes (V) of the core's drive; the model finds each
 #: code's swing between them (it fails outside).
 CORE_AMPS = (0.15, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.4)
-#: Drive frequencies of the core (Hz): the model interpolates between them.
-CORE_FREQS = (2.7e9,)
+#: Drive frequency of the core (Hz), mid-band.
+CORE_FREQ = 2.7e9
 #: Frequency of the bank's .ac (Hz), mid-band.
 F_AC = 2.7e9
 #: VTUNE grid of the varactor runs (V): the rows' 0.2 to 1.0 V.
@@ -124,50 +124,40 @@ def _fix_lines(paths):
 def core_deck(header, netlist, top_text):
     ports, body = core_block(top_text)
     lines = _head("core block: bias, core, buffer, divider, wire loads; tank driven across", header, netlist)
-    pmap = {p.lower(): p for p in ports}
     inner = [p for p in ports if p.lower() not in ("tank_p", "tank_n")]
     lines.append(".subckt nyatank_coreblk TANK_P TANK_N " + " ".join(inner))
     lines += body
     lines.append(".ends nyatank_coreblk")
     names = []
     for ia, a in enumerate(CORE_AMPS):
-        for jf, f in enumerate(CORE_FREQS):
-            n = f"a{ia}f{jf}"
-            names.append(n)
-            conn = []
-            for p in inner:
-                pl = p.lower()
-                if pl == "vdd":
-                    conn.append(f"vdd_{n}")
-                elif pl == "vss":
-                    conn.append("0")
-                else:
-                    conn.append(f"{pl}_{n}")
-            lines += [
-                f"VDD_{n} vdd_{n} 0 {{vdd}}",
-                f"IB_{n} 0 ibias_{n} 100u",
-                f"RIB_{n} ibias_{n} 0 10Meg",
-                f"VEN_{n} en_{n} 0 {{vdd}}",
-                f"VVT_{n} vtune_{n} 0 0.6",
-                f"CLIP_{n} divi_p_{n} 0 50f", f"CLIN_{n} divi_n_{n} 0 50f",
-                f"CLQP_{n} divq_p_{n} 0 50f", f"CLQN_{n} divq_n_{n} 0 50f",
-                # the 76 controls and VOB are the bank's: not connected here
-                f"XC_{n} tp_{n} tn_{n} " + " ".join(conn) + " nyatank_coreblk",
-                f"VS_{n} tp_{n} ts_{n} SIN(0 {a} {f} 0 0 0)",
-                f"VI_{n} ts_{n} tn_{n} 0",
-            ]
+        n = f"a{ia}"
+        names.append(n)
+        conn = ["0" if p.lower() == "vss" else f"{p.lower()}_{n}" for p in inner]
+        lines += [
+            f"VDD_{n} vdd_{n} 0 {{vdd}}",
+            f"IB_{n} 0 ibias_{n} 100u",
+            f"RIB_{n} ibias_{n} 0 10Meg",
+            f"VEN_{n} en_{n} 0 {{vdd}}",
+            f"VVT_{n} vtune_{n} 0 0.6",
+            f"CLIP_{n} divi_p_{n} 0 50f", f"CLIN_{n} divi_n_{n} 0 50f",
+            f"CLQP_{n} divq_p_{n} 0 50f", f"CLQN_{n} divq_n_{n} 0 50f",
+            # the 76 controls and VOB are the bank's: not connected here
+            f"XC_{n} tp_{n} tn_{n} " + " ".join(conn) + " nyatank_coreblk",
+            f"VS_{n} tp_{n} ts_{n} SIN(0 {a} {CORE_FREQ} 0 0 0)",
+            f"VI_{n} ts_{n} tn_{n} 0",
+        ]
     # the controls left open in the block: give each a path to ground
     ctrl = [p for p in inner if p.lower() not in ("vdd", "vss", "en", "ibias", "vtune", "vob",
                                                  "divi_p", "divi_n", "divq_p", "divq_n")]
     for n in names:
         lines += [f"R{p}_{n} {p.lower()}_{n} 0 1e9" for p in ctrl]
-    t_stop = PERIODS / min(CORE_FREQS)
+    t_stop = PERIODS / CORE_FREQ
     saves = []
     for n in names:
         saves += [f"tp_{n}", f"tn_{n}", f"i(vi_{n})", f"vob_{n}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves), "option method=trap",
-              f"tran {TSTEP:.3g} {t_stop:.4g} {(PERIODS - READ - 0.5) / min(CORE_FREQS):.4g}",
+              f"tran {TSTEP:.3g} {t_stop:.4g} {(PERIODS - READ - 0.5) / CORE_FREQ:.4g}",
               "wrdata core_block.txt " + " ".join(
                   f"v(tp_{n}) v(tn_{n}) i(vi_{n}) v(vob_{n})" for n in names),
               ".endc", ".end", ""]

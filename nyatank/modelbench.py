@@ -9,7 +9,7 @@ extracted core and bank, the other blocks as schematics; $SIGNOFF_DIR):
    54 63 and the upper neighbour of each (1 10 19 28 37 46 55), at VTUNE =
    0.2 and 1.0 V, with the decode's outputs held at the code map's levels
    (benches/ip_held.spice, as the range and step benches), each a
-   frequency-only run from a kick (20 ns, the last 20 periods, which must
+   frequency-only run from a kick (15 ns, the last 20 periods, which must
    be a sustained oscillation);
 3. the model at all 64 codes.
 
@@ -64,12 +64,10 @@ def run_core(folder, header, netlist):
         text, names = blocks.core_deck(header, netlist, f.read())
     blocks.run_ngspice(folder, "core_block", text)
     d = measure.read_wrdata(os.path.join(folder, "core_block.txt"))
-    f0 = blocks.CORE_FREQS[0]
-    if len(blocks.CORE_FREQS) != 1:
-        raise BenchError("the core runs' frequencies: one is read")
+    f0 = blocks.CORE_FREQ
     g, c, cm, vob = [], [], [], []
     for ia, a in enumerate(blocks.CORE_AMPS):
-        n = f"a{ia}f0"
+        n = f"a{ia}"
         vp, vn, i = d[f"v(tp_{n})"], d[f"v(tn_{n})"], d[f"i(vi_{n})"]
         # the source's current flows out of TP into the source: the block takes -i
         y = blocks.admittance(d["time"], vp, vn, -i, f0)

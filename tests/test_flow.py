@@ -22,7 +22,7 @@ def text(name):
 
 
 def bench_folder(tmp_path, slow="flow_timing_slow.rpt", fast="flow_timing_fast.rpt",
-                 log="flow_route.log", drc="flow_route_drc.rpt"):
+                 log="flow_route_case.txt", drc="flow_route_drc.rpt"):
     """A work folder laid out as flow/run.sh leaves it."""
     for corner, name in (("slow", slow), ("fast", fast)):
         if name:
@@ -99,12 +99,12 @@ def test_worst_over_groups_in_either_order():
 
 
 def test_route_count_is_the_last_and_matches_the_report():
-    assert flow.read_route(case("flow_route.log"), case("flow_route_drc.rpt")) == 3
+    assert flow.read_route(case("flow_route_case.txt"), case("flow_route_drc.rpt")) == 3
 
 
 def test_route_clean(tmp_path):
     log = tmp_path / "5_2_route.log"
-    log.write_text(text("flow_route.log").replace("Number of violations = 3.", "Number of violations = 0."))
+    log.write_text(text("flow_route_case.txt").replace("Number of violations = 3.", "Number of violations = 0."))
     drc = tmp_path / "5_route_drc.rpt"
     drc.write_text("")
     assert flow.read_route(str(log), str(drc)) == 0
@@ -114,12 +114,12 @@ def test_route_report_disagreeing_with_log_fails(tmp_path):
     drc = tmp_path / "5_route_drc.rpt"
     drc.write_text("")   # the router's report empty while its log says 3
     with pytest.raises(flow.FlowReportError, match="violation entries"):
-        flow.read_route(case("flow_route.log"), str(drc))
+        flow.read_route(case("flow_route_case.txt"), str(drc))
 
 
 def test_route_not_completed_fails(tmp_path):
     log = tmp_path / "5_2_route.log"
-    log.write_text(text("flow_route.log").replace("[INFO DRT-0198] Complete detail routing.\n", ""))
+    log.write_text(text("flow_route_case.txt").replace("[INFO DRT-0198] Complete detail routing.\n", ""))
     with pytest.raises(flow.FlowReportError, match="did not complete"):
         flow.read_route(str(log), case("flow_route_drc.rpt"))
 
@@ -134,7 +134,7 @@ def test_route_without_count_fails(tmp_path):
 @pytest.mark.parametrize("missing", ["slow", "fast", "log", "drc"])
 def test_missing_report_fails_with_no_figures(tmp_path, capsys, missing):
     names = {"slow": "flow_timing_slow.rpt", "fast": "flow_timing_fast.rpt",
-             "log": "flow_route.log", "drc": "flow_route_drc.rpt"}
+             "log": "flow_route_case.txt", "drc": "flow_route_drc.rpt"}
     names[missing] = None
     folder = bench_folder(tmp_path, **names)
     assert flow.main([str(folder)]) != 0

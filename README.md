@@ -17,11 +17,18 @@ nyatank/modelbench.py; `make walk` for all 64 codes, runs/walk.md), RTL
 code register that a synthesizer instantiates; benches in Icarus,
 nyatank/logic.py) and the stock OpenROAD flow on the control block
 (flow/run.sh). The results table below is from the run of 0cc689a, before
-the model, logic and flow landed (commits 1b79d77, b13b3c5); their own
-figures so far are from scratch runs (model agreement 0.33 to 0.51 % and
-overlap 115 % or more over the four corners; walk at tt 0.40 % worst, no
-failed run; flow slacks 7.18 / 0.160 ns slow, 7.67 / 0.120 ns fast, 0
-violations), until a whole run records them.
+the model, logic and flow landed (commits 1b79d77, b13b3c5). Their own
+figures so far: the model bench in the clean-clone CI run of b13b3c5
+(2026-12-24; transistor runs and block runs on the extracted core and bank,
+other blocks schematic; the figures are the model's against those runs):
+agreement 0.400 % at tt, 0.400 slow, 0.338 fast, 0.547 slow_cold, smallest
+overlap 138.1, 114.95, 150.2 and 140.3 % of a step; the walk at tt
+(runs/walk.md, make walk on the tree of a5d9c24, same sources): 0.402 %
+worst, no failed run; the logic bench in that CI run (RTL in Icarus):
+failures 0, unknown after reset 0; the flow (that run's flow bench failed,
+doc/failures.md item 43; `signoff sim signoff/nyatank.toml flow --corner
+tt` on the tree of 3925a72, routed layout of the stock flow): setup / hold
+slack 7.18 / 0.160 ns slow, 7.67 / 0.120 ns fast, 0 route violations.
 
 ```
  CODE<5:3> --> decode (sg13g2 cells) -- BON/BOFF 1..7 --> capbank: 7 band units ---+
