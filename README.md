@@ -16,19 +16,12 @@ nyatank/modelbench.py; `make walk` for all 64 codes, runs/walk.md), RTL
 (rtl/nyatank_decode.sv, the decode's logic view; rtl/nyatank_ctrl.sv, the
 code register that a synthesizer instantiates; benches in Icarus,
 nyatank/logic.py) and the stock OpenROAD flow on the control block
-(flow/run.sh). The results table below is from the run of 0cc689a, before
-the model, logic and flow landed (commits 1b79d77, b13b3c5). Their own
-figures so far: the model bench in the clean-clone CI run of b13b3c5
-(2026-12-24; transistor runs and block runs on the extracted core and bank,
-other blocks schematic; the figures are the model's against those runs):
-agreement 0.400 % at tt, 0.400 slow, 0.338 fast, 0.547 slow_cold, smallest
-overlap 138.1, 114.95, 150.2 and 140.3 % of a step; the walk at tt
-(runs/walk.md, make walk on the tree of a5d9c24, same sources): 0.402 %
-worst, no failed run; the logic bench in that CI run (RTL in Icarus):
-failures 0, unknown after reset 0; the flow (that run's flow bench failed,
-doc/failures.md item 43; `signoff sim signoff/nyatank.toml flow --corner
-tt` on the tree of 3925a72, routed layout of the stock flow): setup / hold
-slack 7.18 / 0.160 ns slow, 7.67 / 0.120 ns fast, 0 route violations.
+(flow/run.sh). The results table below is from the clean-clone CI run of 4a8dadd; the
+model's rows there are the model against its own transistor runs (both on
+the extracted core and bank, other blocks schematic), the logic rows the RTL
+in Icarus and the routed layout of the stock flow. The full walk at tt is
+runs/walk.md (make walk on the tree of a5d9c24: 0.402 % worst from the
+model, no failed run).
 
 ```
  CODE<5:3> --> decode (sg13g2 cells) -- BON/BOFF 1..7 --> capbank: 7 band units ---+
@@ -47,7 +40,7 @@ slack 7.18 / 0.160 ns slow, 7.67 / 0.120 ns fast, 0 route violations.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 0cc689a
+Every figure below is from the clean-clone CI run of commit 4a8dadd
 (`.ci/run` with an empty HOME on 8 cores, 2026-12-24), its
 build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
@@ -71,8 +64,8 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 | kvco_ratio | <= 1.6 | 1.01659 | 1.02182 | 1.03775 | 1.06133 |  | pass |
 | step_ratio | <= 1.6 | 1.13485 | 1.15217 | 1.11742 | 1.1564 |  | pass |
 | kvco_ratio_stretch | <= 1.35 | 1.01659 | 1.02182 | 1.03775 | 1.06133 |  | not listed |
-| overlap | >= 20 |  |  |  |  |  | fail, pending |
-| model_agreement | <= 1.5 |  |  |  |  |  | fail, pending |
+| overlap | >= 20 | 138.116 | 114.951 | 150.2 | 140.281 |  | pass |
+| model_agreement | <= 1.5 | 0.3998 | 0.3998 | 0.3381 | 0.547 |  | pass |
 | phase_noise_code0 | <= -105 | -122.75 | -118.54 | -120.52 | -124.23 |  | pass |
 | phase_noise_code63 | <= -105 | -116.73 | -114.66 | -114.64 | -117.52 |  | pass |
 | phase_noise_code0_stretch | <= -112 | -122.75 | -118.54 (not judged) | -120.52 (not judged) | -124.23 (not judged) |  | not listed |
@@ -84,13 +77,13 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 | supply_current | <= 10 | 6.81649 |  |  |  |  | pass |
 | function | >= 1.99 and <= 2.01 | 2.00001 | 1.99999 | 2.00001 | 2 |  | pass |
 | function_band_walk | <= 0 | 0 |  |  |  |  | pass |
-| logic_bench | <= 0 |  |  |  |  |  | fail, pending |
-| logic_reset | <= 0 |  |  |  |  |  | fail, pending |
-| logic_setup_slow | >= 0 |  |  |  |  |  | fail, pending |
-| logic_hold_slow | >= 0 |  |  |  |  |  | fail, pending |
-| logic_setup_fast | >= 0 |  |  |  |  |  | fail, pending |
-| logic_hold_fast | >= 0 |  |  |  |  |  | fail, pending |
-| logic_routed | <= 0 |  |  |  |  |  | fail, pending |
+| logic_bench | <= 0 | 0 |  |  |  |  | pass |
+| logic_reset | <= 0 | 0 |  |  |  |  | pass |
+| logic_setup_slow | >= 0 | 7.1826 |  |  |  |  | pass |
+| logic_hold_slow | >= 0 | 0.1602 |  |  |  |  | pass |
+| logic_setup_fast | >= 0 | 7.6695 |  |  |  |  | pass |
+| logic_hold_fast | >= 0 | 0.12 |  |  |  |  | pass |
+| logic_routed | <= 0 | 0 |  |  |  |  | pass |
 | divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 1.99999 | 1.99999 to 2.00001 | pass |
 | divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2.00001 | 1.99999 |  | pass |
 | boundary_step_ratio | <= 1.6 | 1.16526 | 1.27155 | 1.13108 | 1.26164 |  | pass |
@@ -217,48 +210,48 @@ nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
 
 ## CPU time
 
-The clean-clone CI run of commit 0cc689a (`.ci/run` with an empty HOME, 8
-cores, 2026-12-24, nothing else running; `/usr/bin/time` around
-nyatank/cpuwatch.py, green) took **154.3 CPU-minutes** (user 152.9 + system
-1.4, of all its processes) and **24.4 minutes** of wall time, inside the
-budget of 180 CPU-minutes and 30 minutes on 8 cores (design review L6); on a
-two-core machine it would take about 77 minutes, inside CI's 120. The run
-of bb282a5 took 214.3 and 34.2, that of 6f2a644 285.4 and 43.2; what went
-since is in doc/failures.md, items 30 and 34 to 38 (Python that grouped
-noise files pairwise, noise samples that were breakpoints, gear at 5 ps,
-operating points from scratch, phase-noise retries at fast, gear in the
-phase-noise bench, coupling capacitors under 0.1 fF in the solver's
-matrix). Each bench's CPU in the run of 0cc689a, in CPU-seconds, read from
-/proc every half second by nyatank/cpuwatch.py (the tool behind `make cpu`);
-the table below is copied from its output, runs/cpu.md, in the order of the
-sum, with the small benches in one row:
+**Over the budget.** The clean-clone CI run of commit 4a8dadd (`.ci/run`
+with an empty HOME, 8 cores, 2026-12-24, nothing else running;
+`/usr/bin/time` around nyatank/cpuwatch.py, green) took **214.0
+CPU-minutes** (user 211.8 + system 2.2) and **33.5 minutes** of wall time,
+against 180 and 30 (on a two-core machine about 107 minutes, inside CI's
+120). The model bench, new in it, took 1182 CPU-s; every bench that was
+there before read 18 to 36 % more than in the run of 0cc689a on this
+machine with the same decks (pn_code0 2796 against 2062 CPU-s, kvco 1255
+against 992, band_walk 662 against 541), and band_walk, the tail, was
+the only simulation running from 26 minutes into the run to its end. The miss is on signoff/pending (ci_budget).
+Each bench's CPU in that run, in CPU-seconds, read from /proc every half
+second by nyatank/cpuwatch.py (runs/cpu.md, its output):
 
-| bench | tt | slow | fast | slow_cold | sum |
-|---|---|---|---|---|---|
-| pn_code63 (3 VTUNE points) | 523 | 538 | 526 | 581 | 2168 |
-| pn_code0 (3 VTUNE points) | 491 | 495 | 551 | 525 | 2062 |
-| kvco | 248 | 236 | 251 | 257 | 992 |
-| startup (2 VTUNE points) | 164 | 149 | 167 | 184 | 665 |
-| band_walk (tt only) | 541 |  |  |  | 541 |
-| step | 96 | 91 | 101 | 98 | 387 |
-| chain | 90 | 81 | 87 | 93 | 350 |
-| step_boundary | 80 | 77 | 83 | 82 | 322 |
-| held_check | 68 | 71 | 72 | 72 | 283 |
-| divider (and 20 mismatch samples at tt, 201 s) | 9 | 9 | 10 | 10 | 239 |
-| stress | 46 | 44 | 46 | 48 | 185 |
-| held_dc | 42 | 49 | 45 | 45 | 181 |
-| decode_truth | 23 | 22 | 24 | 23 | 92 |
-| current (tt only) | 81 |  |  |  | 81 |
-| tuning_port | 27 | 11 | 25 | 15 | 77 |
-| range | 16 | 16 | 17 | 17 | 67 |
-| divider_low | 10 | 9 | 10 | 10 | 41 |
-| headroom (slow_cold only) |  |  |  | 27 | 27 |
-| varactor_cv, unit_cv, capbank_cv, core_gneg, cpuwatch's own test | | | | | 20 |
-| other (signoff itself, builds, DRC, LVS, extraction, pytest) | | | | | 339 |
+| bench | tt | slow | fast | slow_cold | tt samples | sum |
+|---|---|---|---|---|---|---|
+| band_walk | 662 | 0 | 0 | 0 | 0 | 662 |
+| capbank_cv | 1 | 1 | 1 | 1 | 0 | 5 |
+| chain | 106 | 100 | 104 | 106 | 0 | 416 |
+| core_gneg | 1 | 1 | 1 | 1 | 0 | 2 |
+| cpuwatch_test | 1 | 0 | 0 | 0 | 0 | 1 |
+| current | 94 | 0 | 0 | 0 | 0 | 94 |
+| decode_truth | 24 | 23 | 27 | 28 | 0 | 102 |
+| divider | 13 | 12 | 10 | 11 | 237 | 283 |
+| divider_low | 11 | 11 | 12 | 13 | 0 | 48 |
+| flow | 19 | 0 | 0 | 0 | 0 | 19 |
+| headroom | 0 | 0 | 0 | 40 | 0 | 40 |
+| held_check | 77 | 77 | 81 | 83 | 0 | 317 |
+| held_dc | 50 | 51 | 43 | 48 | 0 | 192 |
+| kvco | 325 | 290 | 321 | 319 | 0 | 1255 |
+| model | 286 | 282 | 316 | 298 | 0 | 1182 |
+| pn_code0 | 709 | 679 | 735 | 672 | 0 | 2796 |
+| pn_code63 | 637 | 597 | 589 | 664 | 0 | 2488 |
+| range | 21 | 22 | 21 | 24 | 0 | 88 |
+| startup | 198 | 187 | 195 | 206 | 0 | 785 |
+| step | 126 | 114 | 134 | 131 | 0 | 505 |
+| step_boundary | 90 | 84 | 101 | 104 | 0 | 378 |
+| stress | 57 | 52 | 58 | 57 | 0 | 223 |
+| tuning_port | 36 | 16 | 33 | 20 | 0 | 105 |
+| unit_cv | 0 | 0 | 0 | 0 | 0 | 0 |
+| varactor_cv | 4 | 4 | 4 | 4 | 0 | 17 |
+| other | 0 | 0 | 0 | 0 | 0 | 642 |
 
-The same job's CPU varies by 10 to 20 % between runs on this machine (kvco:
-1110, 1298 and 1242 CPU-s in three runs of the same deck, before these
-changes). The wall time's tail is band_walk (about 9 minutes, one job),
-which signoff starts in the specification's row order, after the
-phase-noise and start-up rows: 14.4 minutes into this run's sign-off, 21.2
-in the run of bb282a5.
+The run before the model, logic and flow landed (0cc689a, 2026-12-24) took
+154.3 CPU-minutes and 24.4 minutes; that of bb282a5 214.3 and 34.2, that of
+6f2a644 285.4 and 43.2 (doc/failures.md, items 30 and 34 to 38).
