@@ -10,10 +10,10 @@
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
 * parameter in size to allow 125degC").
-* Trapezoidal integration at 8 ps largest steps (`option method=trap` after
-* each reset, which brings back the configuration's gear): f within 0.15 % of
-* a gear run at 2 ps, where gear at 5 ps reads 0.26 % low, for about 25 % less
-* CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
+* Trapezoidal integration at 12 ps largest steps (`option method=trap` after
+* each reset, which brings back the configuration's gear): the figure is a
+* ratio of two frequencies read in one window; at every corner it read 2 at
+* 12 ps as at 8 ps, for two thirds of the time points (doc/failures.md item 44).
 .include ip_harness.spice
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n code=31 code2=32 t_code=35n
@@ -29,6 +29,6 @@ foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7
   altermod xdut.xana.xvar.$v:dsubw vj=0.3357
 end
 option method=trap
-tran 8p 75n
+tran 12p 75n
 wrdata chain.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(divi_p) v(divi_n)
 .endc

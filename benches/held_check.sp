@@ -14,10 +14,12 @@
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
 * parameter in size to allow 125degC"), in both copies.
-* Trapezoidal integration at 8 ps largest steps (`option method=trap` after
-* each reset, which brings back the configuration's gear): f within 0.15 % of
-* a gear run at 2 ps, where gear at 5 ps reads 0.26 % low, for about 25 % less
-* CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
+* Trapezoidal integration at 12 ps largest steps (`option method=trap` after
+* each reset, which brings back the configuration's gear): the figures are
+* differences of frequencies read on one grid. Against 8 ps (kvco, step,
+* step_boundary and held_check at tt and fast, extracted core and bank) f
+* reads about 0.2 % lower, steps and Kvco 0.4 to 0.8 % lower, their max/min
+* within 0.3 %, for two thirds of the time points (doc/failures.md item 44).
 .include ../spice/nyatank.spice
 .include decode_held.spice
 .include ip_codes.spice
@@ -95,7 +97,7 @@ foreach code 0 27 63
     altermod xhld.xvar.$v:dsubw vj=0.3357
   end
   option method=trap
-  tran 8p 15n
+  tran 12p 15n
   wrdata held_code{$code}.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(xhld.tank_p) v(xhld.tank_n)
 end
 .endc

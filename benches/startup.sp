@@ -22,11 +22,11 @@
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
 * parameter in size to allow 125degC"). The operating point with EN low
 * converges at slow_cold with a guess at the tank's nodes (.nodeset).
-* The settled and from-enable runs use trapezoidal integration at 8 ps
+* The settled and from-enable runs use trapezoidal integration at 12 ps
 * largest steps (`option method=trap` after their reset, which brings back
-* the configuration's gear; the noise calibration keeps gear): f within 0.15 % of
-* a gear run at 2 ps, where gear at 5 ps reads 0.26 % low, for about 25 % less
-* CPU (step deck at tt, codes 0 1 62 63; doc/failures.md item 36).
+* the configuration's gear; the noise calibration keeps gear): against 8 ps,
+* every corner, each t90 within 0.3 ns and the slow node's error within
+* 0.01 mV, for two thirds of the time points (doc/failures.md item 44).
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n sig=1u qkick=0 tsn=94.6p
@@ -91,7 +91,7 @@ foreach code 0 63
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
   option method=trap
-  tran 8p 25n
+  tran 12p 25n
   wrdata startup_settled_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.vgt)
   * from enable
   alterparam t_en=2n
@@ -103,7 +103,7 @@ foreach code 0 63
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
   option method=trap
-  tran 8p 60n
+  tran 12p 60n
   wrdata startup_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n) v(xdut.xcore.vgt)
 end
 .endc

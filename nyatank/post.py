@@ -63,43 +63,44 @@ def window(t, *signals, start=None, stop=None):
     return (t[keep],) + tuple(s[keep] for s in signals)
 
 
-KVCO_STEP = 50e-9    # kvco.sp: VTUNE steps from 0.55 to 0.65 V here (500 ps edge). The
-                     # lower window ends here, over 5 tau of the bank's slowest switch node
-                     # (7.9 ns, band_walk) after the kick; read before 15 ns it was 99 and
-                     # 123 ppm low at codes 0 and 63 (tt), which read Kvco 5 and 8 % high;
-                     # before 40 ns it still moved 0.43 % of Kvco in 5 ns at slow, code 63
-KVCO_SETTLE = 25e-9  # the upper window starts this long after the step: 5 tau of the tuning
-                     # port at its slowest corner (tuning_port: pole >= 32.8 MHz, tau <= 4.9 ns)
-KVCO_WINDOW = 10e-9  # each window: at least 20 periods at 2.2 GHz
-KVCO_LATER = (0, 63) # codes whose run goes on for a second, later upper window
-KVCO_EARLIER = 5e-9  # and whose lower window is read again, ending this much earlier
+KVCO_VTUNES = (0.55, 0.65)  # kvco.sp: one run at each, Kvco = (f(0.65) - f(0.55)) / 0.1 V
+KVCO_READ = 25e-9    # both runs read over the 20 periods before this (kvco.sp: within 0.4 % of
+                     # the reading before 50 ns, tt to slow_cold, where before 15 ns it was up
+                     # to 1.1 % high while the bank's switch nodes settle)
+KVCO_LATER = (0, 63) # codes whose runs go on to a second reading
+KVCO_READ_LATER = 35e-9
 
 
-def kvco_reading(t, vd, start, lo_stop=KVCO_STEP):
-    """Kvco (Hz/V) between the 20 periods before lo_stop (at most the step) and the window
-    from `start`."""
-    f_lo = measure.frequency(*window(t, vd, stop=lo_stop))
-    f_hi = measure.frequency(*window(t, vd, start=start, stop=start + KVCO_WINDOW))
-    return measure.kvco(f_hi, f_lo, 0.1)
+def kvco_reading(runs, stop):
+    """Kvco (Hz/V) from the two runs {vtune: (t, vd)}, each read over the 20 periods before stop."""
+    lo, hi = KVCO_VTUNES
+    f = {}
+    for v in KVCO_VTUNES:
+        t, vd = runs[v]
+        if t[-1] < stop - 50e-12:
+            raise measure.MeasureError(f"the run at {v} V ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.0f} ns")
+        f[v] = measure.frequency(*window(t, vd, stop=stop))
+    return measure.kvco(f[hi], f[lo], hi - lo)
 
 
 def bench_kvco():
-    """Kvco at 0.6 V, both VTUNE values in one run (kvco.sp); at codes 0 and 63 also with the
-    upper window 10 ns later and with the lower window 5 ns earlier: the larger difference shows
-    that both windows were settled (design review L5)."""
+    """Kvco at 0.6 V from one run at each VTUNE (kvco.sp); at codes 0 and 63 also read 10 ns
+    later: the difference shows that the reading was settled (design review L5)."""
     values, settle = [], []
     for code in KVCO_CODES:
-        t, vd, cm = tank(f"kvco_code{code}.txt")
-        k = kvco_reading(t, vd, KVCO_STEP + KVCO_SETTLE)
+        runs, cms = {}, []
+        for v in KVCO_VTUNES:
+            t, vd, cm = tank(f"kvco_code{code}_v{v:.2f}.txt")
+            runs[v] = (t, vd)
+            cms.append(float(np.mean(window(t, cm, start=10e-9)[1])))
+        k = kvco_reading(runs, KVCO_READ)
         values.append(k)
         say(f"kvco_mhz_v_code{code}", k / 1e6)
         if code in KVCO_LATER:
-            k2 = kvco_reading(t, vd, KVCO_STEP + KVCO_SETTLE + KVCO_WINDOW)
+            k2 = kvco_reading(runs, KVCO_READ_LATER)
             say(f"kvco_later_mhz_v_code{code}", k2 / 1e6)
-            k3 = kvco_reading(t, vd, KVCO_STEP + KVCO_SETTLE, lo_stop=KVCO_STEP - KVCO_EARLIER)
-            say(f"kvco_earlier_mhz_v_code{code}", k3 / 1e6)
-            settle += [abs(k2 - k) / k * 100, abs(k3 - k) / k * 100]
-        say(f"vcm_v_code{code}", float(np.mean(window(t, cm, start=10e-9)[1])))
+            settle.append(abs(k2 - k) / k * 100)
+        say(f"vcm_v_code{code}", float(np.mean(cms)))
         # span over 0.2 to 1.0 V estimated from the slope at 0.6 V (design review R6)
         say(f"span_est_mhz_code{code}", 0.8 * k / 1e6)
     say("max_over_min", measure.max_over_min(values))
@@ -281,27 +282,35 @@ def bench_chain():
 
 
 WALK_CODES = BOUNDARY_CODES
-WALK_FIRST, WALK_HOLD = 20e-9, 50e-9       # band_walk.sp
+WALK_FIRST, WALK_HOLD = 20e-9, 50e-9       # band_walk.sp: each run's code step, and the hold after it
 WALK_NODES = ("u1_a", "l2_a", "s20_a", "s70_a")
 
 
 def bench_band_walk():
-    data = measure.read_wrdata(os.path.join(folder(), "band_walk.txt"))
-    t = data["time"]
-    vd = column(data, "tank_p") - column(data, "tank_n")
-    freqs = []
-    for i, code in enumerate(WALK_CODES):
-        end = WALK_FIRST + i * WALK_HOLD
-        f = measure.frequency(*window(t, vd, start=end - 11e-9, stop=end))
-        freqs.append(f)
-        say(f"f_mhz_code{code}", f / 1e6)
+    """The fourteen codes 7 8 15 16 ... 55 56 in order, one run a boundary
+    (band_walk.sp): code 8k-1 read over its last 11 ns before the step at 20
+    ns, code 8k over the last 11 ns of its 50 ns hold; the steps counted over
+    the fourteen in order. The switch nodes' time constants at 7 -> 8."""
+    freqs, first = [], None
+    for low in WALK_CODES[::2]:
+        data = measure.read_wrdata(os.path.join(folder(), f"band_walk_code{low}.txt"))
+        t = data["time"]
+        vd = column(data, "tank_p") - column(data, "tank_n")
+        for code, end in ((low, WALK_FIRST), (low + 1, WALK_FIRST + WALK_HOLD)):
+            if t[-1] < end - 50e-12:
+                raise measure.MeasureError(f"band_walk_code{low}.txt ends at {t[-1] * 1e9:.2f} ns, before {end * 1e9:.1f} ns")
+            f = measure.frequency(*window(t, vd, start=end - 11e-9, stop=end))
+            freqs.append(f)
+            say(f"f_mhz_code{code}", f / 1e6)
+        first = first or data
     steps = measure.steps(freqs, allow_nonrising=True)
     say("nonrising_steps", sum(1 for s in steps if s <= 0))
     # switch-node time constants at the 7 -> 8 change (at 20 ns)
+    t = first["time"]
     period = 1 / freqs[0]
     taus = []
     for node in WALK_NODES:
-        tau = settling_tau(t, column(data, node), WALK_FIRST + 0.1e-9, period, WALK_FIRST + WALK_HOLD)
+        tau = settling_tau(t, column(first, node), WALK_FIRST + 0.1e-9, period, WALK_FIRST + WALK_HOLD)
         say(f"tau_{node[:-2]}_ns", tau * 1e9)
         taus.append(tau)
     say("tau_slowest_ns", max(taus) * 1e9)

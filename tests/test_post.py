@@ -70,67 +70,65 @@ def test_unknown_bench_fails():
     assert post.main(["nothing"]) == 2
 
 
+def kvco_files(folder, kv, f_base=2.3e9, late=None):
+    """The two runs of each code (kvco.sp): f(0.55) = f_base + 13 MHz a code, f(0.65) that
+    plus 0.1 V x kv[code]; late = (code, Hz): at that code the 0.65 V run moves by Hz
+    just after the first reading ends and stays there."""
+    for c in post.KVCO_CODES:
+        f_lo = f_base + c * 13e6
+        t_stop = post.KVCO_READ_LATER + 0.1e-9 if c in post.KVCO_LATER else post.KVCO_READ + 0.1e-9
+        tank_file(folder / f"kvco_code{c}_v0.55.txt", f_lo, t_stop=t_stop)
+        f_hi = f_lo + 0.1 * kv[c]
+        if late and late[0] == c:
+            tank_file(folder / f"kvco_code{c}_v0.65.txt", f_hi, t_stop=t_stop, f2=f_hi + late[1],
+                      t_switch=post.KVCO_READ + 0.2e-9)
+        else:
+            tank_file(folder / f"kvco_code{c}_v0.65.txt", f_hi, t_stop=t_stop)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_kvco_known_answer_both_orders(monkeypatch, tmp_path, capsys, order):
     # Kvco = (f(0.65) - f(0.55)) / 0.1 V; code k gets 40 + k/63 * 20 MHz/V (or the reverse)
     kv = {c: 40e6 + (c / 63 if order > 0 else 1 - c / 63) * 20e6 for c in post.KVCO_CODES}
-    for c in post.KVCO_CODES:
-        f_lo = 2.3e9 + c * 13e6
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9, f2=f_lo + 0.1 * kv[c],
-                  t_switch=post.KVCO_STEP + 0.25e-9)
+    kvco_files(tmp_path, kv)
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code == 0
     assert v["max_over_min"] == pytest.approx(60 / 40, rel=1e-3)
     assert v["kvco_mhz_v_code63"] == pytest.approx(kv[63] / 1e6, rel=1e-3)
+    assert v["kvco_mhz_v_code0"] == pytest.approx(kv[0] / 1e6, rel=1e-3)
     assert v["vcm_v_code0"] == pytest.approx(0.7, abs=1e-6)
     assert v["settle_diff_pct"] == pytest.approx(0.0, abs=0.02)
 
 
+def test_kvco_swapped_runs_read_negative(monkeypatch, tmp_path, capsys):
+    # the 0.55 and 0.65 V runs swapped: Kvco reads negative, and the bench gives no figure
+    kvco_files(tmp_path, {c: 40e6 for c in post.KVCO_CODES})
+    for c in post.KVCO_CODES:
+        a, b = tmp_path / f"kvco_code{c}_v0.55.txt", tmp_path / f"kvco_code{c}_v0.65.txt"
+        a.rename(tmp_path / "swap.txt"); b.rename(a); (tmp_path / "swap.txt").rename(b)
+    code, v = run(monkeypatch, tmp_path, capsys, "kvco")
+    assert code != 0 or v["kvco_mhz_v_code0"] < 0
+
+
 @pytest.mark.parametrize("late_code,other", [(0, 63), (63, 0)])
 def test_kvco_unsettled_reading_shows(monkeypatch, tmp_path, capsys, late_code, other):
-    # at one of codes 0 and 63 the frequency still moves by 40 kHz after the first upper window
-    # (1 % of 4 MHz of Kvco x 0.1 V): the later window reads 1 % more Kvco, whichever code it is
-    for c in post.KVCO_CODES:
-        f_lo = 2.3e9 + c * 13e6
-        late = dict(f3=f_lo + 4.04e6, t_switch3=post.KVCO_STEP + post.KVCO_SETTLE + post.KVCO_WINDOW - 0.2e-9) \
-            if c == late_code else {}
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9, f2=f_lo + 4e6,
-                  t_switch=post.KVCO_STEP + 0.25e-9, **late)
+    # at one of codes 0 and 63 the 0.65 V run still moves by 40 kHz just after the first
+    # reading (1 % of 4 MHz of Kvco x 0.1 V): the later reading is 1 % higher there
+    kvco_files(tmp_path, {c: 40e6 for c in post.KVCO_CODES}, late=(late_code, 40e3))
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code == 0
-    assert v["settle_diff_pct"] == pytest.approx(1.0, abs=0.05)
+    assert v["settle_diff_pct"] == pytest.approx(1.0, abs=0.1)
     assert v[f"kvco_later_mhz_v_code{late_code}"] == pytest.approx(40.4, abs=0.02)
     assert v[f"kvco_later_mhz_v_code{other}"] == pytest.approx(40.0, abs=0.02)
 
 
-@pytest.mark.parametrize("early_code,other", [(0, 63), (63, 0)])
-def test_kvco_unsettled_lower_window_shows(monkeypatch, tmp_path, capsys, early_code, other):
-    # at one of codes 0 and 63 the frequency before the step still rises by 100 kHz (2.5 % of
-    # 4 MHz) 10 ns before the step, just before the lower window: read 5 ns earlier, the window
-    # holds part of the rise and reads Kvco higher; the row's figure shows it, whichever code
-    for c in post.KVCO_CODES:
-        f_lo = 2.3e9 + c * 13e6
-        if c == early_code:
-            tank_file(tmp_path / f"kvco_code{c}.txt", f_lo - 100e3, t_stop=post.KVCO_STEP + 60e-9,
-                      f2=f_lo, t_switch=post.KVCO_STEP - 10e-9,
-                      f3=f_lo + 4e6, t_switch3=post.KVCO_STEP + 0.25e-9)
-        else:
-            tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9,
-                      f2=f_lo + 4e6, t_switch=post.KVCO_STEP + 0.25e-9)
+def test_kvco_short_or_missing_run_fails(monkeypatch, tmp_path, capsys):
+    kvco_files(tmp_path, {c: 40e6 for c in post.KVCO_CODES})
+    tank_file(tmp_path / "kvco_code63_v0.65.txt", 3.1e9, t_stop=post.KVCO_READ + 0.1e-9)
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
-    assert code == 0
-    assert v[f"kvco_mhz_v_code{early_code}"] == pytest.approx(40.0, abs=0.02)
-    assert v[f"kvco_earlier_mhz_v_code{early_code}"] > 40.15
-    assert v[f"kvco_earlier_mhz_v_code{other}"] == pytest.approx(40.0, abs=0.02)
-    assert v["settle_diff_pct"] > 0.35
-
-
-def test_kvco_short_run_fails(monkeypatch, tmp_path, capsys):
-    # a run that ends before the later window of code 0 gives no figure
-    for c in post.KVCO_CODES:
-        f_lo = 2.3e9 + c * 13e6
-        tank_file(tmp_path / f"kvco_code{c}.txt", f_lo, t_stop=post.KVCO_STEP + 40e-9 if c == 0 else post.KVCO_STEP + 60e-9,
-                  f2=f_lo + 4e6, t_switch=post.KVCO_STEP + 0.25e-9)
+    assert code != 0 and "max_over_min" not in v
+    kvco_files(tmp_path, {c: 40e6 for c in post.KVCO_CODES})
+    (tmp_path / "kvco_code27_v0.55.txt").unlink()
     code, v = run(monkeypatch, tmp_path, capsys, "kvco")
     assert code != 0 and "max_over_min" not in v
 
@@ -199,33 +197,47 @@ def test_settling_tau_known_answer():
     assert got == pytest.approx(tau, rel=0.1)
 
 
-def band_walk_file(path, tau, falling=None):
-    """14 codes, 20 ns then 50 ns each; frequency rises 13 MHz a code (or falls at index `falling`);
-    four switch nodes step at 20 ns with time constant tau."""
-    t = np.arange(0, post.WALK_FIRST + 13 * post.WALK_HOLD, 10e-12)
-    seg = np.clip(np.floor((t - post.WALK_FIRST) / post.WALK_HOLD) + 1, 0, 13).astype(int)
-    f = 2.38e9 + 13e6 * seg
-    if falling is not None:
-        f = np.where(seg == falling, 2.38e9 + 13e6 * (falling - 2), f)
-    phase = 2 * math.pi * np.cumsum(f) * 10e-12
-    vd = 0.3 * np.sin(phase)
-    step = np.where(t < post.WALK_FIRST, 0.0, 1.2 * (1 - np.exp(-(t - post.WALK_FIRST) / tau)))
-    cols = {"v(xdut.tank_p)": 0.7 + vd, "v(xdut.tank_n)": 0.7 - vd}
-    for node in post.WALK_NODES:
-        cols[f"v(xdut.xcap.{node})"] = step + 0.2 * np.sin(phase)
-    write(path, t, **cols)
+def band_walk_files(folder, tau, falling=None, stop=None):
+    """The seven runs of band_walk.sp: codes 8k-1 (20 ns) then 8k (50 ns); the
+    frequency rises 13 MHz a code over the fourteen in order (or falls at
+    index `falling`); four switch nodes step at 20 ns with time constant tau."""
+    t = np.arange(0, stop or post.WALK_FIRST + post.WALK_HOLD, 10e-12)
+    for k, low in enumerate(post.WALK_CODES[::2]):
+        seg = 2 * k + (t >= post.WALK_FIRST).astype(int)
+        f = 2.38e9 + 13e6 * seg
+        if falling is not None:
+            f = np.where(seg == falling, 2.38e9 + 13e6 * (falling - 2), f)
+        phase = 2 * math.pi * np.cumsum(f) * 10e-12
+        vd = 0.3 * np.sin(phase)
+        step = np.where(t < post.WALK_FIRST, 0.0, 1.2 * (1 - np.exp(-(t - post.WALK_FIRST) / tau)))
+        cols = {"v(xdut.tank_p)": 0.7 + vd, "v(xdut.tank_n)": 0.7 - vd}
+        for node in post.WALK_NODES:
+            cols[f"v(xdut.xcap.{node})"] = step + 0.2 * np.sin(phase)
+        write(folder / f"band_walk_code{low}.txt", t, **cols)
 
 
 def test_band_walk_counts_and_hold(monkeypatch, tmp_path, capsys):
-    band_walk_file(tmp_path / "band_walk.txt", 4e-9)
+    band_walk_files(tmp_path, 4e-9)
     code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
     assert code == 0 and v["nonrising_steps"] == 0
+    assert v["f_mhz_code8"] - v["f_mhz_code7"] == pytest.approx(13, abs=0.5)
+    assert v["f_mhz_code15"] - v["f_mhz_code8"] == pytest.approx(13, abs=0.5)
     assert v["tau_slowest_ns"] == pytest.approx(4.0, rel=0.1)
-    band_walk_file(tmp_path / "band_walk.txt", 4e-9, falling=5)
-    code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
-    assert code == 0 and v["nonrising_steps"] == 1
+    # a fall inside one run (code 24, after 23) and one between runs (code 31, after 24)
+    for falling in (5, 6):
+        band_walk_files(tmp_path, 4e-9, falling=falling)
+        code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
+        assert code == 0 and v["nonrising_steps"] == 1
     # a switch node slower than the hold allows (5 tau + 20 periods > 50 ns) fails the walk
-    band_walk_file(tmp_path / "band_walk.txt", 9e-9)
+    band_walk_files(tmp_path, 9e-9)
+    code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
+    assert code != 0
+    # a run that stopped before the end of its hold fails, as does a missing run
+    band_walk_files(tmp_path, 4e-9, stop=60e-9)
+    code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
+    assert code != 0
+    band_walk_files(tmp_path, 4e-9)
+    (tmp_path / "band_walk_code31.txt").unlink()
     code, v = run(monkeypatch, tmp_path, capsys, "band_walk")
     assert code != 0
 
@@ -234,7 +246,7 @@ def test_typical_known_answer(monkeypatch, tmp_path, capsys):
     for code, f_lo in ((0, 2.30e9), (32, 2.72e9), (63, 3.12e9)):
         # the tuning port still moving 20 ns after the step: a reading before it
         # settles would give 30 MHz/V, the settled one 42
-        tank_file(tmp_path / f"typical_code{code}.txt", f_lo, t_stop=post.KVCO_STEP + 60e-9, f2=f_lo + 3.0e6,
+        tank_file(tmp_path / f"typical_code{code}.txt", f_lo, t_stop=post.TYPICAL_STEP + 35e-9, f2=f_lo + 3.0e6,
                   t_switch=post.TYPICAL_STEP + 0.25e-9, f3=f_lo + 4.2e6,
                   t_switch3=post.TYPICAL_STEP + 20e-9,
                   extra=lambda t, ph: {"i(vdd)": -6.5e-3 + 0 * t})

@@ -466,6 +466,67 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     MAKEFLAGS, MFLAGS and MAKELEVEL unset and -j1; with MAKEFLAGS=-j2 set it
     printed the same five figures as before (52 s).
 
+44. **CI over its budget again, and one bench its tail (design review L6,
+    D8).** Symptom: the clean-clone CI run of 4a8dadd took 214.0
+    CPU-minutes and 33.5 minutes against 180 and 30, and band_walk (662
+    CPU-s, one job, started after every job of the locked rows before it)
+    ran alone for its last seven minutes. A whole `make test` of the tree
+    with the Newton tolerances below alone (2026-12-24, this machine, under
+    nyatank/cpuwatch.py) took 215.3 CPU-minutes and 31.6 minutes: the same
+    decks read 10 to 40 % apart between runs here (held_dc 272 against 192
+    CPU-s, pn_code0 2520 against 2796), and one 15 ns run of the IP took 6.8
+    to 9.4 CPU-s in six runs one at a time, so CPU-seconds alone could not
+    rank the fixes; each fix was counted in Newton iterations or time
+    points, which repeat exactly. (Every run here is on the extracted core
+    and bank with the other blocks schematic.) Causes and fixes:
+    (a) The sg13_hv_svaricap model (the kit's compiled mosvar) is 47 % of
+    the instructions of a transient step of the whole IP, its eight
+    instances more than all 117 MOS devices (callgrind, 2 ns of a held-code
+    run at tt), so CPU goes with Newton iterations and time points, and
+    neither bypass (the same count) nor a smaller device set is open.
+    Newton tolerances reltol 1e-3, abstol 100 pA, vntol 10 uV (were reltol
+    1e-4 and the defaults 1 pA, 1 uV): 5724 against 6338 iterations in 15 ns
+    at code 0, tt (f 1.04 ppm lower), 35350 against 41194 in an injected
+    phase-noise run at code 63, tt; the phase-noise rows at tt as in the
+    run of 4a8dadd to the printed 0.01 dB (-123.09 to -122.75 and -116.91
+    to -116.73 dBc/Hz), Kvco at code 63, tt, 0.5 % lower.
+    (b) Kvco from two runs of each code, one at each VTUNE, each from its
+    own operating point, read over the 20 periods before 25 ns (35 ns at
+    codes 0 and 63 for kvco_settled), where one run of 85 to 95 ns held
+    0.55 V for 50 ns and 0.65 V for 35 to 45 ns (design review P5 asked for
+    one run; L5 allowed two settled runs). The two runs sit on one grid
+    (trapezoidal, largest step taken at nearly every point) and drift
+    together while the bank's switch nodes settle: in 60 ns runs at 8 ps,
+    every corner, codes 0, 27 and 63, Kvco read before 25 ns was within 0.4
+    % of the reading before 50 ns (before 15 ns up to 1.1 % high, fast, code
+    0), and max/min over the eight codes 1.0131, 1.0233, 1.0315, 1.0633 at
+    tt, slow, fast, slow_cold against 1.0138, 1.0210, 1.0337, 1.0654 from
+    one run; kvco_settled 0.03 to 0.23 %. 440 ns of simulation a corner
+    against 710.
+    (c) band_walk as seven runs, one a boundary (8k-1 for 20 ns from a kick,
+    then 8k held 50 ns), where one run walked all fourteen codes and held
+    the in-band codes 8k -> 8k+7 50 ns each between boundaries: 490 ns
+    against 670; the six in-band steps are read between runs. At tt: 0
+    non-rising steps, boundary steps 9.61 to 11.11 MHz, tau of the slowest
+    node 7.86 ns, as in the one-run walk.
+    (d) Trapezoidal integration at 12 ps, in place of 8, in the benches
+    whose figures are differences of frequencies read on one grid, times or
+    ratios: kvco, step, step_boundary, held_check, band_walk, startup and
+    chain (two thirds of the time points; range, divider, divider_low,
+    current and stress, whose figures are absolute, stay at 8 ps). Against 8
+    ps at tt and fast: f about 0.2 % lower, steps and Kvco 0.4 to 0.8 % lower
+    (phase error of the trapezoidal rule, (w h)^2 / 12 of f, three times
+    that on a difference), step max/min 1.1315 against 1.1348 (tt) and
+    1.1142 against 1.1174 (fast), boundary steps 1.165 against 1.1653 and
+    1.132 against 1.1311, held_decode_frequency 0.0064 and 0.0093 % as
+    before, kvco max/min 1.0118 and 1.0313 against 1.0131 and 1.0315 (two
+    runs at 8 ps), kvco_settled 0.19 and 0.33 %; band_walk at tt 0
+    non-rising steps, every step within 0.11 MHz of 8 ps, tau 7.87 ns.
+    Start-up and chain at 12 ps, every corner: startup_code0 41.56 ns at
+    slow (41.34 in the run of 4a8dadd), startup_code63 18.69 (18.61),
+    slow_node_error 2.16 mV (2.16), every t90 within 0.3 ns; the chain's
+    ratio 2 at every corner.
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
