@@ -7,7 +7,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff crossings cpu results walk datasheet logic flow clean
+.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff $(SIGNOFF_RUNS) crossings cpu results walk datasheet logic flow clean
 
 all: test
 
@@ -62,19 +62,25 @@ typical: venv gds extract
 	signoff sim signoff/nyatank.toml typical --corner tt
 
 # The project's tests: pytest and the sign-off run, whole, of every
-# configuration in signoff/, side by side (pytest's single core for its 40 s
-# beside signoff's workers: the whole takes that much less wall time). Only a
-# last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0) means all that
-# failed is on signoff/pending. Either failing fails the target.
-test: venv
-	$(MAKE) --no-print-directory -j2 pytest signoff
+# configuration in signoff/, side by side (pytest's single core for its
+# minute and the drawn blocks' short runs beside nyatank's workers: the whole
+# takes that much less wall time; each target's output is printed whole when
+# it ends). Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0)
+# means all that failed is on signoff/pending. Any failing fails the target.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
+test: venv gds extract
+	$(MAKE) --no-print-directory -j$(words pytest $(SIGNOFF_RUNS)) -Otarget pytest $(SIGNOFF_RUNS)
+	@echo "== signoff/pending (open items, printed in full)"; cat signoff/pending
 
 pytest: venv
 	python -m pytest -q tests
 
-signoff: venv gds extract
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+signoff: $(SIGNOFF_RUNS)
 	@echo "== signoff/pending (open items, printed in full)"; cat signoff/pending
+
+signoff-%: venv gds extract
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 # Each block's shortest bench at the crossings of the specification's ranges
 # (outside CI); writes runs/crossings.md.

@@ -9,7 +9,8 @@
 * two oscillators 0.05 % apart enough to pull them together). Both share the
 * solver's time steps, so the comparison does not see the step scatter of
 * two separate runs (design review P5). Each starts from a kick at 0.6 V and
-* runs 20 ns; nyatank.post prints both frequencies at each code and the
+* runs 18 ns (envelope drift 0.36 to 0.69 % at the slow corners, where 15
+* ns reached 0.93 %; doc/failures.md item 44); nyatank.post prints both frequencies at each code and the
 * largest difference, in percent (project row: at most 0.05 %).
 * After every reset the varactors' well diode gets the kit's fix (vj = 0.3357
 * V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub diode vj
@@ -97,7 +98,7 @@ foreach code 0 27 63
     altermod xhld.xvar.$v:dsubw vj=0.3357
   end
   option method=trap
-  tran 12p 15n
+  tran 12p 18n
   wrdata held_code{$code}.txt v(xdut.xana.tank_p) v(xdut.xana.tank_n) v(xhld.tank_p) v(xhld.tank_n)
 end
 .endc

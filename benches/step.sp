@@ -1,7 +1,8 @@
 * step: frequency step of the whole IP at VTUNE = 0.6 V over the eight codes:
 * f(n+1) - f(n) for n = 0 9 18 27 36 45 54, and f(63) - f(62) for code 63.
-* The code is held (ip_held). One frequency-only run a code (kick, 20 ns,
-* last 20 periods, sustained). After every reset the varactors' well diode
+* The code is held (ip_held). One frequency-only run a code (kick, 18 ns,
+* last 20 periods, sustained: envelope drift 0.36 to 0.69 % at the slow
+* corners, where 15 ns reached 1.12 %; doc/failures.md item 44). After every reset the varactors' well diode
 * gets the kit's fix (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring
 * svaricap nwell-psub diode vj parameter in size to allow 125degC").
 * Trapezoidal integration at 12 ps largest steps (`option method=trap` after
@@ -25,7 +26,7 @@ foreach code 0 1 9 10 18 19 27 28 36 37 45 46 54 55 62 63
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
   option method=trap
-  tran 12p 15n
+  tran 12p 18n
   wrdata step_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end
 .endc

@@ -1,8 +1,9 @@
 * step_boundary: the seven band-boundary steps of the whole IP at VTUNE = 0.6 V,
 * f(8k) - f(8k-1) for k = 1..7, where a step is a small difference of large
 * capacitances (second review of the plan, case 3). The code is held
-* (ip_held). One frequency-only run a code (kick, 20 ns, last 20 periods,
-* sustained). nyatank.post prints the max/min over these steps; a step of
+* (ip_held). One frequency-only run a code (kick, 18 ns, last 20 periods,
+* sustained: envelope drift 0.36 to 0.69 % at the slow corners, where 15 ns
+* reached 1.12 %; doc/failures.md item 44). nyatank.post prints the max/min over these steps; a step of
 * zero or less fails. After every reset the varactors' well diode gets the
 * kit's fix (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap
 * nwell-psub diode vj parameter in size to allow 125degC").
@@ -27,7 +28,7 @@ foreach code 7 8 15 16 23 24 31 32 39 40 47 48 55 56
     altermod xdut.xvar.$v:dsubw vj=0.3357
   end
   option method=trap
-  tran 12p 15n
+  tran 12p 18n
   wrdata bstep_code{$code}.txt v(xdut.tank_p) v(xdut.tank_n)
 end
 .endc

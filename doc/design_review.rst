@@ -4,7 +4,8 @@ Design review: the project's table
 The one table of every finding of the design reviews (design review of the
 plan: R1 to R10 serious, M1 to M7 lesser; the second review of the plan:
 cases 1 to 3; review of the first landing: L1 to L8; review of the proposed
-fixes: P1 to P5), with the failing case, its severity, the fix or the reason
+fixes: P1 to P5; review of the drawn landing: D8, the CI budget, so far),
+with the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its status.
 
 "Row" is a [[spec]] row of ``signoff/nyatank.toml`` or its locked limits,
@@ -287,9 +288,27 @@ project's own reading.
    * - P5
      - Kvco from two runs is within the solver's scatter.
      - medium
-     - Both VTUNE values in one run with the same largest step.
-     - row kvco_settled.
+     - Both VTUNE values in one run with the same largest step (until
+       commit 4397689). Since then two runs of each code, one at each VTUNE,
+       on trapezoidal integration whose largest step is taken at nearly
+       every point, so both runs sit on one grid; read over the 20 periods
+       before 25 ns, both drifting together while the bank settles
+       (doc/failures.md item 44: within 0.4 % of a reading before 50 ns in
+       60 ns runs at every corner; max/min within 0.003 of the one-run
+       bench's).
+     - row kvco_settled (codes 0 and 63 read again 10 ns later, within
+       0.5 %).
      - Done.
+   * - D8
+     - CI at the edge of a two-core machine (218.4 CPU-minutes); band_walk
+       the lone simulation for the run's last eleven minutes.
+     - medium
+     - Newton tolerances reltol 1e-3; Kvco from one run at each VTUNE;
+       band_walk as seven runs, one a boundary (490 ns against 670);
+       trapezoidal integration at 12 ps in the benches whose figures are
+       differences, times or ratios (doc/failures.md item 44).
+     - the clean-clone CI run's CPU and wall time (README, runs/cpu.md).
+     - CI_D8_STATUS
 
 Notes on the cases of the second review of the plan
 ---------------------------------------------------

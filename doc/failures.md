@@ -526,6 +526,24 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     slow (41.34 in the run of 4a8dadd), startup_code63 18.69 (18.61),
     slow_node_error 2.16 mV (2.16), every t90 within 0.3 ns; the chain's
     ratio 2 at every corner.
+    (e) The clean-clone CI run of 4397689 (the tree with (a) to (d)) ended
+    SIGNOFF FAIL: boundary_step_ratio had no figure at slow_cold, the
+    envelope of code 7's 15 ns run drifting 1.12 % over its last 20 periods
+    (limit 1 %). The 15 ns kicked runs had little room at the slow corners
+    at 8 ps too (0.99 % there in a run of the tree with (a) alone; step 0.92
+    %, held_check 0.93 %): the amplitude still settles after the kick. Fix:
+    step, step_boundary and held_check run 18 ns (at 12 ps: 0.36 to 0.69 %
+    at slow and slow_cold; step max/min 1.1507 and 1.1553, boundary steps
+    1.2681 and 1.2608, held_decode_frequency 0.0107 and 0.0166 %). The model
+    bench's 15 ns transistor runs drift up to 0.95 % at slow_cold (same CI
+    run); they stay at 8 ps and 15 ns, since their frequency is the
+    reference that the model is compared with (seen, not changed).
+    (f) `make test` runs the three configurations side by side with pytest
+    (the drawn blocks' runs took about half a minute before nyatank's began).
+    That CI run took 215.5 CPU-minutes and 30.5 minutes (the spec check 1686
+    s, faults 83 s); kvco 685 CPU-s against 1300 in the run of (a) alone,
+    startup 590 against 849, band_walk 485 against 572, while the phase-noise
+    benches, unchanged since (a), read 2874 and 2842 against 2520 and 2608.
 
 ## Layout: capbank
 
