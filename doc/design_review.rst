@@ -235,9 +235,11 @@ project's own reading.
        grounded at both ends, pytest beside the sign-off run.
      - rows held_decode_levels (64-code DC), held_decode_frequency (codes 0,
        27, 63 both ways); the clean-clone CI run's CPU (README).
-     - Done: the clean-clone CI run of 0cc689a took 154.3 CPU-minutes and
+     - Open: the clean-clone CI run of 0cc689a took 154.3 CPU-minutes and
        24.4 minutes on 8 cores, inside the 180 and 30 (214.3 and 34.2 at
-       bb282a5, 285.4 and 43.2 at 6f2a644; README, runs/cpu.md).
+       bb282a5, 285.4 and 43.2 at 6f2a644); with the model, logic and flow
+       added, 214.0 and 33.5 at 4a8dadd, 187.8 and 26.3 at bcd98d8 (D8;
+       README, runs/cpu.md).
    * - L7
      - Two oscillation states at code 63.
      - medium
@@ -308,7 +310,10 @@ project's own reading.
        trapezoidal integration at 12 ps in the benches whose figures are
        differences, times or ratios (doc/failures.md item 44).
      - the clean-clone CI run's CPU and wall time (README, runs/cpu.md).
-     - CI_D8_STATUS
+     - Open for the CPU: the clean-clone CI run of bcd98d8 took 187.8
+       CPU-minutes and 26.3 minutes on 8 cores (214.0 and 33.5 at 4a8dadd);
+       band_walk was the lone simulation for its last 1.5 minutes
+       (signoff/pending, ci_budget).
 
 Notes on the cases of the second review of the plan
 ---------------------------------------------------

@@ -483,7 +483,11 @@ def netlist_source(path):
     text = _read(path, "bench netlist")
     heads = CELL_HEADER.findall(text)
     if not heads:
-        raise DatasheetError(f"{path}: no cell headers ('* NAME')")
+        # a bench that lists no cell simulates only its deck's own kit devices
+        # (unit_cv: one bank element); a netlist without its headers is garbled
+        if any(line.strip() and not line.lstrip().startswith("*") for line in text.splitlines()):
+            raise DatasheetError(f"{path}: no cell headers ('* NAME')")
+        return "schematic"
     extracted = list(dict.fromkeys(n for n, ex in heads if ex))
     others = {n for n, ex in heads if not ex} - set(extracted)
     if not extracted:

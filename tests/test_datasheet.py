@@ -250,6 +250,9 @@ def test_netlist_source(tmp_path):
     p.write_text(".subckt capbank A\n.ends\n")
     with pytest.raises(ds.DatasheetError):
         ds.netlist_source(str(p))
+    # a bench that lists no cell (its deck's own kit devices alone)
+    p.write_text("* The cells of bench unit_cv\n")
+    assert ds.netlist_source(str(p)) == "schematic"
 
 
 def test_bench_conditions_and_ports():

@@ -16,7 +16,8 @@ nyatank/modelbench.py; `make walk` for all 64 codes, runs/walk.md), RTL
 (rtl/nyatank_decode.sv, the decode's logic view; rtl/nyatank_ctrl.sv, the
 code register that a synthesizer instantiates; benches in Icarus,
 nyatank/logic.py) and the stock OpenROAD flow on the control block
-(flow/run.sh). The results table below is from the clean-clone CI run of 4a8dadd; the
+(flow/run.sh); the datasheet is doc/datasheet.md (`make datasheet`, generated
+from a whole sign-off run and runs/walk.md). The results table below is from the clean-clone CI run of bcd98d8; the
 model's rows there are the model against its own transistor runs (both on
 the extracted core and bank, other blocks schematic), the logic rows the RTL
 in Icarus and the routed layout of the stock flow. The full walk at tt is
@@ -40,7 +41,7 @@ model, no failed run).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 4a8dadd
+Every figure below is from the clean-clone CI run of commit bcd98d8
 (`.ci/run` with an empty HOME on 8 cores, 2026-12-24), its
 build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
@@ -60,22 +61,22 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 | row | limit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|
 | range_low | <= 2.4 | 2.28412 | 2.20479 | 2.36699 | 2.20531 |  | pass |
-| range_high | >= 3 | 3.14029 | 3.07479 | 3.20286 | 3.0806 |  | pass |
-| kvco_ratio | <= 1.6 | 1.01659 | 1.02182 | 1.03775 | 1.06133 |  | pass |
-| step_ratio | <= 1.6 | 1.13485 | 1.15217 | 1.11742 | 1.1564 |  | pass |
-| kvco_ratio_stretch | <= 1.35 | 1.01659 | 1.02182 | 1.03775 | 1.06133 |  | not listed |
-| overlap | >= 20 | 138.116 | 114.951 | 150.2 | 140.281 |  | pass |
-| model_agreement | <= 1.5 | 0.3998 | 0.3998 | 0.3381 | 0.547 |  | pass |
-| phase_noise_code0 | <= -105 | -122.75 | -118.54 | -120.52 | -124.23 |  | pass |
-| phase_noise_code63 | <= -105 | -116.73 | -114.66 | -114.64 | -117.52 |  | pass |
-| phase_noise_code0_stretch | <= -112 | -122.75 | -118.54 (not judged) | -120.52 (not judged) | -124.23 (not judged) |  | not listed |
-| phase_noise_code63_stretch | <= -112 | -116.73 | -114.66 (not judged) | -114.64 (not judged) | -117.52 (not judged) |  | not listed |
-| startup_code0 | <= 50 | 19.6953 | 41.3421 | 11.4412 | 26.9297 |  | pass |
-| startup_code63 | <= 50 | 11.0895 | 18.6086 | 6.17297 | 16.0973 |  | pass |
-| divider_duty | >= 47 and <= 53 | 50.0003 | 50.0001 | 50.0007 | 49.9997 | 49.7708 to 50.2905 | pass |
-| divider_duty_mismatch | >= 47 and <= 53 | 50.0003 | 50.0001 | 50.0007 | 49.9997 | 49.7708 to 50.2905 | pass |
-| supply_current | <= 10 | 6.81649 |  |  |  |  | pass |
-| function | >= 1.99 and <= 2.01 | 2.00001 | 1.99999 | 2.00001 | 2 |  | pass |
+| range_high | >= 3 | 3.14027 | 3.07478 | 3.20272 | 3.08057 |  | pass |
+| kvco_ratio | <= 1.6 | 1.01179 | 1.02754 | 1.03131 | 1.0656 |  | pass |
+| step_ratio | <= 1.6 | 1.13282 | 1.15072 | 1.11355 | 1.15532 |  | pass |
+| kvco_ratio_stretch | <= 1.35 | 1.01179 | 1.02754 | 1.03131 | 1.0656 |  | not listed |
+| overlap | >= 20 | 138.222 | 114.985 | 150.224 | 140.284 |  | pass |
+| model_agreement | <= 1.5 | 0.4008 | 0.3966 | 0.3403 | 0.5321 |  | pass |
+| phase_noise_code0 | <= -105 | -122.75 | -118.54 | -120.52 | -124.19 |  | pass |
+| phase_noise_code63 | <= -105 | -116.73 | -114.66 | -114.64 | -117.58 |  | pass |
+| phase_noise_code0_stretch | <= -112 | -122.75 | -118.54 (not judged) | -120.52 (not judged) | -124.19 (not judged) |  | not listed |
+| phase_noise_code63_stretch | <= -112 | -116.73 | -114.66 (not judged) | -114.64 (not judged) | -117.58 (not judged) |  | not listed |
+| startup_code0 | <= 50 | 19.7552 | 41.5624 | 11.4874 | 27.0696 |  | pass |
+| startup_code63 | <= 50 | 11.1515 | 18.686 | 6.25353 | 16.1467 |  | pass |
+| divider_duty | >= 47 and <= 53 | 50.0003 | 50.0002 | 50 | 49.9996 | 49.771 to 50.29 | pass |
+| divider_duty_mismatch | >= 47 and <= 53 | 50.0003 | 50.0002 | 50 | 49.9996 | 49.771 to 50.29 | pass |
+| supply_current | <= 10 | 6.8169 |  |  |  |  | pass |
+| function | >= 1.99 and <= 2.01 | 2 | 2.00001 | 1.99999 | 1.99999 |  | pass |
 | function_band_walk | <= 0 | 0 |  |  |  |  | pass |
 | logic_bench | <= 0 | 0 |  |  |  |  | pass |
 | logic_reset | <= 0 | 0 |  |  |  |  | pass |
@@ -84,20 +85,20 @@ ended SIGNOFF OPEN for nyatank (all that failed is on signoff/pending).
 | logic_setup_fast | >= 0 | 7.6695 |  |  |  |  | pass |
 | logic_hold_fast | >= 0 | 0.12 |  |  |  |  | pass |
 | logic_routed | <= 0 | 0 |  |  |  |  | pass |
-| divider_ratio_top | >= 1.99 and <= 2.01 | 2 | 2 | 2 | 1.99999 | 1.99999 to 2.00001 | pass |
-| divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2.00001 | 1.99999 |  | pass |
-| boundary_step_ratio | <= 1.6 | 1.16526 | 1.27155 | 1.13108 | 1.26164 |  | pass |
+| divider_ratio_top | >= 1.99 and <= 2.01 | 1.99999 | 2 | 2 | 1.99999 | 1.99999 to 2.00001 | pass |
+| divider_ratio_low | >= 1.99 and <= 2.01 | 2 | 2.00001 | 2 | 1.99999 |  | pass |
+| boundary_step_ratio | <= 1.6 | 1.16377 | 1.26807 | 1.12834 | 1.26084 |  | pass |
 | decode_truth | <= 0 | 0 | 0 | 0 | 0 |  | pass |
 | tuning_pole | >= 10 | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
-| tail_headroom | >= 2.45 |  |  |  | 2.83186 |  | pass |
+| tail_headroom | >= 2.45 |  |  |  | 2.8319 |  | pass |
 | device_stress | <= 1.65 | 1.2233 | 1.0986 | 1.3422 | 1.1113 |  | pass |
-| slow_node_error | <= 5 | 1.51557 | 2.16049 | 0.522297 | 1.20068 |  | pass |
-| kvco_settled | <= 0.5 | 0.168646 | 0.152619 | 0.173254 | 0.118518 |  | pass |
+| slow_node_error | <= 5 | 1.55961 | 2.16125 | 0.54439 | 1.23903 |  | pass |
+| kvco_settled | <= 0.5 | 0.193082 | 0.0310512 | 0.33418 | 0.181188 |  | pass |
 | held_decode_levels | <= 0.05 | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
-| held_decode_frequency | <= 0.05 | 0.00638425 | 0.0108733 | 0.00936266 | 0.0165426 |  | pass |
+| held_decode_frequency | <= 0.05 | 0.0064559 | 0.0107227 | 0.00881887 | 0.0165693 |  | pass |
 | unit_off_on | <= 0.2 | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail, pending |
 | unit_on_q | >= 40 | 43.8114 | 27.3875 (not judged) | 60.8293 (not judged) | 33.3043 (not judged) |  | pass |
-| varactor_slope | >= 0.18 | 0.400519 | 0.368502 | 0.432992 | 0.400249 |  | pass |
+| varactor_slope | >= 0.18 | 0.400519 | 0.368502 | 0.432994 | 0.400249 |  | pass |
 
 Phase noise is an ESTIMATE, not a simulated spectrum: white noise through
 the ISFs at the tank and tail nodes (each device's density from .noise at
@@ -108,13 +109,13 @@ worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
 
 | code | white | ISF flicker | pushing flicker | row's figure |
 |---|---|---|---|---|
-| 0 | -125.22 / -125.23 / -125.17 | -129.91 / -130.14 / -129.50 | -127.20 / -127.20 / -126.45 | -123.09 / -123.09 / -122.75 |
-| 63 | -121.53 / -121.53 / -121.44 | -121.89 / -121.95 / -121.93 | -118.49 / -118.75 / -118.52 | -116.74 / -116.91 / -116.73 |
+| 0 | -125.22 / -125.23 / -125.17 | -129.95 / -130.13 / -129.55 | -127.19 / -127.19 / -126.45 | -123.09 / -123.09 / -122.75 |
+| 63 | -121.54 / -121.54 / -121.45 | -122.11 / -122.17 / -122.05 | -118.49 / -118.75 / -118.52 | -116.74 / -116.91 / -116.73 |
 
 Every point has a figure at the first estimate: the phase is read on
 crossings placed on the cubic through four samples, each injection's settle
 is fitted (doc/failures.md, item 30), and the runs are integrated
-trapezoidally at 9.5 and 7.5 ps (item 38); the reading left at most 0.13 of
+trapezoidally at 9.5 and 7.5 ps (item 38); the reading left at most 0.12 of
 its limit in a window and 0.58 of it still to settle after a gap. Other
 figures of that run: the device stress row's worst is 1.342 V at fast (376
 devices); the band walk's slowest switch node settles with tau 7.9 ns (holds
@@ -176,10 +177,12 @@ and bank, other blocks schematic): each code starts from enable (EN edge at
 Here the IP is 38 to 73 ns out of enable, and at codes 32 and 63 the
 frequency still drifts down over the run (at code 63, 3123.4 MHz read 8 ns
 after the step against 3122.9 read 25 ns after it), so these Kvco figures
-are lower than the kvco row's, which the kvco bench reads with both windows
-settled (43.8 to 44.6 MHz/V at tt over its eight codes, VTUNE 0.55 to 0.65 V). Until
-this landing the kvco bench read its lower window before the bank's switch
-nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
+are lower than the kvco row's. The kvco bench reads Kvco from one run at each
+VTUNE (0.55 and 0.65 V), each from its own operating point and read over the
+20 periods before 25 ns (43.7 to 44.2 MHz/V at tt over its eight codes in the
+CI run of bcd98d8; doc/failures.md, items 35 and 44). This table is not from
+that run: the main job was last run on the tree after ce46c2f, before the
+Newton tolerances of item 44.
 
 ## Layout of the project
 
@@ -205,53 +208,31 @@ nodes had settled and printed 46.0 to 48.2 MHz/V (doc/failures.md, item 35).
   includes `signoff/nyatank.limits.toml`, the specification's locked limits.
   `signoff/core.toml` and `signoff/capbank.toml`: the drawn blocks, each with
   DRC, LVS and one row.
-- `doc/`: design notes, design failures (doc/failures.md), the review table
+- `doc/`: the datasheet (doc/datasheet.md and its plots doc/plot_*.png,
+  generated by `make datasheet` from the CI run of bcd98d8 and runs/walk.md),
+  design notes, design failures (doc/failures.md), the review table
   (doc/design_review.rst), layout PNGs. `runs/`: recorded results.
 
 ## CPU time
 
-**Over the budget.** The clean-clone CI run of commit 4a8dadd (`.ci/run`
-with an empty HOME, 8 cores, 2026-12-24, nothing else running;
-`/usr/bin/time` around nyatank/cpuwatch.py, green) took **214.0
-CPU-minutes** (user 211.8 + system 2.2) and **33.5 minutes** of wall time,
-against 180 and 30 (on a two-core machine about 107 minutes, inside CI's
-120). The model bench, new in it, took 1182 CPU-s; every bench that was
-there before read 18 to 36 % more than in the run of 0cc689a on this
-machine with the same decks (pn_code0 2796 against 2062 CPU-s, kvco 1255
-against 992, band_walk 662 against 541), and band_walk, the tail, was
-the only simulation running from 26 minutes into the run to its end. The miss is on signoff/pending (ci_budget).
-Each bench's CPU in that run, in CPU-seconds, read from /proc every half
-second by nyatank/cpuwatch.py (runs/cpu.md, its output):
+**Over the CPU budget, inside the wall-time budget.** The clean-clone CI
+run of bcd98d8 (`.ci/run` with an empty HOME, 8 cores, 2026-12-24, nothing
+else running; `/usr/bin/time` around nyatank/cpuwatch.py; green) took **187.8
+CPU-minutes** (user 185.6 + system 2.1) and **26.3 minutes** of wall time,
+against 180 and 30 (on a two-core machine about 94 minutes, inside CI's
+120). The miss is on signoff/pending (ci_budget). Each bench's CPU in that
+run is in runs/cpu.md (nyatank/cpuwatch.py's output): the phase-noise
+benches 4935 CPU-s of 11068 read, the model 1140, kvco 674, band_walk 372.
 
-| bench | tt | slow | fast | slow_cold | tt samples | sum |
-|---|---|---|---|---|---|---|
-| band_walk | 662 | 0 | 0 | 0 | 0 | 662 |
-| capbank_cv | 1 | 1 | 1 | 1 | 0 | 5 |
-| chain | 106 | 100 | 104 | 106 | 0 | 416 |
-| core_gneg | 1 | 1 | 1 | 1 | 0 | 2 |
-| cpuwatch_test | 1 | 0 | 0 | 0 | 0 | 1 |
-| current | 94 | 0 | 0 | 0 | 0 | 94 |
-| decode_truth | 24 | 23 | 27 | 28 | 0 | 102 |
-| divider | 13 | 12 | 10 | 11 | 237 | 283 |
-| divider_low | 11 | 11 | 12 | 13 | 0 | 48 |
-| flow | 19 | 0 | 0 | 0 | 0 | 19 |
-| headroom | 0 | 0 | 0 | 40 | 0 | 40 |
-| held_check | 77 | 77 | 81 | 83 | 0 | 317 |
-| held_dc | 50 | 51 | 43 | 48 | 0 | 192 |
-| kvco | 325 | 290 | 321 | 319 | 0 | 1255 |
-| model | 286 | 282 | 316 | 298 | 0 | 1182 |
-| pn_code0 | 709 | 679 | 735 | 672 | 0 | 2796 |
-| pn_code63 | 637 | 597 | 589 | 664 | 0 | 2488 |
-| range | 21 | 22 | 21 | 24 | 0 | 88 |
-| startup | 198 | 187 | 195 | 206 | 0 | 785 |
-| step | 126 | 114 | 134 | 131 | 0 | 505 |
-| step_boundary | 90 | 84 | 101 | 104 | 0 | 378 |
-| stress | 57 | 52 | 58 | 57 | 0 | 223 |
-| tuning_port | 36 | 16 | 33 | 20 | 0 | 105 |
-| unit_cv | 0 | 0 | 0 | 0 | 0 | 0 |
-| varactor_cv | 4 | 4 | 4 | 4 | 0 | 17 |
-| other | 0 | 0 | 0 | 0 | 0 | 642 |
-
-The run before the model, logic and flow landed (0cc689a, 2026-12-24) took
-154.3 CPU-minutes and 24.4 minutes; that of bb282a5 214.3 and 34.2, that of
-6f2a644 285.4 and 43.2 (doc/failures.md, items 30 and 34 to 38).
+On this machine the same decks read 10 to 40 % apart in CPU between runs
+(the phase-noise benches 4935 CPU-s in that run, 5716 in the run of 4397689
+an hour before with the same decks; one 15 ns run of the IP 6 to 12 CPU-s
+alone), so the savings of doc/failures.md item 44 were counted in Newton
+iterations and time points: reltol 1e-3 (10 to 15 % fewer iterations
+everywhere); Kvco from one run at each VTUNE (440 ns a corner against 710);
+band_walk as one run a boundary (490 ns against 670; in that run it was the
+lone simulation for its last 1.5 minutes, in the run of 4a8dadd for its
+last seven); trapezoidal integration at 12 ps where the figures are differences,
+times or ratios (two thirds of the time points). Earlier clean-clone runs:
+4a8dadd 214.0 CPU-minutes and 33.5 minutes, 0cc689a 154.3 and 24.4 (before
+the model, logic and flow), bb282a5 214.3 and 34.2, 6f2a644 285.4 and 43.2.

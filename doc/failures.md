@@ -544,6 +544,12 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     s, faults 83 s); kvco 685 CPU-s against 1300 in the run of (a) alone,
     startup 590 against 849, band_walk 485 against 572, while the phase-noise
     benches, unchanged since (a), read 2874 and 2842 against 2520 and 2608.
+    The clean-clone CI run of bcd98d8 (with (e) and (f)) was green: 187.8
+    CPU-minutes and 26.3 minutes (spec check 1475 s, faults 66 s), the
+    phase-noise benches 2482 and 2453 CPU-s, band_walk 372 (the lone
+    simulation for its last 1.5 minutes), every row as before but
+    unit_off_on (pending); the CPU budget is still missed by 4 % (pending,
+    ci_budget).
 
 ## Layout: capbank
 
