@@ -6,6 +6,7 @@ PY      := /usr/bin/python3
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 .PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff $(SIGNOFF_RUNS) crossings cpu results walk datasheet logic flow clean
 
@@ -67,8 +68,6 @@ typical: venv gds extract
 # takes that much less wall time; each target's output is printed whole when
 # it ends). Only a last line SIGNOFF PASS is signed off; SIGNOFF OPEN (exit 0)
 # means all that failed is on signoff/pending. Any failing fails the target.
-SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
-
 test: venv gds extract
 	$(MAKE) --no-print-directory -j$(words pytest $(SIGNOFF_RUNS)) -Otarget pytest $(SIGNOFF_RUNS)
 	@echo "== signoff/pending (open items, printed in full)"; cat signoff/pending
