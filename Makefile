@@ -78,7 +78,7 @@ pytest: venv
 signoff: $(SIGNOFF_RUNS)
 	@echo "== signoff/pending (open items, printed in full)"; cat signoff/pending
 
-signoff-%: venv gds extract
+$(SIGNOFF_RUNS): signoff-%: venv gds extract
 	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 # Each block's shortest bench at the crossings of the specification's ranges

@@ -550,6 +550,12 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     simulation for its last 1.5 minutes), every row as before but
     unit_off_on (pending); the CPU budget is still missed by 4 % (pending,
     ci_budget).
+    (g) Making the per-configuration targets phony (commit b11cc6b) stopped
+    make from applying their pattern rule: a clean-clone `.ci/run` of that
+    commit ran pytest alone, printed the pending list and exited 0 after 89
+    s, with no sign-off run. Fix: a static pattern rule for the listed
+    targets, which make applies to phony targets too (`make -n test` lists
+    the three `signoff run` lines).
 
 ## Layout: capbank
 
