@@ -311,7 +311,8 @@ project's own reading.
        differences, times or ratios (doc/failures.md item 44).
      - the clean-clone CI run's CPU and wall time (README, runs/cpu.md).
      - Open for the CPU: the clean-clone CI run of bcd98d8 took 187.8
-       CPU-minutes and 26.3 minutes on 8 cores (214.0 and 33.5 at 4a8dadd);
+       CPU-minutes and 26.3 minutes on 8 cores, that of 7138091 188.0 and
+       25.8 (214.0 and 33.5 at 4a8dadd);
        band_walk was the lone simulation for its last 1.5 minutes
        (signoff/pending, ci_budget).
 

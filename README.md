@@ -223,6 +223,9 @@ against 180 and 30 (on a two-core machine about 94 minutes, inside CI's
 120). The miss is on signoff/pending (ci_budget). Each bench's CPU in that
 run is in runs/cpu.md (nyatank/cpuwatch.py's output): the phase-noise
 benches 4935 CPU-s of 11068 read, the model 1140, kvco 674, band_walk 372.
+A second clean-clone run, of 7138091 (the same decks, with the Makefile fix
+of doc/failures.md item 44 (g)), was green in 188.0 CPU-minutes and 25.8
+minutes.
 
 On this machine the same decks read 10 to 40 % apart in CPU between runs
 (the phase-noise benches 4935 CPU-s in that run, 5716 in the run of 4397689

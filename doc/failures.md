@@ -555,7 +555,8 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     commit ran pytest alone, printed the pending list and exited 0 after 89
     s, with no sign-off run. Fix: a static pattern rule for the listed
     targets, which make applies to phony targets too (`make -n test` lists
-    the three `signoff run` lines).
+    the three `signoff run` lines); the clean-clone `.ci/run` of 7138091
+    was green in 188.0 CPU-minutes and 25.8 minutes.
 
 ## Layout: capbank
 
