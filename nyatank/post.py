@@ -53,6 +53,12 @@ def bench_range():
     say("f_code63_ghz", freq("range_code63.txt") / 1e9)
 
 
+def reaches(t, stop, what):
+    """Fail unless the run's time points reach stop (within a 50 ps last step)."""
+    if t[-1] < stop - 50e-12:
+        raise measure.MeasureError(f"{what} ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.1f} ns")
+
+
 def window(t, *signals, start=None, stop=None):
     """The samples of t (and signals) with start <= t <= stop."""
     keep = np.ones(len(t), bool)
@@ -77,8 +83,7 @@ def kvco_reading(runs, stop):
     f = {}
     for v in KVCO_VTUNES:
         t, vd = runs[v]
-        if t[-1] < stop - 50e-12:
-            raise measure.MeasureError(f"the run at {v} V ends at {t[-1] * 1e9:.2f} ns, before {stop * 1e9:.0f} ns")
+        reaches(t, stop, f"the run at {v} V")
         f[v] = measure.frequency(*window(t, vd, stop=stop))
     return measure.kvco(f[hi], f[lo], hi - lo)
 
@@ -297,8 +302,7 @@ def bench_band_walk():
         t = data["time"]
         vd = column(data, "tank_p") - column(data, "tank_n")
         for code, end in ((low, WALK_FIRST), (low + 1, WALK_FIRST + WALK_HOLD)):
-            if t[-1] < end - 50e-12:
-                raise measure.MeasureError(f"band_walk_code{low}.txt ends at {t[-1] * 1e9:.2f} ns, before {end * 1e9:.1f} ns")
+            reaches(t, end, f"band_walk_code{low}.txt")
             f = measure.frequency(*window(t, vd, start=end - 11e-9, stop=end))
             freqs.append(f)
             say(f"f_mhz_code{code}", f / 1e6)
