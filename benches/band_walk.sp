@@ -17,7 +17,8 @@
 * parameter in size to allow 125degC").
 * Trapezoidal integration at 12 ps largest steps (`option method=trap` after
 * each reset, which brings back the configuration's gear): the row's figure
-* is the sign of 9.5 to 11 MHz steps; against 8 ps (tt, the same deck) f
+* is the sign of 9.5 to 11 MHz steps; against 8 ps (tt, the same deck;
+* extracted core and bank, other blocks schematic) f
 * reads 0.15 to 0.24 % lower, every step within 0.11 MHz, the slowest
 * switch node's tau 7.87 against 7.86 ns, for two thirds of the time points
 * (doc/failures.md item 44).

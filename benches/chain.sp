@@ -13,7 +13,7 @@
 * Trapezoidal integration at 12 ps largest steps (`option method=trap` after
 * each reset, which brings back the configuration's gear): the figure is a
 * ratio of two frequencies read in one window; at every corner it read 2 at
-* 12 ps as at 8 ps, for two thirds of the time points (doc/failures.md item 44).
+* 12 ps as at 8 ps (extracted core and bank, other blocks schematic), for two thirds of the time points (doc/failures.md item 44).
 .include ip_harness.spice
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n code=31 code2=32 t_code=35n

@@ -5,7 +5,7 @@
 * Both runs of a code sit on the same grid (trapezoidal, 12 ps largest step,
 * taken at nearly every point) and drift together while the bank's switch
 * nodes settle (5 tau of the slowest, 7.9 ns, band_walk): in 60 ns runs at
-* 8 ps, every corner, codes 0, 27 and 63, Kvco read before 25 ns was within 0.4 % of
+* 8 ps (extracted core and bank, other blocks schematic), every corner, codes 0, 27 and 63, Kvco read before 25 ns was within 0.4 % of
 * Kvco read before 50 ns, where before 15 ns it was up to 1.1 % high
 * (doc/failures.md item 44). The code is held (ip_held).
 * At codes 0 and 63 both runs go on to 35 ns and Kvco is read again before

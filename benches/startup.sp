@@ -24,9 +24,10 @@
 * converges at slow_cold with a guess at the tank's nodes (.nodeset).
 * The settled and from-enable runs use trapezoidal integration at 12 ps
 * largest steps (`option method=trap` after their reset, which brings back
-* the configuration's gear; the noise calibration keeps gear): against 8 ps,
-* every corner, each t90 within 0.3 ns and the slow node's error within
-* 0.01 mV, for two thirds of the time points (doc/failures.md item 44).
+* the configuration's gear; the noise calibration keeps gear): against the CI
+* run of 4a8dadd (8 ps, reltol 1e-4; extracted core and bank, other blocks
+* schematic), every corner, each t90 within 0.3 ns and the slow node's error
+* within 0.05 mV, for two thirds of the time points (doc/failures.md item 44).
 .include ip_held.spice
 .include ip_codes.spice
 .param vdd=1.2 t_en=2n sig=1u qkick=0 tsn=94.6p

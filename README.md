@@ -180,7 +180,7 @@ after the step against 3122.9 read 25 ns after it), so these Kvco figures
 are lower than the kvco row's. The kvco bench reads Kvco from one run at each
 VTUNE (0.55 and 0.65 V), each from its own operating point and read over the
 20 periods before 25 ns (43.7 to 44.2 MHz/V at tt over its eight codes in the
-CI run of bcd98d8; doc/failures.md, items 35 and 44). This table is not from
+CI run of bcd98d8, extracted core and bank; doc/failures.md, items 35 and 44). This table is not from
 that run: the main job was last run on the tree after ce46c2f, before the
 Newton tolerances of item 44.
 
