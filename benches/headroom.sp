@@ -27,7 +27,17 @@
 *     freq_ghz    30 periods over their time
 *     amp_drift_pct  change of the differential peak-to-peak from the first
 *                 to the second half of the window (steady: near 0)
-* A measure that fails voids the run (no stale value is printed).
+*     gate_ratio  peak-to-peak of the NMOS gates' difference (GN2 - GN1, each
+*                 coupled from the other side's tank node) over that of the
+*                 tank's (TP - TN), second half of the window: the share of
+*                 the tank's swing that the coupling caps bring to the gates
+*                 (design review D2; project row gate_swing_ratio, at least
+*                 0.8 at slow_cold)
+* A measure that fails voids the run (no stale value is printed), and so does
+* an oscillation under 0.2 V peak or with over 1 % of drift in the window:
+* with no oscillation the crossings of the tank's noise gave figures of a
+* dead core (a patched copy with a twelfth of the core's bias: 3 uV, and a
+* gate ratio of 2.3).
 * The varactors' well diode gets the kit's fix before the first analysis
 * (vj = 0.3357 V on dsubw; IHP Open PDK change "Bring svaricap nwell-psub
 * diode vj parameter in size to allow 125degC").
@@ -154,10 +164,10 @@ RVOFF5 SLO VOFF5 1k
 RVOFF6 SLO VOFF6 1k
 RVOFF7 SLO VOFF7 1k
 
-* a copy of the core's VBN resistor XRB (rppd 0.5/4.5 um) carrying 100 uA: its
+* a copy of the core's VBN resistor XRB (rppd 0.5/5.4 um) carrying 100 uA: its
 * resistance at the corner
 IRB 0 RBX 100u
-XRBC RBX 0 0 rppd w=0.5u l=4.5u
+XRBC RBX 0 0 rppd w=0.5u l=5.4u
 * kick: the tank starts 0.6 V differential; the divider's latches get a defined start (M1)
 .ic v(tp)=0.9 v(tn)=0.3 v(dqp)={vdd} v(dqn)={vdd-0.4}
 
@@ -188,6 +198,7 @@ tran 5p 60n
 let vcmw = (v(tp) + v(tn))/2
 let vdw = v(tp) - v(tn)
 let vgw = (v(xcore.gn1) + v(xcore.gn2))/2 - v(xcore.tail)
+let vgd = v(xcore.gn2) - v(xcore.gn1)
 let vtw = v(xcore.tail)
 let rxrb = v(rbx)/100u
 let itw = (-i(vddc) - (v(vdd) - v(xcore.vbn))/rxrb)*1e3
@@ -206,6 +217,7 @@ if ok
   let itl = -1
   let pp1 = -1
   let pp2 = -1
+  let ppg = -1
   let vddm = -1
   meas tran vcm avg vcmw from=$&ta to=$&tb >> meas.log
   meas tran vgs avg vgw from=$&ta to=$&tb >> meas.log
@@ -214,13 +226,20 @@ if ok
   meas tran vddm avg v(vdd) from=$&ta to=$&tb >> meas.log
   meas tran pp1 pp vdw from=$&ta to=$&tm >> meas.log
   meas tran pp2 pp vdw from=$&tm to=$&tb >> meas.log
-  let ok = (vcm gt 0) and (vgs gt 0) and (vds gt 0) and (itl gt 0) and (pp1 gt 0) and (pp2 gt 0) and (vddm gt 0)
+  meas tran ppg pp vgd from=$&tm to=$&tb >> meas.log
+  let ok = (vcm gt 0) and (vgs gt 0) and (vds gt 0) and (itl gt 0) and (pp1 gt 0) and (pp2 gt 0) and (ppg gt 0) and (vddm gt 0)
+end
+* a steady oscillation (architecture section 4): at least 0.2 V peak, the
+* peak-to-peak within 1 % between the window's halves; else no figure
+if ok
+  let ok = (pp2 ge 0.4) and (abs(pp2 - pp1) le 0.01*pp1)
 end
 if ok
   let vsg = vddm - vcm
   let amp = pp2/2
   let fr = 30/(tb - ta)/1e9
   let drift = 100*(pp2 - pp1)/pp1
+  let gr = ppg/pp2
   echo "vsg_p_v = $&vsg"
   echo "vgs_n_v = $&vgs"
   echo "vds_tail_v = $&vds"
@@ -229,8 +248,9 @@ if ok
   echo "amp_v = $&amp"
   echo "freq_ghz = $&fr"
   echo "amp_drift_pct = $&drift"
+  echo "gate_ratio = $&gr"
 else
-  echo "headroom: no steady oscillation measured (a zero crossing or an average failed)"
+  echo "headroom: no steady oscillation measured (a zero crossing or an average failed, under 0.2 V peak, or over 1 % of drift)"
   let void = measure_failed_no_figure
 end
 .endc

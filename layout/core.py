@@ -17,10 +17,12 @@ Floorplan (x = 0 is the axis of the tank's mirror symmetry; TP left, TN right):
   nrow       NMOS pair XN1/XN2, ABBA with dummies, TAIL rail below, gate
              lines GN2/GN1 above; XC2 and XRG2 (the TP side) on the left, XC1
              and XRG1 on the right, each bottom plate (Metal5) on its gate line
-  trow       tail mirror: XMT (6 units) interdigitated with the diode XMD and
-             the VBN leg XMB, T D T B T D T B T D T with dummies, VSS rail
-  mrow       replica XMR under XMD, pre-charge switch XSR and its dummy XSD,
-             the local inverters and pull-downs; XRB and XCB
+  trow       the mirror row, every finger 5 um: the tail XMT (6 units), the
+             replica XMR and the diode XMD (2 units each), T R T D T B T D T R T
+             with dummies, the VBN leg XMB in the middle; VSS rail; a VSS line
+             between the TAIL and IREF buses
+  mrow       pre-charge switch XSR and its dummy XSD, the local inverters and
+             pull-downs; XRB and XCB
   bottom     the filter: XCF (8 pF cap_cmim) and XRF (rhigh, 3 stripes) beside it;
              MIM top plates reach their nets through TopMetal1 tabs (XCF, XCB)
              or TopMetal2 (XC1, XC2, under the ports)
@@ -365,11 +367,14 @@ def build(d):
     pus = units_in_row(P, pspec)
     px0, px1 = pus["Dl"].x, pus["Dr"].right
     P.rect("M1", px0 - 600, -1500, px1 + 600, -250)            # VDD rail (3.5 mA), doubled in Metal2
-    P.stack(px0 - 600, -1500, px1 + 600, -700, "M1", "M2")     # kept 1 um from the TP bus
+    P.stack(px0 - 600, -1500, px1 + 600, -700, "M1", "M2")     # kept 1 um from the TN bus
     P.tap("n", px0 - 400, px1 + 400)                         # n-tap under it
     P.rect("NW", px0 - 1000, -1000, px1 + 1000, 5700)
     P.rect("PSD", px0 - 180, -300, px1 + 180, 5300)           # one pSD over the units (pSD.b)
-    P_TP, P_TN = (300, 2300), (2700, 4700)
+    # TN's bus next to the VDD rail, TP's next to the gate straps; the NMOS row has TN next
+    # to its TAIL rail too: so each tank net lies beside a rail in one row and beside the
+    # gates in the other (extracted: TP 65.5, TN 65.4 fF of wiring)
+    P_TN, P_TP = (300, 2300), (2700, 4700)
     P.rect("M2", px0 - 1600, P_TP[0], px1, P_TP[1])           # TP bus, out to the left
     P.rect("M2", px0, P_TN[0], px1 + 1600, P_TN[1])           # TN bus, out to the right
     for u in pus.values():
@@ -397,7 +402,7 @@ def build(d):
     nus = units_in_row(N, nspec)
     nx0, nx1 = nus["Dl"].x, nus["Dr"].right
     N.rect("M1", nx0, -800, nx1, -250)                        # TAIL rail
-    N_TP, N_TN = (2700, 4700), (300, 2300)   # the other order than prow's: TP and TN see VDD and TAIL alike
+    N_TP, N_TN = (2700, 4700), (300, 2300)   # TN beside the TAIL rail, TP beside the gate lines (as in prow)
     N.rect("M2", nx0, N_TP[0], nx1, N_TP[1])
     N.rect("M2", nx0, N_TN[0], nx1, N_TN[1])
     GN2_Y, GN1_Y = (5180, 5470), (5800, 6090)
@@ -415,7 +420,8 @@ def build(d):
             N.rect("M1", c - 145, 5470, c + 145, GN1_Y[1])
             N.stack(c - 145, GN1_Y[0], c + 145, GN1_Y[1], "M1", "M2")
     # gate lines, each as long as the other: GN2 from XRG2 (left) to past B2, GN1 from past A1 to XRG1
-    XRG_X = 38400          # the gate resistors' inner edge, |x|
+    CW = 24000             # the coupling caps' side (XC1, XC2: 24 x 24 um)
+    XRG_X = 22400 + CW + 2000   # the gate resistors' inner edge, |x|: 2 um outside the caps
     d.rect("M2", -XRG_X - 500, GN2_Y[0], nus["A2"].right, GN2_Y[1])
     d.rect("M2", -nus["A2"].right, GN1_Y[0], XRG_X + 500, GN1_Y[1])
     # tank verticals (Metal3) between the pairs' drain buses
@@ -428,24 +434,34 @@ def build(d):
         d.stack(c - 300, nb[0], c + 300, nb[1], "M2", "M3", draw=["M3"])
         d.stack(c - 300, P.Y(pb[1]), c + 300, P.Y(pb[0]), "M2", "M3", draw=["M3"])
 
-    # ---------------- tail mirror (trow): T D T B T D T B T D T, tops aligned ----------------
-    tu, tdi, tbu, tdm = Mos("nmos", 35000, 500, 7), Mos("nmos", 2000, 500, 1), Mos("nmos", 3000, 500, 1), Mos("nmos", 10000, 500, 2)
+    # ---------------- tail mirror (trow): every finger 5 um, tops aligned ----------------
+    # T R T D T B T D T R T with dummies: the tail XMT (6 units of 7 fingers), the replica XMR
+    # (2 of 6) and the mirror diode XMD (2 of 3) interleaved, each centred on x = 0; the VBN
+    # leg XMB (1 finger) in the middle.
+    tu, tre, tdi, tbu, tdm = (Mos("nmos", 35000, 500, 7), Mos("nmos", 30000, 500, 6), Mos("nmos", 15000, 500, 3),
+                              Mos("nmos", 5000, 500, 1), Mos("nmos", 10000, 500, 2))
     T = Row(d, 0, -7000)
     T_ = ("VSS", "TAIL", "VGT")
     D_ = ("VSS", "IREF", "IREF")
+    R_ = ("VSS", "IPRE", "IPRE")
     B_ = ("VSS", "VBN", "VGT")
-    tspec = [("Dl", tdm, "VSS", "VSS", "VSS", False), ("T1", tu, *T_, False), ("D1", tdi, *D_, False),
-             ("T2", tu, *T_, False), ("B1", tbu, *B_, False), ("T3", tu, *T_, False), ("D2", tdi, *D_, False),
-             ("T4", tu, *T_, True), ("B2", tbu, *B_, True), ("T5", tu, *T_, True), ("D3", tdi, *D_, True),
+    tspec = [("Dl", tdm, "VSS", "VSS", "VSS", False), ("T1", tu, *T_, False), ("R1", tre, *R_, False),
+             ("T2", tu, *T_, False), ("D1", tdi, *D_, False), ("T3", tu, *T_, False), ("B1", tbu, *B_, False),
+             ("T4", tu, *T_, True), ("D2", tdi, *D_, True), ("T5", tu, *T_, True), ("R2", tre, *R_, True),
              ("T6", tu, *T_, True), ("Dr", tdm, "VSS", "VSS", "VSS", False)]
     tus = units_in_row(T, tspec, y_top=5000)
     tx0, tx1 = tus["Dl"].x, tus["Dr"].right
     T.rect("M1", tx0 - 600, -800, tx1 + 600, -250)            # VSS rail
     T.stack(tx0 - 600, -800, tx1 + 600, -250, "M1", "M2")       # doubled in Metal2 (Metal3 crosses it)
     T.tap("p", tx0 - 400, tx1 + 400)
-    T_TAIL, T_IREF, T_VBN, T_VGT = (200, 2700), (3000, 3600), (3900, 4800), (5180, 5470)
+    # buses: a VSS line between TAIL and IREF keeps the tail's 2f0 off the diode node
+    T_TAIL, T_SH, T_IREF, T_IPRE, T_VBN, T_VGT = (200, 1900), (2200, 2500), (2800, 3300), (3600, 4100), (4400, 4800), (5180, 5470)
     T.rect("M2", tx0, T_TAIL[0], tx1, T_TAIL[1])
+    T.rect("M2", tx0 - 600, T_SH[0], tx1 + 600, T_SH[1])
+    for xe in (tx0 - 600, tx1 + 300):                          # the VSS line down to the rail at both ends
+        T.rect("M2", xe, -800, xe + 300, T_SH[1])
     T.rect("M2", tx0, T_IREF[0], tx1, T_IREF[1])
+    T.rect("M2", tx0, T_IPRE[0], tx1, T_IPRE[1])
     T.rect("M2", tx0, T_VBN[0], tx1, T_VBN[1])
     T.rect("M2", tx0, T_VGT[0], tx1, T_VGT[1])
     for u in tus.values():
@@ -453,13 +469,13 @@ def build(d):
         if u.name[0] == "D" and u.name[1] in "lr":
             T.strap(u, merge_strips={"VSS"})
             continue
-        if u.G == "IREF":
-            T.strap(u, merge_strips={"IREF"})
+        if u.G in ("IREF", "IPRE"):
+            T.strap(u, merge_strips={u.G})
         else:
             T.strap(u)
             c = snap((u.strap_x()[0] + u.strap_x()[1]) / 2)
             T.stack(c - 300, T_VGT[0], c + 300, T_VGT[1], "M1", "M2")
-        T.to_bus(u, u.D, *{"TAIL": T_TAIL, "IREF": T_IREF, "VBN": T_VBN}[u.D])
+        T.to_bus(u, u.D, *{"TAIL": T_TAIL, "IREF": T_IREF, "IPRE": T_IPRE, "VBN": T_VBN}[u.D])
     # TAIL up to the NMOS pair's rail, in Metal3
     for c in (-6000, -3000, 3000, 6000):
         d.rect("M3", c - 300, T.Y(T_TAIL[0]), c + 300, -250)
@@ -467,47 +483,47 @@ def build(d):
         d.stack(c - 300, -800, c + 300, -250, "M1", "M3")
 
     # ---------------- tank side: coupling caps, gate resistors, ports ----------------
-    cc = Passive("cmim", w="14u", l="14u")
-    rg = Passive("rppd", w="0.5u", l="20u", b=0)
+    cc = Passive("cmim", w=um(CW), l=um(CW))
+    rg = Passive("rppd", w="0.5u", l="7.5u", b=0)
     CAP_X0, CAP_Y0 = 22400, -900        # XC1's MIM from x = 22400 (XC2 mirrored), y from -900
     for side, cap, gn, gny, tank in ((-1, "XC2", "GN2", GN2_Y, "TP"), (1, "XC1", "GN1", GN1_Y, "TN")):
-        x_mim = CAP_X0 if side > 0 else -CAP_X0 - 14000
+        x_mim = CAP_X0 if side > 0 else -CAP_X0 - CW
         d.place(d.cells[cc.name], x_mim, CAP_Y0)
         # the bottom plate (Metal5) reaches the gate line through a tab toward the pair
-        inner = x_mim - 600 if side > 0 else x_mim + 14600
+        inner = x_mim - 600 if side > 0 else x_mim + CW + 600
         tab0, tab1 = (inner - 1000, inner) if side > 0 else (inner, inner + 1000)
         d.rect("M5", tab0, gny[0] - 200, tab1, gny[1] + 200)
         d.stack(tab0 + 100 if side > 0 else tab1 - 700, gny[0], tab0 + 700 if side > 0 else tab1 - 100, gny[1], "M2", "M5")
         # gate resistor, vertical, its upper head on the gate line
         xr = XRG_X if side > 0 else -XRG_X - 500
-        yr = gny[0] - 20130
+        yr = gny[0] + 20 - heads(d, rg.name)[1][1]     # its upper head inside the gate line
         d.place(d.cells[rg.name], xr, yr)
         d.stack(xr + 20, gny[0], xr + 480, gny[1], "M1", "M2")
     # ports: each tank bus climbs to TopMetal2, which also lands on its coupling cap's top plate
-    TOP = 14600
+    TOP = CAP_Y0 + CW + 1500
     for side, net in ((-1, "TP"), (1, "TN")):
         bus = P_TP if net == "TP" else P_TN
         xs = (px0 - 1600, px0 + 800) if side < 0 else (px1 - 800, px1 + 1600)
         d.stack(xs[0], P.Y(bus[1]), xs[1], P.Y(bus[0]), "M2", "TM2")
-        x_mim = CAP_X0 if side > 0 else -CAP_X0 - 14000
-        pad = (x_mim - 600, xs[1]) if side < 0 else (xs[0], x_mim + 14600)
+        x_mim = CAP_X0 if side > 0 else -CAP_X0 - CW
+        pad = (x_mim - 600, xs[1]) if side < 0 else (xs[0], x_mim + CW + 600)
         d.rect("TM2", pad[0], 8500, pad[1], TOP)
-        d.vias("TV2", x_mim + 570, 8500 + 500, x_mim + 14000 - 570, CAP_Y0 + 14000 - 570, 900, 1060)
+        d.vias("TV2", x_mim + 570, 8500 + 500, x_mim + CW - 570, CAP_Y0 + CW - 570, 900, 1060)
         d.label("TM2", net, (pad[0] + pad[1]) // 2, TOP - 1500)
 
     # ---------------- misc row (mrow): pre-charge, replica, inverters, pull-downs ----------------
-    mmr, msr, msd = Mos("nmos", 60000, 500, 30), Mos("nmos", 40000, 300, 8), Mos("nmos", 20000, 300, 4)
+    msr, msd = Mos("nmos", 40000, 300, 8), Mos("nmos", 20000, 300, 4)
     n2, n05 = Mos("nmos", 2000, 130, 1), Mos("nmos", 500, 130, 1)
     p4, p1 = Mos("pmos", 4000, 130, 1), Mos("pmos", 1000, 130, 1)
     M = Row(d, 0, -17000)
     mspec = [("XIPP", p4, "VDD", "PREN", "PRE"), ("XIP", p1, "VDD", "ENB", "EN"), ("XINP", n2, "VSS", "PREN", "PRE"),
              ("XIN", n05, "VSS", "ENB", "EN"), ("XPD", n2, "VSS", "IREF", "ENB"), ("XPG", n2, "VSS", "VGT", "ENB"),
-             ("XSD", msd, "VGT", "VGT", "PREN"), ("XSR", msr, "VGT", "IPRE", "PRE"), ("XMR", mmr, "VSS", "IPRE", "IPRE")]
-    x = -snap(mmr.width / 2 - 2)
+             ("XSD", msd, "VGT", "VGT", "PREN"), ("XSR", msr, "VGT", "IPRE", "PRE")]
+    M_RIGHT = 13350          # the row's VSS rail reaches here (the risers at x = +-10 um land on it)
+    x = -M_RIGHT
     mus = {}
     for name, mos, S, D, G in reversed(mspec):
-        if name != "XMR":
-            x -= mos.width + (2000 if name == "XIP" else GAP)
+        x -= mos.width + (2000 if name == "XIP" else GAP)
         mus[name] = M.add(Unit(mos, x, 5000 - mos.fw, S, D, G, False, name))
     mu = lambda n: mus[n]
     # rails and ties: VDD under the two PMOS (in their NWell), VSS under the rest
@@ -516,13 +532,18 @@ def build(d):
     M.tap("n", vx0 - 400, vx1 + 400)
     M.rect("NW", vx0 - 1000, -1000, vx1 + 700, 5700)
     M.rect("PSD", vx0 - 180, 5000 - p4.fw - 300, vx1 + 180, 5300)
-    sx0, sx1 = mu("XINP").x, mu("XMR").right
+    sx0, sx1 = mu("XINP").x, M_RIGHT
     M.rect("M1", sx0 - 600, -800, sx1 + 600, -250)
     M.stack(sx0 - 600, -800, sx1 + 600, -250, "M1", "M2")
     M.tap("p", sx0 - 400, sx1 + 400)
     M_VGT, M_IPRE = (300, 2700), (3100, 3800)
     M.rect("M2", mu("XSD").x, M_VGT[0], mu("XSR").right, M_VGT[1])
-    M.rect("M2", mu("XSR").x, M_IPRE[0], mu("XMR").right, M_IPRE[1])
+    M.rect("M2", mu("XSR").x, M_IPRE[0], mu("XSR").right, M_IPRE[1])
+    # IPRE up to the tail row's bus (the replica XMR), in Metal3
+    c_ipre = mu("XSR").x + 400
+    d.rect("M3", c_ipre - 300, M.Y(M_IPRE[0]), c_ipre + 300, T.Y(T_IPRE[1]))
+    d.stack(c_ipre - 300, M.Y(M_IPRE[0]), c_ipre + 300, M.Y(M_IPRE[1]), "M2", "M3", draw=["M3"])
+    d.stack(c_ipre - 300, T.Y(T_IPRE[0]), c_ipre + 300, T.Y(T_IPRE[1]), "M2", "M3", draw=["M3"])
     L = {"PRE": (5800, 6090), "PREN": (6420, 6710), "ENB": (7040, 7330), "EN": (7660, 7950)}
     EDGE = -40000
     M.rect("M2", EDGE, L["PRE"][0], snap((mu("XSR").strap_x()[0] + mu("XSR").strap_x()[1]) / 2) + 300, L["PRE"][1])
@@ -531,16 +552,15 @@ def build(d):
     M.rect("M2", EDGE, L["EN"][0], mu("XIN").right, L["EN"][1])
     for u in mus.values():
         M.to_rail(u, "VDD" if u.mos.kind == "pmos" else "VSS", -250)
-        M.strap(u, merge_strips={"IPRE"} if u.name == "XMR" else ())
+        M.strap(u)
         if u.name in ("XSD", "XSR"):
             M.to_bus(u, "VGT", *M_VGT)
-        if u.name in ("XSR", "XMR"):
+        if u.name == "XSR":
             M.to_bus(u, "IPRE", *M_IPRE)
-        if u.name != "XMR":      # gate: a Metal1 stub up from the strap to its line
-            c = snap((u.strap_x()[0] + u.strap_x()[1]) / 2)
-            ly = L[u.G]
-            M.rect("M1", c - 145, u.top + 470, c + 145, ly[1])
-            M.stack(c - 145, ly[0], c + 145, ly[1], "M1", "M2")
+        c = snap((u.strap_x()[0] + u.strap_x()[1]) / 2)     # gate: a Metal1 stub up from the strap to its line
+        ly = L[u.G]
+        M.rect("M1", c - 145, u.top + 470, c + 145, ly[1])
+        M.stack(c - 145, ly[0], c + 145, ly[1], "M1", "M2")
         if u.name in ("XIPP", "XIP", "XINP", "XIN"):   # drain: Metal3 up to its line
             a, b = u.mos.strip(1)
             c = u.x + (a + b) // 2
@@ -567,9 +587,9 @@ def build(d):
         d.stack(c - 300, T.Y(-800), c + 300, T.Y(-250), "M2", "M3", draw=["M3"])
 
     # ---------------- bias leg: XRB, XCB; the bus extensions ----------------
-    rb = Passive("rppd", w="0.5u", l="4.5u", b=0)
+    rb = Passive("rppd", w="0.5u", l="5.4u", b=0)
     cb = Passive("cmim", w="20u", l="20u")
-    XRB_X, XRB_Y = 14500, -14000
+    XRB_X, XRB_Y = 14500, -14900     # its upper head at y = -9.37 um
     d.place(d.cells[rb.name], XRB_X, XRB_Y)
     XCB_X, XCB_Y = 16600, -30000
     d.place(d.cells[cb.name], XCB_X, XCB_Y)
@@ -580,13 +600,13 @@ def build(d):
     d.rect("M2", tx1, T.Y(T_VBN[0]), XRG_X + 500, T.Y(T_VBN[1]))
     for side, gny in ((-1, GN2_Y), (1, GN1_Y)):
         xr = XRG_X if side > 0 else -XRG_X - 500
-        yr = gny[0] - 20130
-        d.stack(xr + 20, yr - 430, xr + 480, yr - 130, "M1", "M3")
-        d.rect("M3", xr, yr - 430, xr + 500, T.Y(T_VBN[1]))
-        d.stack(xr, T.Y(T_VBN[0]), xr + 500, T.Y(T_VBN[1]), "M2", "M3", draw=["M3"])
+        yr = gny[0] + 20 - heads(d, rg.name)[1][1]     # its upper head inside the gate line
+        d.stack(xr + 20, yr - 430, xr + 480, yr - 130, "M1", "M2")     # lower head (VBN): Metal2 to the VBN bus
+        d.rect("M2", xr, min(yr - 430, T.Y(T_VBN[0])), xr + 500, max(yr - 130, T.Y(T_VBN[1])))
     # XRB: VBN at its upper head, VDD at its lower
-    d.stack(XRB_X + 20, XRB_Y + 4630, XRB_X + 480, XRB_Y + 4930, "M1", "M3")
-    d.rect("M3", XRB_X - 50, XRB_Y + 4630, XRB_X + 550, T.Y(T_VBN[1]))
+    rb_lo, rb_hi = heads(d, rb.name)
+    d.stack(XRB_X + 20, XRB_Y + rb_hi[1] - 20, XRB_X + 480, XRB_Y + rb_hi[3] + 20, "M1", "M3")
+    d.rect("M3", XRB_X - 50, XRB_Y + rb_hi[1] - 20, XRB_X + 550, T.Y(T_VBN[1]))
     d.stack(XRB_X - 50, T.Y(T_VBN[0]), XRB_X + 550, T.Y(T_VBN[1]), "M2", "M3", draw=["M3"])
     # XCB's top plate (VBN): a TopMetal1 tab up, down to Metal3, up to the VBN bus
     d.rect("TM1", XCB_X + 400, XCB_Y + 19000, XCB_X + 2400, -7100)
@@ -632,7 +652,7 @@ def build(d):
     d.rect("M4", vx0 - 600, M.Y(-800), 500, M.Y(-250))
     d.stack(vx0 - 600, M.Y(-800), vx1 + 600, M.Y(-250), "M1", "M4")
     d.rect("M4", -500, XRB_Y - 600, XRB_X + 500, XRB_Y)
-    d.stack(XRB_X + 20, XRB_Y - 430, XRB_X + 480, XRB_Y - 130, "M1", "M4")
+    d.stack(XRB_X + 20, XRB_Y + rb_lo[1] - 20, XRB_X + 480, XRB_Y + rb_lo[3] + 20, "M1", "M4")
 
     # ---------------- port labels ----------------
     d.label("M1", "VDD", 0, P.Y(-1100))
@@ -640,7 +660,7 @@ def build(d):
     d.label("M2", "IREF", EDGE + 300, T.Y((T_IREF[0] + T_IREF[1]) // 2))
     d.label("M2", "PRE", EDGE + 300, M.Y((L["PRE"][0] + L["PRE"][1]) // 2))
     d.label("M2", "EN", EDGE + 300, M.Y((L["EN"][0] + L["EN"][1]) // 2))
-    d.label("M2", "IPRE", mu("XMR").x + 1000, M.Y((M_IPRE[0] + M_IPRE[1]) // 2))
+    d.label("M2", "IPRE", mu("XSR").x + 2000, M.Y((M_IPRE[0] + M_IPRE[1]) // 2))
     return dict(P=P, N=N, T=T, pus=pus, nus=nus, tus=tus)
 
 

@@ -170,25 +170,57 @@ def last_periods_mean(t, vd, v, periods=20):
     return float(np.trapezoid(vw, tw) / (tw[-1] - tw[0]))
 
 
+SLOW_NODE_READ = 60e-9   # startup.sp: VGT is read over the 20 periods before this in the run from enable
+SETTLE_VTUNE = 1.0       # startup.sp: at this VTUNE alone the run from enable goes on to T_ENABLE + 100 ns
+SETTLE_READS = (60e-9, 100e-9)   # the frequency is read over the 20 periods before these times after EN's edge
+
+
+def run_vtune():
+    """The run's VTUNE (V), from SIGNOFF_VTUNE, which signoff sets for every run of a bench
+    whose rows give `at = {vtune = [...]}`."""
+    text = os.environ.get("SIGNOFF_VTUNE", "").strip()
+    try:
+        return float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_VTUNE = {text!r}: the run's VTUNE is not known") from None
+
+
 def bench_startup():
-    """t90 from enable against the settled enabled state's amplitude, and the
-    slow node VGT's error at the end of the run from enable (startup.sp)."""
+    """t90 from enable against the settled enabled state's amplitude, the slow
+    node VGT's error before 60 ns in the run from enable, and at VTUNE = 1.0 V
+    the frequency's error 60 and 100 ns after EN's edge against the settled
+    run's frequency (startup.sp; design review D3)."""
     seed = log_value("vn_tank") * math.sqrt(2)   # rms to peak of the seeded noise
     say("seed_peak_uv", seed * 1e6)
-    errors = []
+    settle = abs(run_vtune() - SETTLE_VTUNE) < 1e-6
+    errors, f_errors = [], {read: [] for read in SETTLE_READS}
     for code in (0, 63):
         data = measure.read_wrdata(os.path.join(folder(), f"startup_settled_code{code}.txt"))
         ts, vds = data["time"], column(data, "tank_p") - column(data, "tank_n")
         final = measure.sustained(ts, vds)
+        f_settled = measure.frequency(ts, vds)
         vgt_settled = last_periods_mean(ts, vds, column(data, "vgt"))
         data = measure.read_wrdata(os.path.join(folder(), f"startup_code{code}.txt"))
         t, vd = data["time"], column(data, "tank_p") - column(data, "tank_n")
         say(f"amp_settled_code{code}_v", final)
         say(f"t90_code{code}_ns", measure.t90(t, vd, T_ENABLE, seed, final=final) * 1e9)
-        err = last_periods_mean(t, vd, column(data, "vgt")) - vgt_settled
+        reaches(t, SLOW_NODE_READ, f"startup_code{code}.txt")
+        tw, vdw, vgt = window(t, vd, column(data, "vgt"), stop=SLOW_NODE_READ)
+        err = last_periods_mean(tw, vdw, vgt) - vgt_settled
         say(f"vgt_err_mv_code{code}", err * 1e3)
         errors.append(abs(err))
+        if settle:
+            say(f"f_settled_mhz_code{code}", f_settled / 1e6)
+            for read in SETTLE_READS:
+                stop = T_ENABLE + read
+                reaches(t, stop, f"startup_code{code}.txt")
+                f_err = measure.frequency(*window(t, vd, stop=stop)) - f_settled
+                say(f"f_err_{read * 1e9:.0f}ns_mhz_code{code}", f_err / 1e6)
+                f_errors[read].append(abs(f_err))
     say("slow_node_err_mv", max(errors) * 1e3)
+    if settle:
+        for read in SETTLE_READS:
+            say(f"settle_err_{read * 1e9:.0f}ns_mhz", max(f_errors[read]) / 1e6)
 
 
 def divider_ratios(code):

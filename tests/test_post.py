@@ -276,22 +276,27 @@ def test_divider_seed_must_be_known(monkeypatch, tmp_path, capsys):
     assert code != 0
 
 
-def startup_files(tmp_path, vgt_err, f=2.5e9, a_final=0.6, a_seed=30e-6, tau=1e-9):
-    """A settled run (sine at a_final, VGT 0.5 V) and a run from enable at 2 ns growing as in
-    test_measure.growing to a_final, its VGT 0.5 V + vgt_err at the end."""
-    for code, err in zip((0, 63), vgt_err):
+def startup_files(tmp_path, vgt_err, f=2.5e9, a_final=0.6, a_seed=30e-6, tau=1e-9, f_err=((0, 0), (0, 0)),
+                  t_stop=85e-9):
+    """A settled run (sine at a_final and f, VGT 0.5 V) and a run from enable at 2 ns growing as
+    in test_measure.growing to a_final, its VGT 0.5 V + vgt_err before 60 ns (and 0.5 V + 10 x
+    vgt_err after 60.5 ns, which the reading must not see); its frequency f + f_err[code][0]
+    from 30 to 70 ns and f + f_err[code][1] from 70 ns on."""
+    for code, err, (e60, e100) in zip((0, 63), vgt_err, f_err):
         t = np.arange(0, 35e-9, 1 / (f * 80))
         write(tmp_path / f"startup_settled_code{code}.txt", t,
               **{"v(xdut.tank_p)": 0.7 + a_final / 2 * np.sin(2 * np.pi * f * t),
                  "v(xdut.tank_n)": 0.7 - a_final / 2 * np.sin(2 * np.pi * f * t),
                  "v(xdut.xcore.vgt)": np.full_like(t, 0.5)})
-        t = np.arange(0, 85e-9, 1 / (f * 80))
+        t = np.arange(0, t_stop, 1 / (f * 80))
         k = a_final ** 2 / a_seed ** 2 - 1
         a = a_final / np.sqrt(1 + k * np.exp(-2 * np.clip(t - 2e-9, 0, None) / tau))
+        fr = np.where(t < 30e-9, f, np.where(t < 70e-9, f + e60, f + e100))
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(fr[:-1] * np.diff(t))))
         write(tmp_path / f"startup_code{code}.txt", t,
-              **{"v(xdut.tank_p)": 0.7 + a / 2 * np.sin(2 * np.pi * f * t),
-                 "v(xdut.tank_n)": 0.7 - a / 2 * np.sin(2 * np.pi * f * t),
-                 "v(xdut.xcore.vgt)": np.full_like(t, 0.5 + err)})
+              **{"v(xdut.tank_p)": 0.7 + a / 2 * np.sin(phase),
+                 "v(xdut.tank_n)": 0.7 - a / 2 * np.sin(phase),
+                 "v(xdut.xcore.vgt)": np.where(t < 60.5e-9, 0.5 + err, 0.5 + 10 * err)})
     (tmp_path / "run.log").write_text(f"vn_tank = {a_seed / math.sqrt(2):.6e}\n")
     return (tau / 2) * math.log(k / (1 / 0.81 - 1))
 
@@ -299,17 +304,51 @@ def startup_files(tmp_path, vgt_err, f=2.5e9, a_final=0.6, a_seed=30e-6, tau=1e-
 @pytest.mark.parametrize("errs,worst", [((-3e-3, 1e-3), 3.0), ((1e-3, 6e-3), 6.0)])
 def test_startup_known_answer(monkeypatch, tmp_path, capsys, errs, worst):
     expected = startup_files(tmp_path, errs)
+    monkeypatch.setenv("SIGNOFF_VTUNE", "0.2")
     code, v = run(monkeypatch, tmp_path, capsys, "startup")
     assert code == 0
     assert v["t90_code0_ns"] == pytest.approx(expected * 1e9, abs=0.05)
     assert v["amp_settled_code63_v"] == pytest.approx(0.6, rel=1e-3)
     assert v["vgt_err_mv_code0"] == pytest.approx(errs[0] * 1e3, abs=1e-6)
     assert v["slow_node_err_mv"] == pytest.approx(worst, abs=1e-6)
+    assert "settle_err_100ns_mhz" not in v          # read at VTUNE = 1.0 V alone
+
+
+# frequency errors (Hz) of codes 0 and 63 at 60 and 100 ns, unequal, the worst in both orders
+@pytest.mark.parametrize("f_err,worst60,worst100", [
+    (((0.8e6, 0.1e6), (-1.5e6, 0.3e6)), 1.5, 0.3),
+    (((-0.2e6, -0.6e6), (0.4e6, 0.05e6)), 0.4, 0.6)])
+def test_startup_settle_known_answer(monkeypatch, tmp_path, capsys, f_err, worst60, worst100):
+    startup_files(tmp_path, (1e-3, -2e-3), f_err=f_err, t_stop=105e-9)
+    monkeypatch.setenv("SIGNOFF_VTUNE", "1.0")
+    code, v = run(monkeypatch, tmp_path, capsys, "startup")
+    assert code == 0
+    assert v["f_settled_mhz_code0"] == pytest.approx(2500, abs=1e-3)
+    assert v["f_err_60ns_mhz_code0"] == pytest.approx(f_err[0][0] / 1e6, abs=2e-3)
+    assert v["f_err_100ns_mhz_code63"] == pytest.approx(f_err[1][1] / 1e6, abs=2e-3)
+    assert v["settle_err_60ns_mhz"] == pytest.approx(worst60, abs=2e-3)
+    assert v["settle_err_100ns_mhz"] == pytest.approx(worst100, abs=2e-3)
+    assert v["slow_node_err_mv"] == pytest.approx(2.0, abs=1e-6)   # read before 60 ns
+
+
+def test_startup_settle_short_run_fails(monkeypatch, tmp_path, capsys):
+    startup_files(tmp_path, (0.0, 0.0))             # runs end at 85 ns, short of 102 ns
+    monkeypatch.setenv("SIGNOFF_VTUNE", "1.0")
+    code, v = run(monkeypatch, tmp_path, capsys, "startup")
+    assert code != 0 and "settle_err_100ns_mhz" not in v
+
+
+def test_startup_without_vtune_fails(monkeypatch, tmp_path, capsys):
+    startup_files(tmp_path, (0.0, 0.0))
+    monkeypatch.delenv("SIGNOFF_VTUNE", raising=False)
+    code, v = run(monkeypatch, tmp_path, capsys, "startup")
+    assert code != 0 and "slow_node_err_mv" not in v
 
 
 def test_startup_missing_settled_run_fails(monkeypatch, tmp_path, capsys):
     startup_files(tmp_path, (0.0, 0.0))
     (tmp_path / "startup_settled_code63.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_VTUNE", "0.2")
     code, v = run(monkeypatch, tmp_path, capsys, "startup")
     assert code != 0 and "slow_node_err_mv" not in v
 

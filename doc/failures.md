@@ -638,3 +638,75 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
    layout; signoff/core.toml's row is the start-up budget of section 3
    (Gneg >= 9.1 mS for 35 ns of growth at code 0), which the drawn core
    holds by 7% at slow; the plan's margins are the lead's to settle.
+
+## Core and bias (issue 12: design review D2, D3, D4, D6, D7)
+
+Figures from `signoff sim` runs of this landing's benches (extracted core and
+bank, the other blocks schematic) unless named.
+
+1. **Off-bias rail slow from enable (D3).** Symptom: from enable at code 63,
+   1.0 V, tt, VOB read 1.079, 0.900 and 0.836 V at 10, 40 and 80 ns against
+   0.819 V settled, and the frequency 3147.3, 3141.7 and 3140.4 MHz against
+   3140.3. Cause: VOB waits at VDD while disabled and comes down through the
+   divider's 1.3 kOhm on its 16 pF (about 26 ns with its loads). Fix: a
+   second divider of the same ratio, five times stiffer, joins VOB while PRE
+   is high (spice/bias.spice).
+2. **The pre-charge leg's switches opened in the wrong order.** Symptom: in
+   the first cut (bottom NMOS on PRE, top PMOS on PRE's inverter) VOB jumped
+   28 mV over its level when PRE fell (0.847 against 0.819 V at tt, scratch
+   run). Cause: the bottom switch opened first and the five-times-stiffer top
+   half pulled VOB up until the inverter turned the PMOS off. Fix: the top
+   switch on PRE's inverter, the bottom one an inverter later: VOB now steps
+   13 mV (tt) and 16 mV (slow) under its level, taken back with 20 ns.
+3. **The settled reference on another integration grid.** Symptom: the
+   start-up bench's settled run (no noise source) read code 63 at 1.0 V, tt,
+   at 3132.27 MHz; the run from enable, VOB and VGT settled, at 3134.30 MHz
+   250 ns after EN (scratch runs). Cause: trapezoidal integration's phase
+   error follows the step pattern, and the noise source's samples (every
+   94.6 ps, each a breakpoint) change it: 2 MHz, 0.07 %. Fix: the settled
+   run carries the same seeded noise source (benches/startup.sp).
+4. **The settled run read before it settled.** Symptom: with the larger
+   coupling caps, the settled run's code 63 read 0.9 MHz low over the 20
+   periods before 25 ns against those before 60 ns (tt and slow, scratch
+   runs). Cause: after a kick from the operating point the bank's off switch
+   nodes move with the oscillation's rectification with about 10 ns. Fix: at
+   VTUNE = 1.0 V, where the settled frequency is read, the settled run lasts
+   50 ns (0.02 to 0.05 MHz under its reading before 60 ns).
+5. **Larger coupling caps slowed the gates' bias.** Symptom: with 24 x 24 um
+   coupling caps and the 10 kOhm gate resistors, kicked runs at code 63 still
+   drifted by 2 MHz between 20 and 60 ns (scratch runs, schematic core, tt
+   and slow). Cause: R_G (C_c + C_gate) went from about 4 to 10 ns. Fix: gate
+   resistors rppd 0.5/7.5 um (about 4.1 kOhm, 4 ns again).
+6. **Pre-charge replica not matched to the mirror diode (D4).** Symptom: the
+   drawn landing's precharge_dc over 20 mismatch samples at tt: V(replica) -
+   V(diode) from -2.65 to +6.10 mV (sigma 2.19); 120 DC seeds in the review
+   gave -5.95 to +10.08 mV. Causes: the diode's 3 um^2 (1 x 2.25 mV of V_t
+   spread, from the kit's 3.9 mV um), the replica 10 um away outside the
+   mirror row, and the 10 uA trickle adding 1 % to the replica's current
+   (+1.27 mV, nominal). Fix: diode 30/0.5 um and replica 60/0.5 um in the
+   mirror row's 5 um fingers, interleaved with the tail; ICORE 600 uA and
+   IPRE 1.2 mA (the same density); the trickle opened while PRE is high:
+   -2.94 to +1.72 mV, sigma 1.46 mV.
+7. **Equal fingers cut the tail current.** Symptom: with the diode in the
+   tail's 5 um fingers at 500 uA (7:1, 3.5 mA nominal) the tail carried
+   3.05 mA at tt (DC) and 2.47 mA at slow_cold oscillating (row tail_headroom
+   at least 2.45), against 3.45 and 2.83 mA before (headroom bench). Cause:
+   the tail's V_DS (0.1 to 0.3 V) is under the diode's V_GS; the first cut's
+   2 um diode fingers needed more V_GS for their current than the tail's 5
+   um ones, which had made up for it (D7 found the finger widths). Fix: ICORE
+   600 uA: 3.52 mA at tt (DC), 2.79 mA at slow_cold oscillating.
+8. **Bias settling held start-up back.** Symptom: at slow, code 0, 0.2 V, VGT
+   reached its value 28 ns after EN and t90 was 40.1 ns (scratch run with
+   ICORE at 500 uA). Cause: the bias block's PMOS gate PG is slewed down from
+   VDD by the 50 uA turn-round leg, and the larger core leg put more gate on
+   it. Fix: turn-round 150 uA (XN1 6 um, XP0 12 um): VGT at its value 9 ns
+   after EN; t90 33.9 ns with ICORE at 600 uA.
+9. **Core tank nets' wiring unequal (D7).** Symptom: extraction gave TP 63.5
+   and TN 61.5 fF (66.3 and 64.3 with the larger caps). Cause: in the PMOS
+   row TP's bus lay beside the VDD rail. Fix: the PMOS row's buses in the
+   NMOS row's order (TN beside the rail in both rows): 65.46 and 65.48 fF.
+   Moving the rail's Metal2 from 1 to 1.6 um off the bus took only 0.37 fF
+   and was not kept.
+10. **Diode node beside the tail bus (D7).** Symptom: IREF's Metal2 bus ran
+    0.3 um beside TAIL's (10.1 fF, 5.4 mV at 2f0 on the diode node). Fix: a
+    VSS line between them in the mirror row: IREF to tail 1.8 fF.
