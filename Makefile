@@ -57,10 +57,22 @@ layout-png: gds
 	for b in core capbank; do KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/png.py \
 	  -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png || exit 1; done
 
-# The main job at the typical corner: the whole circuit at codes 0, 32 and 63,
-# printing frequencies, Kvco and supply current.
+# The main job at the typical corner: the whole circuit at codes 0, 32 and 63
+# from enable (benches/typical.sp), and beside it the kvco bench at tt, its
+# reference for Kvco. signoff prints a bench's figures only when all its runs
+# have ended, so nyatank/typical.py follows the typical bench's run folder and
+# prints a line with units as each code ends, then the main job's Kvco beside
+# the kvco bench's at codes 0 and 63. Every part's failure fails the target.
+TYPICAL_OUT := build/signoff/typical
 typical: venv gds extract
-	signoff sim signoff/nyatank.toml typical --corner tt
+	@rm -rf $(TYPICAL_OUT)
+	@echo "main job: codes 0, 32 and 63 at tt from enable, one after another (a line as each ends),"
+	@echo "          and the kvco bench at tt beside them; signoff's summary follows at the end"
+	@signoff sim signoff/nyatank.toml typical kvco --corner tt --out $(TYPICAL_OUT) & pid=$$!; \
+	python -m nyatank.typical follow $(TYPICAL_OUT)/spec/typical/tt --pid $$pid; f=$$?; \
+	wait $$pid; s=$$?; \
+	python -m nyatank.typical compare $(TYPICAL_OUT); c=$$?; \
+	test $$s -eq 0 && test $$f -eq 0 && test $$c -eq 0
 
 # The project's tests: pytest and the sign-off run, whole, of every
 # configuration in signoff/, side by side (pytest's single core for its

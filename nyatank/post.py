@@ -360,27 +360,6 @@ def vdd_column(data, name):
     return data[supply[0]]
 
 
-TYPICAL_STEP = 40e-9   # typical.sp: VTUNE steps from 0.55 to 0.65 V here; EN rose at 2 ns
-TYPICAL_SETTLE = 25e-9  # the upper window starts 5 tau of the tuning port after the step
-                        # (tau <= 4.9 ns, tuning_port bench), as in the kvco bench (L5);
-                        # 8 ns read Kvco 37.6 to 41.6 MHz/V at tt against 44 to 46
-
-
-def bench_typical():
-    """Codes 0, 32, 63 from enable: f at 0.55 and 0.65 V, Kvco, supply current (typical.sp)."""
-    for code in (0, 32, 63):
-        name = f"typical_code{code}.txt"
-        data = measure.read_wrdata(os.path.join(folder(), name))
-        t = data["time"]
-        vd = column(data, "tank_p") - column(data, "tank_n")
-        f_lo = measure.frequency(*window(t, vd, stop=TYPICAL_STEP))
-        f_hi = measure.frequency(*window(t, vd, start=TYPICAL_STEP + TYPICAL_SETTLE))
-        say(f"f_mhz_code{code}_vt0p55", f_lo / 1e6)
-        say(f"f_mhz_code{code}_vt0p65", f_hi / 1e6)
-        say(f"kvco_mhz_v_code{code}", measure.kvco(f_hi, f_lo, 0.1) / 1e6)
-        say(f"idd_ma_code{code}", supply_current(t, vd, vdd_column(data, name)) * 1e3)
-
-
 HELD_CODES = (0, 27, 63)    # held_check.sp
 
 
@@ -403,7 +382,7 @@ def bench_held_check():
     say("max_diff_pct", max(worst))
 
 
-BENCHES = {"range": bench_range, "typical": bench_typical, "kvco": bench_kvco, "step": bench_step,
+BENCHES = {"range": bench_range, "kvco": bench_kvco, "step": bench_step,
            "step_boundary": bench_step_boundary, "startup": bench_startup,
            "divider": bench_divider, "divider_low": bench_divider_low, "current": bench_current, "chain": bench_chain,
            "band_walk": bench_band_walk, "held_check": bench_held_check}
