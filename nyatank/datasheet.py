@@ -151,7 +151,8 @@ def parse_walk(path, whole=True):
       points: [{code, vtune, f_tr (GHz, None for a failed run), failed (its
               reason, or None), f_model (GHz), error_pct (None if failed)}];
       curves: {code: {f: (GHz at CURVE_VTUNES), kvco (MHz/V at 0.6 V),
-              step (MHz at 0.6 V, None at code 63)}}.
+              step (MHz at 0.6 V, None at code 63)}};
+      vtunes: CURVE_VTUNES (V), the curves' points, for nyatank/plots.py.
     Raises DatasheetError on anything but the format; whole=True also asks for
     all 64 codes in both tables and WALK_VTUNES VTUNE points each (the
     datasheet's walk; the tests' small case passes whole=False)."""
@@ -238,7 +239,7 @@ def parse_walk(path, whole=True):
         sets = {frozenset(v) for v in by.values()}
         if len(sets) != 1 or len(next(iter(sets))) != WALK_VTUNES:
             raise DatasheetError(f"{path}: every code needs the same {WALK_VTUNES} VTUNE points")
-    return {"notes": notes, "points": points, "curves": curves}
+    return {"notes": notes, "points": points, "curves": curves, "vtunes": CURVE_VTUNES}
 
 
 def walk_worst(walk):
@@ -544,29 +545,37 @@ def point_folder(run, bench, v):
 
 # ------------------------------------------------------------------ sections
 
-PINS = {
-    "VDD": ("supply", "Supply, {vdd}"),
-    "VSS": ("ground", "Ground"),
-    "EN": ("input", "Enable, at VDD logic levels: high runs the IP; low pulls the bias's NMOS "
-                    "diode gate and the core's mirror gate to VSS. Each rising edge gives the "
-                    "core's timed pre-charge pulse"),
-    "IBIAS": ("input, current", "Reference current, {ibias} into the pin (an NMOS diode to VSS), "
-                                "turned round into the core's, buffer's and divider's currents"),
-    "VTUNE": ("input, analog", "Tuning voltage, {vtune} (from the loop filter): the varactor "
-                               "wells; frequency rises with VTUNE"),
-    "CODE5": ("input", "Band code, MSB: CODE<5:3> select one of 8 bands through the "
-                       "binary-to-thermometer decode (band units and varactor units)"),
-    "CODE4": ("input", "Band code"),
-    "CODE3": ("input", "Band code, LSB of the band"),
-    "CODE2": ("input", "Code within the band, MSB: CODE<2:0> switch the LSB units and the "
-                       "gain-interval slices; a bit at 0 switches its capacitance in"),
-    "CODE1": ("input", "Code within the band"),
-    "CODE0": ("input", "Code within the band, LSB (code 0: lowest frequency)"),
-    "DIVI_P": ("output", "Divide-by-2 output I (the slave latch), CML, positive; specified into {load}"),
-    "DIVI_N": ("output", "Divide-by-2 output I, negative; specified into {load}"),
-    "DIVQ_P": ("output", "Divide-by-2 output Q (the master latch), CML, positive; specified into {load}"),
-    "DIVQ_N": ("output", "Divide-by-2 output Q, negative; specified into {load}"),
-}
+# The pin table (the README's is the same, with the main job's figures): pins in the
+# port order of .subckt nyatank, direction, level or current, what the pin does.
+# {words} come from the configuration, the bench-side sources and the run.
+PINS = (
+    (("VDD",), "supply", "{vdd}; {idd} at tt with IBIAS (the supply_current row)",
+     "Supply of every block"),
+    (("VSS",), "ground", "0 V", "Ground and substrate"),
+    (("EN",), "input, CMOS", "VDD logic levels, active high",
+     "High runs the IP; low turns every current off (the bias block's NMOS diode and the core's, "
+     "buffer's and divider's mirror gates to VSS) and holds the off-bias rail at VDD. Each rising "
+     "edge gives the core's pre-charge pulse"),
+    (("IBIAS",), "input, current", "{ibias} into the pin",
+     "Reference current, into an NMOS diode to VSS; the bias block turns it round into the core's, "
+     "buffer's and divider's currents. EN low pulls the pin to VSS"),
+    (("VTUNE",), "input, analog", "{vtune}",
+     "Fine tuning (from the loop filter): the varactor wells; the frequency rises with VTUNE"),
+    (("CODE5", "CODE4", "CODE3"), "input, CMOS", "VDD logic levels, static while tuning",
+     "Band, CODE<5:3> (CODE5 the MSB): one of 8 bands through the binary-to-thermometer decode"),
+    (("CODE2", "CODE1", "CODE0"), "input, CMOS", "VDD logic levels, static while tuning",
+     "Code within the band, CODE<2:0>. Code 0 (every pin low) is the lowest frequency, 63 the "
+     "highest"),
+    (("DIVI_P", "DIVI_N"), "output, CML", "{divi}; specified into {load}",
+     "The frequency over 2, I phase (the divider's slave latch)"),
+    (("DIVQ_P", "DIVQ_N"), "output, CML", "{divq}; specified into {load}",
+     "The frequency over 2, Q phase (the master latch), a quarter of its period ahead of I"),
+)
+
+
+def instance_line(port_list, name="XVCO"):
+    """One SPICE line that instantiates the top with every pin on a net of its own name."""
+    return f"{name} {' '.join(port_list)} {NAME}"
 
 
 def si(value, unit):
@@ -584,23 +593,27 @@ def vtune_range(rows):
     return min(vs), max(vs)
 
 
-def pins_section(port_list, conds, corners, vt):
+def pins_section(port_list, conds, corners, vt, figures):
+    """The pin table. figures: {idd_a (supply current at tt), divi, divq: (low, high,
+    differential peak) in V at tt}."""
     tt = next((c for c in corners if c["name"] == "tt"), None)
     if tt is None:
         raise DatasheetError("no corner tt")
     vdds = [c["vdd"] for c in corners]
     words = {"vdd": f"{tt['vdd']:g} V nominal ({min(vdds):g} to {max(vdds):g} V)",
              "ibias": si(conds["ibias_a"], "A"), "vtune": f"{vt[0]:.1f} to {vt[1]:.1f} V",
-             "load": si(conds["load_f"], "F") + " each"}
-    unknown = [p for p in port_list if p not in PINS]
-    missing = [p for p in PINS if p not in port_list]
-    if unknown or missing:
-        raise DatasheetError(f"the pins of .subckt {NAME} and the datasheet's descriptions differ: "
-                             f"undescribed {unknown}, not ports {missing}")
-    out = ["| pin | direction | description |", "|---|---|---|"]
-    for p in port_list:
-        d, text = PINS[p]
-        out.append(f"| {p} | {d} | {text.format(**words)} |")
+             "load": si(conds["load_f"], "F") + " each", "idd": si(figures["idd_a"], "A")}
+    for out in ("divi", "divq"):
+        low, high, peak = figures[out]
+        words[out] = (f"{low:.2f} to {high:.2f} V single-ended, {peak:.2f} V differential peak at tt "
+                      "(code 63, VTUNE 1.0 V, the divider bench)")
+    listed = [p for pins, *_ in PINS for p in pins]
+    if listed != list(port_list):
+        raise DatasheetError(f"the pins of .subckt {NAME} and the datasheet's pin table differ: ports "
+                             f"{list(port_list)}, table {listed}")
+    out = ["| pin | direction | level or current | what it does |", "|---|---|---|---|"]
+    for pins, direction, level, text in PINS:
+        out.append(f"| {', '.join(pins)} | {direction} | {level.format(**words)} | {text} |")
     return out
 
 
@@ -806,15 +819,39 @@ def startup_traces(run, vtune):
 
 
 def divider_traces(run):
-    """(t, tank, DIVI, DIVQ) differential at tt from the divider bench's folder."""
+    """((t, tank, DIVI, DIVQ) differential, the outputs' levels (divider_levels)) at tt from
+    the divider bench's folder."""
     from nyatank import measure
     path = os.path.join(run, "spec", "divider", "tt", "divider_code63.txt")
     try:
         d = measure.read_wrdata(path)
     except measure.MeasureError as e:
         raise DatasheetError(str(e)) from None
-    return (d["time"], _col(d, "tank_p") - _col(d, "tank_n"), _col(d, "divi_p") - _col(d, "divi_n"),
-            _col(d, "divq_p") - _col(d, "divq_n"))
+    return ((d["time"], _col(d, "tank_p") - _col(d, "tank_n"), _col(d, "divi_p") - _col(d, "divi_n"),
+             _col(d, "divq_p") - _col(d, "divq_n")), divider_levels(d))
+
+
+DIV_LEVEL_PERIODS = 4    # DIVI periods over which the output levels are read (the plot's)
+
+
+def divider_levels(div_data):
+    """{divi, divq: (low, high, differential peak) V} over the last DIV_LEVEL_PERIODS DIVI
+    periods of the divider bench's waveforms (the columns of divider_code63.txt)."""
+    from nyatank import measure
+    t = div_data["time"]
+    di = _col(div_data, "divi_p") - _col(div_data, "divi_n")
+    try:
+        tc = measure.crossings(t, di, 0.0, "rise")
+    except measure.MeasureError as e:
+        raise DatasheetError(str(e)) from None
+    if len(tc) < DIV_LEVEL_PERIODS + 1:
+        raise DatasheetError(f"{len(tc) - 1} DIVI periods in the divider run, {DIV_LEVEL_PERIODS} needed")
+    keep = t >= tc[-(DIV_LEVEL_PERIODS + 1)]
+    out = {}
+    for name in ("divi", "divq"):
+        p, n = _col(div_data, f"{name}_p")[keep], _col(div_data, f"{name}_n")[keep]
+        out[name] = (float(min(p.min(), n.min())), float(max(p.max(), n.max())), float(abs(p - n).max()))
+    return out
 
 
 def _col(data, suffix):
@@ -905,7 +942,12 @@ def build(run, out_md, label, walk_path, root=ROOT):
     step_pts = bench_points(run, "step", "step_mhz_code{}")
     st_vt = min(vt)
     st = startup_traces(run, f"{st_vt:.1f}")
-    div = divider_traces(run)
+    div, levels = divider_traces(run)
+    idd = [v["value"] for v in values if v["row"] == "supply_current" and v["corner"] == "tt"
+           and v["stat"] is None and v["sample"] is None]
+    if not idd:
+        raise DatasheetError("values.csv: no supply_current at tt (the pin table gives it)")
+    figures = {"idd_a": max(idd) * 1e-3, **levels}
 
     walk_src = walk_netlist(walk) or "runs/walk.md does not name its netlist"
     walk_run = walk["notes"][0].rstrip(".") if walk["notes"] else "runs/walk.md gives no line about its run"
@@ -936,7 +978,7 @@ def build(run, out_md, label, walk_path, root=ROOT):
     return {"rows": rows, "corners": corners, "rep": rep, "items": items, "names": names,
             "locked": locked, "own": own, "unmet": unmet, "parts": parts, "walk": walk,
             "worst": (w_err, w_code, w_vt, w_failed), "conds": conds, "coil": coil, "vt": vt,
-            "ports": port_list, "layouts": layouts, "drawn": drawn, "values": values,
+            "ports": port_list, "figures": figures, "layouts": layouts, "drawn": drawn, "values": values,
             "model": model_section(run, values, items, names), "label": label, "run": run,
             "walk_path": walk_path, "walk_run": walk_run, "walk_desc": walk_desc}
 
@@ -954,8 +996,13 @@ def render(d):
         "bank, Kvco and step within 1.6:1 by switched-capacitor compensation.", "",
         "## Description", "", DESCRIPTION, "",
         "## Pins", "",
-        f"From the port list of `.subckt {NAME}` (spice/{NAME}.spice).", "",
-        *pins_section(d["ports"], d["conds"], d["corners"], d["vt"]), "",
+        f"From the port list of `.subckt {NAME}` (spice/{NAME}.spice); the supply current and "
+        f"the divider outputs' levels from {label}.", "",
+        *pins_section(d["ports"], d["conds"], d["corners"], d["vt"], d["figures"]), "",
+        "## Instance", "",
+        f"After `.include spice/{NAME}.spice` and its blocks (spice/*.spice, spice/sizes.spice, the "
+        "coil model spice/coil.spice) and the kit's models:", "",
+        "```", instance_line(d["ports"]), "```", "",
         "## Operating conditions", "",
         *conditions_section(d["corners"], d["conds"], d["coil"], d["vt"]), "",
         "## Runs", "",

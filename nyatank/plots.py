@@ -2,7 +2,8 @@
 each under MAX_BYTES.  nyatank/datasheet.py reads the runs and calls these;
 each function draws one plot from the figures it is given and writes it to
 `path`, and raises PlotError if there is nothing to draw or the file comes
-out larger than MAX_BYTES.
+out larger than MAX_BYTES.  This module imports nothing of the datasheet's:
+every figure, the curves' VTUNE points too, comes in its arguments.
 
   tuning_curves  (a) the model's 64 tuning curves, the walk's transistor points
   kvco_step      (b) Kvco and step at 0.6 V against code: model lines,
@@ -52,16 +53,16 @@ def _save(fig, path):
 
 
 def tuning_curves(walk, path):
-    """(a) f against VTUNE for every model curve; the walk's measured points."""
-    from nyatank.datasheet import CURVE_VTUNES
+    """(a) f against VTUNE for every model curve (at walk["vtunes"]); the walk's measured points."""
     curves, points = walk["curves"], [p for p in walk["points"] if p["f_tr"] is not None]
     if not curves:
         raise PlotError("no model curve")
+    vtunes = walk["vtunes"]
     fig, ax = _figure()
     colors = plt.get_cmap("tab10").colors
     for code in sorted(curves):
         band = code // 8
-        ax.plot(CURVE_VTUNES, curves[code]["f"], lw=0.7, color=colors[band],
+        ax.plot(vtunes, curves[code]["f"], lw=0.7, color=colors[band],
                 label=f"band {band} (codes {8 * band} to {8 * band + 7})" if code % 8 == 0 else None)
     if points:
         ax.plot([p["vtune"] for p in points], [p["f_tr"] for p in points], "k.", ms=3,

@@ -8,6 +8,7 @@ here (made-up figures: the real run is build/signoff/nyatank)."""
 import json
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -263,15 +264,54 @@ def test_bench_conditions_and_ports():
     assert p[:5] == ["VDD", "VSS", "EN", "IBIAS", "VTUNE"] and p[-1] == "DIVQ_N" and len(p) == 15
 
 
+FIGURES = {"idd_a": 6.82e-3, "divi": (0.70, 1.20, 0.49), "divq": (0.71, 1.19, 0.47)}
+
+
 def test_pins_must_match_the_port_list():
-    corners = [{"name": "tt", "vdd": 1.2}]
+    corners = [{"name": "tt", "vdd": 1.2}, {"name": "slow", "vdd": 1.08}]
     conds = {"ibias_a": 1e-4, "load_f": 5e-14}
-    ports = list(ds.PINS)
-    assert len(ds.pins_section(ports, conds, corners, (0.2, 1.0))) == 2 + len(ports)
+    ports = ds.ports(os.path.join(ds.ROOT, "spice", "nyatank.spice"))
+    table = ds.pins_section(ports, conds, corners, (0.2, 1.0), FIGURES)
+    assert len(table) == 2 + len(ds.PINS)
+    text = "\n".join(table)
+    assert "| IBIAS | input, current | 100 uA into the pin |" in text
+    assert "| VDD | supply | 1.2 V nominal (1.08 to 1.2 V); 6.82 mA at tt" in text
+    assert "| DIVI_P, DIVI_N | output, CML | 0.70 to 1.20 V single-ended, 0.49 V differential peak" in text
+    assert "0.71 to 1.19 V single-ended, 0.47 V" in text               # Q's, not I's
+    for bad in (ports + ["TEST"], ports[1:], ports[:5] + ports[6:7] + ports[5:6] + ports[7:]):
+        with pytest.raises(ds.DatasheetError):
+            ds.pins_section(bad, conds, corners, (0.2, 1.0), FIGURES)
+    with pytest.raises(KeyError):
+        ds.pins_section(ports, conds, corners, (0.2, 1.0), {"idd_a": 6.8e-3, "divi": (0.7, 1.2, 0.5)})
+
+
+def test_instance_line_names_every_pin_in_port_order():
+    ports = ds.ports(os.path.join(ds.ROOT, "spice", "nyatank.spice"))
+    assert ds.instance_line(ports) == ("XVCO VDD VSS EN IBIAS VTUNE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 "
+                                       "DIVI_P DIVI_N DIVQ_P DIVQ_N nyatank")
+
+
+def test_readme_has_the_datasheets_pins_and_instance_line():
+    """The README's pin table names the same pins in the same rows with the same directions as the
+    datasheet's, and gives the same instance line."""
+    ports = ds.ports(os.path.join(ds.ROOT, "spice", "nyatank.spice"))
+    readme = open(os.path.join(ds.ROOT, "README.md")).read()
+    assert ds.instance_line(ports) in readme
+    rows = re.findall(r"(?m)^\| ([A-Z][A-Z0-9_, ]*) \| ([a-z, A-Z]+) \|", readme)
+    assert [(pins, d) for pins, d in rows] == [(", ".join(p), d) for p, d, *_ in ds.PINS]
+
+
+def test_divider_levels_from_known_waves():
+    t = np.arange(0, 4e-9, 2e-12)
+    s = np.sign(np.sin(2 * math.pi * 1.6e9 * t))
+    c = np.cos(2 * math.pi * 1.6e9 * t)
+    data = {"time": t, "v(divi_p)": 0.95 + 0.25 * s, "v(divi_n)": 0.95 - 0.25 * s,
+            "v(divq_p)": 0.94 + 0.2 * c, "v(divq_n)": 0.94 - 0.2 * c}
+    lv = ds.divider_levels(data)
+    assert lv["divi"] == pytest.approx((0.70, 1.20, 0.5), abs=1e-3)
+    assert lv["divq"] == pytest.approx((0.74, 1.14, 0.4), abs=2e-3)
     with pytest.raises(ds.DatasheetError):
-        ds.pins_section(ports + ["TEST"], conds, corners, (0.2, 1.0))
-    with pytest.raises(ds.DatasheetError):
-        ds.pins_section(ports[1:], conds, corners, (0.2, 1.0))
+        ds.divider_levels({k: v[t < 1.5e-9] for k, v in data.items()})     # two periods only
 
 
 def test_report_without_spec_fails(tmp_path):
@@ -300,7 +340,20 @@ def test_plots_from_the_small_case(tmp_path):
     for p in (a, b):
         assert _png_size(p) == (700, 450) and 0 < os.path.getsize(p) < plots.MAX_BYTES
     with pytest.raises(plots.PlotError):
-        plots.tuning_curves({"curves": {}, "points": []}, str(tmp_path / "c.png"))
+        plots.tuning_curves({"curves": {}, "points": [], "vtunes": ds.CURVE_VTUNES}, str(tmp_path / "c.png"))
+
+
+def test_plots_and_datasheet_import_one_way():
+    """nyatank/datasheet.py uses nyatank/plots.py; plots imports nothing of the datasheet's."""
+    import subprocess
+    import sys
+    code = ("import sys, nyatank.plots; "
+            "sys.exit('nyatank.datasheet' in sys.modules)")
+    done = subprocess.run([sys.executable, "-c", code], cwd=os.path.dirname(os.path.dirname(__file__)))
+    assert done.returncode == 0
+    text = open(plots.__file__).read()
+    imports = [ln for ln in text.splitlines() if ln.strip().startswith(("import ", "from "))]
+    assert imports and not [ln for ln in imports if "datasheet" in ln]
 
 
 # ------------------------------------------------------------------ end to end
@@ -332,7 +385,8 @@ def make_run(tmp, drop=None):
     values = [["range_low", "tt", "2.28412", "GHz", "schematic"],
               ["range_low", "slow", "2.20479", "GHz", "schematic"],
               ["range_high", "tt", "3.14029", "GHz", "schematic"],
-              ["range_high", "slow", "2.95", "GHz", "schematic"]]          # unmet at slow
+              ["range_high", "slow", "2.95", "GHz", "schematic"],          # unmet at slow
+              ["supply_current", "tt", "6.8169", "mA", "schematic"]]
     folder("range", "tt", "post.log", "f_code0_ghz = 2.28412\n")
     for code, parts in ((0, (-125.22, -129.91, -127.20, -123.09)), (63, (-121.53, -121.89, -118.49, -116.74))):
         for vt in ("0.2", "0.6", "1.0"):
@@ -399,6 +453,11 @@ def test_generator_end_to_end(tmp_path):
         assert f"](plot_{key}.png)" in text
         assert _png_size(png) == (700, 450) and os.path.getsize(png) < plots.MAX_BYTES
     assert "layout_core.png" in text and "layout_capbank.png" in text
+    # the pin table with the run's supply current and the divider's levels; the instance line
+    assert "| VDD | supply | 1.2 V nominal (1.08 to 1.32 V); 6.817 mA at tt" in text
+    assert "| DIVQ_P, DIVQ_N | output, CML | 0.58 to 1.02 V single-ended, 0.45 V differential peak" in text
+    assert "\nXVCO VDD VSS EN IBIAS VTUNE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DIVI_P DIVI_N DIVQ_P " \
+           "DIVQ_N nyatank\n" in text
 
 
 @pytest.mark.parametrize("drop", ["report.json", "spec/values.csv", "spec/divider/tt/divider_code63.txt",
