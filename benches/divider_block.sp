@@ -10,7 +10,10 @@ divider_block: buffer + divider from a tank-like differential sine
 * output frequency over 20 periods); duty_i_pct, duty_q_pct (high time of
 * the differential output, mean over those 20 periods); amp_i_v, amp_q_v,
 * ck_amp_v (differential peaks of the outputs and the clock); i_buf_ma,
-* i_div_ma (mean supply currents, IREF not included); meas_fail (count of
+* i_div_ma (mean supply currents, IREF not included); i_tail_buf_ma,
+* i_tail_master_ma, i_tail_slave_ma (mean drain currents of the three tails,
+* saved as the kit's PSP instances' ids; plain ngspice or signoff sim
+* --schematic, whose device names are the schematic's); meas_fail (count of
 * measures that did not run, plus 1 if an output or the clock is under
 * 0.2 V differential peak). Any non-zero meas_fail voids the run, and then
 * ratio and duty print 0.
@@ -62,7 +65,8 @@ CLQN dqn 0 50f
 * defined start of the master latch (design review M1)
 .ic v(dqp)={vdd} v(dqn)={vdd-0.4}
 
-.save v(tp) v(tn) v(ckp) v(ckn) v(dip) v(din) v(dqp) v(dqn) i(vddb) i(vddd)
+.save @n.xbuf.xmt.nsg13_lv_nmos[ids] @n.xdiv.xm7.nsg13_lv_nmos[ids] @n.xdiv.xs7.nsg13_lv_nmos[ids]
++ v(tp) v(tn) v(ckp) v(ckn) v(dip) v(din) v(dqp) v(dqn) i(vddb) i(vddd)
 .tran 2p {tstop} 0 4p
 
 .control
@@ -180,6 +184,12 @@ let fin_g = fin_m/1e9
 let fck_g = fck/1e9
 let foi_g = fout_i/1e9
 let foq_g = fout_q/1e9
+meas tran itb avg @n.xbuf.xmt.nsg13_lv_nmos[ids] from=4e-9
+meas tran itm avg @n.xdiv.xm7.nsg13_lv_nmos[ids] from=4e-9
+meas tran its avg @n.xdiv.xs7.nsg13_lv_nmos[ids] from=4e-9
+let itb_ma = 1000*itb
+let itm_ma = 1000*itm
+let its_ma = 1000*its
 echo "fin_ghz = $&fin_g"
 echo "fck_ghz = $&fck_g"
 echo "fout_i_ghz = $&foi_g"
@@ -193,6 +203,9 @@ echo "amp_q_v = $&amp_q"
 echo "ck_amp_v = $&ckamp"
 echo "i_buf_ma = $&ibm"
 echo "i_div_ma = $&idm"
+echo "i_tail_buf_ma = $&itb_ma"
+echo "i_tail_master_ma = $&itm_ma"
+echo "i_tail_slave_ma = $&its_ma"
 echo "meas_fail = $&fail"
 .endc
 .end

@@ -638,3 +638,47 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
    layout; signoff/core.toml's row is the start-up budget of section 3
    (Gneg >= 9.1 mS for 35 ns of growth at code 0), which the drawn core
    holds by 7% at slow; the plan's margins are the lead's to settle.
+
+## The integrator's face, the main job and the comments (design review D6, D9)
+
+1. **Main job's Kvco read while the off-bias rail settled (design review
+   D3).** Symptom: `make typical` gave Kvco 33.0 MHz/V at code 63 against
+   the kvco bench's 44 (README at ce46c2f). Cause: its readings (before 40
+   ns and from 65 ns after an enable at 2 ns) sat on VOB's settling; at code
+   63 every off switch node hangs on VOB, which pushes f by about 20 MHz/V.
+   A run held at 0.55 V for 200 ns from enable (`signoff sim ... typical
+   --at code=0,63`, a scratch deck, tree of 9e2d85e, extracted core and
+   bank) read VOB 842.7, 830.8 and 820.6 mV and f 3117.94, 3117.67 and
+   3117.43 MHz at 100, 130 and 200 ns at code 63; at code 0 f stayed within
+   0.03 MHz from 50 ns while VOB fell 60 mV. Fix: three readings 35 ns
+   apart from 100 ns (0.55, 0.65, 0.55 V), Kvco against the mean of the
+   outer two (a linear drift cancels), and a refusal where VOB's bow,
+   through the pushing read in the same run, leaves over 1 % in Kvco.
+   Left: at 9e2d85e code 63 is refused (2.0 %; its reading 43.7 MHz/V, the
+   kvco bench 44.2); the core's VOB pre-charge is to settle the rail within
+   100 ns.
+2. **Main job silent for ten minutes.** Symptom: `make typical` printed
+   nothing until every code had run, then one line of twelve figures.
+   Cause: `signoff sim` prints a bench's figures only when all its runs
+   have ended (its summary is written after the runs). Fix: the deck
+   echoes a line into run.log after writing each code's file, and the
+   Makefile runs nyatank/typical.py beside signoff, which prints each
+   code's line with units as that echo appears.
+3. **Comments that contradicted their device lines (design review D6).**
+   Symptom: decode.spice gave the band units' off-bias resistors as 2.3 to
+   4.4 um where spice/sizes.spice has 1.4 to 2.6 um; buffer.spice said its
+   load swings 0.55 V "at 0.92 mA" where the tail carries less. Cause: the
+   decode's comment gave lengths that the generated size table no longer
+   has; the buffer's 0.92
+   mA was its VDD current (tail and replica leg), measured by a bench that
+   printed no tail current. Fix: decode.spice names sizes.spice's ruK in
+   place of numbers; benches/divider_block.sp prints each tail's drain
+   current, and buffer.spice and divider.spice give its figures at the four
+   corners with their run (buffer tail 0.896 mA at tt, 0.820 at slow, VDD
+   current 0.916 and 0.834 mA). Sizing history left the block headers for
+   items 4, 5, 22 and 33.
+4. **The datasheet and its plots imported each other.** Symptom:
+   nyatank/plots.py imported CURVE_VTUNES from nyatank/datasheet.py, which
+   imports plots. Fix: parse_walk gives the curves' VTUNE points in the walk
+   it returns, and plots draws from its arguments alone (a test imports
+   plots and finds no datasheet loaded).
