@@ -26,16 +26,12 @@ V_WINDOW = 0.8                 # V, 0.2 to 1.0 V
 KVCO_AT_MID = 1.05             # Kvco at 0.6 V over the window's average Kvco (scratch tt run of the svaricap pair)
 
 # Fixed tank capacitance other than the bank's fixed MIMs, at code 63 and 0.6 V: core, varactors
-# (main at 0.6 V, units parked), bank residual, wiring and the buffer's input. First from scratch
-# tank runs on the schematic (0.887 pF: code 63 at 0.6 V oscillated at 4.92 GHz with no fixed MIM,
-# then the bias resistors, switch widths and parked varactor units moved it). With the core and the
-# bank drawn and extracted (range bench, tt, commit d2e0fb1) code 63 at 1.0 V fell to 3.021 GHz:
-# their wiring, the switches' S/D stripe coupling and the bottom plates (doc/failures.md, "Layout:
-# capbank"), 0.17 pF more; and with the switch-node parasitics below 0.02 pF more again (3.124 GHz).
+# (main at 0.6 V, units parked), bank residual, wiring and the buffer's input; set so that code 63
+# at 1.0 V lands near F_HIGH with the core and bank extracted (range bench, tt: 3.140 GHz in the CI
+# run of bcd98d8). Its history: doc/failures.md, "Layout: capbank" item 3.
 C_OTHER_FIXED = 1.081e-12
-# Switched capacitance found against the plan (range runs at tt, codes 0 and 63), with the
-# switch-node parasitics in the element's sum below: 1.04 on the schematic; 1.055 with the bank
-# drawn and extracted (code 0 at 0.2 V at 2.285 GHz with 1.04, 2.283 with 1.055, against 2.28).
+# Switched capacitance that the elements give against this file's parasitic model: the factor that
+# puts code 0 at 0.2 V near F_LOW with the bank extracted (range bench, tt: 2.284 GHz, CI run of bcd98d8).
 BANK_SCALE = 1.055
 
 # cap_cmim (kit model): 1.5 fF/um^2 plus 40 aF/um of edge.
@@ -44,29 +40,23 @@ MIM_EDGE = 40e-18              # F/um
 MIM_MIN_SIDE = 1.2             # um, smallest MIM side used (kit rule MIM.a: 1.14 um)
 
 # Differential switched unit (MIM, sg13_lv NMOS switch, MIM): on-C is half a MIM.
-# Scratch unit run at tt, 2.28 GHz, 2 x 600 fF MIM: W = 160 um gave on-Q 62 and 36 fF off.
-SWITCH_UM_PER_FF = 0.42        # switch width per fF of differential on-C: on-Q about 46 at 2.28 GHz, tt
-                               # (unit_cv bench at tt: 0.35 um/fF gave on-Q 38.4 to 39.1, under the 40 aimed at)
-SWITCH_CJ_PER_UM = 0.80e-15    # F/um: switch-node parasitic per um of switch width: 0.51 of the switch's
+SWITCH_UM_PER_FF = 0.42        # switch width per fF of differential on-C, for on-Q >= 40 at 2.28 GHz, tt
+                               # (unit_cv, schematic: 43.8 at least, CI run of bcd98d8)
+SWITCH_CJ_PER_UM = 0.80e-15    # F per um of switch width on each switch node: 0.51 of the switch's
                                # junctions, 0.08 of wiring and twice the 0.108 of its own S/D stripes'
-                               # coupling between its nodes (extracted bank, commit 3c630c9; first 0.51
-                               # from a schematic run:
-                               # 36 fF off with two 600 fF MIMs means 82 fF on each node)
-SWITCH_WIRE = 3e-15            # F, wiring of each switch node that does not grow with the switch: the
-                               # smallest slice's node has 0.8 to VSS and 1.4 to its control, 3.5 fF in all
-                               # with its junctions (extracted bank, commit 3c630c9)
+                               # coupling between its nodes (extracted bank, commit 3c630c9)
+SWITCH_WIRE = 3e-15            # F, wiring of each switch node that does not grow with the switch (the
+                               # smallest slice's node: 0.8 to VSS and 1.4 to its control, extracted
+                               # bank, commit 3c630c9)
 SWITCH_MIN_W = 1.0             # um
 SWITCH_FINGER = 5.0            # um, widest finger of a switch
-# Switch-node bias (design review R2, R3): a resistor from each switch node to the element's xOFF
-# control. R = TAU_NODE / (C_mim + C_par), so every node settles alike (with C_mim alone band unit
-# 1's node, whose parasitic is a seventh of its MIM, settled with 9 ns in the band walk), but at most R_BIAS_MAX: a long resistor's
-# own capacitance (scratch AC run: rppd 0.5 x 400 um has 19 fF) would swamp a small slice's MIM.
-# rhigh (1360 Ohm/sq) rather than rppd: a fifth of the length and of the capacitance for the same R.
-# Across all elements the resistors load each tank side with about C_side_total / TAU_NODE plus the
-# capped small ones: about 0.5 mS differential at code 63 with 4 ns, near 10% of the tank's loss, and
-# a third more with 3 ns. 3 ns: with 4 ns band unit 1's node settled with 8.3 ns when the unit turned
-# off (7 -> 8, scratch run), against the 8.3 ns that the band walk's 50 ns holds allow (5 tau + 20
-# periods); with 3 ns, 7.9 ns on the extracted bank (scratch run through signoff).
+# Switch-node bias (design review R2, R3): an rhigh from each switch node to the element's xOFF
+# control, R = TAU_NODE / (C_mim + C_par), so that every node settles alike, at most R_BIAS_MAX (a
+# longer resistor's own capacitance would swamp a small slice's MIM). rhigh rather than rppd: a fifth
+# of the length and capacitance for the same R. The resistors load the tank by about C_side / TAU_NODE
+# (0.7 mS differential at code 63, a hand calculation). TAU_NODE = 3 ns: band unit
+# 1's node, the slowest, settles with 7.9 ns in the band walk (CI run of bcd98d8), inside the 8.3 ns
+# that its 50 ns holds allow (5 tau + 20 periods).
 TAU_NODE = 3e-9                # s
 R_BIAS_MAX = 60e3              # Ohm
 RHIGH_SHEET = 1360.0           # Ohm/sq, rhigh typical
@@ -76,17 +66,14 @@ RHIGH_C_PER_UM = 0.024e-15     # F per um of length at each end (scratch AC run:
 # sg13_hv_svaricap, l = 0.8 um, gates on the tank, well on VTUNE (scratch tank runs at tt,
 # two w = 9.74 um Nx = 10 devices: Kvco 84 MHz/V at 0.6 V around 2.94 GHz -> 138 fF/V).
 VAR_SLOPE = 0.886e-15          # F/V per um^2 of one gate's area, differential, with the tank's swing
-VAR_PARK_DELTA = 1.05e-15      # F per um^2: tuning at 0.6 V less parked at VDD, differential
-                               # (0.69 from the small-signal C-V; the boundary steps of the kvco-era tank
-                               # runs came out 1.2x the in-band ones at band 1, which 1.05 accounts for)
-VAR_UNIT_SCALE = 1.155         # the units give less slope per area than the main pair (smaller devices,
-                               # wells through the transmission gates). First fitted (1.16) to a kvco
-                               # bench that read 9 to 18 ns after the VTUNE step, before the units'
-                               # wells had settled (design review L5). Refit from the settled reading
-                               # (kvco bench, both VTUNE values in one run, upper window 30 ns after
-                               # the step; schematic, tt, with 1.16): Kvco 44.20 MHz/V at code 0 and
-                               # 44.10 at code 63, 0.23 % apart; the units carry 56 % of the slope at
-                               # band 0, so the factor falls by 0.23 / 0.56 = 0.4 %
+VAR_PARK_DELTA = 0.542e-15     # F per um^2: a unit's varactor tuning at 0.6 V less parked at VDD, differential,
+                               # as the band-boundary steps read it: fitted to the seven boundary steps
+                               # at 0.6 V of the 64-code walk at tt (runs/walk.md of commit a5d9c24,
+                               # extracted core and bank), each short of its neighbours' mean in-band
+                               # step by 0.51 fF per um^2 of the unit's varactor (within 1.3 fF)
+VAR_UNIT_SCALE = 1.155         # the units give less slope per area than the main pair (smaller devices, wells
+                               # through transmission gates): fitted to the kvco bench (schematic, tt:
+                               # 44.20 MHz/V at code 0 and 44.10 at code 63, the units 56 % of band 0's slope)
 VAR_L = 0.8                    # um
 VAR_W_MAX = 9.74
 VAR_W_MIN = 3.74
@@ -123,12 +110,26 @@ def plan():
     # Tuning slope dC/dV = 2 C Kvco / f at each band's centre; unit k tunes at bands below k.
     p.slope = [2 * cap_at(f) * kvco / f for f in centre]
     p.var_unit = {k: VAR_UNIT_SCALE * (p.slope[k - 1] - p.slope[k]) for k in range(1, 8)}
-    # Band boundary k (code 8k-1 to 8k): C(8k-1) - C(8k) = U_k + dCvar_k - 7 w_k, wanted 2 C step / f there.
+    # Band boundary k (code 8k-1 to 8k): C(8k-1) - C(8k) = U_k + dCvar_k - 7 w_k, sized so that the
+    # boundary step at 0.6 V equals the mean of the fourteen in-band steps of bands k-1 and k.
     for k in range(1, 8):
         f_edge = f0 + (8 * k - 0.5) * step
-        wanted = 2 * cap_at(f_edge) * step / f_edge
+        wanted = 2 * cap_at(f_edge) * mean_inband_step(p, k) / f_edge
         p.unit[k] = wanted + 7 * p.lsb[k] - var_area(p.var_unit[k]) * VAR_PARK_DELTA
     return p
+
+
+def inband_step(p, code):
+    """Step (Hz) at 0.6 V from code to code + 1 inside a band: its LSB weight w_B at that code's
+    frequency, f / (2 C) w_B (the f^3 law inside the band)."""
+    f = p.f_mid[code] + 0.5 * p.step
+    return f * p.lsb[code // 8] / (2 * cap_at(f))
+
+
+def mean_inband_step(p, k):
+    """Mean of the in-band steps of the two bands beside boundary k (bands k-1 and k, 14 steps)."""
+    codes = [c for band in (k - 1, k) for c in range(8 * band, 8 * band + 7)]
+    return sum(inband_step(p, c) for c in codes) / len(codes)
 
 
 def var_area(slope):
@@ -175,7 +176,15 @@ def switched(delta):
         c_mim *= BANK_SCALE * delta / got
     side = mim_side(c_mim / 2)
     width = max(SWITCH_MIN_W, round(mim_cap(side) / 2 * 1e15 * SWITCH_UM_PER_FF, 2))
-    return side, width, math.ceil(width / SWITCH_FINGER), round(bias_length(mim_cap(side), c_par), 1)
+    return side, width, fingers(width), round(bias_length(mim_cap(side), c_par), 1)
+
+
+def fingers(width):
+    """Fingers of a switch of this width: at most SWITCH_FINGER um each, and an odd number, so that
+    its S/D stripes alternate a, b, ..., a, b and each switch node gets one outer stripe (with an
+    even number both outer stripes fall on one node: design review D7)."""
+    n = math.ceil(width / SWITCH_FINGER)
+    return n + 1 - n % 2
 
 
 def bias_length(c_mim, c_par):

@@ -51,8 +51,31 @@ def test_switched_element_gives_its_delta():
         c_p = s.SWITCH_WIRE + s.SWITCH_CJ_PER_UM * width + s.RHIGH_C_PER_UM * length
         got = c_m ** 2 / (2 * (c_m + c_p))
         assert got == pytest.approx(s.BANK_SCALE * delta, rel=0.02)
-        assert fingers == math.ceil(width / s.SWITCH_FINGER)
+        assert fingers == s.fingers(width)
         assert width == pytest.approx(c_m / 2 * 1e15 * s.SWITCH_UM_PER_FF, rel=0.01)
+
+
+def test_fingers_odd_and_at_most_the_finger_width():
+    # an odd count, so that each switch node gets one outer S/D stripe (design review D7)
+    for width, want in ((1.0, 1), (5.0, 1), (5.01, 3), (10.0, 3), (15.2, 5), (146.06, 31), (152.09, 31)):
+        assert s.fingers(width) == want
+        assert width / s.fingers(width) <= s.SWITCH_FINGER
+
+
+def test_boundary_step_is_mean_inband_step():
+    # each band unit is sized so that its boundary capacitance, U_k + the varactor unit's
+    # tuning-less-parked C - 7 w_k, gives the mean of the fourteen in-band steps beside it
+    p = s.plan()
+    for k in range(1, 8):
+        f_edge = p.f_mid[8 * k - 1] + 0.5 * p.step
+        dc = p.unit[k] + s.var_area(p.var_unit[k]) * s.VAR_PARK_DELTA - 7 * p.lsb[k]
+        step = f_edge * dc / (2 * s.cap_at(f_edge))
+        inband = [s.inband_step(p, c) for band in (k - 1, k) for c in range(8 * band, 8 * band + 7)]
+        assert step == pytest.approx(sum(inband) / 14, rel=1e-9)
+        # in-band steps follow f^3 inside a band: the last one is the largest, near the plan's step
+        assert min(inband) > 0.9 * p.step and max(inband) < 1.1 * p.step
+    # an in-band step at a band's centre is the plan's step (w_B is sized there)
+    assert s.inband_step(p, 3) == pytest.approx(p.step, rel=0.002)
 
 
 def test_bias_resistor_capped():
