@@ -113,33 +113,29 @@ def bench_kvco():
 
 
 STEP_PAIRS = tuple((c, c + 1) for c in KVCO_CODES[:-1]) + ((62, 63),)
+BOUNDARY_PAIRS = tuple((8 * k - 1, 8 * k) for k in range(1, 8))
+STEP_CODES = tuple(sorted({c for pair in STEP_PAIRS + BOUNDARY_PAIRS for c in pair}))  # step.sp's runs
 
 
 def bench_step():
-    """Steps at 0.6 V at the eight codes: f(n+1) - f(n); code 63: f(63) - f(62)."""
-    f = {}
-    for pair in STEP_PAIRS:
-        for code in pair:
-            if code not in f:
-                f[code] = freq(f"step_code{code}.txt")
+    """Steps at 0.6 V (step.sp), each f(high) - f(low) of two held-code runs: at the eight codes
+    f(n+1) - f(n) (code 63: f(63) - f(62)) and their max/min (row step_ratio); the seven
+    band-boundary steps f(8k) - f(8k-1); and the max/min over all fifteen together (row
+    boundary_step_ratio, design review D1). A step of zero or less gives no figure."""
+    f = {code: freq(f"step_code{code}.txt") for code in STEP_CODES}
     steps = []
     for low, high in STEP_PAIRS:
         step = measure.steps([f[low], f[high]])[0]
         steps.append(step)
         say(f"step_mhz_code{high if high == 63 else low}", step / 1e6)
-    say("max_over_min", measure.max_over_min(steps))
-
-
-def bench_step_boundary():
-    """The seven band-boundary steps at 0.6 V: f(8k) - f(8k-1)."""
-    steps = []
-    for k in range(1, 8):
-        low, high = freq(f"bstep_code{8 * k - 1}.txt"), freq(f"bstep_code{8 * k}.txt")
-        step = measure.steps([low, high])[0]
-        steps.append(step)
+    boundary = []
+    for k, (low, high) in enumerate(BOUNDARY_PAIRS, start=1):
+        step = measure.steps([f[low], f[high]])[0]
+        boundary.append(step)
         say(f"step_mhz_boundary{k}", step / 1e6)
-    say("min_step_mhz", min(steps) / 1e6)
     say("max_over_min", measure.max_over_min(steps))
+    say("boundary_max_over_min", measure.max_over_min(boundary))
+    say("all_max_over_min", measure.max_over_min(steps + boundary))
 
 
 def log_value(name):
@@ -404,7 +400,7 @@ def bench_held_check():
 
 
 BENCHES = {"range": bench_range, "typical": bench_typical, "kvco": bench_kvco, "step": bench_step,
-           "step_boundary": bench_step_boundary, "startup": bench_startup,
+           "startup": bench_startup,
            "divider": bench_divider, "divider_low": bench_divider_low, "current": bench_current, "chain": bench_chain,
            "band_walk": bench_band_walk, "held_check": bench_held_check}
 

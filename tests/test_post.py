@@ -133,15 +133,53 @@ def test_kvco_short_or_missing_run_fails(monkeypatch, tmp_path, capsys):
     assert code != 0 and "max_over_min" not in v
 
 
+def step_files(path, boundary_short=0.0, eight_short=0.0):
+    """step.sp's runs: 13 MHz a code, the boundary steps boundary_short (Hz) smaller and the
+    eight-code step 27 -> 28 eight_short smaller."""
+    for c in post.STEP_CODES:
+        f = 2.3e9 + c * 13e6 - (c // 8) * boundary_short
+        if c >= 28:
+            f -= eight_short
+        tank_file(path / f"step_code{c}.txt", f)
+
+
 def test_step_nonrising_fails(monkeypatch, tmp_path, capsys):
-    for c in {c for pair in post.STEP_PAIRS for c in pair}:
-        tank_file(tmp_path / f"step_code{c}.txt", 2.3e9 + c * 13e6)
+    step_files(tmp_path)
     code, v = run(monkeypatch, tmp_path, capsys, "step")
     assert code == 0 and v["max_over_min"] == pytest.approx(1.0, abs=1e-3)
     assert v["step_mhz_code9"] == pytest.approx(13.0, abs=0.01)
     tank_file(tmp_path / "step_code10.txt", 2.3e9 + 9 * 13e6 - 1e6)   # step 9 -> 10 falls
     code, v = run(monkeypatch, tmp_path, capsys, "step")
     assert code != 0 and "max_over_min" not in v
+
+
+def test_step_boundary_falling_fails(monkeypatch, tmp_path, capsys):
+    step_files(tmp_path)
+    tank_file(tmp_path / "step_code32.txt", 2.3e9 + 31 * 13e6 - 1e6)  # boundary 31 -> 32 falls
+    code, v = run(monkeypatch, tmp_path, capsys, "step")
+    assert code != 0 and "all_max_over_min" not in v
+
+
+def test_step_missing_boundary_run_fails(monkeypatch, tmp_path, capsys):
+    step_files(tmp_path)
+    (tmp_path / "step_code47.txt").unlink()
+    code, v = run(monkeypatch, tmp_path, capsys, "step")
+    assert code != 0 and "all_max_over_min" not in v
+
+
+@pytest.mark.parametrize("boundary_short, eight_short, want_all, want_eight", [
+    (6.5e6, 0.0, 13.0 / 6.5, 1.0),          # the boundary steps set the worst: half a step
+    (0.0, 6.5e6, 13.0 / 6.5, 13.0 / 6.5),   # an eight-code step sets it
+])
+def test_step_all_fifteen_together(monkeypatch, tmp_path, capsys, boundary_short, eight_short, want_all, want_eight):
+    step_files(tmp_path, boundary_short, eight_short)
+    code, v = run(monkeypatch, tmp_path, capsys, "step")
+    assert code == 0
+    assert v["step_mhz_boundary4"] == pytest.approx((13e6 - boundary_short) / 1e6, abs=0.01)
+    assert v["step_mhz_code27"] == pytest.approx((13e6 - eight_short) / 1e6, abs=0.01)
+    assert v["max_over_min"] == pytest.approx(want_eight, rel=2e-3)
+    assert v["all_max_over_min"] == pytest.approx(want_all, rel=2e-3)
+    assert v["boundary_max_over_min"] == pytest.approx(1.0, rel=2e-3)
 
 
 def test_current_sign_and_ibias(monkeypatch, tmp_path, capsys):
