@@ -23,7 +23,10 @@ Floor plan (x = 0 is the mirror axis between the tank feeds):
     cell capbank_lsb, the two fixed MIMs cell capbank_cfix;
   - from the top: band units 1..4, the fixed MIMs, band units 5..7, LSB;
   - switches on the axis, with their gate fingers across it (S stripes to the
-    a side, D stripes to the b side); the MIMs (bottom plate, Metal5, on the
+    a side, D stripes to the b side); every switch has an odd number of
+    fingers (nyatank/sizing.py), so its first and last stripes, the wider
+    outer ones, fall one on each side and the a and b junctions are equal
+    (design review D7); the MIMs (bottom plate, Metal5, on the
     switch node) just outside a control channel; each bias resistor lies
     under its own MIM, its switch-node head at the via stack, its other head
     fed by the xOFF wire;

@@ -638,3 +638,85 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
    layout; signoff/core.toml's row is the start-up budget of section 3
    (Gneg >= 9.1 mS for 35 ns of growth at code 0), which the drawn core
    holds by 7% at slow; the plan's margins are the lead's to settle.
+
+## Band bank (issue 12)
+
+1. **Band-boundary steps two thirds of the in-band steps (design review
+   D1).** Symptom: in the 64-code walk at tt (runs/walk.md of commit a5d9c24,
+   extracted core and bank) the seven boundary steps at 0.6 V were 9.55 to
+   11.13 MHz against 12.54 to 14.23 MHz for the eight-code steps (1.49
+   together; 1.56 over all 63 steps; at 1.0 V 6.52 against 14.51 MHz), while
+   the row boundary_step_ratio took the boundary steps only among themselves
+   (1.17 at tt). Cause: nyatank/sizing.py took a unit's varactor, tuning at
+   0.6 V less parked at VDD, as 1.05 fF per um^2 of its area (fitted to tank
+   runs of the Kvco era, where band 1's boundary step came out 1.2 times the
+   in-band one); each boundary step of the walk fell short of the mean of the
+   fourteen in-band steps beside it by 0.51 fF per um^2 of that unit's
+   varactor (3.3 to 12.0 fF, within 1.3 fF of that line). Fix: VAR_PARK_DELTA
+   0.542 fF/um^2 (the walk's reading), each band unit sized so that its
+   boundary step equals that mean in-band step (units 2 to 4 % larger; unit 1
+   292.7 fF against 281.2), the bank redrawn (`make sizes gds extract`,
+   capbank SIGNOFF PASS); the step bench runs the eight codes and the fourteen
+   boundary codes (29 runs) and the row takes all fifteen steps together. Step
+   bench (extracted core and bank, tree of 2d0ce4b, `signoff sim`, one corner
+   at a time): boundary steps 12.51 to 13.98 MHz at tt against eight-code
+   steps 12.10 to 14.00 (all fifteen 1.157); 11.64 to 13.21 against 12.46 to
+   14.59 at slow (1.254); 13.51 to 14.98 against 11.64 to 13.23 at fast
+   (1.287); 11.87 to 13.44 against 12.42 to 14.61 at slow_cold (1.231). The
+   boundary steps follow the tank's common mode (0.70 V at tt, 0.83 V at fast,
+   0.51 to 0.58 V at the slow corners: kvco bench), which moves each unit's
+   varactor between tuning and parked; the units are centred at tt.
+   Earlier sizing history, moved here from nyatank/sizing.py's comments
+   (design review D6): C_OTHER_FIXED started at 0.887 pF from schematic tank
+   runs (code 63 at 0.6 V at 4.92 GHz with no fixed MIM) and gained 0.17 pF
+   when the core and bank were drawn (code 63 at 1.0 V fell to 3.021 GHz at
+   tt, commit d2e0fb1); BANK_SCALE was 1.04 on the schematic and 1.055 with
+   the bank extracted (code 0 at 0.2 V at 2.285 and 2.283 GHz); the switch
+   width was 0.35 um per fF until unit_cv read on-Q 38.4 to 39.1 at tt;
+   SWITCH_CJ_PER_UM was 0.51 fF/um from a schematic run (36 fF off with two
+   600 fF MIMs) before the extraction's 0.80; the node time constant was 4 ns
+   until band unit 1's node settled with 8.3 ns (7 -> 8, scratch run) against
+   the 8.3 ns that the band walk's 50 ns holds allow; VAR_UNIT_SCALE was
+   first 1.16, fitted to a Kvco read 9 to 18 ns after the VTUNE step (design
+   review L5).
+
+2. **Two-finger slices' junctions on one side (design review D7).**
+   Symptom: every slice switch of two fingers put both outer S/D stripes on
+   its a node: s11 2.07 against 1.16 um^2 of junction. Cause: with an even
+   finger count the stripes run a, b, a and the two outer, wider ones are the
+   same node. Fix: nyatank/sizing.py gives every switch an odd finger count
+   (two-finger slices now three, band unit 1 31 fingers), so the stripes run
+   a, b, ..., a, b: on Magic's extraction of the redrawn bank (tree of
+   2d0ce4b) the a and b junction areas of every element are equal (s11 1.458
+   um^2 each), and each pair of switch nodes' wiring capacitance within
+   0.7 %. (The review's fix, mirrored halves of an even-finger slice, would
+   have split each such switch into two devices; one odd-finger device gives
+   the same balance.)
+
+3. **The smallest slice's off/on (row unit_off_on), another structure
+   tried.** Symptom: slice (7,0) (2.15 um MIMs, 1.53 um switch, 22.1 um rhigh)
+   has off/on 0.431 at tt on the schematic element bench (unit_cv, with the
+   sizing's 3 fF of wiring on each node), against 0.20; 0.41 to 0.45 over
+   the corners. Cause: an element's off/on is C_p / (C_m + C_p) for its MIM
+   C_m and its switch node's parasitic C_p; the slice's 7.3 fF MIM carries
+   about 4.7 fF (3 fF wiring, 1.2 fF of switch, 0.5 fF of rhigh). Tried in a
+   scratch AC bench at tt (the unit_cv element, 2.28 GHz, not committed):
+   (a) the three smallest slices (5,0), (6,0), (7,0) on one shared switch
+   with one control: the merged element (3.65 um MIMs, 4.32 um switch) reads
+   0.276, and the smallest slice left, (4,0), 0.369; and the merge drops s6 +
+   s7 and s7 from bit 0 at bands 5 and 6 (a step 19 % and 10 % short there,
+   a hand calculation), with a decode change; (b) a MIM of twice the area
+   whose bottom plates the switch joins, with a fixed MIM pair across them to
+   bring the step back: 0.620 (and 0.644 at four times), since the fixed pair
+   stays in when the element is out; (c) the slice with no wiring at all (a
+   floor, not a layout): 0.258. Result: no structure that keeps one switch a
+   slice and on-Q >= 40 reaches 0.20 at a 2.1 fF step; a narrower switch
+   would lower C_p but its on-Q falls under 40 (1.53 um gives 43.8). The row
+   stays missed at 0.41 to 0.45 (the best figure, unchanged) and on
+   signoff/pending.
+
+4. **capbank.spice promised off/on 0.09 (design review D6).** Symptom: the
+   block's header said "off/on about 0.09", the drawn bank measures 0.19 to
+   0.21 and the smallest slice 0.43. Cause: the figure came from the first
+   schematic cut without switch-node wiring, and stayed when the bank was
+   drawn. Fix: the header gives the measured figures with their runs.
