@@ -22,7 +22,7 @@
 *   c_off_pf   the same, every element out
 *   c_fix_pf   the reference pair of fixed MIMs
 *   c_sw_pf    switched capacitance, c_on - c_off (nyatank/sizing.py plans
-*              1.73 pF at tt: sum of U_k, 7 s_k and 7 w_7, spice/sizes.spice)
+*              1.78 pF: sum of U_k, 7 s_k and 7 w_7, spice/sizes.spice)
 *   residual_pf  c_off - c_fix: what the switched elements leave when out
 *   off_on     residual over (c_on - c_fix): the switched elements' off/on
 *   off_on_bank  c_off / c_on, the whole bank with its fixed MIMs

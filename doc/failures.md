@@ -665,7 +665,12 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
    (1.287); 11.87 to 13.44 against 12.42 to 14.61 at slow_cold (1.231). The
    boundary steps follow the tank's common mode (0.70 V at tt, 0.83 V at fast,
    0.51 to 0.58 V at the slow corners: kvco bench), which moves each unit's
-   varactor between tuning and parked; the units are centred at tt.
+   varactor between tuning and parked; the units are centred at tt. The
+   64-code walk at tt (make walk, runs/walk.md, tree of 1ca781f): the 63 steps
+   at 0.6 V 12.13 to 14.46 MHz (1.192; boundaries 12.58 to 14.06), at 0.2 V
+   1.280 (boundaries the largest, 13.90 to 15.31), at 1.0 V 1.461 (boundaries
+   10.19 to 11.82: the units' varactors park near where they tune); Kvco over
+   the 64 codes (model) 1.171, 1.211 and 1.285 at 0.2, 0.6 and 1.0 V.
    Earlier sizing history, moved here from nyatank/sizing.py's comments
    (design review D6): C_OTHER_FIXED started at 0.887 pF from schematic tank
    runs (code 63 at 0.6 V at 4.92 GHz with no fixed MIM) and gained 0.17 pF
