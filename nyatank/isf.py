@@ -141,6 +141,9 @@ import numpy as np
 from nyatank import measure
 
 N_PHASES = 12
+MAX_COND = 10.0              # to_equal_phases: 1.4 at equal phases or all
+                             # offset alike, 2.1 for a drift of 12 deg over
+                             # the 12, 3.9 for every other phase 10 deg off
 R_SENSE = 1e-3               # Ohm, noiseless, between a held node and its source
 L_FREEZE = 1e3               # H: holds a freeze node at DC, open at 1 MHz and up
 PTP_FLOOR = 2e-4             # rad: the raw spread of a reading window (reported)
@@ -184,6 +187,44 @@ def _per_phase(x, n, name):
     if a.shape != (n,) or not np.all(np.isfinite(a)):
         raise IsfError(f"{name} must be finite, one value per phase")
     return a
+
+
+def to_equal_phases(landed, values):
+    """Values of a periodic function at the N equal phases 2 pi k / N, from
+    its values at the phases where they were taken (landed, rad, each within
+    half a step of 2 pi k / N, and no two so close that the fit is
+    ill-conditioned: condition number at most MAX_COND): the trigonometric polynomial of
+    order N/2 through the N samples (1, cos m phi and sin m phi for m < N/2,
+    and cos (N/2) (phi - d), d the samples' mean offset), evaluated at the equal phases.  At equal phases it
+    returns the samples themselves.  The ISF's injections land a few degrees
+    off their phases (the pilot's frequency is extrapolated over the window,
+    and the pushing staircase moves the frequency in it); the frozen-point
+    noise runs are taken at the equal phases, so Gamma is read there."""
+    p = np.asarray(landed, dtype=float)
+    v = np.asarray(values, dtype=float)
+    n = len(p)
+    if p.ndim != 1 or n < 4 or n % 2 or v.shape != (n,):
+        raise IsfError("need an even number (>= 4) of phases, one value each")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(v))):
+        raise IsfError("phases and values must be finite")
+    eq = 2 * np.pi * np.arange(n) / n
+    off = (p - eq + np.pi) % (2 * np.pi) - np.pi
+    if np.abs(off).max() >= np.pi / n:
+        raise IsfError("a phase lies half a step or more from its place")
+
+    mid = float(np.mean(off))   # the highest term's phase follows the samples'
+
+    def basis(x):
+        cols = [np.ones_like(x)]
+        for m in range(1, n // 2):
+            cols += [np.cos(m * x), np.sin(m * x)]
+        cols.append(np.cos(n // 2 * (x - mid)))
+        return np.stack(cols, axis=1)
+
+    a = basis(p)
+    if np.linalg.cond(a) > MAX_COND:
+        raise IsfError("the phases are too uneven to read Gamma between them")
+    return basis(eq) @ np.linalg.solve(a, v)
 
 
 def _den(qmax, f_offset_hz):
@@ -1421,6 +1462,8 @@ def estimate(circuit_text, entries, ctank, offset_hz, folder, *, f_min_hz,
         x = (t_inj[i] - a) / (b - a) - (i % N_PHASES) / N_PHASES
         land.append(x - round(x))
     land = 360 * np.array(land)
+    landed = np.radians(land) + np.tile(2 * np.pi * np.arange(N_PHASES)
+                                        / N_PHASES, len(entries))
     if np.abs(land).max() > 15:
         raise IsfError(f"an injection landed {np.abs(land).max():.1f} deg from "
                        "its phase (the pilot's frequency is off): raise t_settle")
@@ -1455,12 +1498,19 @@ def estimate(circuit_text, entries, ctank, offset_hz, folder, *, f_min_hz,
         _, resid_fig, settle_fig = window_moving(full, half, unit, sc,
                                                  max_window_drift)
     state = {"inj": diff_full, "inj_half": diff_half}
-    gam = np.concatenate([isf_from_shifts(
+    # Gamma where each injection landed, read at the equal phases
+    def at_equal(shifts, size):
+        return np.concatenate([to_equal_phases(
+            landed[j * N_PHASES:(j + 1) * N_PHASES], isf_from_shifts(
+                phases, shifts[j * N_PHASES:(j + 1) * N_PHASES],
+                scale[e] * size, qmax)) for j, e in enumerate(entries)])
+    gam = at_equal(full.shifts, dq)
+    gam_h = at_equal(half.shifts, dq / 2)
+    gam_landed = np.concatenate([isf_from_shifts(
         phases, full.shifts[j * N_PHASES:(j + 1) * N_PHASES],
         scale[e] * dq, qmax) for j, e in enumerate(entries)])
-    gam_h = np.concatenate([isf_from_shifts(
-        phases, half.shifts[j * N_PHASES:(j + 1) * N_PHASES],
-        scale[e] * dq / 2, qmax) for j, e in enumerate(entries)])
+    moved_pct = 100 * float(np.sqrt(np.mean((gam - gam_landed) ** 2))
+                            / max(np.sqrt(np.mean(gam ** 2)), 1e-300))
     gammas = {e: gam[j * N_PHASES:(j + 1) * N_PHASES]
               for j, e in enumerate(entries)}
     gammas_half = {e: gam_h[j * N_PHASES:(j + 1) * N_PHASES]
@@ -1528,7 +1578,8 @@ frequency offset per unit charge at the entry nodes whose offset the data ask fo
 Settle time constant {full.tau_periods:.2f} periods; offsets {"fitted" if any(full.fm_kept) else "not fitted"}.
 Before the first injection the runs differ by {base:.2e} rad (limit {0.1 * unit:.2e}).
 Injections landed within {np.abs(land).max():.2f} deg of their phases in the reference run
-(times from the pilot's frequency); earlier injections moved the phase at which
+(times from the pilot's frequency); Gamma is read at the equal phases from where they landed
+(to_equal_phases), which moved it by {moved_pct:.3f} % of its rms; earlier injections moved the phase at which
 injection k landed by up to {np.abs(dev).max():.4f} rad ({np.degrees(np.abs(dev).max()):.2f} deg) more.
 The reference run carries the same pulses at zero charge (their breakpoints alone move the phase).
 Amplitude disturbance: largest just after an injection {1e3 * full.amp_peak.max():.3f} mV, largest in a

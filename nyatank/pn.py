@@ -72,6 +72,12 @@ DC operating point, every filter in place):
   vtune      in series with the bench's VTUNE source (before its 1 kOhm):
              v(VTUNE).
 The staircase follows the ISF's injection window in its reference run.
+From the window's end, the current that a push draws from the far side of
+a filter (VGT behind its 330 kOhm / 8 pF; the off-bias rail VOB behind its
+16 pF and divider) is given back to that node (hold_lines), so the far
+side holds still and the pushed gate takes the whole
+offset at once (design review D5: the tail's gate took 93 % of it after
+5 ns, the rest following with VGT's 2.6 us).
 
 The tank capacitance for q_max is C = L / (Rs^2 + (w0 L)^2), the capacitance
 that resonates at f0 with the coil's L and series loss Rs (read from the
@@ -126,8 +132,8 @@ T_SETTLE = {0: 20e-9, 63: 12e-9}  # s: at least 4x the core gates' 3 ns
                       # settled at slow (amplitude 5.5 % apart between periods)
                       # and slow_cold (envelope drift 1.1 %): full run of
                       # 2026-12-23, doc/failures.md
-TMAX = {0: 9.5e-12, 63: 7.5e-12}  # trapezoidal integration (`option method=trap`
-                      # before every analysis): 44 to 48 and 42 to 44 steps a
+TMAX = {0: 10e-12, 63: 7.5e-12}  # trapezoidal integration (`option method=trap`
+                      # before every analysis): 42 to 46 and 42 to 44 steps a
                       # period over the corners (at least MIN_STEPS: checked);
                       # both injected runs and the reference share the grid, so
                       # its error is common to the phase readings.  Against gear
@@ -153,12 +159,18 @@ DQ_TAIL = 0.25        # the tail's charge, of 1e-2 q_max: its node holds about
                       # half (linearity 0.926 at code 63, tt)
 N_READ = 3            # crossings a reading (the phase reads carry a
                       # 3-crossing pattern of +-1 % from the 4 ps grid)
-# Pushed points: offset (V), settle (s) at codes 0 and 63, read (s).  From a
-# staircase run at code 63, tt (schematic): the pair gates, VBN (pushed at
-# the NMOS gates) and the tail gate settle within 3 to 4 ns; VTUNE reaches
-# the tuning units' wells (4.6 ns at code 0, none at code 63); VOB reaches
-# the off switch nodes through their rhigh (6 to 7 ns seen at code 63); at
-# code 0 the tail gate's + and - slopes differed by 44 % after 5 ns.
+# Pushed points: offset (V), settle (s) at codes 0 and 63, read (s), in the
+# staircase's order: shorter settle first (at each code), so that a point's return to zero
+# has settled before the next point's first reading.  From a staircase run at
+# code 63, tt (schematic): the pair gates, VBN (pushed at the NMOS gates) and
+# the tail gate settle within 3 to 4 ns; at code 0 the tail gate's + and -
+# slopes differed by 44 % after 5 ns.  VTUNE reaches the tuning units' wells
+# through the bench's 1 kOhm with tau 4.3 ns at code 0 (staircase run of the
+# CI run of bcd98d8, tt, 0.6 V; design review D5 asks for 5 tau); none tune
+# at code 63.  The tail's gate and the off drivers' supply are pushed with
+# the far side of their filters held still (VGT's 330 kOhm / 8 pF; VOB's
+# 16 pF and divider: hold_lines); VOB then reaches the off switch nodes
+# through their rhigh [settle measured].
 PUSHES = [  # name, offset, {code: settle}, read
     ("gp1", 0.01, {0: 3e-9, 63: 3e-9}, 2e-9),
     ("gp2", 0.01, {0: 3e-9, 63: 3e-9}, 2e-9),
@@ -166,8 +178,8 @@ PUSHES = [  # name, offset, {code: settle}, read
     ("gn2", 0.02, {0: 3e-9, 63: 3e-9}, 2e-9),
     ("vbn", 0.02, {0: 4e-9, 63: 4e-9}, 2e-9),
     ("tail_gate", 0.01, {0: 8e-9, 63: 5e-9}, 2e-9),
-    ("vtune", 0.02, {0: 20e-9, 63: 6e-9}, 2e-9),
-    ("vob", 0.05, {0: 20e-9, 63: 20e-9}, 2e-9)]
+    ("vtune", 0.02, {0: 22e-9, 63: 6e-9}, 2e-9),
+    ("vob", 0.05, {0: 10e-9, 63: 10e-9}, 2e-9)]
 BASE_READ = 2e-9
 READ_PERIODS = 6.5    # a reading window holds at least this many periods
 
@@ -299,7 +311,7 @@ def rewrite_core(head, body):
         if n not in ports:
             raise PnError(f"core: no port {n.upper()}")
     used = {w.lower() for ln in body for w in ln.split()[1:]}
-    for n in list(PUSH_NET.values()) + ["isf_g1v", "isf_g2v"]:
+    for n in list(PUSH_NET.values()) + ["isf_g1v", "isf_g2v", "isf_tgs"]:
         if n in used:
             raise PnError(f"core: net {n} already exists")
     groups = {k: [] for k in PUSH_NET}
@@ -432,6 +444,33 @@ class Bench:
     pushes: list                  # nyatank.push.Push
     control: list                 # .control lines before every analysis
     vdd_net: str
+    holds: dict = field(default_factory=dict)  # push name -> its far-side
+                                  # node, sensed by Vsns_<name> (hold_lines)
+    vbn: str = ""                 # the core's VBN node at the top level
+
+
+def hold_lines(holds, t_on):
+    """From t_on on, give each far-side node (holds: push name -> node) the
+    change of the current that its push draws through Vsns_<name> since
+    t_on: the far side of the filter then holds still while the push steps
+    (design review D5).  The current is read through a 1 ns low-pass (x_*,
+    1 V a mA): the tank's ripple that comes through a push's path stays on
+    that path (given back whole, it moved code 63 by 90 ppm at tt); the
+    current before t_on is x's average over 10 ns, held from t_on (h_*), so
+    what a node draws at rest (the off drivers take tens of uA from VOB at
+    code 63) still comes through its own path.  Before t_on, and in every
+    DC, AC and noise analysis (time 0), the sources give nothing."""
+    if not (t_on > 0 and math.isfinite(t_on)):
+        raise PnError("hold_lines: t_on must be a time > 0")
+    u = f"u(time-{t_on:.6e})"
+    out = []
+    for k, n in holds.items():
+        out += [f"Cx_{k} x_{k} 0 1p",
+                f"Bx_{k} 0 x_{k} I=(1e3*i(Vsns_{k})-v(x_{k}))*1e-3",
+                f"Ch_{k} h_{k} 0 1p",
+                f"Bh_{k} 0 h_{k} I=(v(x_{k})-v(h_{k}))*1e-4*(1-{u})",
+                f"Bcmp_{k} 0 {n} I=(v(x_{k})-v(h_{k}))*1e-3*{u}"]
+    return "\n".join(out)
 
 
 def net_of(n, local, inst, xdut):
@@ -553,6 +592,7 @@ def bench(header, netlist_text, cells_path, top_text, held_text, code, vtune):
         f"decode_held code={code}",
         "* pushed points: voltage sources in series, set by the nets psh_*",
     ]
+    holds = {}
     for k, net in PUSH_NET.items():
         if k in ("gn1", "gn2"):
             # the NMOS gates also carry the vbn push: VBN reaches them through
@@ -562,9 +602,19 @@ def bench(header, netlist_text, cells_path, top_text, held_text, code, vtune):
             mid = f"{pre}{net}v"
             lines += [f"Epsh_{k} {pre}{net} {mid} psh_{k} 0 1",
                       f"Epsh_vbn{k[-1]} {mid} {net_of(PUSH_FROM[k], local, core, xdut)} psh_vbn 0 1"]
+        elif k == "tail_gate":
+            # a sense source on the far side of the 330 kOhm / 8 pF filter:
+            # the staircase's lines give the current that the push draws
+            # from VGT back to VGT (hold_lines)
+            vgt = net_of(PUSH_FROM[k], local, core, xdut)
+            lines += [f"Vsns_{k} {vgt} {pre}{net}s 0",
+                      f"Epsh_{k} {pre}{net} {pre}{net}s psh_{k} 0 1"]
+            holds[k] = vgt
         else:
             lines.append(f"Epsh_{k} {pre}{net} {net_of(PUSH_FROM[k], local, core, xdut)} psh_{k} 0 1")
-    lines += ["Epsh_vob VOBD VOB psh_vob 0 1",
+    holds["vob"] = "VOB"
+    lines += ["* the off-bias rail VOB (its 16 pF and divider) sensed likewise",
+              "Vsns_vob VOB VOBS 0", "Epsh_vob VOBD VOBS psh_vob 0 1",
               "* the bench-side sources (benches/ip_sources.spice), static",
               "VDD VDD 0 {vdd}", "IB 0 IBIAS 100u", "RIB IBIAS 0 10Meg",
               f"VVT VTS0 0 {vtune!r}", "Epsh_vtune VTS VTS0 psh_vtune 0 1",
@@ -610,7 +660,9 @@ def bench(header, netlist_text, cells_path, top_text, held_text, code, vtune):
         pushes.append(push.Push(name, f"psh_{name}", a, st, rd, dens))
     return Bench("\n".join(lines), cells,
                  ["tank_p", "tank_n", pre + "tail"], direct, through, freeze,
-                 pushes, control, vdd_top)
+                 pushes, control, vdd_top,
+                 {k: v for k, v in holds.items() if k in [p.name for p in pushes]},
+                 pre + "vbn")
 
 
 # ------------------------------------------------------------------ run
@@ -678,7 +730,7 @@ def row_figure(l_white, l_flicker_isf, l_flicker_push):
 
 def run(code, folder, header, netlist, vtune, timeout_s=1800):
     """Build the circuit, run the ISF estimate with the pushing staircase in
-    its reference run, and the pushing densities; returns a PnResult."""
+    its window (read from the reference run), and the pushing densities; returns a PnResult."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for p, what in ((header, "SIGNOFF_HEADER"), (netlist, "SIGNOFF_NETLIST")):
         if not p or not os.path.isfile(p):
@@ -713,8 +765,10 @@ def run(code, folder, header, netlist, vtune, timeout_s=1800):
             dq_scale={b.entries[2]: DQ_TAIL},
             freeze_nodes=b.freeze, control_lines=b.control,
             spiceinit_lines=init, t_settle=T_SETTLE[code], tmax=TMAX[code],
-            n_gap=n_gap, n_read=N_READ, min_steps=MIN_STEPS, extra_lines=lines,
-            t_extra=t_end - t_win + 2 / F_MIN_HZ[code], timeout_s=timeout_s)
+            n_gap=n_gap, n_read=N_READ, min_steps=MIN_STEPS,
+            extra_lines=lines + "\n" + hold_lines(b.holds, t_win),
+            t_extra=t_end - t_win + 2 / F_MIN_HZ[code],
+            timeout_s=timeout_s)
         return r, windows
 
     retried = ""
@@ -729,6 +783,13 @@ def run(code, folder, header, netlist, vtune, timeout_s=1800):
     noises = push.densities(runner, isf.split_circuit(b.text).full, b.pushes,
                             OFFSET_HZ, b.control)
     pp = push.parts(slopes, noises, OFFSET_HZ)
+    # VGT's noise reaches the tail's gate and, through the VBN leg's device,
+    # VBN (design review D5): one term with both paths' signs
+    names = [p.name for p in b.pushes]
+    if "tail_gate" in names and "vbn" in names:
+        h = push.transfer(runner, isf.split_circuit(b.text).full, b.pushes,
+                          b.holds["tail_gate"], b.vbn, OFFSET_HZ, b.control)
+        pp = push.shared(pp, OFFSET_HZ, "tail_gate", "v(VGT)", "vbn", h)
     l_push = sum(p.l for p in pp)
     l_row = row_figure(r.l_white, r.l_flicker, l_push)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -268,6 +268,7 @@ class PushPart:
     slope: Slope
     noise: PointNoise
     l: float
+    note: str = ""
 
 
 def parts(slopes, noises, f_off):
@@ -276,6 +277,75 @@ def parts(slopes, noises, f_off):
         raise PushError("slopes and densities are not of the same points")
     return [PushPart(s.name, s, n, pushing_l(s.k, n.density, f_off))
             for s, n in zip(slopes, noises)]
+
+
+def transfer(runner, circuit, pushes, node_from, node_to, f_off,
+             control_lines=()):
+    """h = v(node_to) / v(node_from) at f_off, an AC current driven into
+    node_from (the pushed sources at zero): how a noise voltage at
+    node_from appears at node_to.  As in the density deck, the operating
+    point first (the AC analysis starts from it) and the sparse solver."""
+    deck = "\n".join([
+        "* push: transfer between two nodes", circuit,
+        ".option sparse    $ as the density deck's", quiet_sources(pushes),
+        f"Iac_h 0 {node_from} dc 0 ac 1", ".control", *control_lines, "op",
+        f"ac lin 1 {f_off:.6e} {f_off:.6e}",
+        f"let h = v({node_to}) / v({node_from})",
+        "let hr = real(h)", "let hi = imag(h)",
+        'echo "push_transfer $&hr $&hi"', ".endc", ".end", ""])
+    text = runner.run("push_transfer", deck)
+    m = re.findall(r"^push_transfer (\S+) (\S+)\s*$", text, re.M)
+    if len(m) != 1:
+        raise PushError("push_transfer: no one line of h in its output")
+    try:
+        h = complex(float(m[0][0]), float(m[0][1]))
+    except ValueError:
+        raise PushError(f"push_transfer: {m[0]} is not a number") from None
+    if not (math.isfinite(h.real) and math.isfinite(h.imag)):
+        raise PushError("push_transfer: h is not a number")
+    return h
+
+
+def shared(pp, f_off, at, label, also, h):
+    """One noise that enters at two pushed points, counted once with both
+    paths' signs: the part `label` of point `at`'s density also reaches
+    point `also` h times (h complex, the transfer from at's node to also's
+    at f_off: v_also = h v_at).  It adds |K_at + K_also h|^2 S / (2 f^2)
+    instead of K_at^2 S / (2 f^2), and |h|^2 S comes off also's density
+    (which holds it, in power).  Returns the parts anew, in their order."""
+    by = {p.name: p for p in pp}
+    if at not in by or also not in by or at == also:
+        raise PushError(f"shared: {at} and {also} must be two pushed points")
+    labs = [lab for lab, _ in by[at].noise.parts]
+    if labs.count(label) != 1:
+        raise PushError(f"shared: {at} has no one part {label!r}")
+    h = complex(h)
+    if not (math.isfinite(h.real) and math.isfinite(h.imag)):
+        raise PushError("shared: h is not a number")
+    s = dict(by[at].noise.parts)[label]
+    ka, kb = by[at].slope.k, by[also].slope.k
+    rest_b = by[also].noise.density - abs(h) ** 2 * s
+    if rest_b < -1e-3 * by[also].noise.density:
+        raise PushError(f"shared: {also}'s density ({by[also].noise.density:.4g}"
+                        f" V^2/Hz) is less than the part of {label} it holds "
+                        f"({abs(h) ** 2 * s:.4g})")
+    rest_b = max(rest_b, 0.0)
+    l_at = (pushing_l(ka, by[at].noise.density - s, f_off)
+            + abs(ka + kb * h) ** 2 * s / (2 * f_off ** 2))
+    l_b = pushing_l(kb, rest_b, f_off)
+    note_a = (f"{label} counted once with {also}'s path: |K + K_{also} h| = "
+              f"{abs(ka + kb * h) / 1e6:.4f} MHz/V (h = {h.real:+.4f}"
+              f"{h.imag:+.4f}j), alone {abs(ka) / 1e6:.4f}")
+    note_b = (f"less {label}'s {math.sqrt(abs(h) ** 2 * s) * 1e9:.3f} nV/rtHz "
+              f"(counted at {at}): {math.sqrt(rest_b) * 1e9:.3f} nV/rtHz left")
+    out = []
+    for p in pp:
+        if p.name == at:
+            p = PushPart(p.name, p.slope, p.noise, l_at, note_a)
+        elif p.name == also:
+            p = PushPart(p.name, p.slope, p.noise, l_b, note_b)
+        out.append(p)
+    return out
 
 
 def report(pp, f_off):
@@ -289,6 +359,8 @@ def report(pp, f_off):
             f"nV/rtHz  L {10 * math.log10(p.l) if p.l > 0 else -math.inf:8.2f} dBc/Hz")
         for lab, sv in p.noise.parts:
             rows.append(f"      {lab:40s} {math.sqrt(sv) * 1e9:9.3f} nV/rtHz")
+        if p.note:
+            rows.append(f"      ({p.note})")
     total = sum(p.l for p in pp)
     return (f"Pushing estimate at {f_off:.4g} Hz (K from a staircase in one run, "
             "densities from .noise at the DC operating point with every filter in place):\n"

@@ -30,6 +30,33 @@ def test_isf_from_shifts():
         isf.isf_from_shifts(PH, np.zeros(12), 0.0, 1e-12)
 
 
+def test_gamma_read_at_equal_phases_from_where_it_landed():
+    # a Gamma with a dc term and harmonics 1, 2 and 5, sampled 0 to 12 deg
+    # late (a drift over the injections), read back at 2 pi k / 12 exactly
+    n = 12
+    eq = 2 * np.pi * np.arange(n) / n
+    g = lambda x: 0.2 - np.sin(x) + 0.3 * np.cos(2 * x + 0.4) + 0.1 * np.sin(5 * x)
+    late = eq + np.radians(np.linspace(0, 12, n))
+    assert np.abs(g(late) - g(eq)).max() > 0.1          # what the landing costs
+    assert np.allclose(isf.to_equal_phases(late, g(late)), g(eq), atol=1e-9)
+    # early by the same: not read as late (a swapped sign would miss by 0.2)
+    early = eq - np.radians(np.linspace(0, 12, n))
+    got = isf.to_equal_phases(early, g(early))
+    assert np.allclose(got, g(eq), atol=1e-9)
+    assert np.abs(isf.to_equal_phases(late, g(early)) - g(eq)).max() > 0.1
+    # at equal phases the samples come back as they are; all alike offset too
+    v = np.random.default_rng(3).normal(size=n)
+    assert np.allclose(isf.to_equal_phases(eq, v), v, atol=1e-12)
+    assert np.allclose(isf.to_equal_phases(eq + 0.2, g(eq + 0.2)), g(eq), atol=1e-9)
+    # a phase half a step off, a bunched set, a wrong count or a NaN fail
+    for p, vals in ((eq + np.radians(15.5) * (np.arange(n) == 3), g(eq)),
+                    (eq + np.radians(14.9) * (-1) ** np.arange(n), g(eq)),
+                    (eq[:-1], g(eq[:-1])), (eq, g(eq)[:-1]),
+                    (eq, np.where(np.arange(n) == 2, np.nan, g(eq)))):
+        with pytest.raises(isf.IsfError):
+            isf.to_equal_phases(p, vals)
+
+
 def test_white_part_of_a_cosine_isf():
     # Gamma = cos: mean Gamma^2 = 1/2, so L = S / 2 / (2 q^2 dw^2)
     q, s, f = 2e-12, 3.3e-23, 1e6

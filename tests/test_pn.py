@@ -3,17 +3,20 @@ files and the project's own blocks), the core's devices found by their
 nodes (also under other names, as in an extracted core), the row's figure,
 the printed figures, and the inputs that must fail.  One small ngspice run
 (an operating point of the bench circuit) checks that the pushed sources sit
-in series where they should; the whole estimate takes minutes and is not run
-here."""
+in series where they should; a behavioural oscillator whose pushing slopes
+are known, behind an RC filter, is read through nyatank.push with and
+without the far side held (pn.hold_lines); the whole estimate takes minutes
+and is not run here."""
 
 import math
 import os
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
-from nyatank import codemap, isf, pn
+from nyatank import codemap, isf, pn, push
 
 ROOT = pn.ROOT
 TOP_TEXT = open(pn.TOP).read()
@@ -58,7 +61,28 @@ def test_bench_circuit(files):
     assert codemap.held_spice().splitlines()[0] in lines
     # the harness: VTUNE behind its push and 1 kOhm, code pins, loads, latches
     assert "VVT VTS0 0 1.0" in lines and "Epsh_vtune VTS VTS0 psh_vtune 0 1" in lines
-    assert "RVT VTS VTUNE 1k" in lines and "Epsh_vob VOBD VOB psh_vob 0 1" in lines
+    assert "RVT VTS VTUNE 1k" in lines
+    assert "Epsh_vob VOBD VOBS psh_vob 0 1" in lines
+    # the far sides sensed (design review D5), and held still from a time on:
+    # what the push draws through its sense source is given back there
+    assert "Vsns_vob VOB VOBS 0" in lines
+    assert b.holds == {"tail_gate": "xdut.xcore.vgt", "vob": "VOB"}
+    assert b.vbn == "xdut.xcore.vbn"
+    assert "Vsns_tail_gate xdut.xcore.vgt xdut.xcore.isf_tgs 0" in lines
+    h = pn.hold_lines(b.holds, 9e-8).splitlines()
+    u = "u(time-9.000000e-08)"
+    assert h[:5] == [
+        "Cx_tail_gate x_tail_gate 0 1p",
+        "Bx_tail_gate 0 x_tail_gate I=(1e3*i(Vsns_tail_gate)-v(x_tail_gate))*1e-3",
+        "Ch_tail_gate h_tail_gate 0 1p",
+        f"Bh_tail_gate 0 h_tail_gate I=(v(x_tail_gate)-v(h_tail_gate))*1e-4*(1-{u})",
+        f"Bcmp_tail_gate 0 xdut.xcore.vgt I=(v(x_tail_gate)-v(h_tail_gate))*1e-3*{u}"]
+    assert h[9] == f"Bcmp_vob 0 VOB I=(v(x_vob)-v(h_vob))*1e-3*{u}" and len(h) == 10
+    assert not any(ln.startswith("Bcmp_") for ln in lines)
+    assert build(files, 0).holds == {"tail_gate": "xdut.xcore.vgt"}
+    for t in (0.0, -1e-9, float("nan")):
+        with pytest.raises(pn.PnError):
+            pn.hold_lines(b.holds, t)
     assert all(f"VC{k} CS{k} 0 {{vdd*1}}" in lines for k in range(6))
     assert sum(ln.endswith(" 0 50f") and ln.startswith("CL") for ln in lines) == 4
     assert any(ln.startswith(".ic v(divq_p)=") for ln in lines)
@@ -113,7 +137,7 @@ def test_entry_direct_freeze_and_kit_fix(files):
     names = [p.name for p in b.pushes]
     # code 0: every off-bias output is low, so VOB reaches nothing
     assert names == ["gp1", "gp2", "gn1", "gn2", "vbn", "tail_gate", "vtune"]
-    assert [p.name for p in build(files, 63).pushes][-1] == "vob"
+    assert [p.name for p in build(files, 63).pushes][-2:] == ["vtune", "vob"]
     d = {p.name: [(x.output, x.device) for x in p.densities] for p in b.pushes}
     assert d["tail_gate"] == [("v(xdut.xcore.vgt)", None),
                               ("v(xdut.xcore.tail)", "xdut.xcore.xmt")]
@@ -128,7 +152,7 @@ def test_entry_direct_freeze_and_kit_fix(files):
     # the core, so its top-level net), the NMOS gates with the vbn push too
     e = [ln for ln in b.text.splitlines() if ln.startswith("Epsh_")]
     assert "Epsh_gp1 xdut.xcore.isf_p1 tank_n psh_gp1 0 1" in e
-    assert "Epsh_tail_gate xdut.xcore.isf_tg xdut.xcore.vgt psh_tail_gate 0 1" in e
+    assert "Epsh_tail_gate xdut.xcore.isf_tg xdut.xcore.isf_tgs psh_tail_gate 0 1" in e
     assert "Epsh_gn1 xdut.xcore.isf_g1 xdut.xcore.isf_g1v psh_gn1 0 1" in e
     assert "Epsh_vbn1 xdut.xcore.isf_g1v xdut.xcore.gn1 psh_vbn 0 1" in e
 
@@ -350,3 +374,58 @@ def test_coil_values_and_tank_capacitance():
 def test_garbled_coil_fails(text):
     with pytest.raises(pn.PnError):
         pn.coil_values(text)
+
+
+# ------------------------------------------------ pushing behind a filter
+# A behavioural oscillator whose frequency is known in two nodes (design
+# review D5): f = F0 + KA v(a) + KC v(c).  Node b is the far side of an RC
+# filter (10 kOhm, 100 pF: 1 us); a hangs behind it through the push source
+# and draws 25 uA and 50 pF's charge; c follows b (the "other path", as VBN
+# follows VGT).  Pushing a must read KA: with b held (hold_lines) it does;
+# with b free, a step's charge and the load's change move b, and c with it.
+F0, KA, KC = 1e9, 50e6, -30e6
+VCO = f"""* known-answer oscillator behind an RC filter
+VS s 0 0.5
+RF s b 10k
+CF b 0 100p
+Vsns_a b bs 0
+Epsh_a a bs psh_a 0 1
+CA a 0 50p
+RA a 0 20k
+Ec c0 0 b 0 1
+Epsh_c c c0 psh_c 0 1
+Bph 0 ph I={F0:g}+{KA:g}*v(a)+{KC:g}*v(c)
+Cph ph 0 1
+Bo tank_p 0 V=0.5*sin(2*3.141592653589793*v(ph))
+Bn tank_n 0 V=-0.5*sin(2*3.141592653589793*v(ph))
+.ic v(ph)=0
+"""
+
+
+def _push_run(tmp_path, hold):
+    pushes = [push.Push("a", "psh_a", 0.02, 3e-9, 6e-9),
+              push.Push("c", "psh_c", 0.02, 3e-9, 6e-9)]
+    t0 = 5e-9
+    lines, windows, t_end = push.staircase(pushes, t0, 6e-9)
+    extra = lines + ("\n" + pn.hold_lines({"a": "b"}, t0) if hold else "")
+    runner = isf.make_runner(str(tmp_path), sub="hold" if hold else "free")
+    d = isf.read_tran(runner, "vco", isf.tran_deck(
+        VCO, ["tank_p", "tank_n", "b"], extra, 5e-12, t_end + 1e-9),
+        ["tank_p", "tank_n", "b"], t_end + 1e-9)
+    sl = push.read_staircase(d["time"], d["v(tank_p)"] - d["v(tank_n)"],
+                             pushes, windows)
+    return {s.name: s.k for s in sl}, d
+
+
+def test_push_behind_a_filter_reads_its_known_slope(tmp_path):
+    held, d = _push_run(tmp_path, hold=True)
+    assert held["a"] == pytest.approx(KA, rel=0.02)
+    assert held["c"] == pytest.approx(KC, rel=0.02)
+    # the far side held still: a step's charge comes back within the step's
+    # settle (b within 1 % of what it moves free, 6.7 mV, at each window's end)
+    t, b = d["time"], d["v(b)"]
+    ends = [np.searchsorted(t, (5e-9 + 6e-9) + k * 9e-9) - 1 for k in range(1, 5)]
+    assert abs(b[ends] - b[0]).max() < 0.01 * 6.7e-3
+    free, d = _push_run(tmp_path, hold=False)
+    assert abs(free["a"] / KA - 1) > 0.02       # the case the hold is for
+    assert abs(d["v(b)"] - d["v(b)"][0]).max() > 1e-3

@@ -9,7 +9,7 @@ import math
 import numpy as np
 import pytest
 
-from nyatank import push
+from nyatank import isf, push
 
 from test_isf import CD, K, T_KELVIN, tank_text
 
@@ -162,3 +162,56 @@ def test_density_of_a_device_is_referred_to_its_push(tmp_path):
     ps[0].densities[0].device = "nosuch"
     with pytest.raises(isf.IsfError, match="nosuch"):
         push.densities(runner, isf.split_circuit(control_tank(False)).full, ps, 1e6)
+
+
+def _pp(k_at=-200e6, k_b=-50e6, s1=4e-18, s2=1e-18, s3=40e-18):
+    sl = lambda n, k: push.Slope(n, 0.01, 0, 0, 0, k, k, k, 0.0)
+    at = push.PushPart("tg", sl("tg", k_at), push.PointNoise(
+        "tg", s1 + s2, [("v(VGT)", s1), ("own", s2)]), 0.0)
+    b = push.PushPart("vbn", sl("vbn", k_b), push.PointNoise(
+        "vbn", s3, [("v(VBN)", s3)]), 0.0)
+    return [at, b]
+
+
+def test_one_noise_at_two_points_counted_once_with_both_signs():
+    f = 1e6
+    # VGT's noise reaches VBN 2.5 times over with the sign turned (h = -2.5):
+    # its frequency slopes -200 and -50 MHz/V partly cancel, to -75 MHz/V
+    pp = push.shared(_pp(), f, "tg", "v(VGT)", "vbn", -2.5)
+    assert [p.name for p in pp] == ["tg", "vbn"]
+    assert pp[0].l == pytest.approx(((200e6) ** 2 * 1e-18 + (75e6) ** 2 * 4e-18) / (2 * f * f))
+    assert pp[1].l == pytest.approx((50e6) ** 2 * (40e-18 - 6.25 * 4e-18) / (2 * f * f))
+    # the same noise with the sign kept adds: -325 MHz/V
+    pp = push.shared(_pp(), f, "tg", "v(VGT)", "vbn", 2.5)
+    assert pp[0].l == pytest.approx(((200e6) ** 2 * 1e-18 + (325e6) ** 2 * 4e-18) / (2 * f * f))
+    # a quadrature transfer adds in power
+    pp = push.shared(_pp(), f, "tg", "v(VGT)", "vbn", 2.5j)
+    assert pp[0].l == pytest.approx(((200e6) ** 2 * 1e-18 + ((200e6) ** 2 + (125e6) ** 2) * 4e-18) / (2 * f * f))
+    # the other way round (the points listed the other way) is the same sum
+    rev = list(reversed(_pp()))
+    pr = push.shared(rev, f, "tg", "v(VGT)", "vbn", -2.5)
+    assert [p.name for p in pr] == ["vbn", "tg"]
+    assert sum(p.l for p in pr) == pytest.approx(sum(p.l for p in push.shared(_pp(), f, "tg", "v(VGT)", "vbn", -2.5)))
+    # a density smaller than the part it should hold, a missing part or
+    # point, one point twice or a transfer that is not a number fail
+    for args in ((_pp(s3=10e-18), "tg", "v(VGT)", "vbn", -2.5),
+                 (_pp(), "tg", "v(VBN)", "vbn", -2.5),
+                 (_pp(), "tg", "v(VGT)", "nope", -2.5),
+                 (_pp(), "tg", "v(VGT)", "tg", -2.5),
+                 (_pp(), "tg", "v(VGT)", "vbn", float("nan"))):
+        with pytest.raises(push.PushError):
+            push.shared(args[0], f, *args[1:])
+
+
+def test_transfer_between_two_nodes_in_ngspice(tmp_path):
+    # a - 1 kOhm - b, 159.15 pF at b: at 1 MHz, v(b) / v(a) = 1 / (1 + j)
+    circ = "* RC\nR0 a 0 10k\nR1 a b 1k\nC1 b 0 159.1549p\n"
+    runner = isf.make_runner(str(tmp_path))
+    pushes = [push.Push("x", "psh_x", 0.01, 1e-9, 1e-9)]
+    h = push.transfer(runner, circ, pushes, "a", "b", 1e6)
+    assert h == pytest.approx(0.5 - 0.5j, abs=1e-4)
+    # the other way round: driven at b, a follows through 1 kOhm into 10 kOhm
+    h = push.transfer(runner, circ, pushes, "b", "a", 1e6)
+    assert h == pytest.approx(10 / 11, abs=1e-4)
+    with pytest.raises((push.PushError, isf.IsfError)):
+        push.transfer(runner, circ, pushes, "a", "nope", 1e6)
