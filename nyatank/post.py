@@ -113,33 +113,29 @@ def bench_kvco():
 
 
 STEP_PAIRS = tuple((c, c + 1) for c in KVCO_CODES[:-1]) + ((62, 63),)
+BOUNDARY_PAIRS = tuple((8 * k - 1, 8 * k) for k in range(1, 8))
+STEP_CODES = tuple(sorted({c for pair in STEP_PAIRS + BOUNDARY_PAIRS for c in pair}))  # step.sp's runs
 
 
 def bench_step():
-    """Steps at 0.6 V at the eight codes: f(n+1) - f(n); code 63: f(63) - f(62)."""
-    f = {}
-    for pair in STEP_PAIRS:
-        for code in pair:
-            if code not in f:
-                f[code] = freq(f"step_code{code}.txt")
+    """Steps at 0.6 V (step.sp), each f(high) - f(low) of two held-code runs: at the eight codes
+    f(n+1) - f(n) (code 63: f(63) - f(62)) and their max/min (row step_ratio); the seven
+    band-boundary steps f(8k) - f(8k-1); and the max/min over all fifteen together (row
+    boundary_step_ratio, design review D1). A step of zero or less gives no figure."""
+    f = {code: freq(f"step_code{code}.txt") for code in STEP_CODES}
     steps = []
     for low, high in STEP_PAIRS:
         step = measure.steps([f[low], f[high]])[0]
         steps.append(step)
         say(f"step_mhz_code{high if high == 63 else low}", step / 1e6)
-    say("max_over_min", measure.max_over_min(steps))
-
-
-def bench_step_boundary():
-    """The seven band-boundary steps at 0.6 V: f(8k) - f(8k-1)."""
-    steps = []
-    for k in range(1, 8):
-        low, high = freq(f"bstep_code{8 * k - 1}.txt"), freq(f"bstep_code{8 * k}.txt")
-        step = measure.steps([low, high])[0]
-        steps.append(step)
+    boundary = []
+    for k, (low, high) in enumerate(BOUNDARY_PAIRS, start=1):
+        step = measure.steps([f[low], f[high]])[0]
+        boundary.append(step)
         say(f"step_mhz_boundary{k}", step / 1e6)
-    say("min_step_mhz", min(steps) / 1e6)
     say("max_over_min", measure.max_over_min(steps))
+    say("boundary_max_over_min", measure.max_over_min(boundary))
+    say("all_max_over_min", measure.max_over_min(steps + boundary))
 
 
 def log_value(name):
@@ -392,27 +388,6 @@ def vdd_column(data, name):
     return data[supply[0]]
 
 
-TYPICAL_STEP = 40e-9   # typical.sp: VTUNE steps from 0.55 to 0.65 V here; EN rose at 2 ns
-TYPICAL_SETTLE = 25e-9  # the upper window starts 5 tau of the tuning port after the step
-                        # (tau <= 4.9 ns, tuning_port bench), as in the kvco bench (L5);
-                        # 8 ns read Kvco 37.6 to 41.6 MHz/V at tt against 44 to 46
-
-
-def bench_typical():
-    """Codes 0, 32, 63 from enable: f at 0.55 and 0.65 V, Kvco, supply current (typical.sp)."""
-    for code in (0, 32, 63):
-        name = f"typical_code{code}.txt"
-        data = measure.read_wrdata(os.path.join(folder(), name))
-        t = data["time"]
-        vd = column(data, "tank_p") - column(data, "tank_n")
-        f_lo = measure.frequency(*window(t, vd, stop=TYPICAL_STEP))
-        f_hi = measure.frequency(*window(t, vd, start=TYPICAL_STEP + TYPICAL_SETTLE))
-        say(f"f_mhz_code{code}_vt0p55", f_lo / 1e6)
-        say(f"f_mhz_code{code}_vt0p65", f_hi / 1e6)
-        say(f"kvco_mhz_v_code{code}", measure.kvco(f_hi, f_lo, 0.1) / 1e6)
-        say(f"idd_ma_code{code}", supply_current(t, vd, vdd_column(data, name)) * 1e3)
-
-
 HELD_CODES = (0, 27, 63)    # held_check.sp
 
 
@@ -435,8 +410,8 @@ def bench_held_check():
     say("max_diff_pct", max(worst))
 
 
-BENCHES = {"range": bench_range, "typical": bench_typical, "kvco": bench_kvco, "step": bench_step,
-           "step_boundary": bench_step_boundary, "startup": bench_startup,
+BENCHES = {"range": bench_range, "kvco": bench_kvco, "step": bench_step,
+           "startup": bench_startup,
            "divider": bench_divider, "divider_low": bench_divider_low, "current": bench_current, "chain": bench_chain,
            "band_walk": bench_band_walk, "held_check": bench_held_check}
 

@@ -710,3 +710,134 @@ bank, the other blocks schematic) unless named.
 10. **Diode node beside the tail bus (D7).** Symptom: IREF's Metal2 bus ran
     0.3 um beside TAIL's (10.1 fF, 5.4 mV at 2f0 on the diode node). Fix: a
     VSS line between them in the mirror row: IREF to tail 1.8 fF.
+
+## The integrator's face, the main job and the comments (design review D6, D9)
+
+1. **Main job's Kvco read while the off-bias rail settled (design review
+   D3).** Symptom: `make typical` gave Kvco 33.0 MHz/V at code 63 against
+   the kvco bench's 44 (README at ce46c2f). Cause: its readings (before 40
+   ns and from 65 ns after an enable at 2 ns) sat on VOB's settling; at code
+   63 every off switch node hangs on VOB, which pushes f by about 20 MHz/V.
+   A run held at 0.55 V for 200 ns from enable (`signoff sim ... typical
+   --at code=0,63`, a scratch deck, tree of 9e2d85e, extracted core and
+   bank) read VOB 842.7, 830.8 and 820.6 mV and f 3117.94, 3117.67 and
+   3117.43 MHz at 100, 130 and 200 ns at code 63; at code 0 f stayed within
+   0.03 MHz from 50 ns while VOB fell 60 mV. Fix: three readings 35 ns
+   apart from 100 ns (0.55, 0.65, 0.55 V), Kvco against the mean of the
+   outer two (a linear drift cancels), and a refusal where VOB's bow,
+   through the pushing read in the same run, leaves over 1 % in Kvco.
+   Left: at 9e2d85e code 63 is refused (2.0 %; its reading 43.7 MHz/V, the
+   kvco bench 44.2); the core's VOB pre-charge is to settle the rail within
+   100 ns.
+2. **Main job silent for ten minutes.** Symptom: `make typical` printed
+   nothing until every code had run, then one line of twelve figures.
+   Cause: `signoff sim` prints a bench's figures only when all its runs
+   have ended (its summary is written after the runs). Fix: the deck
+   echoes a line into run.log after writing each code's file, and the
+   Makefile runs nyatank/typical.py beside signoff, which prints each
+   code's line with units as that echo appears.
+3. **Comments that contradicted their device lines (design review D6).**
+   Symptom: decode.spice gave the band units' off-bias resistors as 2.3 to
+   4.4 um where spice/sizes.spice has 1.4 to 2.6 um; buffer.spice said its
+   load swings 0.55 V "at 0.92 mA" where the tail carries less. Cause: the
+   decode's comment gave lengths that the generated size table no longer
+   has; the buffer's 0.92
+   mA was its VDD current (tail and replica leg), measured by a bench that
+   printed no tail current. Fix: decode.spice names sizes.spice's ruK in
+   place of numbers; benches/divider_block.sp prints each tail's drain
+   current, and buffer.spice and divider.spice give its figures at the four
+   corners with their run (buffer tail 0.896 mA at tt, 0.820 at slow, VDD
+   current 0.916 and 0.834 mA). Sizing history left the block headers for
+   items 4, 5, 22 and 33.
+4. **The datasheet and its plots imported each other.** Symptom:
+   nyatank/plots.py imported CURVE_VTUNES from nyatank/datasheet.py, which
+   imports plots. Fix: parse_walk gives the curves' VTUNE points in the walk
+   it returns, and plots draws from its arguments alone (a test imports
+   plots and finds no datasheet loaded).
+
+## Band bank (issue 12)
+
+1. **Band-boundary steps two thirds of the in-band steps (design review
+   D1).** Symptom: in the 64-code walk at tt (runs/walk.md of commit a5d9c24,
+   extracted core and bank) the seven boundary steps at 0.6 V were 9.55 to
+   11.13 MHz against 12.54 to 14.23 MHz for the eight-code steps (1.49
+   together; 1.56 over all 63 steps; at 1.0 V 6.52 against 14.51 MHz), while
+   the row boundary_step_ratio took the boundary steps only among themselves
+   (1.17 at tt). Cause: nyatank/sizing.py took a unit's varactor, tuning at
+   0.6 V less parked at VDD, as 1.05 fF per um^2 of its area (fitted to tank
+   runs of the Kvco era, where band 1's boundary step came out 1.2 times the
+   in-band one); each boundary step of the walk fell short of the mean of the
+   fourteen in-band steps beside it by 0.51 fF per um^2 of that unit's
+   varactor (3.3 to 12.0 fF, within 1.3 fF of that line). Fix: VAR_PARK_DELTA
+   0.542 fF/um^2 (the walk's reading), each band unit sized so that its
+   boundary step equals that mean in-band step (units 2 to 4 % larger; unit 1
+   292.7 fF against 281.2), the bank redrawn (`make sizes gds extract`,
+   capbank SIGNOFF PASS); the step bench runs the eight codes and the fourteen
+   boundary codes (29 runs) and the row takes all fifteen steps together. Step
+   bench (extracted core and bank, tree of 2d0ce4b, `signoff sim`, one corner
+   at a time): boundary steps 12.51 to 13.98 MHz at tt against eight-code
+   steps 12.10 to 14.00 (all fifteen 1.157); 11.64 to 13.21 against 12.46 to
+   14.59 at slow (1.254); 13.51 to 14.98 against 11.64 to 13.23 at fast
+   (1.287); 11.87 to 13.44 against 12.42 to 14.61 at slow_cold (1.231). The
+   boundary steps follow the tank's common mode (0.70 V at tt, 0.83 V at fast,
+   0.51 to 0.58 V at the slow corners: kvco bench), which moves each unit's
+   varactor between tuning and parked; the units are centred at tt. The
+   64-code walk at tt (make walk, runs/walk.md, tree of 1ca781f): the 63 steps
+   at 0.6 V 12.13 to 14.46 MHz (1.192; boundaries 12.58 to 14.06), at 0.2 V
+   1.280 (boundaries the largest, 13.90 to 15.31), at 1.0 V 1.461 (boundaries
+   10.19 to 11.82: the units' varactors park near where they tune); Kvco over
+   the 64 codes (model) 1.171, 1.211 and 1.285 at 0.2, 0.6 and 1.0 V.
+   Earlier sizing history, moved here from nyatank/sizing.py's comments
+   (design review D6): C_OTHER_FIXED started at 0.887 pF from schematic tank
+   runs (code 63 at 0.6 V at 4.92 GHz with no fixed MIM) and gained 0.17 pF
+   when the core and bank were drawn (code 63 at 1.0 V fell to 3.021 GHz at
+   tt, commit d2e0fb1); BANK_SCALE was 1.04 on the schematic and 1.055 with
+   the bank extracted (code 0 at 0.2 V at 2.285 and 2.283 GHz); the switch
+   width was 0.35 um per fF until unit_cv read on-Q 38.4 to 39.1 at tt;
+   SWITCH_CJ_PER_UM was 0.51 fF/um from a schematic run (36 fF off with two
+   600 fF MIMs) before the extraction's 0.80; the node time constant was 4 ns
+   until band unit 1's node settled with 8.3 ns (7 -> 8, scratch run) against
+   the 8.3 ns that the band walk's 50 ns holds allow; VAR_UNIT_SCALE was
+   first 1.16, fitted to a Kvco read 9 to 18 ns after the VTUNE step (design
+   review L5).
+
+2. **Two-finger slices' junctions on one side (design review D7).**
+   Symptom: every slice switch of two fingers put both outer S/D stripes on
+   its a node: s11 2.07 against 1.16 um^2 of junction. Cause: with an even
+   finger count the stripes run a, b, a and the two outer, wider ones are the
+   same node. Fix: nyatank/sizing.py gives every switch an odd finger count
+   (two-finger slices now three, band unit 1 31 fingers), so the stripes run
+   a, b, ..., a, b: on Magic's extraction of the redrawn bank (tree of
+   2d0ce4b) the a and b junction areas of every element are equal (s11 1.458
+   um^2 each), and each pair of switch nodes' wiring capacitance within
+   0.7 %. (The review's fix, mirrored halves of an even-finger slice, would
+   have split each such switch into two devices; one odd-finger device gives
+   the same balance.)
+
+3. **The smallest slice's off/on (row unit_off_on), another structure
+   tried.** Symptom: slice (7,0) (2.15 um MIMs, 1.53 um switch, 22.1 um rhigh)
+   has off/on 0.431 at tt on the schematic element bench (unit_cv, with the
+   sizing's 3 fF of wiring on each node), against 0.20; 0.41 to 0.45 over
+   the corners. Cause: an element's off/on is C_p / (C_m + C_p) for its MIM
+   C_m and its switch node's parasitic C_p; the slice's 7.3 fF MIM carries
+   about 4.7 fF (3 fF wiring, 1.2 fF of switch, 0.5 fF of rhigh). Tried in a
+   scratch AC bench at tt (the unit_cv element, 2.28 GHz, not committed):
+   (a) the three smallest slices (5,0), (6,0), (7,0) on one shared switch
+   with one control: the merged element (3.65 um MIMs, 4.32 um switch) reads
+   0.276, and the smallest slice left, (4,0), 0.369; and the merge drops s6 +
+   s7 and s7 from bit 0 at bands 5 and 6 (a step 19 % and 10 % short there,
+   a hand calculation), with a decode change; (b) a MIM of twice the area
+   whose bottom plates the switch joins, with a fixed MIM pair across them to
+   bring the step back: 0.620 (and 0.644 at four times), since the fixed pair
+   stays in when the element is out; (c) the slice with no wiring at all (a
+   floor, not a layout): 0.258. Result: no structure that keeps one switch a
+   slice and on-Q >= 40 reaches 0.20 at a 2.1 fF step; a narrower switch
+   would lower C_p but its on-Q falls under 40 (1.53 um gives 43.8). The row
+   stays missed at 0.41 to 0.45 (the best figure, unchanged) and on
+   signoff/pending.
+
+4. **capbank.spice promised off/on 0.09 (design review D6).** Symptom: the
+   block's header said "off/on about 0.09", the drawn bank measures 0.19 to
+   0.21 and the smallest slice 0.43. Cause: the figure came from the first
+   schematic cut without switch-node wiring, and stayed when the bank was
+   drawn. Fix: the header gives the measured figures with their runs.
