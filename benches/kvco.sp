@@ -19,8 +19,8 @@
 * parameter in size to allow 125degC").
 * Trapezoidal integration at 12 ps largest steps (`option method=trap` after
 * each reset, which brings back the configuration's gear): the figures are
-* differences of frequencies read on one grid. Against 8 ps (kvco, step,
-* step_boundary and held_check at tt and fast, extracted core and bank) f
+* differences of frequencies read on one grid. Against 8 ps (the timing
+* benches of item 44 at tt and fast, extracted core and bank) f
 * reads about 0.2 % lower, steps and Kvco 0.4 to 0.8 % lower, their max/min
 * within 0.3 %, for two thirds of the time points (doc/failures.md item 44).
 .include ip_held.spice
