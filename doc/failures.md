@@ -558,6 +558,50 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     the three `signoff run` lines); the clean-clone `.ci/run` of 7138091
     was green in 188.0 CPU-minutes and 25.8 minutes.
 
+45. **The pushing method's offsets moved the far side of their filters
+    (design review D5).** Symptom: the phase-noise bench pushed each node as
+    a staircase read after a fixed settle (20 ns for VOB), and pushed the
+    tail gate VGT and the off-bias rail VOB as sources that also moved the
+    node behind their filter; VGT's noise reached the tank through the tail
+    and through VBN and was counted twice, each path alone. Causes and
+    fixes (runs of pn_code0 and pn_code63 at tt on the extracted core and
+    the bank of issue 7, before the bank and core of issue 12):
+    (a) A staircase inside the injection run's window (24 and 30 ns a
+    step) was refused by the estimator's amplitude check (the tail push
+    moved the amplitude 4 to 6 %, VOB 1 %), and its baseline step still
+    moved: the window's zero-charge pulses put breakpoints that scatter a
+    7-period frequency reading by 24 ppm at code 0 and 8 ppm at code 63,
+    against pushed steps of about 100 ppm. Not kept.
+    (b) The held pushes gave the hold node back the whole sensed current:
+    the VOB hold moved code 63 by 90 ppm at switch-on (the RF ripple and the
+    off drivers' rest current of about 40 uA). Fix: the sensed current
+    through a 1 ns low-pass, less its own mean held over 10 ns from the
+    switch-on (nyatank/pn.py, hold_lines).
+    (c) The tail-gate push read after 4 ns with its hold: the pushed
+    frequency still crept 10.6 % between the step's halves at code 0
+    (limit 10 %). Fix: 8 ns at code 0, 5 ns at code 63.
+    (d) VTUNE held at the pin and read after 8 ns: creep and baseline
+    failures at code 0. Fix: VTUNE pushed at the source behind the bench's
+    1 kOhm with no hold and read after 22 ns, five of its 4.3 ns time
+    constants at code 0 (6 ns at code 63).
+    (e) VGT's noise counted once: push.transfer reads h = v(VBN)/v(VGT) at
+    1 MHz in an AC run from the operating point (-1.99 + 0.03j at code 63,
+    tt), and push.shared takes |K_tail + K_vbn h| in place of the two
+    slopes alone (tail gate -241 MHz/V; 141 MHz/V together at code 63).
+    (f) The ISF is read at the 12 equal phases by trigonometric
+    interpolation from the phases where the injections landed
+    (isf.to_equal_phases): at code 63, tt, it moved Gamma by 5.6 % of its
+    rms, the ISF flicker part from -122.17 to -124.04 dBc/Hz and the white
+    part from -121.54 to -121.65.
+    With (b) to (f), at tt: code 0 -123.49, -123.40, -123.10 dBc/Hz at 0.2,
+    0.6, 1.0 V (pushing part -128.27, -127.99, -127.28), code 63 -117.38,
+    -117.54, -117.35 (pushing part -119.41, -119.68, -119.42), against
+    -123.09 and -116.91 at 0.6 V in the clean-clone CI run of bcd98d8. The
+    time points of a phase-noise run fell 6.8 % at code 63 and 3.6 % at
+    code 0 (the shorter VOB settle). Not built: the core gates' densities
+    weighted over the cycle (D5 asks for them; they are taken at the
+    operating point).
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
