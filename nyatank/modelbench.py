@@ -147,7 +147,10 @@ def transistor_deck(header, netlist, runs):
     lines = [f"* model bench: the whole IP at held codes (built by nyatank.modelbench)",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{HELD}"',
              f'.include "{os.path.join(ROOT, "benches", "ip_codes.spice")}"',
-             ".ic v(xdut.tank_p)={vdd-0.3} v(xdut.tank_n)={vdd-0.8} v(divq_p)={vdd} v(divq_n)={0.66*vdd}",
+             # the range bench's start: with the divider's master at {vdd} and
+             # {0.66*vdd} the operating point at fast met a singular matrix
+             # (doc/failures.md item 46)
+             ".ic v(xdut.tank_p)={vdd-0.3} v(xdut.tank_n)={vdd-0.8} v(divq_p)=1.2 v(divq_n)=0.8",
              ".control", "set wr_singlescale", "set wr_vecnames", "save xdut.tank_p xdut.tank_n"]
     for code, v in runs:
         lines += [f"alterparam code={code}", f"alterparam vtune={v}", "reset",

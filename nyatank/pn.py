@@ -126,12 +126,16 @@ OFFSET_HZ = 1e6
 # V0 at tt: 4.0 pF * 0.66 V at code 0, 2.1 pF * 0.88 V at code 63).
 F_MIN_HZ = {0: 2.1e9, 63: 2.85e9}
 KICK_Q = {0: 2.6e-12, 63: 1.9e-12}
-T_SETTLE = {0: 20e-9, 63: 12e-9}  # s: at least 4x the core gates' 3 ns
-                      # coupling time constant (the reference run's 20 periods
-                      # before it must be sustained); at 12 ns code 0 was not
-                      # settled at slow (amplitude 5.5 % apart between periods)
-                      # and slow_cold (envelope drift 1.1 %): full run of
-                      # 2026-12-23, doc/failures.md
+T_SETTLE = {0: 20e-9, 63: 30e-9}  # s: the kick's state settles before the
+                      # pilot reads the frequency that times the injections.
+                      # After the kick the NMOS gates' DC level, and with it
+                      # the frequency, moves with about 13 ns (the core of
+                      # issue 12, 24 x 24 um coupling caps): code 63 at slow_cold, 0.6 V, read 3042.1 MHz at
+                      # 12 ns, 3044.4 at 30 ns and 3045.1 at 80 ns, and at 12 ns
+                      # its injections landed 37 to 39 deg off (tt 22 deg,
+                      # over the 15 allowed; clean-clone CI run of 88dcdc4).
+                      # Code 0 at 20 ns: amplitude and envelope settled
+                      # at the four corners in the same run.
 TMAX = {0: 10e-12, 63: 7.5e-12}  # trapezoidal integration (`option method=trap`
                       # before every analysis): 42 to 46 and 42 to 44 steps a
                       # period over the corners (at least MIN_STEPS: checked);

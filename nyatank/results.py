@@ -12,7 +12,8 @@ for a command bench) from RUN/spec/BENCH/FOLDER, where FOLDER is a corner
 name, or a corner with '_vtune_V' or '_sample_N'.  A cell holds the row's
 worst value over that corner's folders (the largest for a row with a max
 only, the smallest for a row with a min only; a row with both gives its
-range).  A folder that printed no value of the figure shows 'no value'; a
+range), over the folders of the VTUNE values that the row names in its
+`at` (its bench may run at others for other rows).  A folder that printed no value of the figure shows 'no value'; a
 corner the row does not run at is left empty.  The verdict and each row's
 status are signoff's own (RUN/report.json); a value at a corner that the
 row does not name (its bench ran there for another row) is marked '(not
@@ -38,7 +39,8 @@ class ResultsError(Exception):
 
 
 def rows(config_paths):
-    """[(name, bench, key, min, max, corners)] of the [[spec]] rows."""
+    """[(name, bench, key, min, max, corners, vtunes)] of the [[spec]] rows
+    (vtunes: the row's `at = {vtune = [...]}`, or None)."""
     out = []
     for p in config_paths:
         with open(p, "rb") as f:
@@ -50,7 +52,7 @@ def rows(config_paths):
                                    "is not bench.key")
             bench, key = fig.split(".")
             out.append((r["name"], bench, key, r.get("min"), r.get("max"),
-                        r.get("corners")))
+                        r.get("corners"), r.get("at", {}).get("vtune")))
     return out
 
 
@@ -89,7 +91,7 @@ def worst(values, lo, hi):
 
 def cells(run, row):
     """{corner: text} of one row."""
-    name, bench, key, lo, hi, _ = row
+    name, bench, key, lo, hi, _, vtunes = row
     base = os.path.join(run, "spec", bench)
     if not os.path.isdir(base):
         return {}
@@ -103,6 +105,9 @@ def cells(run, row):
                 break
         if log is None:
             continue
+        m = re.search(r"_vtune_([0-9.]+)$", folder)
+        if vtunes and m and not any(abs(float(m.group(1)) - v) < 1e-9 for v in vtunes):
+            continue                  # the bench ran there for another row
         v = printed(log).get(key)
         by.setdefault(corner_of(folder), []).append(v)
     out = {}
@@ -126,7 +131,7 @@ def table(run, config_paths, label=None):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | signoff |",
              "|---" * (len(CORNERS) + 3) + "|"]
     for r in rows(config_paths):
-        name, _, _, lo, hi, only = r
+        name, _, _, lo, hi, only, _ = r
         lim = " and ".join(x for x in (
             f">= {lo:g}" if lo is not None else "",
             f"<= {hi:g}" if hi is not None else "") if x)

@@ -31,7 +31,8 @@ def make_run(tmp_path, a, b, report=True):
     cfg.write_text('[[spec]]\nname = "low"\nfigure = "bench.f_ghz"\nmax = 2.4\n'
                    '[[spec]]\nname = "high"\nfigure = "bench.f_ghz"\nmin = 2.25\n'
                    '[[spec]]\nname = "band"\nfigure = "bench.t_ns"\nmin = 20\nmax = 50\n'
-                   '[[spec]]\nname = "tt_only"\nfigure = "bench.f_ghz"\nmax = 2.4\ncorners = ["tt"]\n')
+                   '[[spec]]\nname = "tt_only"\nfigure = "bench.f_ghz"\nmax = 2.4\ncorners = ["tt"]\n'
+                   '[[spec]]\nname = "at_1v"\nfigure = "bench.t_ns"\nmin = 20\nat = {vtune = [1.0]}\n')
     return str(run), [str(cfg)]
 
 
@@ -45,6 +46,8 @@ def test_worst_per_corner_both_orders(tmp_path, a, b):
     assert "| high | >= 2.25 | 2.3 | 2.2 | no value |  | 2.1 | fail |" in t
     assert "| band | >= 20 and <= 50 | no value | 30 to 40 | no value |  | no value | error, pending |" in t
     assert "| tt_only | <= 2.4 | 2.3 | 2.21 (not judged) | no value (not judged) |  | 2.5 |" in t
+    # a row at one VTUNE takes its folders alone (40 at 1.0 V, not 30 at 0.2 V)
+    assert "| at_1v | >= 20 | no value | 40 | no value |  | no value | not listed |" in t
     assert "verdict OPEN" in t
 
 

@@ -602,6 +602,30 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     weighted over the cycle (D5 asks for them; they are taken at the
     operating point).
 
+46. **The first whole run with the core of issue 12 (clean-clone CI run of
+    88dcdc4) ended SIGNOFF FAIL on three counts.** (a) pn_code63 gave no
+    estimate at tt, slow and slow_cold: "an injection landed 22.0 deg from
+    its phase" (37 to 39 deg at slow_cold; at most 15). Cause: after the
+    kick the NMOS gates' DC level, and with it the frequency, still moved
+    with about 13 ns: code 63 at slow_cold, 0.6 V, 3042.1 MHz at 12 ns (the
+    pilot's T_SETTLE), 3044.4 at 30 ns, 3045.1 at 80 ns (its reference run),
+    so the pilot's frequency, extrapolated over the window, was off. Fix:
+    T_SETTLE 30 ns at code 63 (nyatank/pn.py): at slow_cold the injections
+    then landed within 9.3 deg, and the row read -117.15, -117.19, -116.76
+    dBc/Hz at 0.2, 0.6, 1.0 V (`signoff sim ... pn_code63 --corner
+    slow_cold`). (b) The model bench gave no figure at fast: its
+    transistor runs' log held "singular matrix" at buf_n and at a divider
+    device's noise node (the operating points at codes 0 and 36 to 63, found
+    by dynamic gmin stepping), which the bench counts as a failed run. Its
+    start put the divider's master at {vdd} and {0.66*vdd}; the range and
+    step benches, which start it at 1.2 and 0.8 V, met none at fast. Fix:
+    the range bench's start: the 30 runs at fast, each alone, then met none
+    (scratch runs of the model bench's deck, split a run a deck). (c) The
+    fault decode_slice_lsb no longer applied: its hunk still held the
+    comment "(~40 fF)" that design review D6's edit of spice/decode.spice
+    had changed. Fix: the hunk taken again from today's decode.spice (the
+    slip is the same line).
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
