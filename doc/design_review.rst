@@ -4,7 +4,7 @@ Design review: the project's table
 The one table of every finding of the design reviews (design review of the
 plan: R1 to R10 serious, M1 to M7 lesser; the second review of the plan:
 cases 1 to 3; review of the first landing: L1 to L8; review of the proposed
-fixes: P1 to P5; review of the drawn landing: D8, the CI budget, so far),
+fixes: P1 to P5; review of the drawn landing: D1 to D9),
 with the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its status.
 
@@ -234,12 +234,12 @@ project's own reading.
        points, coupling capacitors under 0.1 fF of the extracted netlists
        grounded at both ends, pytest beside the sign-off run.
      - rows held_decode_levels (64-code DC), held_decode_frequency (codes 0,
-       27, 63 both ways); the clean-clone CI run's CPU (README).
+       27, 63 both ways); the clean-clone CI run's CPU (doc/cpu.md).
      - Open: the clean-clone CI run of 0cc689a took 154.3 CPU-minutes and
        24.4 minutes on 8 cores, inside the 180 and 30 (214.3 and 34.2 at
        bb282a5, 285.4 and 43.2 at 6f2a644); with the model, logic and flow
        added, 214.0 and 33.5 at 4a8dadd, 187.8 and 26.3 at bcd98d8 (D8;
-       README, runs/cpu.md).
+       doc/cpu.md, runs/cpu.md).
    * - L7
      - Two oscillation states at code 63.
      - medium
@@ -279,7 +279,7 @@ project's own reading.
        staircase inside the reference run, decode held.
      - cpu_s printed by each phase-noise run; runs/cpu.md.
      - Built; the phase-noise benches are still the largest share of CI's
-       CPU (README).
+       CPU (doc/cpu.md).
    * - P4
      - Held and transistor decode compared at codes 0 and 63 only.
      - medium
@@ -301,6 +301,90 @@ project's own reading.
      - row kvco_settled (codes 0 and 63 read again 10 ns later, within
        0.5 %).
      - Done.
+   * - D1
+     - The boundary-step row took the seven boundary steps among
+       themselves (1.17 at tt); with the eight-code steps they were 1.49
+       at 0.6 V, and 2.23 at 1.0 V.
+     - high
+     - Band units sized so that each boundary step at 0.6 V equals the mean
+       in-band step there (nyatank/sizing.py, VAR_PARK_DELTA from the
+       walk), the bank redrawn; the row takes the eight-code steps and the
+       seven boundary steps together (doc/failures.md, "Band bank (issue
+       12)", item 1).
+     - row boundary_step_ratio (step bench, 29 runs a corner, 0.6 V,
+       <= 1.6): 1.154, 1.254, 1.289, 1.229 at tt, slow, fast, slow_cold
+       (clean-clone CI run of 88dcdc4); make walk prints the 63-step and
+       64-code Kvco spreads at 0.2, 0.6 and 1.0 V (runs/walk.md).
+     - Done. The aim of 1.3:1 over all 63 steps at 0.6 V at tt is met
+       (runs/walk.md); at 1.0 V the boundary steps stay smaller (the units'
+       varactors park near where they tune), as the plan's section 6 says.
+   * - D2
+     - The NMOS gates got 70 % of the tank's swing (85 % planned).
+     - medium
+     - Coupling caps 24 x 24 um with 4.1 kOhm gate resistors (4 ns, as
+       before), drawn symmetric (spice/core.spice, layout/core.py).
+     - row gate_swing_ratio (headroom bench, slow_cold, >= 0.8): 0.882;
+       core_gneg prints the small-signal ratio; range_high at slow 3.056 and
+       slow_cold 3.064 GHz (1.9 and 2.1 % over 3.0); start-up at slow, code
+       0: 36.0 ns (CI run of 88dcdc4).
+     - Done; the aim of start-up under 35 ns at slow, code 0, is missed by
+       1.0 ns (row startup_code0, <= 50, met).
+   * - D3
+     - VOB settled about 100 ns after enable; the top code drifted by half
+       a step meanwhile; the main job read Kvco 33 against 44 MHz/V.
+     - medium
+     - VOB pre-charged while PRE is high by a second divider of the same
+       ratio, five times stiffer, its switches opened top first
+       (spice/bias.spice); the main job reads after the rail has settled
+       and compares its Kvco with the kvco bench's (nyatank/typical.py).
+     - rows settled_from_enable (start-up bench at 1.0 V, codes 0 and 63,
+       100 ns after EN, <= 0.5 MHz): 0.048, 0.099, 0.242, 0.140 MHz at tt,
+       slow, fast, slow_cold; settled_from_enable_60ns (stretch, <= 1 MHz):
+       0.041, 0.217, 0.287, 0.291 (CI run of 88dcdc4); `make typical`
+       compare (within 2 %).
+     - Done.
+   * - D4
+     - The pre-charge replica was 10 um from the mirror diode, outside the
+       mirror row, at 3 um^2 of diode: sigma 2.6 mV, up to 10 mV.
+     - medium
+     - Diode 30/0.5 um and replica 60/0.5 um in the mirror row's 5 um
+       fingers, interleaved with the tail; ICORE 600 uA, IPRE 1.2 mA (one
+       current density); the replica's trickle opened while PRE is high.
+     - bench precharge_dc, row precharge_mismatch (20 fixed-seed mismatch
+       samples at tt, <= 5 mV): 3.00 mV (CI run of 88dcdc4).
+     - Done.
+   * - D5
+     - The pushing method read the tail-gate slope 7 % low and counted
+       VGT's noise twice; core-gate densities at the DC point.
+     - lesser
+     - Pushes read after five time constants of their filter, the tail
+       gate and VOB with their far side held; VGT counted once with both
+       paths' signs; the ISF read at equal phases (doc/failures.md item
+       45).
+     - tests/test_pn.py (a VCO behind an RC filter: held slope within 2 %),
+       tests/test_push.py; the phase-noise rows.
+     - Done but for the cycle-weighted core-gate densities (not built; the
+       densities are taken at the operating point).
+   * - D6
+     - Comments that contradicted their device lines; sizing history in
+       block headers.
+     - lesser
+     - Each comment states its device line and the measured figure with its
+       run; the history moved to doc/failures.md (bank, core and bias,
+       decode, buffer, divider).
+     - this file's runs named in the comments; read, block by block.
+     - Done.
+   * - D7
+     - Mirror diode in 2 um fingers against the tail's 5; two-finger slices'
+       junctions on one side; IREF beside TAIL; TP/TN 63.5 against 61.5 fF.
+     - lesser
+     - Equal 5 um fingers in the mirror row; odd switch finger counts (a and
+       b junctions equal: s11 1.458 um^2 each); a VSS line between IREF and
+       TAIL (1.8 fF); the PMOS row's buses in the NMOS row's order (TP 65.46,
+       TN 65.48 fF) (doc/failures.md, "Band bank (issue 12)" item 2, "Core
+       and bias" items 9 and 10).
+     - capbank and core SIGNOFF PASS; the extracted netlists.
+     - Done.
    * - D8
      - CI at the edge of a two-core machine (218.4 CPU-minutes); band_walk
        the lone simulation for the run's last eleven minutes.
@@ -309,12 +393,21 @@ project's own reading.
        band_walk as seven runs, one a boundary (490 ns against 670);
        trapezoidal integration at 12 ps in the benches whose figures are
        differences, times or ratios (doc/failures.md item 44).
-     - the clean-clone CI run's CPU and wall time (README, runs/cpu.md).
+     - the clean-clone CI run's CPU and wall time (doc/cpu.md, runs/cpu.md).
      - Open for the CPU: the clean-clone CI run of bcd98d8 took 187.8
        CPU-minutes and 26.3 minutes on 8 cores, that of 7138091 188.0 and
        25.8 (214.0 and 33.5 at 4a8dadd);
        band_walk was the lone simulation for its last 1.5 minutes
        (signoff/pending, ci_budget).
+   * - D9
+     - The integrator could not find the pins; no units; make typical
+       silent for ten minutes.
+     - medium
+     - README and datasheet open with the IP, its block diagram, a pin table
+       and an instance line; units in every results column; the main job
+       prints a line as each code ends (nyatank/typical.py follow).
+     - tests/test_typical.py; README.
+     - Done.
 
 Notes on the cases of the second review of the plan
 ---------------------------------------------------
