@@ -32,13 +32,13 @@ inductor), outside the drawn blocks. The datasheet is doc/datasheet.md.
 
 The ports of `.subckt nyatank` (spice/nyatank.spice), in order. VOB, the
 off-bias rail, is an inner net, not a pin. Levels at tt are from the main
-job (`make typical` on the working tree after 9e2d85e with this main job,
+job (`make typical` on commit 6dc3208,
 2026-12-25; extracted core and bank, other blocks schematic) unless a row
 is named; the rows are those of the table below.
 
 | pin | direction | level or current | what it does |
 |---|---|---|---|
-| VDD | supply | 1.2 V nominal (1.08 to 1.32 V); 6.83 mA at tt with IBIAS, oscillating (6.82 mA in the supply_current row) | Supply of every block |
+| VDD | supply | 1.2 V nominal (1.08 to 1.32 V); 7.52 mA at tt with IBIAS, oscillating | Supply of every block |
 | VSS | ground | 0 V | Ground and substrate |
 | EN | input, CMOS | VDD logic levels, active high; the benches drive it from an sg13g2_buf_2 | High runs the IP; low turns every current off (the bias block's NMOS diode and the core's, buffer's and divider's mirror gates to VSS) and holds the off-bias rail at VDD. Each rising edge gives the core's pre-charge pulse |
 | IBIAS | input, current | 100 uA into the pin; the pin sits at 0.564 V at tt | Reference current, into an NMOS diode to VSS; the bias block turns it round into the core's, buffer's and divider's currents. EN low pulls the pin to VSS |
@@ -172,7 +172,8 @@ environment in build/venv, the drawn blocks' GDS and extracted netlists):
 
 `make typical` took 14.7 minutes of wall time and 17.1 CPU-minutes (user
 and system, /usr/bin/time around make, the kvco bench included) on this
-machine with other jobs running: about 5 minutes a code. `make test` took
+machine with other jobs running: about 5 minutes a code (the run of 6dc3208
+below printed its last code after 13.5 minutes). `make test` took
 26.3 minutes on 8 cores in the clean-clone CI run of bcd98d8 (187.8
 CPU-minutes; the CPU of each bench, and how CI was kept within its budget,
 are in runs/cpu.md and doc/cpu.md).
@@ -192,23 +193,21 @@ where the off-bias rail VOB was still settling enough to move Kvco by over
 1 % (its bow between the readings, times its pushing read in the same run;
 design review D3).
 
-Run on the working tree after 9e2d85e with this main job (2026-12-25;
-extracted core and bank, other blocks schematic; figures computed from the
-run's files by nyatank/typical.py):
+Run on commit 6dc3208 (2026-12-25; extracted core and bank, other blocks
+schematic; figures computed from the run's files by nyatank/typical.py),
+with the off-bias rail pre-charged at enable (design review D3):
 
 | code | f at VTUNE 0.55 / 0.65 V (MHz) | Kvco (MHz/V) | the kvco bench's Kvco (MHz/V) | VOB's error in Kvco (%) | supply current (mA) |
 |---|---|---|---|---|---|
-| 0 | 2294.5 / 2298.9 | 43.75 | 43.70 | 0.02 | 6.83 |
-| 32 | 2712.3 / 2716.5 | 41.7 | (not a kvco code) | 0.8 | 6.83 |
-| 63 | 3117.8 / 3122.2 | 43.7 (refused) | 44.22 | 2.0 | 6.81 |
+| 0 | 2273.0 / 2277.3 | 42.67 | 42.68 | 0.03 | 7.52 |
+| 32 | 2692.3 / 2696.5 | 41.41 | (not a kvco code) | 0.04 | 7.52 |
+| 63 | 3096.7 / 3101.1 | 44.14 | 43.63 | 0.79 | 7.50 |
 
-At that tree the rail is not settled 100 ns after enable (VOB 845, 830 and
-823 mV in the three readings at code 63; 819 mV settled), so the main job
-refuses code 63 and `make typical` fails; the core's VOB pre-charge (the
-fix of design review D3) is to settle it within 100 ns. Code 63's figures
-above were read from that run's file with the refusal set aside. Read
-alone, 0.55 V then 0.65 V, code 63 gave 41.5 MHz/V, and the earlier main
-job (readings at 40 and 65 ns) 33.0.
+The main job's Kvco agrees with the kvco bench's within 2 % at both codes
+(-0.03 and +1.18 %; `typical compare`). In the run before the pre-charge
+(the tree after 9e2d85e) VOB was 845, 830 and 823 mV in the three readings
+at code 63 (819 mV settled), VOB's error in Kvco 2.0 %, and the main job
+refused code 63.
 
 ## What it needs
 
