@@ -59,8 +59,8 @@ XVCO VDD VSS EN IBIAS VTUNE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DIVI_P DIVI_N DI
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit bcd98d8
-(`.ci/run` with an empty HOME on 8 cores, 2026-12-24), its
+Every figure below is from the clean-clone CI run of commit 1f9b338
+(`.ci/run` with an empty HOME on 8 cores, 2026-12-25), its
 build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
 (`make extract`), the bias, varactor bank, decode, buffer and divider
@@ -69,7 +69,8 @@ tuning_port) run that block's schematic, and the drawn blocks' own rows are
 in signoff/core.toml and signoff/capbank.toml (both SIGNOFF PASS in that
 run). Each cell is the worst value at that corner over its VTUNE points
 (0.2 and 1.0 V, or 0.2, 0.6 and 1.0 V for phase noise), in the row's unit;
-"tt samples" are the divider's 20 mismatch samples. "signoff" is the row's
+"tt samples" are 20 mismatch samples at tt (the divider's, and the
+pre-charge path's for precharge_mismatch). "signoff" is the row's
 verdict in that run (", pending": the row is on signoff/pending with its
 reason); "not listed" marks the stretch rows, which signoff reports as
 notes; "(not judged)" marks a value at a corner that the row does not name.
@@ -78,36 +79,40 @@ signoff/pending). The model's rows (overlap, model_agreement) are the 64-code
 model (nyatank/model.py, from block runs at each corner) against its own
 transistor runs at the same corner; the logic rows are the RTL in Icarus
 and the routed layout of the stock OpenROAD flow. The full 64-code walk at
-tt is runs/walk.md (`make walk` on the tree of a5d9c24: 0.402 % worst from
-the model, no failed run).
+tt is runs/walk.md (`make walk` on commit 9285abb, whose circuits are those
+of that run: 0.395 % worst from the model, no failed run). Over all 64
+codes at tt the 63 steps' max/min is 1.274, 1.196 and 1.474 at VTUNE 0.2,
+0.6 and 1.0 V (transistors; at 1.0 V the band-boundary steps are the
+smallest, 10.0 to 11.7 MHz, since a band unit's varactor parks near where
+it tunes), and Kvco's 1.183, 1.222 and 1.292 (model).
 
 The product's figures (the specification's rows):
 
 | row | limit | unit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 | GHz | 2.28412 | 2.20479 | 2.36699 | 2.20531 |  | pass |
-| range_high | >= 3 | GHz | 3.14027 | 3.07478 | 3.20272 | 3.08057 |  | pass |
-| kvco_ratio | <= 1.6 | ratio | 1.01179 | 1.02754 | 1.03131 | 1.0656 |  | pass |
-| step_ratio | <= 1.6 | ratio | 1.13282 | 1.15072 | 1.11355 | 1.15532 |  | pass |
-| overlap | >= 20 | % of a step | 138.222 | 114.985 | 150.224 | 140.284 |  | pass |
-| phase_noise_code0 | <= -105 | dBc/Hz | -122.75 | -118.54 | -120.52 | -124.19 |  | pass |
-| phase_noise_code63 | <= -105 | dBc/Hz | -116.73 | -114.66 | -114.64 | -117.58 |  | pass |
-| startup_code0 | <= 50 | ns | 19.7552 | 41.5624 | 11.4874 | 27.0696 |  | pass |
-| startup_code63 | <= 50 | ns | 11.1515 | 18.686 | 6.25353 | 16.1467 |  | pass |
-| divider_duty | >= 47 and <= 53 | % | 50.0003 | 50.0002 | 50 | 49.9996 | 49.771 to 50.29 | pass |
-| divider_duty_mismatch | >= 47 and <= 53 | % | 50.0003 | 50.0002 | 50 | 49.9996 | 49.771 to 50.29 | pass |
-| supply_current | <= 10 | mA | 6.8169 |  |  |  |  | pass |
-| kvco_ratio_stretch | <= 1.35 | ratio | 1.01179 | 1.02754 | 1.03131 | 1.0656 |  | not listed |
-| phase_noise_code0_stretch | <= -112 | dBc/Hz | -122.75 | -118.54 (not judged) | -120.52 (not judged) | -124.19 (not judged) |  | not listed |
-| phase_noise_code63_stretch | <= -112 | dBc/Hz | -116.73 | -114.66 (not judged) | -114.64 (not judged) | -117.58 (not judged) |  | not listed |
+| range_low | <= 2.4 | GHz | 2.26241 | 2.18462 | 2.34298 | 2.18527 |  | pass |
+| range_high | >= 3 | GHz | 3.11808 | 3.05626 | 3.17554 | 3.06386 |  | pass |
+| kvco_ratio | <= 1.6 | ratio | 1.02329 | 1.00701 | 1.03735 | 1.05188 |  | pass |
+| step_ratio | <= 1.6 | ratio | 1.15356 | 1.16893 | 1.13579 | 1.17215 |  | pass |
+| overlap | >= 20 | % of a step | 139.331 | 114.441 | 151.019 | 140.338 |  | pass |
+| phase_noise_code0 | <= -105 | dBc/Hz | -121.57 | -119.68 | -119.27 | -124.4 |  | pass |
+| phase_noise_code63 | <= -105 | dBc/Hz | -114.84 | -114.11 | -112.71 | -116.76 |  | pass |
+| startup_code0 | <= 50 | ns | 16.318 | 35.9974 | 8.91711 | 24.255 |  | pass |
+| startup_code63 | <= 50 | ns | 8.71924 | 15.6657 | 5.3997 | 13.8253 |  | pass |
+| divider_duty | >= 47 and <= 53 | % | 50.0004 | 49.9999 | 50.0009 | 50.0002 | 49.7365 to 50.3289 | pass |
+| divider_duty_mismatch | >= 47 and <= 53 | % | 50.0004 | 49.9999 | 50.0009 | 50.0002 | 49.7365 to 50.3289 | pass |
+| supply_current | <= 10 | mA | 7.54983 |  |  |  |  | pass |
+| kvco_ratio_stretch | <= 1.35 | ratio | 1.02329 | 1.00701 | 1.03735 | 1.05188 |  | not listed |
+| phase_noise_code0_stretch | <= -112 | dBc/Hz | -121.57 | -119.68 (not judged) | -119.27 (not judged) | -124.4 (not judged) |  | not listed |
+| phase_noise_code63_stretch | <= -112 | dBc/Hz | -114.84 | -114.11 (not judged) | -112.71 (not judged) | -116.76 (not judged) |  | not listed |
 
 The project's checks (the specification's check rows, then the design
 reviews' rows in signoff/nyatank.toml):
 
 | row | limit | unit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|---|
-| model_agreement | <= 1.5 | % | 0.4008 | 0.3966 | 0.3403 | 0.5321 |  | pass |
-| function | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 2.00001 | 1.99999 | 1.99999 |  | pass |
+| model_agreement | <= 1.5 | % | 0.3945 | 0.4256 | 0.4031 | 0.5443 |  | pass |
+| function | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 2 | 1.99997 | 1.99999 |  | pass |
 | function_band_walk | <= 0 | steps | 0 |  |  |  |  | pass |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | pass |
 | logic_reset | <= 0 | failures | 0 |  |  |  |  | pass |
@@ -117,19 +122,23 @@ reviews' rows in signoff/nyatank.toml):
 | logic_hold_fast | >= 0 | ns | 0.12 |  |  |  |  | pass |
 | logic_routed | <= 0 | violations | 0 |  |  |  |  | pass |
 | divider_ratio_top | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 1.99999 | 2 | 2 | 1.99999 | 1.99999 to 2.00001 | pass |
-| divider_ratio_low | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 2.00001 | 2 | 1.99999 |  | pass |
-| boundary_step_ratio | <= 1.6 | ratio | 1.16377 | 1.26807 | 1.12834 | 1.26084 |  | pass |
+| divider_ratio_low | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 1.99999 | 2.00001 | 1.99999 |  | pass |
+| boundary_step_ratio | <= 1.6 | ratio | 1.15356 | 1.25444 | 1.28934 | 1.22888 |  | pass |
 | decode_truth | <= 0 | outputs | 0 | 0 | 0 | 0 |  | pass |
 | tuning_pole | >= 10 | MHz | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
-| tail_headroom | >= 2.45 | mA |  |  |  | 2.8319 |  | pass |
-| device_stress | <= 1.65 | V | 1.2233 | 1.0986 | 1.3422 | 1.1113 |  | pass |
-| slow_node_error | <= 5 | mV | 1.55961 | 2.16125 | 0.54439 | 1.23903 |  | pass |
-| kvco_settled | <= 0.5 | % | 0.193082 | 0.0310512 | 0.33418 | 0.181188 |  | pass |
+| tail_headroom | >= 2.45 | mA |  |  |  | 2.80017 |  | pass |
+| device_stress | <= 1.65 | V | 1.2234 | 1.1005 | 1.341 | 1.1125 |  | pass |
+| slow_node_error | <= 5 | mV | 0.477115 | 0.75055 | 1.17893 | 0.419868 |  | pass |
+| kvco_settled | <= 0.5 | % | 0.123542 | 0.280895 | 0.154125 | 0.0446911 |  | pass |
 | held_decode_levels | <= 0.05 | V | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
-| held_decode_frequency | <= 0.05 | % | 0.0064559 | 0.0107227 | 0.00881887 | 0.0165693 |  | pass |
+| held_decode_frequency | <= 0.05 | % | 0.0055863 | 0.00991642 | 0.00874033 | 0.0143853 |  | pass |
 | unit_off_on | <= 0.2 | ratio | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail, pending |
 | unit_on_q | >= 40 | Q | 43.8114 | 27.3875 (not judged) | 60.8293 (not judged) | 33.3043 (not judged) |  | pass |
 | varactor_slope | >= 0.18 | 1/V | 0.400519 | 0.368502 | 0.432994 | 0.400249 |  | pass |
+| settled_from_enable | <= 0.5 | MHz | 0.0475994 | 0.0985566 | 0.242064 | 0.139895 |  | pass |
+| settled_from_enable_60ns | <= 1 | MHz | 0.0412612 | 0.216671 | 0.286783 | 0.291096 |  | not listed |
+| precharge_mismatch | <= 5 | mV |  |  |  |  | 3.0003 | pass |
+| gate_swing_ratio | >= 0.8 | ratio |  |  |  | 0.881944 |  | pass |
 
 Phase noise is an ESTIMATE, not a simulated spectrum: white noise through
 the ISFs at the tank and tail nodes (each device's density from .noise at
@@ -140,17 +149,24 @@ worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
 
 | code | white | ISF flicker | pushing flicker | row's figure |
 |---|---|---|---|---|
-| 0 | -125.22 / -125.23 / -125.17 | -129.95 / -130.13 / -129.55 | -127.19 / -127.19 / -126.45 | -123.09 / -123.09 / -122.75 |
-| 63 | -121.54 / -121.54 / -121.45 | -122.11 / -122.17 / -122.05 | -118.49 / -118.75 / -118.52 | -116.74 / -116.91 / -116.73 |
+| 0 | -125.76 / -125.77 / -125.70 | -131.34 / -131.77 / -131.21 | -124.22 / -124.20 / -123.70 | -121.91 / -121.90 / -121.57 |
+| 63 | -121.83 / -121.84 / -121.74 | -123.68 / -124.10 / -123.62 | -115.94 / -116.03 / -115.83 | -114.94 / -115.02 / -114.84 |
+
+At code 63 the pushing part is set by the VBN node (-117.35 dBc/Hz of
+the -116.03 at 0.6 V: 23.8 nV/sqrt(Hz) on VBN at 85 MHz/V), since the core
+of design review D4 (ICORE 600 uA); the row figure moved from -116.91 to
+-115.02 dBc/Hz at 0.6 V against the run of bcd98d8 (doc/failures.md item
+47).
 
 Every point has a figure at the first estimate: the phase is read on
 crossings placed on the cubic through four samples, each injection's settle
 is fitted (doc/failures.md, item 30), and the runs are integrated
-trapezoidally at 9.5 and 7.5 ps (item 38); the reading left at most 0.12 of
-its limit in a window and 0.58 of it still to settle after a gap. Other
-figures of that run: the device stress row's worst is 1.342 V at fast (376
-devices); the band walk's slowest switch node settles with tau 7.9 ns (holds
-50 ns); the start-up slow node's error is at most 2.16 mV. The crossings of the
+trapezoidally at 10 and 7.5 ps (item 38); each push is read after five
+time constants of its filter, the tail gate and VOB with their far side
+held, and VGT's noise counted once (item 45, design review D5). Other
+figures of that run: the device stress row's worst is 1.341 V at fast (383
+devices); the band walk's slowest switch node settles with tau 7.8 ns (holds
+50 ns); the start-up slow node's error is at most 1.18 mV. The crossings of the
 specification's ranges are in runs/crossings.md (`make crossings` at commit
 5b21ef4, outside CI): every block's shortest bench runs at all four; the
 divider, dead at ss devices with bcs passives before commit 6f2a644,
@@ -174,9 +190,11 @@ environment in build/venv, the drawn blocks' GDS and extracted netlists):
 and system, /usr/bin/time around make, the kvco bench included) on this
 machine with other jobs running: about 5 minutes a code (the run of 6dc3208
 below printed its last code after 13.5 minutes). `make test` took
-26.3 minutes on 8 cores in the clean-clone CI run of bcd98d8 (187.8
-CPU-minutes; the CPU of each bench, and how CI was kept within its budget,
-are in runs/cpu.md and doc/cpu.md).
+32.9 minutes on 8 cores in the clean-clone CI run of 1f9b338 (199.4
+CPU-minutes, with one other simulation running beside it; over the 180 and
+30 of the budget: signoff/pending, ci_budget; the CPU of each bench, and
+what was done to keep CI within its budget, are in runs/cpu.md and
+doc/cpu.md).
 
 ### The main job
 
@@ -264,7 +282,7 @@ last run, runs/results.md), `make pytest` (the unit tests alone).
   `signoff/core.toml` and `signoff/capbank.toml`: the drawn blocks, each with
   DRC, LVS and one row.
 - `doc/`: the datasheet (doc/datasheet.md and its plots doc/plot_*.png,
-  generated by `make datasheet` from the CI run of bcd98d8 and runs/walk.md),
+  generated by `make datasheet` from the CI run of 1f9b338 and runs/walk.md),
   design notes, design failures (doc/failures.md), the review table
   (doc/design_review.rst), layout PNGs. `runs/`: recorded results.
 - CI's CPU: runs/cpu.md (generated by nyatank/cpuwatch.py) and its prose,

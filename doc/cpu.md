@@ -7,7 +7,22 @@ was changed to keep CI within its budget (180 CPU-minutes and 30 minutes of
 wall time on 8 cores). The changes themselves are doc/failures.md items 28,
 34, 36 to 38 and 44.
 
-**Over the CPU budget, inside the wall-time budget.** The clean-clone CI
+**Over both budgets since issue 12.** The clean-clone CI run of 1f9b338
+(`.ci/run` with an empty HOME, 8 cores, 2026-12-25; `/usr/bin/time` around
+nyatank/cpuwatch.py; green, SIGNOFF OPEN) took **199.4 CPU-minutes** (user
+197.7 + system 2.2) and **32.9 minutes** of wall time, against 180 and 30,
+with one other ngspice process (a co-simulation of the band-select work)
+running beside it for the whole run. runs/cpu.md is that run's table: the
+phase-noise benches 2445 (code 0) and 2894 (code 63) CPU-s of 11802 read,
+the model 1187, startup 820, step 767, kvco 638, band_walk 374. Against the
+run of bcd98d8 below, issue 12 added the step bench's boundary codes (29
+runs a corner against 8), the start-up bench's 102 ns runs at 1.0 V (the
+settled-from-enable row) and the phase-noise pilot's 30 ns at code 63
+(doc/failures.md item 46); band_walk, scheduled after the phase-noise runs,
+was the lone simulation for about its last six minutes. The miss is on
+signoff/pending (ci_budget).
+
+**Before issue 12: over the CPU budget, inside the wall-time budget.** The clean-clone CI
 run of bcd98d8 (`.ci/run` with an empty HOME, 8 cores, 2026-12-24, nothing
 else running; `/usr/bin/time` around nyatank/cpuwatch.py; green) took **187.8
 CPU-minutes** (user 185.6 + system 2.1) and **26.3 minutes** of wall time,

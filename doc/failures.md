@@ -626,6 +626,20 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     had changed. Fix: the hunk taken again from today's decode.spice (the
     slip is the same line).
 
+47. **Phase noise at code 63 about 2 dB worse with the core of issue 12
+    (seen, not fixed).** Symptom: the clean-clone CI run of 1f9b338 read
+    phase_noise_code63 at -114.84 (tt), -114.11 (slow), -112.71 (fast),
+    -116.76 dBc/Hz (slow_cold) against -116.73, -114.66, -114.64, -117.58 in
+    that of bcd98d8 (limit -105, stretch -112 at tt: both met); at tt, 0.6
+    V, the pushing part -116.03 against -118.75. Cause, from that run's
+    push report: the VBN node carries 23.8 nV/sqrt(Hz) at 1 MHz and pushes
+    by -85 MHz/V, -117.35 dBc/Hz alone; VBN is XMB's 83 uA through 3 kOhm
+    (design review D4's core: ICORE 600 uA, the mirror 7:1) with 600 fF to
+    VSS, a pole at 88 MHz that leaves 1 MHz unfiltered. Not fixed: the row
+    holds by 7.7 dB at its worst corner. A fix would filter VBN at the gate
+    resistors' end (a series resistor and a larger capacitor), or lower
+    the VBN leg's flicker (a longer, wider XMB).
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
