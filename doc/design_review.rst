@@ -313,7 +313,7 @@ project's own reading.
        12)", item 1).
      - row boundary_step_ratio (step bench, 29 runs a corner, 0.6 V,
        <= 1.6): 1.154, 1.254, 1.289, 1.229 at tt, slow, fast, slow_cold
-       (clean-clone CI run of 88dcdc4); make walk prints the 63-step and
+       (clean-clone CI runs of 88dcdc4 and 1f9b338); make walk prints the 63-step and
        64-code Kvco spreads at 0.2, 0.6 and 1.0 V (runs/walk.md).
      - Done. The aim of 1.3:1 over all 63 steps at 0.6 V at tt is met
        (runs/walk.md); at 1.0 V the boundary steps stay smaller (the units'
@@ -362,7 +362,8 @@ project's own reading.
        paths' signs; the ISF read at equal phases (doc/failures.md item
        45).
      - tests/test_pn.py (a VCO behind an RC filter: held slope within 2 %),
-       tests/test_push.py; the phase-noise rows.
+       tests/test_push.py; the phase-noise rows (CI run of 1f9b338: code 0
+       -121.57, code 63 -114.84 dBc/Hz at tt, worst over VTUNE).
      - Done but for the cycle-weighted core-gate densities (not built; the
        densities are taken at the operating point).
    * - D6
@@ -394,11 +395,12 @@ project's own reading.
        trapezoidal integration at 12 ps in the benches whose figures are
        differences, times or ratios (doc/failures.md item 44).
      - the clean-clone CI run's CPU and wall time (doc/cpu.md, runs/cpu.md).
-     - Open for the CPU: the clean-clone CI run of bcd98d8 took 187.8
-       CPU-minutes and 26.3 minutes on 8 cores, that of 7138091 188.0 and
-       25.8 (214.0 and 33.5 at 4a8dadd);
-       band_walk was the lone simulation for its last 1.5 minutes
-       (signoff/pending, ci_budget).
+     - Open: the clean-clone CI run of bcd98d8 took 187.8 CPU-minutes and
+       26.3 minutes on 8 cores, that of 7138091 188.0 and 25.8 (214.0 and
+       33.5 at 4a8dadd); with issue 12's benches that of 1f9b338 took 199.4
+       and 32.9 (another simulation beside it), band_walk the lone
+       simulation for about its last six minutes (signoff/pending,
+       ci_budget; doc/cpu.md).
    * - D9
      - The integrator could not find the pins; no units; make typical
        silent for ten minutes.
