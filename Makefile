@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff $(SIGNOFF_RUNS) crossings cpu results walk datasheet logic flow clean
+.PHONY: all deps venv sizes gds extract layout-png typical test pytest signoff $(SIGNOFF_RUNS) crossings cpu results walk curves vhold datasheet logic flow clean
 
 all: test
 
@@ -117,6 +117,22 @@ walk: venv gds extract
 	signoff sim signoff/nyatank.toml walk --corner tt
 	cp $(WALK_DIR)/walk.md runs/walk.md
 
+# The model's 64-code curves at the four corners (outside CI; nyatank/curves.py,
+# the command bench curves: each corner's block runs and the model, two corners
+# at a time, one ngspice each): tests/cases/curves_<corner>.csv, generated,
+# committed with their generator; then VHOLD from them (make vhold).
+CURVES_OUT := build/signoff/curves
+curves: venv gds extract
+	signoff sim signoff/nyatank.toml curves --corner tt,slow,fast,slow_cold -j 2 --out $(CURVES_OUT)
+	python -m nyatank.curves collect $(CURVES_OUT) tests/cases
+	$(MAKE) --no-print-directory vhold
+
+# VHOLD from the curves in tests/cases and the range rows of runs/results.md:
+# runs/vhold.md, generated; fails when nyatank/curves.py's VHOLD_V is not the
+# VHOLD that the curves choose.
+vhold: venv
+	python -m nyatank.curves vhold tests/cases runs/results.md runs/vhold.md
+
 # The datasheet (doc/datasheet.md and doc/plot_*.png, generated; nyatank/datasheet.py)
 # from the last whole sign-off run of signoff/nyatank.toml and the walk (make walk):
 #   make datasheet LABEL="signoff run of commit abc1234, 2026-12-24"
@@ -124,8 +140,11 @@ datasheet: venv
 	@test -n "$(LABEL)" || { echo "datasheet: give LABEL=\"signoff run of commit ..., date\""; exit 1; }
 	python -m nyatank.datasheet build/signoff/nyatank doc/datasheet.md --walk runs/walk.md --label "$(LABEL)"
 
-# The RTL's bench and reset test in Icarus, and the stock flow on the control
-# block, alone (CI runs both through signoff's benches logic and flow).
+# The RTL's benches and reset tests in Icarus (the code register with the
+# decode; the band-select search against its VCO stub, about 2 CPU-minutes;
+# `python3 -m nyatank.logic --full` gives every seed at every reference, about
+# three times that), and the stock flow on the search with its code register,
+# alone (CI runs both through signoff's benches logic and flow).
 logic: venv
 	python -m nyatank.logic
 

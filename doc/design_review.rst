@@ -4,7 +4,8 @@ Design review: the project's table
 The one table of every finding of the design reviews (design review of the
 plan: R1 to R10 serious, M1 to M7 lesser; the second review of the plan:
 cases 1 to 3; review of the first landing: L1 to L8; review of the proposed
-fixes: P1 to P5; review of the drawn landing: D1 to D9),
+fixes: P1 to P5; review of the drawn landing: D1 to D9; review of the
+band-select plan: B1 to B4),
 with the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its status.
 
@@ -409,6 +410,45 @@ project's own reading.
        and an instance line; units in every results column; the main job
        prints a line as each code ends (nyatank/typical.py follow).
      - tests/test_typical.py; README.
+     - Done.
+   * - B1
+     - Short early windows decide bits on counts worth three steps.
+     - high
+     - Coarse windows of at least 0.4 us (10 MHz a count), then a closing
+       walk in windows of at least 3.2 us that re-measures and steps to a
+       nearer neighbour (rtl/nyatank_search.sv).
+     - the search's Icarus bench, a random CK4 phase every window
+       (nyatank/search.py, through the logic bench); search_not_nearest
+       printed: 118 of 5409 searches (360 of 16227 with --full).
+     - Done.
+   * - B2
+     - 0.6 V is not the middle of a curve; drift rails the loop.
+     - high
+     - VTUNE held at VHOLD 0.62 V during the search (one value for every
+       corner, chosen from the model's curves: runs/vhold.md); rows that
+       calibrate on one temperature's curves and lock on the other's.
+     - rows search_margin_low, search_margin_high (logic bench, at tt,
+       model curves of slow and slow_cold): -0.170 and 0.332 MHz.
+     - Open: search_margin_low missed (signoff/pending); the model's drift
+       between slow and slow_cold is about twice the transistors'
+       (doc/failures.md, "Band-select search: the model's curves and
+       VHOLD"); the mend is the bank's overlap at slow.
+   * - B3
+     - The time budget held only at 40 MHz and for the faulty windows.
+     - medium
+     - Windows set in time for any reference from 20 to 52 MHz; at most
+       three fine windows.
+     - row search_time (<= 16 us): 13.35 us at 20 MHz (13.13 at 40, 13.10
+       at 52).
+     - Done.
+   * - B4
+     - With no CK4 the search returned code 63 and its neighbour wrapped.
+     - medium
+     - A count under half its scaled target raises error and keeps done
+       low; en and cal explicit; no step past 0 or 63.
+     - the bench's no-clock, out-of-band and reset cases (logic_bench,
+       logic_reset); planted fault search_walk_wraps (caught by
+       logic_bench).
      - Done.
 
 Notes on the cases of the second review of the plan

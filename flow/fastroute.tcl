@@ -1,4 +1,4 @@
-# Global-route setup for nyatank_ctrl on ihp-sg13g2 (FASTROUTE_TCL in
+# Global-route setup for nyatank_search (with nyatank_ctrl) on ihp-sg13g2 (FASTROUTE_TCL in
 # flow/config.mk): 30% of each routing layer's capacity held back (the
 # platform's file holds back 5%), so the detailed router meets less congestion.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3

@@ -1,4 +1,4 @@
-# Routing tracks for nyatank_ctrl on ihp-sg13g2 (MAKE_TRACKS in flow/config.mk).
+# Routing tracks for nyatank_search (with nyatank_ctrl) on ihp-sg13g2 (MAKE_TRACKS in flow/config.mk).
 # Metal1 to Metal5 on the cells' grid: the site is 0.48 um wide (x) and the
 # row 3.78 um = 9 x 0.42 um high (y). The platform's own file has 0.48 in y
 # on Metal1 and Metal3, and 3.48 in x on Metal5, which miss that grid.

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# flow/run.sh: nyatank_ctrl (rtl/nyatank_ctrl.sv) through the stock ORFS flow
+# flow/run.sh: nyatank_search with its code register nyatank_ctrl
+# (rtl/nyatank_search.sv, rtl/nyatank_ctrl.sv) through the stock ORFS flow
 # on ihp-sg13g2 (flow/config.mk), then the routed design timed at the slow and
 # at the fast corner, each alone (flow/sta.tcl), and the figures printed by
 # nyatank/flow.py:
@@ -48,7 +49,7 @@ fail() {
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/orfs" \
     NUM_CORES=2 finish) >> "$log" 2>&1 || fail "the ORFS flow"
 
-results=$work/orfs/results/ihp-sg13g2/nyatank_ctrl/base
+results=$work/orfs/results/ihp-sg13g2/nyatank_search/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 declare -A libs=(
   [slow]=$lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -1,4 +1,4 @@
-# flow/sta.tcl: the routed nyatank_ctrl timed at one corner, in openroad
+# flow/sta.tcl: the routed nyatank_search timed at one corner, in openroad
 # (OpenSTA), with only that corner's Liberty loaded (flow/run.sh runs it once
 # for slow and once for fast).
 #
@@ -31,7 +31,7 @@ if {![check_setup -verbose]} {
 }
 
 set out [open $report w]
-puts $out "# nyatank_ctrl routed timing (flow/sta.tcl), one corner"
+puts $out "# nyatank_search routed timing (flow/sta.tcl), one corner"
 puts $out "# corner: $::env(NYATANK_CORNER)"
 puts $out "# liberty: $::env(NYATANK_LIB)"
 puts $out "# odb: $::env(NYATANK_ODB)"

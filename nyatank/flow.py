@@ -1,4 +1,4 @@
-"""Figures of the stock-flow bench (flow/run.sh): the routed nyatank_ctrl's
+"""Figures of the stock-flow bench (flow/run.sh): the routed nyatank_search's
 worst setup and hold slack at the slow and fast corners, and the detailed
 router's final violation count.
 
@@ -26,7 +26,7 @@ import sys
 
 CORNERS = ("slow", "fast")
 # The ORFS folders under DIR/orfs for this design (flow/config.mk).
-ORFS_SUBDIR = os.path.join("ihp-sg13g2", "nyatank_ctrl", "base")
+ORFS_SUBDIR = os.path.join("ihp-sg13g2", "nyatank_search", "base")
 SECTIONS = ("parasitics", "setup", "hold", "worst", "end")
 # report_worst_slack and the endpoint tables both print 4 decimals.
 AGREE_NS = 1.5e-4

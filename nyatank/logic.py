@@ -1,4 +1,4 @@
-"""The logic's self-checking benches in Icarus: nyatank_ctrl feeding nyatank_decode.
+"""The logic's self-checking benches in Icarus: nyatank_ctrl feeding nyatank_decode, and the band-select search.
 
 `python3 -m nyatank.logic` (from the project root) compiles and runs, with
 iverilog -g2012 and vvp, two benches of rtl/nyatank_ctrl.sv and
@@ -12,9 +12,16 @@ rtl/nyatank_decode.sv:
                               and the outputs, code == 32
 
 Both read the reference map tests/cases/decode_map.txt, which must equal
-map_text() (from nyatank.codemap) or the run stops. It prints
-`failures = N` (both benches' failed checks) and `unknown_after_reset = N`
-(x or z bits at the reset bench's four samples, 82 bits each). A missing
+map_text() (from nyatank.codemap) or the run stops. Then the search's bench,
+rtl/tb/nyatank_search_tb.sv on rtl/nyatank_search.sv with its code register,
+against a VCO stub made from the curve files (nyatank/search.py). It prints
+`failures = N` (every bench's failed checks), `unknown_after_reset = N`
+(x or z bits at the reset bench's four samples, 82 bits each, and at the
+search bench's reset samples, 10 output bits each), and the search's figures
+search_margin_low_mhz, search_margin_high_mhz, search_longest_us and
+search_not_nearest (nyatank/search.py), each note first as a `logic:` line.
+`--full` runs every seed at every reference (outside CI; three times the CPU);
+`--curves DIR` and `--vhold V` take other curve files and VHOLD. A missing
 iverilog or vvp, a failed compilation, a log without its end marker, a line
 it can't parse, or a bench that made other than its expected number of checks
 exits non-zero with no figures. It works in $SIGNOFF_DIR if set (the compiled
@@ -32,6 +39,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from nyatank import search
 from nyatank.codemap import OUTPUTS, controls
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,9 +163,11 @@ def parse(log, top):
     return out
 
 
-def run(workdir, rtl=None, map_path=None):
-    """Run both benches in `workdir`; return ({'failures', 'unknown_after_reset'}, notes).
-    `rtl` (the two sources) and `map_path` replace the project's, for tests."""
+def run(workdir, rtl=None, map_path=None, search_args=None):
+    """Run the benches in `workdir`; return (figures, notes).
+    `rtl` (the two sources) and `map_path` replace the project's, for tests.
+    `search_args`: keyword arguments of search.run, or False to leave the
+    search's bench out (the figures are then failures and unknown_after_reset)."""
     rtl = RTL if rtl is None else [Path(p) for p in rtl]
     map_path = MAP if map_path is None else Path(map_path)
     if not map_path.is_file():
@@ -173,6 +183,15 @@ def run(workdir, rtl=None, map_path=None):
                "unknown_after_reset": reset["unknown"]}
     notes = [f"nyatank_tb: {_name(n)}" for n in main["notes"]]
     notes += [f"nyatank_reset_tb: {_name(n)}" for n in reset["notes"]]
+    if search_args is not False:
+        try:
+            found, failures, unknown, search_notes = search.run(workdir, **(search_args or {}))
+        except search.SearchError as e:
+            raise LogicError(f"search bench: {e}") from None
+        figures["failures"] += failures
+        figures["unknown_after_reset"] += unknown
+        figures.update(found)
+        notes += search_notes
     return figures, notes
 
 
@@ -186,24 +205,28 @@ def _name(note):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m nyatank.logic", description=__doc__.splitlines()[0])
     ap.add_argument("--write-map", metavar="FILE", help="write the reference map and exit")
+    ap.add_argument("--full", action="store_true", help="the search at every seed and reference")
+    ap.add_argument("--curves", metavar="DIR", help="curve files curves_<corner>.csv (default tests/cases)")
+    ap.add_argument("--vhold", type=float, metavar="V", help="VHOLD in V (default nyatank.curves.VHOLD_V)")
     args = ap.parse_args(argv)
     if args.write_map:
         write_map(args.write_map)
         return 0
+    search_args = {"full": args.full, "curves_dir": args.curves, "vhold": args.vhold}
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if folder:
-            figures, notes = run(folder)
+            figures, notes = run(folder, search_args=search_args)
         else:
             with tempfile.TemporaryDirectory(prefix="nyatank_logic_") as tmp:
-                figures, notes = run(tmp)
+                figures, notes = run(tmp, search_args=search_args)
     except (LogicError, OSError) as e:
         print(f"logic: {e}", file=sys.stderr)
         return 1
     for n in notes:
         print(f"logic: {n}")
-    print(f"failures = {figures['failures']}")
-    print(f"unknown_after_reset = {figures['unknown_after_reset']}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

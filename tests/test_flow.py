@@ -98,6 +98,19 @@ def test_worst_over_groups_in_either_order():
     assert flow.worst_endpoint_slack(b + a, "hold", "groups") == pytest.approx(0.0476)
 
 
+def test_worst_over_both_clocks_in_either_order():
+    # the search's two clocks: the 800 MHz CK4 domain's worst is the worst here
+    clk = ["max_delay/setup group clk",
+           "u_reg.code[2]$_DFFE_PN0P_/D (sg13g2_dfrbpq_1)   19.0500    6.1000   12.9500 (MET)"]
+    ck4 = ["max_delay/setup group ck4",
+           "k4[7]$_DFF_PP0_/D (sg13g2_dfrbpq_1)    1.1200    0.6900    0.4300 (MET)",
+           "k4[1]$_DFF_PP0_/D (sg13g2_dfrbpq_1)    1.1300    0.5100    0.6200 (MET)"]
+    assert flow.worst_endpoint_slack(clk + ck4, "setup", "clocks") == pytest.approx(0.43)
+    assert flow.worst_endpoint_slack(ck4 + clk, "setup", "clocks") == pytest.approx(0.43)
+    clk[1] = clk[1].replace("12.9500 (MET)", "-0.2000 (VIOLATED)")
+    assert flow.worst_endpoint_slack(ck4 + clk, "setup", "clocks") == pytest.approx(-0.2)
+
+
 def test_route_count_is_the_last_and_matches_the_report():
     assert flow.read_route(case("flow_route_case.txt"), case("flow_route_drc.rpt")) == 3
 

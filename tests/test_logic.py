@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nyatank import logic
+from nyatank import logic, search
 from nyatank.codemap import OUTPUTS, controls
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -112,12 +112,22 @@ def figures(out):
 
 
 def test_real_run_of_the_rtl(tmp_path, monkeypatch, capsys):
+    # the search's bench on the project's curves and VHOLD, two targets only
+    monkeypatch.setattr(search, "FIRST_MHZ", 2700)
+    monkeypatch.setattr(search, "LAST_MHZ", 2701)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main([]) == 0
     out = capsys.readouterr().out
-    assert out.splitlines()[-2:] == ["failures = 0", "unknown_after_reset = 0"]
+    lines = out.splitlines()
+    assert lines[-6:-4] == ["failures = 0", "unknown_after_reset = 0"]
+    assert [ln.split(" = ")[0] for ln in lines[-4:]] == [
+        "search_margin_low_mhz", "search_margin_high_mhz", "search_longest_us", "search_not_nearest"]
+    assert all(ln.startswith("logic: ") for ln in lines[:-6])
     assert "RESULT nyatank_tb checks 5121 failures 0" in (tmp_path / "nyatank_tb.log").read_text()
     assert "unknown 0" in (tmp_path / "nyatank_reset_tb.log").read_text()
+    assert (tmp_path / "nyatank_search_tb_tt_40000000.log").is_file()
+    longest = float(lines[-2].split(" = ")[1])
+    assert 9.0 < longest <= 13.35
 
 
 def slipped(tmp_path, which, old, new):
@@ -136,7 +146,7 @@ def test_thermometer_slip_is_counted(tmp_path):
     # code BON3 BOFF3 VON3 VOFF3 (4) and SON3j, SOFF3j where x_j = 0 (2 a zero
     # bit; 12 zero bits over x = 0..7): 8 * 4 + 2 * 12 = 56
     srcs = slipped(tmp_path, 1, "assign nb[3] = ~(b2 | (b1 & b0));", "assign nb[3] = ~b2;")
-    fig, notes = logic.run(tmp_path, rtl=srcs)
+    fig, notes = logic.run(tmp_path, rtl=srcs, search_args=False)
     assert fig == {"failures": 56, "unknown_after_reset": 0}
     assert notes[0] == "nyatank_tb: code 24 output BON3: 1, expected 0"
 
@@ -145,7 +155,7 @@ def test_synchronous_reset_leaves_unknowns(tmp_path):
     # reset only on a clock edge: with clk idle the power-up X stays, all 6 code
     # bits and all 76 outputs at the first sample; the held reset with edges clears it
     srcs = slipped(tmp_path, 0, "@(posedge clk or negedge rst_n)", "@(posedge clk)")
-    fig, _ = logic.run(tmp_path, rtl=srcs)
+    fig, _ = logic.run(tmp_path, rtl=srcs, search_args=False)
     assert fig["unknown_after_reset"] == 82
     assert fig["failures"] > 0
 
@@ -153,13 +163,13 @@ def test_synchronous_reset_leaves_unknowns(tmp_path):
 def test_load_strobe_ignored_is_counted(tmp_path):
     # loads on every edge: each of the 64 hold checks fails
     srcs = slipped(tmp_path, 0, "else if (load)", "else")
-    fig, _ = logic.run(tmp_path, rtl=srcs)
+    fig, _ = logic.run(tmp_path, rtl=srcs, search_args=False)
     assert fig == {"failures": 64, "unknown_after_reset": 0}
 
 
 def test_wrong_reset_value_is_counted(tmp_path):
     srcs = slipped(tmp_path, 0, "6'b100000;", "6'b000001;")
-    fig, notes = logic.run(tmp_path, rtl=srcs)
+    fig, notes = logic.run(tmp_path, rtl=srcs, search_args=False)
     assert fig["failures"] > 0 and fig["unknown_after_reset"] == 0
     assert "reset: code 000001, expected 100000" in notes[0]
 
@@ -167,7 +177,7 @@ def test_wrong_reset_value_is_counted(tmp_path):
 def test_compile_error_fails(tmp_path, monkeypatch, capsys):
     srcs = slipped(tmp_path, 1, "endmodule", "")
     with pytest.raises(logic.LogicError):
-        logic.run(tmp_path, rtl=srcs)
+        logic.run(tmp_path, rtl=srcs, search_args=False)
     monkeypatch.setattr(logic, "RTL", srcs)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main([]) != 0
@@ -185,6 +195,6 @@ def test_stale_or_missing_map_fails(tmp_path):
     stale = tmp_path / "map.txt"
     stale.write_text(logic.map_text().replace("000000_1111111", "000000_0111111"))
     with pytest.raises(logic.LogicError):
-        logic.run(tmp_path, map_path=stale)
+        logic.run(tmp_path, map_path=stale, search_args=False)
     with pytest.raises(logic.LogicError):
-        logic.run(tmp_path, map_path=tmp_path / "none.txt")
+        logic.run(tmp_path, map_path=tmp_path / "none.txt", search_args=False)

@@ -923,3 +923,91 @@ bank, the other blocks schematic) unless named.
    0.21 and the smallest slice 0.43. Cause: the figure came from the first
    schematic cut without switch-node wiring, and stayed when the bank was
    drawn. Fix: the header gives the measured figures with their runs.
+## Band-select search: the model's curves and VHOLD (issue 13)
+
+1. **No VHOLD leaves a margin of zero or more on the model's curves.**
+   Symptom: with an exact search at VHOLD on one corner's curves (every code
+   within one 1.25 MHz count of the nearest taken) and the lock on the other
+   corner's (slow against slow_cold and the reverse, tt against itself),
+   targets every 1 MHz from 2.40 to 3.00 GHz, the worst margin is -0.60 MHz
+   at the best VHOLD, 0.62 V (runs/vhold.md, `make curves`: the model at the
+   four corners from the block runs of commit 220e476); -1.67 MHz at 0.65 V,
+   -4.39 MHz at 0.70 V. Without the count's ambiguity (nearest code only) it
+   is -0.46 MHz at 0.62 V (the same curves, curves.sweep with count_hz = 0, a
+   scratch run). The worst lies at the top of the band: target 2974 MHz,
+   calibrated at slow, where code 57 sits 6.49 MHz below and code 58 7.01
+   MHz above the target at 0.62 V; the search may end at 58, whose curve at
+   slow_cold starts (0.2 V) at 2974.60 MHz, 0.60 MHz above the target.
+   Cause: the model's drift from slow to slow_cold is 11.34 MHz at code 63,
+   1.0 V and 1.54 MHz at code 0, 0.2 V, against the transistors' 5.79 and
+   0.52 MHz (range rows, runs/results.md): 0.51 and 0.34 of the model's.
+   With the model's drift scaled by 0.511 (one factor for all codes, an
+   estimate) the worst margin at 0.62 V is +2.90 MHz, so 3.50 MHz of the miss
+   is the model's excess drift; the best VHOLD would then be 0.65 V (+3.81
+   MHz). Fix: not made here (no circuit was changed for this record). The
+   curves' half-span below the VHOLD point at the top codes (about 13 MHz at
+   slow) is what the margin needs to grow: more overlap at slow, or a model
+   whose drift is the transistors'. Where the model's excess drift comes
+   from was not examined here.
+
+## Band-select search (issue 13: RTL, its bench, the flow)
+
+1. **A fourth fine window breaks the time row.** Symptom: the plan's budget
+   (6 x 0.45 us + 4 x 3.25 us = 15.7 us) has no cycle for reading a count or
+   deciding; with the ck4 count read FLUSH (30 ns, rounded up) after each
+   window and one decision cycle, four fine windows take 16.7 us at 20 MHz,
+   16.45 us at 40 MHz and 16.42 us at 52 MHz (cycles from the parameters of
+   rtl/nyatank_search.sv), over the 16 us row. Cause: each trial is SETTLE +
+   window + FLUSH + DECIDE, and a 20 MHz cycle is 50 ns. Fix: at most three
+   fine windows (parameter MAX_FINE = 3): the binary search ends within one
+   code of the crossing when each step at VHOLD exceeds a coarse count
+   (10 MHz), so the re-measure and two steps reach the nearest code; longest
+   search 13.35 us at 20 MHz, 13.13 us at 40 MHz, 13.10 us at 52 MHz (the
+   bench, search_longest_us).
+
+2. **The stub's CK4 read up to 1.5 counts low.** Symptom: the first full run
+   of the search's bench (scratch curves) failed three searches on "within
+   two fine counts of the nearest" (slow, 20 MHz, 2874 MHz: code 51 7.73 MHz
+   off against 5.12 for the nearest; its fine counts 2304 and 2294 against
+   2305.4 and 2295.1 expected). Cause: the bench stops CK4 while the search
+   holds its counter clear and starts it at a random phase when the clear
+   lets go; it waited the random phase and then half a period more before the
+   first rising edge, so each window lost 0.5 to 1.5 periods at its start and
+   none at its end. Fix: the first rising edge comes 0 to 1 period after the
+   clear lets go (uniform); the same run then had no failure.
+
+3. **A slipped RTL hung the bench.** Symptom: with the counter's capture
+   slipped (a planted-slip trial in a scratch copy), vvp ran for minutes
+   without an end. Cause: the bench's restart case waits for window edges
+   that an early error never gives. Fix: a watchdog in the bench (the
+   expected searches' bound in cycles plus 10 us) prints FATAL and ends;
+   nyatank/search.py refuses a log with a FATAL line, so the bench fails with
+   no figures.
+
+4. **The search's bench over its CPU.** Symptom: 35 ms of CPU a search in
+   Icarus (one search is about 13,000 CK4 edges), 16227 searches (three
+   seeds at each of three references, three corner pairs, 601 targets)
+   would take about 9 CPU-minutes against the bench's 2. Cause: a $exp and a
+   $realtime each CK4 half period in the stub, the ck4 domain as five
+   registers. Fix: the stub recomputes its half period only while a glide
+   lasts (80 periods) and makes no edges while the counter is held clear;
+   the ck4 domain is one register vector; and the sweep gives each target
+   three seeds, one at each reference (seed 1 at 20 MHz, 2 at 40, 3 at 52):
+   5409 searches and the cases, 126 CPU-s (72 s on two processes). The full
+   cross product is `python3 -m nyatank.logic --full`, outside CI.
+
+5. **The first floorplan did not hold the search.** Symptom: flow/run.sh at
+   a 220 um die: GPL-0301, utilisation 105.6 % (2585 cells, 30784 um2 from
+   synthesis). Cause: the die was sized from yosys's generic gate count (1460)
+   at about 10 um2 a cell, and the timing-driven mapping buffered freely.
+   Fix: area-oriented mapping (ABC_AREA = 1; 21910 um2 from synthesis, 72 %
+   of the core after placement); the die stays 220 um.
+
+6. **The final timing refused the routed search.** Symptom: flow/run.sh
+   stopped in nyatank/flow.py: "drivers without parasitics: 7 unannotated".
+   Cause: the clock tree builder's dummy loads (clkload0..6, balancing
+   inverters) drive no net, so the SPEF has nothing for them. Fix: CTS_ARGS
+   with -dont_use_dummy_load (the stock arguments repeated). Then: setup
+   slack 0.3772 ns at slow (a CK4 flop, 800 MHz) and 0.8923 at fast, hold
+   0.1680 and 0.0968 ns, no route violation (flow/run.sh on this tree, 4.1
+   minutes, 6.6 CPU-minutes).
