@@ -899,9 +899,59 @@ extracted; the other blocks are hand-written SPICE.
 ```"""
 
 
+
+SEARCH_ROWS = ("search_margin_low", "search_margin_high", "search_time")
+
+
+def search_section(values, vhold_v, pending):
+    """The band-select search's section: its ports and timing, VHOLD, and the
+    rows search_margin_low, search_margin_high and search_time from the run's
+    values (each exactly once, at tt). A missing or repeated value raises."""
+    got = {}
+    for r in SEARCH_ROWS:
+        v = [x["value"] for x in values if x["row"] == r and x["corner"] == "tt"]
+        if len(v) != 1:
+            raise DatasheetError(f"values.csv: {len(v)} values of {r} at tt, not 1")
+        got[r] = v[0]
+
+    def status(r, ok):
+        if ok:
+            return "met"
+        return "unmet, on signoff/pending" if pending_reason(pending, r) else "unmet"
+
+    lo, hi, t = got["search_margin_low"], got["search_margin_high"], got["search_time"]
+    return [
+        "The soft block `nyatank_search` (rtl/nyatank_search.sv, the code register "
+        "nyatank_ctrl inside) picks the band before the synthesizer's loop closes. Ports: "
+        "clk (REFCLK, 20 to 52 MHz, a parameter), rst_n, en (tie to EN), start, target (the "
+        "tank frequency in 62.5 kHz units), ck4 (the VCO's frequency over 4) to code (the CODE "
+        "pins), cal (high while it counts), hold (high while the loop filter must hold VTUNE at "
+        "VHOLD), done and error (a count under half its target: no CK4). A binary search over "
+        "six bits in windows of at least 0.4 us, then a walk of up to three windows of at "
+        "least 3.2 us to a nearer neighbour; 50 ns of bank settling after each trial code; "
+        "reset gives code 32. The synthesizer raises start with target set, holds VTUNE at "
+        "VHOLD while hold is high, and closes its loop once done rises.", "",
+        f"VHOLD = {vhold_v:.2f} V for every corner (nyatank/curves.py, chosen from the model's "
+        "curves of the four corners: runs/vhold.md).", "",
+        "From the search's Icarus bench against a VCO stub on the model's curves "
+        "(nyatank/search.py, through the logic bench of the run above), calibrating on one "
+        "temperature's curves and locking on the other's (slow against slow_cold and the "
+        "reverse, tt against itself), targets every 1 MHz from 2.40 to 3.00 GHz at 20, 40 and "
+        "52 MHz:", "",
+        "| row | limit | figure | status |", "|---|---|---|---|",
+        f"| search_margin_low: room from the lock point down to VTUNE 0.2 V | >= 0 MHz | "
+        f"{lo:.3f} MHz | {status('search_margin_low', lo >= 0)} |",
+        f"| search_margin_high: room up to VTUNE 1.0 V | >= 0 MHz | {hi:.3f} MHz | "
+        f"{status('search_margin_high', hi >= 0)} |",
+        f"| search_time: longest search, start to done | <= 16 us | {t:.2f} us | "
+        f"{status('search_time', t <= 16)} |",
+        "", "The counting tap that gives CK4 on transistors is not part of this release "
+        "(signoff/pending, band_select_tap).",
+    ]
+
 def build(run, out_md, label, walk_path, root=ROOT):
     """Read every input, draw the plots beside out_md, and return the datasheet's text."""
-    from nyatank import plots
+    from nyatank import curves, plots
     from nyatank.pn import PnError, coil_values
 
     corners, rows, benches, _ = load_config(root)
@@ -980,7 +1030,8 @@ def build(run, out_md, label, walk_path, root=ROOT):
             "worst": (w_err, w_code, w_vt, w_failed), "conds": conds, "coil": coil, "vt": vt,
             "ports": port_list, "figures": figures, "layouts": layouts, "drawn": drawn, "values": values,
             "model": model_section(run, values, items, names), "label": label, "run": run,
-            "walk_path": walk_path, "walk_run": walk_run, "walk_desc": walk_desc}
+            "walk_path": walk_path, "walk_run": walk_run, "walk_desc": walk_desc,
+            "search": search_section(values, curves.VHOLD_V, pending)}
 
 
 def render(d):
@@ -1048,6 +1099,8 @@ def render(d):
         f"disagreement (model against transistors) is {w_err:+.3f} % at code {w_code}, VTUNE "
         f"{w_vt:.1f} V; " + ("no point failed." if not w_failed else
                              f"{w_failed} points failed (each with its reason in the walk)."), "",
+        "## Band-select search", "",
+        *d["search"], "",
         "## Plots", "",
     ]
     for key, _, _, caption in d["drawn"]:

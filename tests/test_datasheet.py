@@ -386,7 +386,10 @@ def make_run(tmp, drop=None):
               ["range_low", "slow", "2.20479", "GHz", "schematic"],
               ["range_high", "tt", "3.14029", "GHz", "schematic"],
               ["range_high", "slow", "2.95", "GHz", "schematic"],          # unmet at slow
-              ["supply_current", "tt", "6.8169", "mA", "schematic"]]
+              ["supply_current", "tt", "6.8169", "mA", "schematic"],
+              ["search_margin_low", "tt", "-0.17", "MHz", "schematic"],
+              ["search_margin_high", "tt", "0.332", "MHz", "schematic"],
+              ["search_time", "tt", "13.35", "us", "schematic"]]
     folder("range", "tt", "post.log", "f_code0_ghz = 2.28412\n")
     for code, parts in ((0, (-125.22, -129.91, -127.20, -123.09)), (63, (-121.53, -121.89, -118.49, -116.74))):
         for vt in ("0.2", "0.6", "1.0"):
@@ -485,3 +488,30 @@ def test_generator_fails_without_the_walk_or_a_label(tmp_path):
     assert ds.main([str(run), str(out), "--label", "x", "--walk", str(tmp_path / "none.md")]) == 1
     assert ds.main([str(run), str(out), "--label", " ", "--walk", str(walk)]) == 1
     assert not out.exists()
+
+
+def _search_values(low, high, t, extra=()):
+    rows = [("search_margin_low", low), ("search_margin_high", high), ("search_time", t), *extra]
+    return [{"row": r, "corner": "tt", "value": v} for r, v in rows]
+
+
+def test_search_section_known_figures_and_status():
+    pend = {"nyatank:spec:search_margin_low": "-0.170 MHz ..."}
+    text = "\n".join(ds.search_section(_search_values(-0.17, 0.332, 13.35), 0.62, pend))
+    assert "VHOLD = 0.62 V" in text
+    assert "| -0.170 MHz | unmet, on signoff/pending |" in text
+    assert "| 0.332 MHz | met |" in text
+    assert "| 13.35 us | met |" in text
+    # a low margin that holds and a high one that misses, the other way round
+    text = "\n".join(ds.search_section(_search_values(0.5, -0.2, 17.0), 0.62, {}))
+    assert "| 0.500 MHz | met |" in text and "| -0.200 MHz | unmet |" in text
+    assert "| 17.00 us | unmet |" in text
+
+
+@pytest.mark.parametrize("vals", [
+    _search_values(-0.17, 0.332, 13.35)[:2],                                        # no search_time
+    _search_values(-0.17, 0.332, 13.35, extra=[("search_time", 12.0)]),             # twice
+])
+def test_search_section_missing_or_repeated_fails(vals):
+    with pytest.raises(ds.DatasheetError):
+        ds.search_section(vals, 0.62, {})
