@@ -398,10 +398,10 @@ project's own reading.
      - the clean-clone CI run's CPU and wall time (doc/cpu.md, runs/cpu.md).
      - Open: the clean-clone CI run of bcd98d8 took 187.8 CPU-minutes and
        26.3 minutes on 8 cores, that of 7138091 188.0 and 25.8 (214.0 and
-       33.5 at 4a8dadd); with issue 12's benches that of 1f9b338 took 199.4
-       and 32.9 (another simulation beside it), band_walk the lone
-       simulation for about its last six minutes (signoff/pending,
-       ci_budget; doc/cpu.md).
+       33.5 at 4a8dadd); with issue 12's benches and the band-select search
+       that of 74a6e3f took 183.1 and 25.3 (that of 1f9b338, another
+       simulation beside it, 199.4 and 32.9): the CPU 1.7 % over
+       (signoff/pending, ci_budget; doc/cpu.md).
    * - D9
      - The integrator could not find the pins; no units; make typical
        silent for ten minutes.

@@ -7,12 +7,24 @@ was changed to keep CI within its budget (180 CPU-minutes and 30 minutes of
 wall time on 8 cores). The changes themselves are doc/failures.md items 28,
 34, 36 to 38 and 44.
 
-**Over both budgets since issue 12.** The clean-clone CI run of 1f9b338
+**Over the CPU budget by 1.7 %, inside the wall-time budget.** The
+clean-clone CI run of 74a6e3f (`.ci/run` with an empty HOME, 8 cores,
+2026-12-25, nothing else running; `/usr/bin/time` around
+nyatank/cpuwatch.py; green, SIGNOFF OPEN; the band-select search's logic
+bench and flow added) took **183.1 CPU-minutes** (user 181.5 + system 1.9)
+and **25.3 minutes** of wall time, against 180 and 30. runs/cpu.md is that
+run's table: the phase-noise benches 2238 (code 0) and 2589 (code 63) CPU-s
+of 10804 read, the model 1002, startup 693, step 692, kvco 520, the flow
+328 (the search with its code register), band_walk 286. The same decks read
+8 to 25 % less CPU than in the run of 1f9b338 below, which had one other
+ngspice process beside it.
+
+**The run of 1f9b338.** The clean-clone CI run of 1f9b338
 (`.ci/run` with an empty HOME, 8 cores, 2026-12-25; `/usr/bin/time` around
 nyatank/cpuwatch.py; green, SIGNOFF OPEN) took **199.4 CPU-minutes** (user
 197.7 + system 2.2) and **32.9 minutes** of wall time, against 180 and 30,
 with one other ngspice process (a co-simulation of the band-select work)
-running beside it for the whole run. runs/cpu.md is that run's table: the
+running beside it for the whole run. Its table: the
 phase-noise benches 2445 (code 0) and 2894 (code 63) CPU-s of 11802 read,
 the model 1187, startup 820, step 767, kvco 638, band_walk 374. Against the
 run of bcd98d8 below, issue 12 added the step bench's boundary codes (29
