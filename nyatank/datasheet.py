@@ -903,10 +903,12 @@ extracted; the other blocks are hand-written SPICE.
 SEARCH_ROWS = ("search_margin_low", "search_margin_high", "search_time")
 
 
-def search_section(values, vhold_v, pending):
+def search_section(values, vhold_v, items, pending):
     """The band-select search's section: its ports and timing, VHOLD, and the
     rows search_margin_low, search_margin_high and search_time from the run's
-    values (each exactly once, at tt). A missing or repeated value raises."""
+    values (each exactly once, at tt), each with signoff's status from the
+    report's items (nothing is judged here). A missing or repeated value, or a
+    row with no item, raises."""
     got = {}
     for r in SEARCH_ROWS:
         v = [x["value"] for x in values if x["row"] == r and x["corner"] == "tt"]
@@ -914,10 +916,13 @@ def search_section(values, vhold_v, pending):
             raise DatasheetError(f"values.csv: {len(v)} values of {r} at tt, not 1")
         got[r] = v[0]
 
-    def status(r, ok):
-        if ok:
+    def status(r):
+        it = items.get(r)
+        if it is None:
+            raise DatasheetError(f"report.json: no item for row {r}")
+        if it["status"] == "pass":
             return "met"
-        return "unmet, on signoff/pending" if pending_reason(pending, r) else "unmet"
+        return f"unmet ({it['status']})" + (", on signoff/pending" if pending_reason(pending, r) else "")
 
     lo, hi, t = got["search_margin_low"], got["search_margin_high"], got["search_time"]
     return [
@@ -940,11 +945,11 @@ def search_section(values, vhold_v, pending):
         "52 MHz:", "",
         "| row | limit | figure | status |", "|---|---|---|---|",
         f"| search_margin_low: room from the lock point down to VTUNE 0.2 V | >= 0 MHz | "
-        f"{lo:.3f} MHz | {status('search_margin_low', lo >= 0)} |",
+        f"{lo:.3f} MHz | {status('search_margin_low')} |",
         f"| search_margin_high: room up to VTUNE 1.0 V | >= 0 MHz | {hi:.3f} MHz | "
-        f"{status('search_margin_high', hi >= 0)} |",
+        f"{status('search_margin_high')} |",
         f"| search_time: longest search, start to done | <= 16 us | {t:.2f} us | "
-        f"{status('search_time', t <= 16)} |",
+        f"{status('search_time')} |",
         "", "The counting tap that gives CK4 on transistors is not part of this release "
         "(signoff/pending, band_select_tap).",
     ]
@@ -1031,7 +1036,7 @@ def build(run, out_md, label, walk_path, root=ROOT):
             "ports": port_list, "figures": figures, "layouts": layouts, "drawn": drawn, "values": values,
             "model": model_section(run, values, items, names), "label": label, "run": run,
             "walk_path": walk_path, "walk_run": walk_run, "walk_desc": walk_desc,
-            "search": search_section(values, curves.VHOLD_V, pending)}
+            "search": search_section(values, curves.VHOLD_V, items, pending)}
 
 
 def render(d):

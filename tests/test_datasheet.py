@@ -495,17 +495,32 @@ def _search_values(low, high, t, extra=()):
     return [{"row": r, "corner": "tt", "value": v} for r, v in rows]
 
 
+def _items(low, high, time):
+    return {"search_margin_low": {"name": "search_margin_low", "status": low},
+            "search_margin_high": {"name": "search_margin_high", "status": high},
+            "search_time": {"name": "search_time", "status": time}}
+
+
 def test_search_section_known_figures_and_status():
     pend = {"nyatank:spec:search_margin_low": "-0.170 MHz ..."}
-    text = "\n".join(ds.search_section(_search_values(-0.17, 0.332, 13.35), 0.62, pend))
+    text = "\n".join(ds.search_section(_search_values(-0.17, 0.332, 13.35), 0.62,
+                                       _items("fail", "pass", "pass"), pend))
     assert "VHOLD = 0.62 V" in text
-    assert "| -0.170 MHz | unmet, on signoff/pending |" in text
+    assert "| -0.170 MHz | unmet (fail), on signoff/pending |" in text
     assert "| 0.332 MHz | met |" in text
     assert "| 13.35 us | met |" in text
-    # a low margin that holds and a high one that misses, the other way round
-    text = "\n".join(ds.search_section(_search_values(0.5, -0.2, 17.0), 0.62, {}))
-    assert "| 0.500 MHz | met |" in text and "| -0.200 MHz | unmet |" in text
-    assert "| 17.00 us | unmet |" in text
+    # the status is signoff's, the other way round: low met, high and time not
+    text = "\n".join(ds.search_section(_search_values(0.5, -0.2, 17.0), 0.62,
+                                       _items("pass", "fail", "error"), {}))
+    assert "| 0.500 MHz | met |" in text and "| -0.200 MHz | unmet (fail) |" in text
+    assert "| 17.00 us | unmet (error) |" in text
+
+
+def test_search_section_needs_the_reports_item():
+    items = _items("pass", "pass", "pass")
+    del items["search_time"]
+    with pytest.raises(ds.DatasheetError):
+        ds.search_section(_search_values(0.1, 0.2, 13.0), 0.62, items, {})
 
 
 @pytest.mark.parametrize("vals", [
@@ -514,4 +529,4 @@ def test_search_section_known_figures_and_status():
 ])
 def test_search_section_missing_or_repeated_fails(vals):
     with pytest.raises(ds.DatasheetError):
-        ds.search_section(vals, 0.62, {})
+        ds.search_section(vals, 0.62, _items("pass", "pass", "pass"), {})

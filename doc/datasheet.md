@@ -211,7 +211,7 @@ From the search's Icarus bench against a VCO stub on the model's curves (nyatank
 
 | row | limit | figure | status |
 |---|---|---|---|
-| search_margin_low: room from the lock point down to VTUNE 0.2 V | >= 0 MHz | -0.170 MHz | unmet, on signoff/pending |
+| search_margin_low: room from the lock point down to VTUNE 0.2 V | >= 0 MHz | -0.170 MHz | unmet (fail), on signoff/pending |
 | search_margin_high: room up to VTUNE 1.0 V | >= 0 MHz | 0.332 MHz | met |
 | search_time: longest search, start to done | <= 16 us | 13.35 us | met |
 
