@@ -5,7 +5,7 @@ The one table of every finding of the design reviews (design review of the
 plan: R1 to R10 serious, M1 to M7 lesser; the second review of the plan:
 cases 1 to 3; review of the first landing: L1 to L8; review of the proposed
 fixes: P1 to P5; review of the drawn landing: D1 to D9; review of the
-band-select plan: B1 to B4),
+band-select plan: B1 to B4; issue 19, the documents: I19),
 with the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its status.
 
@@ -449,6 +449,13 @@ project's own reading.
      - the bench's no-clock, out-of-band and reset cases (logic_bench,
        logic_reset); planted fault search_walk_wraps (caught by
        logic_bench).
+     - Done.
+   * - I19
+     - Nothing said EN must follow VDD (slow rise, EN high: no start); the
+       CODE row claimed more settling than band_walk shows.
+     - medium
+     - EN row, operating conditions: EN after VDD; CODE row narrowed.
+     - tests/test_datasheet.py (the words); no bench.
      - Done.
 
 Notes on the cases of the second review of the plan

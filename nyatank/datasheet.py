@@ -547,7 +547,8 @@ def point_folder(run, bench, v):
 
 # The pin table (the README's is the same, with the main job's figures): pins in the
 # port order of .subckt nyatank, direction, level or current, what the pin does.
-# {words} come from the configuration, the bench-side sources and the run.
+# {words} come from the configuration, the bench-side sources and the run; EN's sequencing
+# against VDD (EN_AFTER_VDD) is said in the EN row and in the operating conditions.
 PINS = (
     (("VDD",), "supply", "{vdd}; {idd} at tt with IBIAS (the supply_current row)",
      "Supply of every block"),
@@ -555,7 +556,7 @@ PINS = (
     (("EN",), "input, CMOS", "VDD logic levels, active high",
      "High runs the IP; low turns every current off (the bias block's NMOS diode and the core's, "
      "buffer's and divider's mirror gates to VSS) and holds the off-bias rail at VDD. Each rising "
-     "edge gives the core's pre-charge pulse"),
+     "edge gives the core's pre-charge pulse. {en_after_vdd}"),
     (("IBIAS",), "input, current", "{ibias} into the pin",
      "Reference current, into an NMOS diode to VSS; the bias block turns it round into the core's, "
      "buffer's and divider's currents. EN low pulls the pin to VSS"),
@@ -571,6 +572,17 @@ PINS = (
     (("DIVQ_P", "DIVQ_N"), "output, CML", "{divq}; specified into {load}",
      "The frequency over 2, Q phase (the master latch), a quarter of its period ahead of I"),
 )
+
+
+EN_AFTER_VDD = ("EN must rise after VDD is within {low:g} to {high:g} V. The pre-charge at EN's "
+                "rising edge sets the tail's bias from the supply at that moment. With EN held high "
+                "through a slow rise of VDD, the core failed to start within the start-up row's 50 ns.")
+
+
+def en_after_vdd(corners):
+    """EN's sequencing against VDD, with the supply range of the corners."""
+    vdds = [c["vdd"] for c in corners]
+    return EN_AFTER_VDD.format(low=min(vdds), high=max(vdds))
 
 
 def instance_line(port_list, name="XVCO"):
@@ -602,7 +614,8 @@ def pins_section(port_list, conds, corners, vt, figures):
     vdds = [c["vdd"] for c in corners]
     words = {"vdd": f"{tt['vdd']:g} V nominal ({min(vdds):g} to {max(vdds):g} V)",
              "ibias": si(conds["ibias_a"], "A"), "vtune": f"{vt[0]:.1f} to {vt[1]:.1f} V",
-             "load": si(conds["load_f"], "F") + " each", "idd": si(figures["idd_a"], "A")}
+             "load": si(conds["load_f"], "F") + " each", "idd": si(figures["idd_a"], "A"),
+             "en_after_vdd": en_after_vdd(corners)}
     for out in ("divi", "divq"):
         low, high, peak = figures[out]
         words[out] = (f"{low:.2f} to {high:.2f} V single-ended, {peak:.2f} V differential peak at tt "
@@ -613,7 +626,8 @@ def pins_section(port_list, conds, corners, vt, figures):
                              f"{list(port_list)}, table {listed}")
     out = ["| pin | direction | level or current | what it does |", "|---|---|---|---|"]
     for pins, direction, level, text in PINS:
-        out.append(f"| {', '.join(pins)} | {direction} | {level.format(**words)} | {text} |")
+        out.append(f"| {', '.join(pins)} | {direction} | {level.format(**words)} | "
+                   f"{text.format(**words)} |")
     return out
 
 
@@ -630,6 +644,7 @@ def conditions_section(corners, conds, coil, vt):
            f"{si(conds['ibias_shunt_ohm'], 'Ohm')} across.",
            f"- EN and CODE: the benches drive EN through a kit buffer ({conds['en_driver']}) and "
            f"put {si(conds['code_pin_f'], 'F')} on each code pin.",
+           f"- EN against VDD: {en_after_vdd(corners)}",
            f"- Loads: {si(conds['load_f'], 'F')} on each divider output (DIVI_P, DIVI_N, DIVQ_P, DIVQ_N).",
            f"- Coil (outside the IP's drawn blocks, a lumped model: the kit has none): "
            f"L = {si(l_h, 'H')} differential, {rs:g} Ohm in series and {rp:g} Ohm across (Q about 10).",

@@ -278,11 +278,23 @@ def test_pins_must_match_the_port_list():
     assert "| VDD | supply | 1.2 V nominal (1.08 to 1.2 V); 6.82 mA at tt" in text
     assert "| DIVI_P, DIVI_N | output, CML | 0.70 to 1.20 V single-ended, 0.49 V differential peak" in text
     assert "0.71 to 1.19 V single-ended, 0.47 V" in text               # Q's, not I's
+    en = next(r for r in table if r.startswith("| EN |"))
+    assert "EN must rise after VDD is within 1.08 to 1.2 V." in en       # the corners' range
     for bad in (ports + ["TEST"], ports[1:], ports[:5] + ports[6:7] + ports[5:6] + ports[7:]):
         with pytest.raises(ds.DatasheetError):
             ds.pins_section(bad, conds, corners, (0.2, 1.0), FIGURES)
     with pytest.raises(KeyError):
         ds.pins_section(ports, conds, corners, (0.2, 1.0), {"idd_a": 6.8e-3, "divi": (0.7, 1.2, 0.5)})
+
+
+def test_conditions_say_en_rises_after_vdd():
+    corners = [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27},
+               {"name": "fast", "process": "ff", "vdd": 1.32, "temp": -40}]
+    conds = {"vtune_r_ohm": 1e3, "ibias_a": 1e-4, "ibias_shunt_ohm": 1e7, "en_driver": "buf",
+             "code_pin_f": 2e-14, "load_f": 5e-14}
+    text = "\n".join(ds.conditions_section(corners, conds, (1e-9, 1.0, 1e3), (0.2, 1.0)))
+    assert "- EN against VDD: EN must rise after VDD is within 1.2 to 1.32 V." in text
+    assert "failed to start within the start-up row's 50 ns" in text
 
 
 def test_instance_line_names_every_pin_in_port_order():

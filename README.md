@@ -40,11 +40,11 @@ is named; the rows are those of the table below.
 |---|---|---|---|
 | VDD | supply | 1.2 V nominal (1.08 to 1.32 V); 7.52 mA at tt with IBIAS, oscillating | Supply of every block |
 | VSS | ground | 0 V | Ground and substrate |
-| EN | input, CMOS | VDD logic levels, active high; the benches drive it from an sg13g2_buf_2 | High runs the IP; low turns every current off (the bias block's NMOS diode and the core's, buffer's and divider's mirror gates to VSS) and holds the off-bias rail at VDD. Each rising edge gives the core's pre-charge pulse |
+| EN | input, CMOS | VDD logic levels, active high; the benches drive it from an sg13g2_buf_2 | High runs the IP; low turns every current off (the bias block's NMOS diode and the core's, buffer's and divider's mirror gates to VSS) and holds the off-bias rail at VDD. Each rising edge gives the core's pre-charge pulse. EN must rise after VDD is within 1.08 to 1.32 V. The pre-charge at EN's rising edge sets the tail's bias from the supply at that moment. With EN held high through a slow rise of VDD, the core failed to start within the start-up row's 50 ns |
 | IBIAS | input, current | 100 uA into the pin; the pin sits at 0.564 V at tt | Reference current, into an NMOS diode to VSS; the bias block turns it round into the core's, buffer's and divider's currents. EN low pulls the pin to VSS |
 | VTUNE | input, analog | 0.2 to 1.0 V; the benches drive it through 1 kOhm (tuning-port pole 34.8 MHz at tt, tuning_pole row) | Fine tuning (from the loop filter): the varactor wells; the frequency rises with VTUNE, Kvco about 44 MHz/V at 0.6 V |
 | CODE5, CODE4, CODE3 | input, CMOS | VDD logic levels, static while tuning; the benches put 20 fF on each | Band, CODE<5:3> (CODE5 the MSB): one of 8 bands through the binary-to-thermometer decode |
-| CODE2, CODE1, CODE0 | input, CMOS | VDD logic levels, static while tuning | Code within the band, CODE<2:0>. Code 0 (every pin low) is the lowest frequency, 63 the highest; after a code change the bank settles in 5 tau of 7.9 ns (band_walk) |
+| CODE2, CODE1, CODE0 | input, CMOS | VDD logic levels, static while tuning | Code within the band, CODE<2:0>. Code 0 (every pin low) is the lowest frequency, 63 the highest; after a band-boundary step the bank's switch nodes settle in 5 tau of 7.9 ns (band_walk, tt). A change of many units at once also pulls the off-bias rail VOB down, and the frequency then settles more slowly |
 | DIVI_P, DIVI_N | output, CML | 0.68 to 1.18 V single-ended, 0.49 V differential peak at tt, each pin into 50 fF (the specification's load); about 610 Ohm to VDD inside | The frequency over 2, I phase (the divider's slave latch) |
 | DIVQ_P, DIVQ_N | output, CML | as DIVI, into 50 fF each | The frequency over 2, Q phase (the master latch), a quarter of its period ahead of I |
 

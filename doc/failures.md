@@ -1011,3 +1011,29 @@ bank, the other blocks schematic) unless named.
    slack 0.3772 ns at slow (a CK4 flop, 800 MHz) and 0.8923 at fast, hold
    0.1680 and 0.0968 ns, no route violation (flow/run.sh on this tree, 4.1
    minutes, 6.6 CPU-minutes).
+
+## The documents: EN against VDD, settling after a code change (issue 19)
+
+1. **Nothing told a user that EN must rise after VDD has settled.**
+   Symptom: with EN tied to VDD through a kit buffer and VDD rising slowly
+   from 0 V, the core did not start within the start-up row's 50 ns at
+   slow_cold (a run outside this project's benches, given in issue 19);
+   with EN rising after the ramp, the start was as from a settled supply.
+   Cause: PRE (EN and not ED) fires while VDD is still low, so the replica
+   pre-charges the tail gate to what the bias gives at that supply, and the
+   rest comes through the tail gate's slow filter. The start-up bench raises
+   EN with VDD already at its level, so it never met the case. Fix: the EN
+   row of both pin tables and the datasheet's operating conditions say that
+   EN must rise after VDD is within the supply range (nyatank/datasheet.py,
+   EN_AFTER_VDD); the circuit is unchanged.
+
+2. **The README claimed more for a code change than band_walk shows.**
+   Symptom: the CODE2..CODE0 row said that the bank settles in 5 tau after
+   a code change; band_walk measures band-boundary steps at tt, and a change
+   of many units at once, also seen in issue 19's runs, was slower. Cause: a
+   change of many units draws charge from the off-bias rail VOB, which the
+   boundary steps barely touch. Fix: the row now says what band_walk shows
+   (the switch nodes after a band-boundary step) and that a change of many
+   units at once pulls VOB down and settles more slowly; the search is
+   unchanged (its windows start after 50 ns of settling and last 0.4 us or
+   more).
