@@ -400,8 +400,9 @@ project's own reading.
        26.3 minutes on 8 cores, that of 7138091 188.0 and 25.8 (214.0 and
        33.5 at 4a8dadd); with issue 12's benches and the band-select search
        that of 74a6e3f took 183.1 and 25.3 (that of 1f9b338, another
-       simulation beside it, 199.4 and 32.9): the CPU 1.7 % over
-       (signoff/pending, ci_budget; doc/cpu.md).
+       simulation beside it, 199.4 and 32.9), that of 039bae7 178.1 and
+       24.8, and the same decks that of 6cad8d3 241.0 and 33.6: over in
+       most runs (signoff/pending, ci_budget; doc/cpu.md).
    * - D9
      - The integrator could not find the pins; no units; make typical
        silent for ten minutes.
