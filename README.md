@@ -214,8 +214,9 @@ below printed its last code after 13.5 minutes). `make test` took
 33.6 minutes on 8 cores in the clean-clone CI run of 6cad8d3 (241.0
 CPU-minutes, nothing else running), and the same decks 25.3 minutes and 183.1
 CPU-minutes in that of 74a6e3f: over the budget's 180 CPU-minutes in both,
-over its 30 minutes in the first (signoff/pending, ci_budget; the CPU of each bench, and what was done to keep CI within its
-budget, are in runs/cpu.md and doc/cpu.md).
+over its 30 minutes in the first (signoff/pending, ci_budget; the CPU of
+each bench, and what was done to keep CI within its budget, are in
+runs/cpu.md and doc/cpu.md).
 
 ### The main job
 

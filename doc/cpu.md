@@ -13,8 +13,8 @@ wall time on 8 cores). The changes themselves are doc/failures.md items 28,
 **241.0 CPU-minutes** (user 238.9 + system 2.6) and **33.6 minutes** of wall
 time, against 180 and 30. Its circuits and benches are those of 74a6e3f
 below (only documents changed between them), and its figures are the same
-to the printed digit; its benches of 20 CPU-s or more read 5 % (step) to 63 % (current) more
-CPU than in that run, the phase-noise benches 22 % (code 0) and 43 % (code
+to the printed digit; its benches of 20 CPU-s or more read 5 % (step) to
+63 % (current) more CPU than in that run, the phase-noise benches 22 % (code 0) and 43 % (code
 63) more. runs/cpu.md is this run's table: the phase-noise benches 2722 and
 3710 CPU-s of 14264 read, the model 1308, startup 1069, step 728, kvco 606,
 the flow 418, band_walk 414. The run of 039bae7 (the same decks again,
@@ -22,13 +22,13 @@ the flow 418, band_walk 414. The run of 039bae7 (the same decks again,
 system 1.8) and 24.8 minutes, within both; its table was not kept.
 
 **The run of 74a6e3f: over the CPU budget by 1.7 %, inside the wall-time
-budget.** The clean-clone CI run of 74a6e3f (`.ci/run` with an empty HOME, 8 cores,
-2026-12-25, nothing else running; `/usr/bin/time` around
+budget.** The clean-clone CI run of 74a6e3f (`.ci/run` with an empty
+HOME, 8 cores, 2026-12-25, nothing else running; `/usr/bin/time` around
 nyatank/cpuwatch.py; green, SIGNOFF OPEN; the band-select search's logic
 bench and flow added) took **183.1 CPU-minutes** (user 181.5 + system 1.9)
 and **25.3 minutes** of wall time, against 180 and 30. Its table (runs/cpu.md
-until the run of 6cad8d3 replaced it): the phase-noise benches 2238 (code 0) and 2589 (code 63) CPU-s
-of 10804 read, the model 1002, startup 693, step 692, kvco 520, the flow
+until the run of 6cad8d3 replaced it): the phase-noise benches 2238 (code
+0) and 2589 (code 63) CPU-s of 10804 read, the model 1002, startup 693, step 692, kvco 520, the flow
 328 (the search with its code register), band_walk 286. The same decks read
 8 to 25 % less CPU than in the run of 1f9b338 below, which had one other
 ngspice process beside it.

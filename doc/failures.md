@@ -1031,9 +1031,9 @@ bank, the other blocks schematic) unless named.
    Symptom: the CODE2..CODE0 row said that the bank settles in 5 tau after
    a code change; band_walk measures band-boundary steps at tt, and a change
    of many units at once, also seen in issue 19's runs, was slower. Cause: a
-   change of many units draws charge from the off-bias rail VOB, which the
-   boundary steps barely touch. Fix: the row now says what band_walk shows
-   (the switch nodes after a band-boundary step) and that a change of many
-   units at once pulls VOB down and settles more slowly; the search is
-   unchanged (its windows start after 50 ns of settling and last 0.4 us or
-   more).
+   change of many units at once draws charge from the off-bias rail VOB
+   (issue 19's run); band_walk does not read VOB. Fix: the row now says
+   what band_walk shows (the switch nodes after a band-boundary step) and
+   that a change of many units at once pulls VOB down and settles more
+   slowly; the search is unchanged (its windows start after 50 ns of
+   settling and last 0.4 us or more).
