@@ -148,6 +148,8 @@ X_MIM = 8.6                     # inner edge of every MIM
 X_BUS = 8.1                     # inner edge of the TopMetal2 tank buses
 BUS_W = 22.0                    # width of each TopMetal2 tank bus (from X_BUS)
 ROW_GAP = 0.15                  # each row keeps its Metal5 this far from its edges
+WIDE_M5 = 10.0                  # Mn.f: beside a Metal5 line wider than this, over a run longer than this,
+WIDE_M5_SPACE = 0.6             # the space is at least this; a row whose plate is wider keeps half of it
 EDGE = 1.2                      # room above and below the rows for the pins
 
 
@@ -302,11 +304,14 @@ class Element:
 
 def mim_margin(mim, c):
     """Room from a row's edge to its MIM: the Metal5 plate (0.6 um round the MIM) stays ROW_GAP in,
-    and TopMetal1 half the TopMetal1 space (1.64 um) in; the PCell's TopMetal1 may stand out of the
-    MIM (by 35 nm at a side of 3.71 um)."""
+    or half of Mn.f's space in when the plate is wider than WIDE_M5 (two such rows side by side then
+    stand Mn.f's 0.6 um apart; a narrower neighbour's run along it is no longer than its own plate,
+    at most WIDE_M5, which Mn.f does not count), and TopMetal1 half the TopMetal1 space (1.64 um)
+    in; the PCell's TopMetal1 may stand out of the MIM (by 35 nm at a side of 3.71 um)."""
     boxes = bbox_of(mim, TM1)
     over = max(0.0, -min(box[0][0] for box in boxes), max(box[1][0] for box in boxes) - c)
-    return snap(max(ROW_GAP + 0.6, 0.82 + over))
+    gap = WIDE_M5_SPACE / 2 if c + 1.2 > WIDE_M5 else ROW_GAP
+    return snap(max(gap + 0.6, 0.82 + over))
 
 
 def top_plate(c):

@@ -680,6 +680,20 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
    to 0.25 (the plan's 0.40 pF residual plus its 0.17 pF spare). Metal2
    straps in place of the switch-node sheet and a narrower feed bus were
    tried: under 1% on the residual, not kept.
+4. **Metal5 space beside wide plates (M5.f, issue 22).** Symptom: issue
+   22's KLayout run of 2aafb63 found two M5.f spaces, at x = -17.265 and
+   17.265 um, y = 127.37 um: Metal5 0.44 um apart over a run of 18.53 um
+   between the fixed MIMs' bottom plates (20.14 um high) and band unit 5's
+   (18.53 um). Mn.f asks for 0.6 um beside a line wider than 10 um over a
+   run longer than 10 um. signoff's DRC passed the layout. Cause: every row
+   kept its Metal5 only 0.15 um (ROW_GAP) or, where TopMetal1 set the
+   margin, 0.22 um in from its edges, whatever the plate's width. The kit's
+   KLayout deck measures Mn.f as a layer's space to its own wide part
+   (`sep`, shielding on), which found nothing here; a KLayout script run
+   here on the GDS with `transparent`, or with `space` and then the edges
+   on the wide part, found both. Fix: mim_margin keeps a plate wider than
+   10 um 0.3 um in from its row's edges, so two such rows stand 0.6 um
+   apart (tests/test_capbank_layout.py); the bank is 1.44 um taller.
 
 ## Layout: core
 
