@@ -156,7 +156,10 @@ def transistor_deck(header, netlist, runs):
         lines += [f"alterparam code={code}", f"alterparam vtune={v}", "reset",
                   "foreach v xvm xv1 xv2 xv3 xv4 xv5 xv6 xv7",
                   "  altermod xdut.xvar.$v:dsubw vj=0.3357", "end",
-                  "option method=trap", f"tran 8p {T_STOP:.3g}",
+                  # noopiter: the operating point goes straight to gmin stepping, where every
+                  # run's ended anyway; the direct iteration met a singular matrix at a bank
+                  # switch's noise node at fast (doc/failures.md item 48)
+                  "option method=trap noopiter", f"tran 8p {T_STOP:.3g}",
                   f"wrdata tr_code{code}_v{v}.txt v(xdut.tank_p) v(xdut.tank_n)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

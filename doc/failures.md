@@ -640,6 +640,22 @@ Each entry: symptom, cause, fix. All from schematic runs at tt unless named.
     resistors' end (a series resistor and a larger capacitor), or lower
     the VBN leg's flicker (a longer, wider XMB).
 
+48. **The model bench failed at fast after the bank's rows moved (issue
+    22).** Symptom: the clean-clone CI run of a8c0e96 (the capbank rows
+    with plates wider than 10 um 0.16 um taller) ended SIGNOFF FAIL: the
+    model bench at fast gave no figure, its transistor runs' log holding
+    "singular matrix" at the noise node of xcap.xm6 (band unit 3's switch),
+    in the run of code 55 at 1.0 V. Cause: every run's operating point is
+    found by dynamic gmin stepping after the direct iteration fails, and
+    whether that iteration meets a singular matrix at a switch's noise node
+    hung on the start: run alone, code 55 at 1.0 V met none and code 28 at
+    0.2 V met one, before its gmin stepping. Each run in an ngspice of its
+    own was tried and dropped for that reason. Fix: `noopiter` in the runs'
+    options (nyatank/modelbench.py), so that the operating point starts at
+    gmin stepping: the model bench at all four corners (`signoff sim ...
+    model`, tree of a8c0e96 with the fix) then met no singular matrix and
+    wrote all 120 waveforms byte for byte as the CI run had.
+
 ## Layout: capbank
 
 1. **TopMetal1 space (TM1.b) between rows of MIMs.** Symptom: the first DRC
