@@ -5,7 +5,8 @@ The one table of every finding of the design reviews (design review of the
 plan: R1 to R10 serious, M1 to M7 lesser; the second review of the plan:
 cases 1 to 3; review of the first landing: L1 to L8; review of the proposed
 fixes: P1 to P5; review of the drawn landing: D1 to D9; review of the
-band-select plan: B1 to B4; issue 19, the documents: I19),
+band-select plan: B1 to B4; issue 19, the documents: I19; issue 22, the
+bank's layout: I22),
 with the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its status.
 
@@ -401,8 +402,9 @@ project's own reading.
        33.5 at 4a8dadd); with issue 12's benches and the band-select search
        that of 74a6e3f took 183.1 and 25.3 (that of 1f9b338, another
        simulation beside it, 199.4 and 32.9), that of 039bae7 178.1 and
-       24.8, and the same decks that of 6cad8d3 241.0 and 33.6: over in
-       most runs (signoff/pending, ci_budget; doc/cpu.md).
+       24.8, and the same decks that of 6cad8d3 241.0 and 33.6; that of
+       8889a8b (issue 22's layout) 224.9 and 31.2: over in most runs
+       (signoff/pending, ci_budget; doc/cpu.md).
    * - D9
      - The integrator could not find the pins; no units; make typical
        silent for ten minutes.
@@ -457,6 +459,15 @@ project's own reading.
      - medium
      - EN row, operating conditions: EN after VDD; CODE row narrowed.
      - tests/test_datasheet.py (the words); no bench.
+     - Done.
+   * - I22
+     - capbank: Metal5 0.44 um apart beside plates wider than 10 um over an
+       18.53 um run (M5.f asks 0.6 um); signoff's DRC passed it.
+     - high
+     - A row whose plate is wider than 10 um keeps its Metal5 0.3 um in
+       from its edges (layout/capbank.py, mim_margin).
+     - tests/test_capbank_layout.py; a KLayout script run here on the GDS
+       (not in CI) found no such space.
      - Done.
 
 Notes on the cases of the second review of the plan

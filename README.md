@@ -73,11 +73,9 @@ on the model's curves (nyatank/search.py).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 6cad8d3
-(`.ci/run` with an empty HOME on 8 cores, 2026-12-25), its
-build/signoff/nyatank folder, tabled by `make results` (runs/results.md);
-the run of 74a6e3f, whose circuits and benches are the same, gave the same
-figures to the printed digit.
+Every figure below is from the clean-clone CI run of commit 8889a8b
+(`.ci/run` with an empty HOME on 8 cores, 2026-12-26), its
+build/signoff/nyatank folder, tabled by `make results` (runs/results.md).
 Source: the core and the band bank **extracted** from their drawn layouts
 (`make extract`), the bias, varactor bank, decode, buffer and divider
 **schematic**; rows of one block alone (unit_cv, varactor_cv, headroom,
@@ -98,40 +96,41 @@ and the routed layout of the stock OpenROAD flow (the search with its code
 register: the slow-corner setup slack is a CK4 flop's, at 800 MHz); the
 search rows are the search's RTL against a VCO stub on the model's curves
 of each corner (nyatank/search.py). The full 64-code walk at
-tt is runs/walk.md (`make walk` on commit 9285abb, whose circuits are those
-of that run: 0.395 % worst from the model, no failed run). Over all 64
-codes at tt the 63 steps' max/min is 1.274, 1.196 and 1.474 at VTUNE 0.2,
-0.6 and 1.0 V (transistors; at 1.0 V the band-boundary steps are the
-smallest, 10.0 to 11.7 MHz, since a band unit's varactor parks near where
-it tunes), and Kvco's 1.183, 1.222 and 1.292 (model).
+tt is runs/walk.md (`make walk` on commit 8889a8b, whose circuits are those
+of that run, with only documents changed: 0.394 % worst from the model, no
+failed run). Over all 64 codes at tt the 63 steps' max/min is 1.268, 1.193
+and 1.446 at VTUNE 0.2, 0.6 and 1.0 V (transistors; at 1.0 V the
+band-boundary steps are the smallest, 10.3 to 11.6 MHz, since a band unit's
+varactor parks near where it tunes), and Kvco's 1.183, 1.221 and 1.292
+(model).
 
 The product's figures (the specification's rows):
 
 | row | limit | unit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 | GHz | 2.26241 | 2.18462 | 2.34298 | 2.18527 |  | pass |
-| range_high | >= 3 | GHz | 3.11808 | 3.05626 | 3.17554 | 3.06386 |  | pass |
-| kvco_ratio | <= 1.6 | ratio | 1.02329 | 1.00701 | 1.03735 | 1.05188 |  | pass |
-| step_ratio | <= 1.6 | ratio | 1.15356 | 1.16893 | 1.13579 | 1.17215 |  | pass |
-| overlap | >= 20 | % of a step | 139.331 | 114.441 | 151.019 | 140.338 |  | pass |
-| phase_noise_code0 | <= -105 | dBc/Hz | -121.57 | -119.68 | -119.27 | -124.4 |  | pass |
-| phase_noise_code63 | <= -105 | dBc/Hz | -114.84 | -114.11 | -112.71 | -116.76 |  | pass |
-| startup_code0 | <= 50 | ns | 16.318 | 35.9974 | 8.91711 | 24.255 |  | pass |
-| startup_code63 | <= 50 | ns | 8.71924 | 15.6657 | 5.3997 | 13.8253 |  | pass |
-| divider_duty | >= 47 and <= 53 | % | 50.0004 | 49.9999 | 50.0009 | 50.0002 | 49.7365 to 50.3289 | pass |
-| divider_duty_mismatch | >= 47 and <= 53 | % | 50.0004 | 49.9999 | 50.0009 | 50.0002 | 49.7365 to 50.3289 | pass |
-| supply_current | <= 10 | mA | 7.54983 |  |  |  |  | pass |
-| kvco_ratio_stretch | <= 1.35 | ratio | 1.02329 | 1.00701 | 1.03735 | 1.05188 |  | not listed |
-| phase_noise_code0_stretch | <= -112 | dBc/Hz | -121.57 | -119.68 (not judged) | -119.27 (not judged) | -124.4 (not judged) |  | not listed |
-| phase_noise_code63_stretch | <= -112 | dBc/Hz | -114.84 | -114.11 (not judged) | -112.71 (not judged) | -116.76 (not judged) |  | not listed |
+| range_low | <= 2.4 | GHz | 2.26248 | 2.18468 | 2.34306 | 2.18533 |  | pass |
+| range_high | >= 3 | GHz | 3.11878 | 3.05694 | 3.17627 | 3.06454 |  | pass |
+| kvco_ratio | <= 1.6 | ratio | 1.02105 | 1.00776 | 1.03822 | 1.05394 |  | pass |
+| step_ratio | <= 1.6 | ratio | 1.1479 | 1.1656 | 1.13565 | 1.169 |  | pass |
+| overlap | >= 20 | % of a step | 139.236 | 114.375 | 150.043 | 140.261 |  | pass |
+| phase_noise_code0 | <= -105 | dBc/Hz | -121.57 | -119.68 | -119.26 | -124.4 |  | pass |
+| phase_noise_code63 | <= -105 | dBc/Hz | -114.83 | -114.11 | -112.71 | -116.76 |  | pass |
+| startup_code0 | <= 50 | ns | 16.3192 | 35.9932 | 8.9174 | 24.2514 |  | pass |
+| startup_code63 | <= 50 | ns | 8.71535 | 15.6669 | 5.39865 | 13.8277 |  | pass |
+| divider_duty | >= 47 and <= 53 | % | 50.0003 | 50.0003 | 49.9999 | 50.0002 | 49.7367 to 50.3298 | pass |
+| divider_duty_mismatch | >= 47 and <= 53 | % | 50.0003 | 50.0003 | 49.9999 | 50.0002 | 49.7367 to 50.3298 | pass |
+| supply_current | <= 10 | mA | 7.54977 |  |  |  |  | pass |
+| kvco_ratio_stretch | <= 1.35 | ratio | 1.02105 | 1.00776 | 1.03822 | 1.05394 |  | not listed |
+| phase_noise_code0_stretch | <= -112 | dBc/Hz | -121.57 | -119.68 (not judged) | -119.26 (not judged) | -124.4 (not judged) |  | not listed |
+| phase_noise_code63_stretch | <= -112 | dBc/Hz | -114.83 | -114.11 (not judged) | -112.71 (not judged) | -116.76 (not judged) |  | not listed |
 
 The project's checks (the specification's check rows, then the design
 reviews' rows in signoff/nyatank.toml):
 
 | row | limit | unit | tt | slow | fast | slow_cold | tt samples | signoff |
 |---|---|---|---|---|---|---|---|---|
-| model_agreement | <= 1.5 | % | 0.3945 | 0.4256 | 0.4031 | 0.5443 |  | pass |
-| function | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 2 | 1.99997 | 1.99999 |  | pass |
+| model_agreement | <= 1.5 | % | 0.3944 | 0.4258 | 0.4033 | 0.5445 |  | pass |
+| function | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 2 | 2 | 2 |  | pass |
 | function_band_walk | <= 0 | steps | 0 |  |  |  |  | pass |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | pass |
 | logic_reset | <= 0 | failures | 0 |  |  |  |  | pass |
@@ -140,24 +139,24 @@ reviews' rows in signoff/nyatank.toml):
 | logic_setup_fast | >= 0 | ns | 0.8923 |  |  |  |  | pass |
 | logic_hold_fast | >= 0 | ns | 0.0968 |  |  |  |  | pass |
 | logic_routed | <= 0 | violations | 0 |  |  |  |  | pass |
-| divider_ratio_top | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 1.99999 | 2 | 2 | 1.99999 | 1.99999 to 2.00001 | pass |
-| divider_ratio_low | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 1.99999 | 2.00001 | 1.99999 |  | pass |
-| boundary_step_ratio | <= 1.6 | ratio | 1.15356 | 1.25444 | 1.28934 | 1.22888 |  | pass |
+| divider_ratio_top | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 1.99999 | 2.00001 | 2 | 1.99999 to 2.00001 | pass |
+| divider_ratio_low | >= 1.99 and <= 2.01 | ratio f/f_DIVI | 2 | 1.99999 | 2 | 1.99999 |  | pass |
+| boundary_step_ratio | <= 1.6 | ratio | 1.1479 | 1.23625 | 1.27529 | 1.20748 |  | pass |
 | decode_truth | <= 0 | outputs | 0 | 0 | 0 | 0 |  | pass |
 | tuning_pole | >= 10 | MHz | 34.775 | 36.1675 | 32.7909 | 36.2981 |  | pass |
-| tail_headroom | >= 2.45 | mA |  |  |  | 2.80017 |  | pass |
-| device_stress | <= 1.65 | V | 1.2234 | 1.1005 | 1.341 | 1.1125 |  | pass |
-| slow_node_error | <= 5 | mV | 0.477115 | 0.75055 | 1.17893 | 0.419868 |  | pass |
-| kvco_settled | <= 0.5 | % | 0.123542 | 0.280895 | 0.154125 | 0.0446911 |  | pass |
+| tail_headroom | >= 2.45 | mA |  |  |  | 2.80012 |  | pass |
+| device_stress | <= 1.65 | V | 1.2234 | 1.1005 | 1.341 | 1.1133 |  | pass |
+| slow_node_error | <= 5 | mV | 0.47729 | 0.75023 | 1.18 | 0.421462 |  | pass |
+| kvco_settled | <= 0.5 | % | 0.268685 | 0.201408 | 0.23077 | 0.0712373 |  | pass |
 | held_decode_levels | <= 0.05 | V | 0.00143865 | 0.00294809 | 0.00151149 | 0.00284345 |  | pass |
-| held_decode_frequency | <= 0.05 | % | 0.0055863 | 0.00991642 | 0.00874033 | 0.0143853 |  | pass |
+| held_decode_frequency | <= 0.05 | % | 0.0055738 | 0.00990668 | 0.00856559 | 0.0143875 |  | pass |
 | unit_off_on | <= 0.2 | ratio | 0.43084 | 0.411168 | 0.454582 | 0.408811 |  | fail, pending |
 | unit_on_q | >= 40 | Q | 43.8114 | 27.3875 (not judged) | 60.8293 (not judged) | 33.3043 (not judged) |  | pass |
 | varactor_slope | >= 0.18 | 1/V | 0.400519 | 0.368502 | 0.432994 | 0.400249 |  | pass |
-| settled_from_enable | <= 0.5 | MHz | 0.0475994 | 0.0985566 | 0.242064 | 0.139895 |  | pass |
-| settled_from_enable_60ns | <= 1 | MHz | 0.0412612 | 0.216671 | 0.286783 | 0.291096 |  | not listed |
+| settled_from_enable | <= 0.5 | MHz | 0.0481707 | 0.089978 | 0.217275 | 0.117082 |  | pass |
+| settled_from_enable_60ns | <= 1 | MHz | 0.0336864 | 0.235636 | 0.252673 | 0.299285 |  | not listed |
 | precharge_mismatch | <= 5 | mV |  |  |  |  | 3.0003 | pass |
-| gate_swing_ratio | >= 0.8 | ratio |  |  |  | 0.881944 |  | pass |
+| gate_swing_ratio | >= 0.8 | ratio |  |  |  | 0.881947 |  | pass |
 | search_margin_low | >= 0 | MHz | -0.17 |  |  |  |  | fail, pending |
 | search_margin_high | >= 0 | MHz | 0.332 |  |  |  |  | pass |
 | search_time | <= 16 | us | 13.35 |  |  |  |  | pass |
@@ -171,10 +170,10 @@ worse flicker part. Its parts at tt (dBc/Hz at 1 MHz, VTUNE 0.2 / 0.6 /
 
 | code | white | ISF flicker | pushing flicker | row's figure |
 |---|---|---|---|---|
-| 0 | -125.76 / -125.77 / -125.70 | -131.34 / -131.77 / -131.21 | -124.22 / -124.20 / -123.70 | -121.91 / -121.90 / -121.57 |
-| 63 | -121.83 / -121.84 / -121.74 | -123.68 / -124.10 / -123.62 | -115.94 / -116.03 / -115.83 | -114.94 / -115.02 / -114.84 |
+| 0 | -125.77 / -125.77 / -125.70 | -131.36 / -131.77 / -131.20 | -124.22 / -124.19 / -123.70 | -121.91 / -121.90 / -121.57 |
+| 63 | -121.82 / -121.86 / -121.74 | -123.75 / -123.88 / -123.60 | -115.94 / -116.03 / -115.82 | -114.94 / -115.02 / -114.83 |
 
-At code 63 the pushing part is set by the VBN node (-117.35 dBc/Hz of
+At code 63 the pushing part is set by the VBN node (-117.34 dBc/Hz of
 the -116.03 at 0.6 V: 23.8 nV/sqrt(Hz) on VBN at 85 MHz/V), since the core
 of design review D4 (ICORE 600 uA); the row figure moved from -116.91 to
 -115.02 dBc/Hz at 0.6 V against the run of bcd98d8 (doc/failures.md item
@@ -211,12 +210,13 @@ environment in build/venv, the drawn blocks' GDS and extracted netlists):
 and system, /usr/bin/time around make, the kvco bench included) on this
 machine with other jobs running: about 5 minutes a code (the run of 6dc3208
 below printed its last code after 13.5 minutes). `make test` took
-33.6 minutes on 8 cores in the clean-clone CI run of 6cad8d3 (241.0
-CPU-minutes, nothing else running), and the same decks 25.3 minutes and 183.1
-CPU-minutes in that of 74a6e3f: over the budget's 180 CPU-minutes in both,
-over its 30 minutes in the first (signoff/pending, ci_budget; the CPU of
-each bench, and what was done to keep CI within its budget, are in
-runs/cpu.md and doc/cpu.md).
+31.2 minutes on 8 cores in the clean-clone CI run of 8889a8b (224.9
+CPU-minutes, nothing else running); 33.6 minutes and 241.0 CPU-minutes in
+that of 6cad8d3, and 25.3 minutes and 183.1 CPU-minutes in that of 74a6e3f,
+whose decks were the same as 6cad8d3's: over the budget's 180 CPU-minutes
+in all three, over its 30 minutes in the first two (signoff/pending,
+ci_budget; the CPU of each bench, and what was done to keep CI within its
+budget, are in runs/cpu.md and doc/cpu.md).
 
 ### The main job
 
@@ -308,7 +308,7 @@ last run, runs/results.md), `make pytest` (the unit tests alone).
   `signoff/core.toml` and `signoff/capbank.toml`: the drawn blocks, each with
   DRC, LVS and one row.
 - `doc/`: the datasheet (doc/datasheet.md and its plots doc/plot_*.png,
-  generated by `make datasheet` from the CI run of 6cad8d3 and runs/walk.md),
+  generated by `make datasheet` from the CI run of 8889a8b and runs/walk.md),
   design notes, design failures (doc/failures.md), the review table
   (doc/design_review.rst), layout PNGs. `runs/`: recorded results.
 - CI's CPU: runs/cpu.md (generated by nyatank/cpuwatch.py) and its prose,

@@ -7,7 +7,24 @@ was changed to keep CI within its budget (180 CPU-minutes and 30 minutes of
 wall time on 8 cores). The changes themselves are doc/failures.md items 28,
 34, 36 to 38 and 44.
 
-**Over both budgets in the last run.** The clean-clone CI run of 6cad8d3
+**Over both budgets in the last run.** The clean-clone CI run of 8889a8b
+(`.ci/run` with an empty HOME, 8 cores, 2026-12-26, nothing else running;
+`/usr/bin/time` around nyatank/cpuwatch.py; green, SIGNOFF OPEN) took
+**224.9 CPU-minutes** (user 222.8 + system 2.5) and **31.2 minutes** of wall
+time, against 180 and 30. Against 6cad8d3 its decks differ only in the
+bank's layout (issue 22: rows with plates wider than 10 um 0.16 um taller)
+and the model bench's `noopiter`. runs/cpu.md is this run's table: the
+phase-noise benches 2620 (code 0) and 2827 (code 63) CPU-s of 13300 read,
+the model 1179, step 903, startup 821, kvco 701, the flow 482, band_walk
+402. The flow, whose RTL and scripts no run here has changed since 74a6e3f,
+read 328, 418, 536 and 482 CPU-s in the runs of 74a6e3f, 6cad8d3, a8c0e96
+and 8889a8b. The run of a8c0e96 (the same decks but the model bench's
+`noopiter`, 2026-12-26, nothing else running) ended SIGNOFF FAIL on the
+model bench at fast (doc/failures.md item 48) after 305.6 CPU-minutes and
+42.3 minutes; its table (the flow's 536 CPU-s above is from it) is not
+committed.
+
+**The run of 6cad8d3: over both budgets.** The clean-clone CI run of 6cad8d3
 (`.ci/run` with an empty HOME, 8 cores, 2026-12-25, nothing else running;
 `/usr/bin/time` around nyatank/cpuwatch.py; green, SIGNOFF OPEN) took
 **241.0 CPU-minutes** (user 238.9 + system 2.6) and **33.6 minutes** of wall
